@@ -1,0 +1,53 @@
+# =============================================================================
+# Makefile   build, benches and sign-off of pon-trim
+# =============================================================================
+SHELL        := /bin/bash
+PYTHON       ?= python3
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIGS      := $(wildcard signoff/*.toml)
+CONFIGS      := $(filter-out %.limits.toml,$(CONFIGS))
+
+SAR_PORTS  := clk rst_n decision top sample boost enable compare \
+              $(foreach i,9 8 7 6 5 4 3 2 1 0,drive_p_$(i)) \
+              $(foreach i,9 8 7 6 5 4 3 2 1 0,drive_n_$(i)) \
+              $(foreach i,9 8 7 6 5 4 3 2 1 0,data_$(i)) valid
+TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
+              $(foreach i,$(shell seq 31 -1 1),line_$(i))
+
+.PHONY: all logic cdac test pytest signoff converter clean
+
+all: logic
+
+# -----------------------------------------------------------------------------
+# Logic netlists
+# -----------------------------------------------------------------------------
+logic: build/spice/sar_logic.spice build/spice/trim_decoder.spice
+
+build/synth/%.v: rtl/%.sv tools/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TOP=$* SOURCE=$< OUTPUT=$@ yosys -q -c tools/synth.tcl -l build/synth/$*.log > /dev/null
+
+build/spice/sar_logic.spice: build/synth/sar_logic.v tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< $@ --library $(CELL_LIBRARY) --ports "$(SAR_PORTS)"
+
+build/spice/trim_decoder.spice: build/synth/trim_decoder.v tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py $< $@ --library $(CELL_LIBRARY) --ports "$(TRIM_PORTS)"
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test: pytest signoff
+
+pytest: logic
+	$(PYTHON) -m pytest
+
+signoff: logic
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+converter: logic
+	signoff sim signoff/pon_trim.toml converter --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,167 @@
+# =============================================================================
+# test_trim.py   trim search and bisection on synthetic comparators
+# =============================================================================
+import random
+
+import pytest
+
+from pon_trim import trim
+
+STEP = 1.38e-3
+UNIT = STEP / 2
+
+
+class Comparator:
+    """Threshold x + (2k - 31 + s) units, s = -1/2 searching and +1/2 in operation."""
+
+    def __init__(self, offset, noise=0.0, seed=1):
+        self.offset = offset
+        self.noise = noise
+        self.random = random.Random(seed)
+        self.code = 0
+        self.searching = False
+        self.input = 0.0
+
+    def threshold(self):
+        half = -0.5 if self.searching else 0.5
+        return self.offset + (2 * self.code - 31 + half) * UNIT
+
+    def set_code(self, code):
+        self.code = code
+
+    def set_search(self, on):
+        self.searching = on
+
+    def outp(self):
+        noise = self.random.gauss(0.0, self.noise) if self.noise else 0.0
+        return 1 if self.input + noise > self.threshold() else 0
+
+    def data9(self):
+        return 1 - self.outp()
+
+
+def residual(comparator):
+    return comparator.threshold()
+
+
+# Offsets that put the zero of the threshold a quarter step off a code
+CASES = [sign * (k + 0.25) * STEP for k in (0, 1, 3, 7, 12) for sign in (1, -1)]
+
+
+@pytest.mark.parametrize("offset", CASES)
+def test_search_leaves_half_a_step(offset):
+    comparator = Comparator(offset)
+    code = trim.search(comparator.outp, comparator.set_code, comparator.set_search)
+    assert comparator.code == code and not comparator.searching
+    assert abs(residual(comparator)) <= STEP / 2 + 1e-12
+
+
+@pytest.mark.parametrize("offset", CASES)
+def test_search_finds_the_best_code(offset):
+    comparator = Comparator(offset)
+    trim.search(comparator.outp, comparator.set_code, comparator.set_search)
+    best = min(abs(offset + (2 * k - 30.5) * UNIT) for k in range(32))
+    assert abs(residual(comparator)) <= best + 1e-12
+
+
+def test_positive_offset_needs_a_small_code():
+    # 4.25 steps of positive offset are cancelled by a code 4 below midscale
+    comparator = Comparator(4.25 * STEP)
+    code = trim.search(comparator.outp, comparator.set_code, comparator.set_search)
+    assert code == 11
+
+
+def test_data9_route_gives_the_latch_code():
+    for offset in CASES:
+        comparator = Comparator(offset)
+        by_latch = trim.search(comparator.outp, comparator.set_code, comparator.set_search)
+        by_data9 = trim.search(comparator.data9, comparator.set_code, comparator.set_search,
+                               route=trim.DATA9)
+        assert by_latch == by_data9
+
+
+def test_data9_read_as_latch_mistrims():
+    # the reversed polarity runs the code to one end
+    comparator = Comparator(-6.25 * STEP)
+    code = trim.search(comparator.data9, comparator.set_code, comparator.set_search)
+    assert abs(residual(comparator)) > 5 * STEP
+    assert code in (0, 31)
+
+
+def test_search_polarity_matters():
+    # with the half unit on the wrong side during the search, some residual exceeds half a step
+    class Swapped(Comparator):
+        def threshold(self):
+            half = 0.5 if self.searching else -0.5
+            return self.offset + (2 * self.code - 31 + half) * UNIT
+
+    worst = 0.0
+    for offset in CASES:
+        comparator = Swapped(offset)
+        trim.search(comparator.outp, comparator.set_code, comparator.set_search)
+        worst = max(worst, abs(residual(comparator)))
+    assert worst > STEP
+
+
+def test_majority_votes_on_a_noisy_comparator():
+    offset = 3.25 * STEP
+    single_misses = 0
+    for seed in range(20):
+        comparator = Comparator(offset, noise=0.5 * STEP, seed=seed)
+        trim.search(comparator.outp, comparator.set_code, comparator.set_search, votes=1)
+        single_misses += abs(residual(comparator)) > STEP / 2 + 1e-12
+        comparator = Comparator(offset, noise=0.5 * STEP, seed=seed)
+        trim.search(comparator.outp, comparator.set_code, comparator.set_search, votes=15)
+        assert abs(residual(comparator)) <= STEP / 2 + 1e-12
+    assert single_misses > 0
+
+
+@pytest.mark.parametrize("votes", [0, 2, -1])
+def test_votes_must_be_odd(votes):
+    comparator = Comparator(0.0)
+    with pytest.raises(trim.TrimError):
+        trim.search(comparator.outp, comparator.set_code, comparator.set_search, votes=votes)
+
+
+@pytest.mark.parametrize("level", [None, 2, -1, "1", 0.5])
+def test_garbled_decision_fails(level):
+    comparator = Comparator(0.0)
+    with pytest.raises(trim.TrimError):
+        trim.search(lambda: level, comparator.set_code, comparator.set_search)
+
+
+@pytest.mark.parametrize("threshold", [0.0123, -0.0277])
+def test_bisection_finds_a_known_threshold(threshold):
+    found = trim.bisect(lambda v: 1 if v > threshold else 0, -0.06, 0.06, 16)
+    assert found == pytest.approx(threshold, abs=2e-6)
+
+
+def test_bisection_outside_bracket_fails():
+    with pytest.raises(trim.TrimError):
+        trim.bisect(lambda v: 1 if v > 0.1 else 0, -0.06, 0.06, 10)
+    with pytest.raises(trim.TrimError):
+        trim.bisect(lambda v: 0 if v > 0.0 else 1, -0.06, 0.06, 10)
+    with pytest.raises(trim.TrimError):
+        trim.bisect(lambda v: 1, 0.06, -0.06, 10)
+
+
+def test_worst_takes_the_largest_magnitude_in_both_orders():
+    assert trim.worst([0.4e-3, -0.9e-3]) == pytest.approx(0.9e-3)
+    assert trim.worst([-0.9e-3, 0.4e-3]) == pytest.approx(0.9e-3)
+    assert trim.worst([0.2e-3, 0.7e-3]) == pytest.approx(0.7e-3)
+    assert trim.worst([0.7e-3, 0.2e-3]) == pytest.approx(0.7e-3)
+    with pytest.raises(trim.TrimError):
+        trim.worst([])
+
+
+def test_bench_without_its_inputs_fails(monkeypatch, tmp_path, capsys):
+    from pon_trim import trim_bench
+
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert trim_bench.main() == 1
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert trim_bench.main() == 1
+    assert "trim bench failed" in capsys.readouterr().err

@@ -1,0 +1,142 @@
+* pon-trim whole converter at 1 MS/s, DC inputs, transistors and kit-cell logic
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/pon_trim_adc.spice
+
+* -----------------------------------------------------------------------------
+* Typical trim code
+* -----------------------------------------------------------------------------
+* Code found by the trim bench at tt, schematic, no mismatch sample (seed 1).
+.param trim_code = 15
+
+* -----------------------------------------------------------------------------
+* Supplies, reference and bias
+* -----------------------------------------------------------------------------
+vvdd  vdd 0 {vdd}
+vvss  vss 0 0
+* reference buffer output impedance of 10 Ohm
+vvref vref_source 0 {vref}
+rref  vref_source vref 10
+iib   vdd ibias 10u
+
+* -----------------------------------------------------------------------------
+* Clock, reset and trim pins
+* -----------------------------------------------------------------------------
+* 16 MHz with 100 ps edges through 50 Ohm; reset released at 100 ns
+vclk   clk_source 0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
+rclk   clk_source clk 50
+vrst   rst_source 0 pwl(0 0 100n 0 100.1n {vdd})
+rrst   rst_source rst_n 1k
+vt4    trim4_s 0 {vdd * floor(trim_code / 16)}
+vt3    trim3_s 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vt2    trim2_s 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vt1    trim1_s 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vt0    trim0_s 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
+rt4    trim4_s trim4 1k
+rt3    trim3_s trim3 1k
+rt2    trim2_s trim2 1k
+rt1    trim1_s trim1 1k
+rt0    trim0_s trim0 1k
+vsrch  search_s 0 0
+rsrch  search_s trim_search 1k
+
+* -----------------------------------------------------------------------------
+* Differential input through 1 kOhm
+* -----------------------------------------------------------------------------
+* Conversion n samples at 500 + 1000 n ns; input k changes at 600 + 1000 k ns,
+* after the gates of conversion k have opened, with 1 ns edges.
+.param d0 =  0.005  d1 = -0.005  d2 =  0.0    d3 =  0.3
+.param d4 = -1.19   d5 =  1.19   d6 =  0.6    d7 = -0.6
+vinp inp_source 0 pwl(
++ 0 {vcm + d0 / 2}
++ 1600n {vcm + d0 / 2} 1601n {vcm + d1 / 2}
++ 2600n {vcm + d1 / 2} 2601n {vcm + d2 / 2}
++ 3600n {vcm + d2 / 2} 3601n {vcm + d3 / 2}
++ 4600n {vcm + d3 / 2} 4601n {vcm + d4 / 2}
++ 5600n {vcm + d4 / 2} 5601n {vcm + d5 / 2}
++ 6600n {vcm + d5 / 2} 6601n {vcm + d6 / 2}
++ 7600n {vcm + d6 / 2} 7601n {vcm + d7 / 2} )
+vinn inn_source 0 pwl(
++ 0 {vcm - d0 / 2}
++ 1600n {vcm - d0 / 2} 1601n {vcm - d1 / 2}
++ 2600n {vcm - d1 / 2} 2601n {vcm - d2 / 2}
++ 3600n {vcm - d2 / 2} 3601n {vcm - d3 / 2}
++ 4600n {vcm - d3 / 2} 4601n {vcm - d4 / 2}
++ 5600n {vcm - d4 / 2} 5601n {vcm - d5 / 2}
++ 6600n {vcm - d5 / 2} 6601n {vcm - d6 / 2}
++ 7600n {vcm - d6 / 2} 7601n {vcm - d7 / 2} )
+rinp inp_source vinp 1k
+rinn inn_source vinn 1k
+
+* -----------------------------------------------------------------------------
+* Converter, outputs loaded by kit inverters
+* -----------------------------------------------------------------------------
+xadc vinp vinn clk rst_n trim4 trim3 trim2 trim1 trim0 trim_search
++    data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++    vref ibias vdd vss pon_trim_adc
+xl9 data9 vss vss vdd vdd l9 sky130_fd_sc_hd__inv_1
+xl8 data8 vss vss vdd vdd l8 sky130_fd_sc_hd__inv_1
+xl7 data7 vss vss vdd vdd l7 sky130_fd_sc_hd__inv_1
+xl6 data6 vss vss vdd vdd l6 sky130_fd_sc_hd__inv_1
+xl5 data5 vss vss vdd vdd l5 sky130_fd_sc_hd__inv_1
+xl4 data4 vss vss vdd vdd l4 sky130_fd_sc_hd__inv_1
+xl3 data3 vss vss vdd vdd l3 sky130_fd_sc_hd__inv_1
+xl2 data2 vss vss vdd vdd l2 sky130_fd_sc_hd__inv_1
+xl1 data1 vss vss vdd vdd l1 sky130_fd_sc_hd__inv_1
+xl0 data0 vss vss vdd vdd l0 sky130_fd_sc_hd__inv_1
+xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
+
+* -----------------------------------------------------------------------------
+* Power over the last two conversions
+* -----------------------------------------------------------------------------
+.meas tran ivdd  avg i(vvdd)  from=7187.5n to=9187.5n
+.meas tran ivref avg i(vvref) from=7187.5n to=9187.5n
+
+.tran 0.1n 9250n
+.csparam supply = {vdd}
+.csparam reference = {vref}
+.csparam in0 = {d0}
+.csparam in1 = {d1}
+.csparam in2 = {d2}
+.csparam in3 = {d3}
+.csparam in4 = {d4}
+.csparam in5 = {d5}
+.csparam in6 = {d6}
+.csparam in7 = {d7}
+
+.control
+set num_threads=1
+run
+let power_mw = -1e3 * (ivdd * supply + ivref * reference)
+print power_mw
+
+* Conversion k + 1 holds input k; its data is read 30 ns after valid rises
+let inputs = vector(8)
+let inputs[0] = in0
+let inputs[1] = in1
+let inputs[2] = in2
+let inputs[3] = in3
+let inputs[4] = in4
+let inputs[5] = in5
+let inputs[6] = in6
+let inputs[7] = in7
+let k = 0
+while k < 8
+  let read = 1187.5e-9 + (k + 1) * 1e-6 + 30e-9
+  let code = 0
+  let weight = 512
+  foreach bit 9 8 7 6 5 4 3 2 1 0
+    meas tran level find v(data$bit) at=$&read
+    let code = code + weight * (level > supply / 2)
+    let weight = weight / 2
+  end
+  meas tran strobe find v(valid) at=$&read
+  if strobe < supply / 2
+    echo Error: no valid strobe at conversion $&k
+  end
+  let vin = inputs[k]
+  echo vin_$&k = $&vin
+  echo code_$&k = $&code
+  let k = k + 1
+end
+.endc
+.end

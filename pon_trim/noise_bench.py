@@ -1,0 +1,268 @@
+# =============================================================================
+# noise_bench.py   comparator input-referred noise from .noise
+# =============================================================================
+import math
+import os
+import sys
+from pathlib import Path
+
+from pon_trim import noise, spice
+
+# Method. ngspice has no periodic noise analysis and its devices are silent in
+# transient, so both shares are estimates from .noise at fixed bias points.
+# Preamplifier: differential output noise of the comparator with the latch in
+# reset and the trim at midscale, integrated from F_LOW up to ten times the
+# preamplifier's pole, divided by the gain A squared.
+# Latch: .noise on its input pair at the evaluation bias (clock high, input
+# pair drains held at their mean over the integration phase) with the
+# cross-coupled pair held at its trip point, referred to the latch input by
+# ngspice and integrated from F_LOW to 1 / (2 T_int). T_int runs from the clock
+# edge until the latch outputs fall one pfet threshold below vdd, taken from a
+# transient at the same corner, the shorter of the two input signs. The latch
+# share is divided by A. Both shares add by the Friis formula.
+
+METHOD = (
+    "method: estimate from .noise, ngspice has no periodic noise analysis",
+    "method: preamp output noise to ten times its pole, divided by A squared",
+    "method: latch input noise at evaluation bias, cross pair at trip point, "
+    "over 1 / (2 T_int) with T_int from a transient, divided by A",
+    "method: input = sqrt(preamp^2 + (latch / A)^2)",
+)
+
+F_LOW = 1e3
+F_HIGH = 1e11
+POINTS = 20
+POLE_SPAN = 10
+INPUT_STEP = 0.1e-3
+SOURCE_OHMS = 40e3
+TRIM_CODE = 15
+
+
+def title_and_includes(title, header, netlist, root, comparator=False):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if comparator:
+        lines.append(f".include {root / 'spice' / 'comparator.spice'}")
+    lines.append(".options sparse")
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def preamp_deck(header, netlist, root):
+    """Comparator in reset: bias, differential gain and output noise."""
+    trims = " ".join("hi" if index <= TRIM_CODE else "0" for index in range(1, 32))
+    return title_and_includes("noise bench: preamplifier", header, netlist, root, True) + f"""
+* supplies, bias and midscale trim code, search low
+vdd    vdd  0     {{vdd}}
+vhi    hi   0     {{vdd}}
+vref   vrs  0     {{vref}}
+rref   vrs  vref  10
+ibias  vdd  ibias 10u
+vclk   clk  0     0
+
+* inputs through a noiseless 1 kOhm, since the top plates add no noise of
+* their own while the comparator decides
+vcm    cm   0     {{vref}}
+vin    src  cm    dc 0 ac 1
+rinp   src  inp   1k noisy=0
+rinn   cm   inn   1k noisy=0
+
+xc inp inn clk {trims} 0 outp outn vref ibias vdd 0 comparator
+cop    outp 0     5f
+con    outn 0     5f
+
+.control
+op
+let out_cm_v = (v(xc.pop) + v(xc.pon)) / 2
+print out_cm_v
+ac dec {POINTS} {F_LOW:g} {F_HIGH:g}
+let gain_mag = mag(v(xc.pop) - v(xc.pon))
+wrdata preamp_gain.txt gain_mag
+noise v(xc.pop, xc.pon) vin dec {POINTS} {F_LOW:g} {F_HIGH:g}
+setplot noise1
+wrdata preamp_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def trip_deck(header, netlist, root, common_mode):
+    """Latch clocked with equal inputs and sp shorted to sn, plus a pfet threshold."""
+    return title_and_includes("noise bench: latch trip point", header, netlist, root) + f"""
+vdd    vdd  0     {{vdd}}
+vclk   clk  0     {{vdd}}
+vcm    cm   0     {common_mode:.6g}
+xl cm cm clk outp outn vdd 0 latch
+
+* sp and sn tied, so the cross-coupled pair sits at its trip point
+vshort xl.sp xl.sn 0
+
+* threshold of a cross pair pfet at 0.1 uA a square
+xvt    dvt  dvt   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ivt    dvt  0     1.333u
+
+.control
+op
+let trip_v = v(xl.sp)
+let pfet_vt_v = v(vdd) - v(dvt)
+print trip_v pfet_vt_v
+.endc
+.end
+"""
+
+
+def integration_deck(header, netlist, root, common_mode, level, vdd):
+    """One clock edge into two latches driven with opposite 0.1 mV inputs."""
+    half = INPUT_STEP / 2
+    return title_and_includes("noise bench: latch integration time", header, netlist, root) + f"""
+vdd    vdd  0     {{vdd}}
+vck    ck   0     pulse(0 {{vdd}} 1n 0.1n 0.1n 10n 20n)
+rck    ck   clk   200
+
+* inputs through the preamp's output resistance
+vap    ap   0     {common_mode + half:.9g}
+van    an   0     {common_mode - half:.9g}
+vbp    bp   0     {common_mode - half:.9g}
+vbn    bn   0     {common_mode + half:.9g}
+rap    ap   ainp  {SOURCE_OHMS:g}
+ran    an   ainn  {SOURCE_OHMS:g}
+rbp    bp   binp  {SOURCE_OHMS:g}
+rbn    bn   binn  {SOURCE_OHMS:g}
+* estimated wire load, preamp to latch
+cap    ainp 0     8f
+can    ainn 0     8f
+cbp    binp 0     8f
+cbn    binn 0     8f
+
+xa ainp ainn clk aoutp aoutn vdd 0 latch
+xb binp binn clk boutp boutn vdd 0 latch
+
+.control
+tran 1p 4n
+let acm  = (v(xa.sp) + v(xa.sn)) / 2
+let bcm  = (v(xb.sp) + v(xb.sn)) / 2
+let axcm = (v(xa.xp) + v(xa.xn)) / 2
+let bxcm = (v(xb.xp) + v(xb.xn)) / 2
+meas tran clock_edge_s when v(clk)={vdd / 2:.6g} rise=1
+meas tran a_end_s when acm={level:.6g} fall=1
+meas tran b_end_s when bcm={level:.6g} fall=1
+meas tran a_drain_v avg axcm from=$&clock_edge_s to=$&a_end_s
+meas tran b_drain_v avg bxcm from=$&clock_edge_s to=$&b_end_s
+print a_drain_v b_drain_v
+.endc
+.end
+"""
+
+
+def latch_noise_deck(header, netlist, root, common_mode, trip, drain):
+    """Latch input-referred noise with its inner nodes held at the evaluation bias."""
+    return title_and_includes("noise bench: latch noise", header, netlist, root) + f"""
+vdd    vdd  0     {{vdd}}
+vclk   clk  0     {{vdd}}
+vcm    cm   0     {common_mode:.6g}
+vin    inp  cm    dc 0 ac 1
+xl inp cm clk outp outn vdd 0 latch
+
+* cross-coupled pair at its trip point, input pair drains at their mean
+* over the integration phase
+vsp    xl.sp 0    {trip:.6g}
+vsn    xl.sn 0    {trip:.6g}
+vxp    xl.xp 0    {drain:.6g}
+vxn    xl.xn 0    {drain:.6g}
+
+* drain currents sensed as voltages
+hxp    sensep 0   vxp 1k
+hxn    sensen 0   vxn 1k
+
+.control
+noise v(sensep, sensen) vin dec {POINTS} {F_LOW:g} {F_HIGH:g}
+setplot noise1
+wrdata latch_noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def supply_volts():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise spice.SimulationError("SIGNOFF_VDD is not set; run this bench through signoff")
+    return float(value)
+
+
+def run(header, netlist, folder, root):
+    vdd = supply_volts()
+    comparator = root / "spice" / "comparator.spice"
+    if not comparator.is_file():
+        raise spice.SimulationError(f"missing {comparator}")
+
+    # preamplifier
+    log = spice.batch(preamp_deck(header, netlist, root), folder, "preamp")
+    common_mode = spice.figure(log, "out_cm_v")
+    freqs, gains = noise.read_columns(folder / "preamp_gain.txt")
+    gain = gains[0]
+    pole = noise.pole_frequency(freqs, gains)
+    freqs, density = noise.read_columns(folder / "preamp_noise.txt")
+    preamp_out = noise.band_rms(freqs, density, F_LOW, POLE_SPAN * pole)
+    preamp_in = noise.refer_to_input(preamp_out, gain)
+
+    # latch trip point and integration time
+    log = spice.batch(trip_deck(header, netlist, root, common_mode), folder, "trip")
+    trip = spice.figure(log, "trip_v")
+    threshold = spice.figure(log, "pfet_vt_v")
+    level = vdd - threshold
+    log = spice.batch(integration_deck(header, netlist, root, common_mode, level, vdd),
+                      folder, "integration")
+    edge = spice.figure(log, "clock_edge_s")
+    times = {"a": spice.figure(log, "a_end_s") - edge, "b": spice.figure(log, "b_end_s") - edge}
+    integration = noise.shortest(times.values())
+    side = "a" if times["a"] == integration else "b"
+    drain = spice.figure(log, f"{side}_drain_v")
+
+    # latch noise
+    spice.batch(latch_noise_deck(header, netlist, root, common_mode, trip, drain),
+                folder, "latch")
+    freqs, density = noise.read_columns(folder / "latch_noise.txt")
+    latch_own = noise.band_rms(freqs, density, F_LOW,
+                               noise.integration_bandwidth(integration))
+    latch_share = noise.refer_to_input(latch_own, gain)
+    total = noise.cascade(preamp_in, latch_own, gain)
+
+    for line in METHOD:
+        print(line)
+    figures = {
+        "input_mv_rms": total * 1e3,
+        "preamp_mv_rms": preamp_in * 1e3,
+        "latch_mv_rms": latch_share * 1e3,
+        "gain": gain,
+        "latch_own_mv_rms": latch_own * 1e3,
+        "pole_mhz": pole / 1e6,
+        "integration_ps": integration * 1e12,
+        "trip_v": trip,
+        "drain_v": drain,
+        "out_cm_v": common_mode,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise noise.NoiseError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+    return figures
+
+
+def main():
+    try:
+        header, netlist, folder = spice.bench_inputs()
+        folder.mkdir(parents=True, exist_ok=True)
+        run(header, netlist, folder, Path.cwd())
+    except (spice.SimulationError, noise.NoiseError, OSError, ValueError) as exc:
+        print(f"noise bench failed: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -42,6 +42,7 @@ def title_and_includes(title, header, netlist, root, comparator=False):
     lines = [title, f".include {header}", f".include {netlist}"]
     if comparator:
         lines.append(f".include {root / 'spice' / 'comparator.spice'}")
+    # KLU breaks .noise, so every deck asks for the sparse solver
     lines.append(".options sparse")
     return "\n".join(lines) + "\n"
 
@@ -56,6 +57,7 @@ def preamp_deck(header, netlist, root):
 * supplies, bias and midscale trim code, search low
 vdd    vdd  0     {{vdd}}
 vhi    hi   0     {{vdd}}
+* vref through a 10 Ohm source
 vref   vrs  0     {{vref}}
 rref   vrs  vref  10
 ibias  vdd  ibias 10u

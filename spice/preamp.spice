@@ -32,6 +32,7 @@ xr2d rp3  outp vss sky130_fd_pr__res_high_po w=1.41 l=38
 * trim common-mode return, 4 uA into each output
 * The trim DAC sinks about 8 uA from the outputs at every code. Returning it
 * here keeps the pair out of triode at ss_hot with the high sheet resistance.
+* long pfets, so their noise and mismatch stay small beside the pair
 xmbp pbias nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd1 pbias pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd2 pbias pbias vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,0 +1,179 @@
+===============================
+pon-trim design review findings
+===============================
+
+1 Plan review
+=============
+
+The plan was reviewed before design by reviewers who had the specification,
+the plan and the locked limits only. Each finding below is a failing case
+worked through the plan, with the change it caused and the run that covers
+it. Findings P1 to P3 came up while the plan was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - A plain transmission gate (nfet 4/0.15, pfet 8/0.15) at ss, -40 C,
+       1.62 V has 257 kOhm at 0.9 V, far too slow for 9.5 pF.
+     - serious
+     - NMOS gate bootstrapped, one booster a side for the eleven gates.
+     - converter at ss_cold with +0.6 V differential (0.9 V on one side)
+   * - P2
+     - Neither pair type works at a 0.6 V common mode on 1.62 V at ss_cold.
+     - serious
+     - Top plates held at vref, so the nfet pair sits at 1.2 V.
+     - converter and noise at ss_cold and ss_hot
+   * - P3
+     - A decision-only binary search can leave a whole step (above
+       1.1 mV) of residual.
+     - serious
+     - Half-unit search cell while trim_search is high.
+     - trim.residual_mv (residual_trimmed)
+   * - R1
+     - The MSB was compared on the edge that opened the gates, with the top
+       plates still at vref.
+     - serious
+     - Top switch opens at 4.0, gates at 4.5, first comparison at 5.0.
+     - converter inputs of +5 mV, -5 mV, +0.3 V and -1.19 V
+   * - R2
+     - A bottom-plate driver left on while tracking pulls vinp from 0.75 V
+       to about 0.18 V through the 1 kOhm source.
+     - serious
+     - Tri-state drivers, enabled only while the gates are open.
+     - converter inputs of +0.3 V and -1.19 V
+   * - R3
+     - A quarter-area replica with dV = 26 mV moves the step by 15% a sigma
+       (1.70 mV or 14 mV of reach at the worst of 16 samples).
+     - serious
+     - Replica at W and L four times the pair's, dV = 50 mV, K = 69, reach
+       from code 15.5.
+     - trim_step and trim_reach, 16 samples, every corner
+   * - R4
+     - The replica's pfet mirror put it in triode at ss_cold.
+     - serious
+     - Replica gates at about 1.0 V from the vref divider.
+     - trim_sweep at ss_cold, which prints the replica drain-source voltages
+   * - R5
+     - Binary trim groups make the 15 to 16 step swap all 31 units.
+     - serious
+     - Thermometer decoder and 31 steered unit cells.
+     - trim_monotonic and trim_step, 16 samples
+   * - R6
+     - Switching the half unit on gives a quarter step, not half a step.
+     - serious
+     - The half unit is steered between outn and outp.
+     - residual_trimmed, tests/test_trim.py at plus and minus (k + 0.25)
+       steps
+   * - R7
+     - An MSB pfet sized for 3 ns slews for 30 to 180 ns at ss_cold.
+     - serious
+     - MSB pfet sized for 150 uA at 1.2 V gate drive at ss_cold, nwell on
+       vref.
+     - benches/switch_driver.sp, converter at ss_cold
+   * - R8
+     - A bootstrapped gate sits 3.18 V above its bulk at ff_cold.
+     - serious as reported
+     - No fix. The thin-oxide rule is on Vgs, Vgd and Vds, and an inverted
+       channel carries the source potential.
+     - tests/test_device_voltage.py at ff_cold
+   * - R9
+     - One missing unit in bit 9 leaves the model's SNDR above 57 dB.
+     - serious
+     - The planted array fault is bit 5 of both arrays built from 31 units.
+     - not built yet: the model and its fault are on the pending list
+   * - R10
+     - A complementary N code leaves 1.17 mV in the MSB test state.
+     - minor
+     - Exactly balanced MSB test state (dummy units included).
+     - converter inputs of +5 mV and -5 mV; logic bench not built yet
+   * - R11
+     - .noise cannot give the latch's share at a latched point.
+     - minor
+     - Latch share from .noise at its trip point over 1 / (2 T_int).
+     - noise bench, tests/test_noise.py against 4kTR
+   * - R12
+     - The bootstrap capacitors start empty after power-up.
+     - minor
+     - Reset is a tracking state with the boosters charging, and the first
+       valid is suppressed.
+     - converter bench, which starts from reset; Icarus reset test not
+       built yet
+   * - R13
+     - Decisions near the threshold are noisy on silicon.
+     - minor
+     - Majority of an odd number of decisions a bit.
+     - tests/test_trim.py with a seeded noisy comparator
+   * - R14
+     - The CPU plan left out the planted faults' reruns.
+     - minor
+     - Counted.
+     - the CI time recorded in its log
+   * - R15
+     - A pfet mirror leaves the replica drains 0.3 V apart, with the step
+       16 to 29% low at ss_cold.
+     - serious
+     - Equal loads on both replica drains, K as a count of unit devices.
+     - trim_sweep at every corner, which prints the unit current against
+       gm dV / K
+   * - R16
+     - The ideal code was undefined, and rounding charges 1 LSB of the
+       2 LSB allowance.
+     - minor
+     - Ideal code floor(vin / LSB) + 512, clamped to 0 and 1023.
+     - pon_trim/converter.py and tests/test_converter.py
+   * - R17
+     - The MSB settles in 3 ns only below about 100 Ohm of vref source.
+     - minor
+     - Benches drive vref through a stated 10 Ohm.
+     - converter bench
+
+2 Second review of the plan
+===========================
+
+Three further cases were found by reading the plan. Each is entered here
+with its resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - With the half unit on outp while searching, every residual lands 0.5
+       to 1.5 steps off on one side (2.0 mV for an offset of +1.4 Iu), and a
+       signed negative residual would pass a max row.
+     - serious
+     - The half unit sinks from outn while searching and from outp in
+       operation. A bit is kept when the latch says outp = 1 at shorted
+       input. residual_mv and residual_corner_mv are magnitudes, offset_mv
+       is signed.
+     - tests/test_trim.py (known offsets, and the swapped polarity shown to
+       fail), trim bench
+   * - S2
+     - Bottom-plate sampling inverts the decision, so a search proven on
+       the latch and run through data[9] writes the wrong end of the range.
+     - serious
+     - One polarity table in pon_trim/trim.py: keep a bit on latch outp = 1
+       or on data[9] = 0. The converter decision is the latch's outn.
+     - tests/test_trim.py (both routes agree, the wrong route mistrims);
+       the search through data[9] on the converter or the model is not
+       built yet and is on the pending list
+   * - S3
+     - At midscale, ff_cold, the boosted gates reach about 2.4 V while half
+       the bottom plates are still at ground from the last conversion.
+     - serious
+     - Two-phase tracking: the gates sit at vdd from 15.0 and are boosted
+       from 15.5, after the plates have followed the input.
+     - tests/test_device_voltage.py with plates left by a conversion at
+       midscale and after full-scale steps

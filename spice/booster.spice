@@ -1,0 +1,48 @@
+* =============================================================================
+* booster.spice   bootstrapped NMOS gate drive, two-phase
+* =============================================================================
+.subckt booster vin gate on boost vdd vss
+
+* control inverters
+xonp   onb    on     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xonn   onb    on     vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xbstp  boostb boost  vdd    vdd    sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xbstn  boostb boost  vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* bootstrap capacitor
+* 0.52 pF, ten times the gate load with wire, so the boost is about 0.9 vdd
+xcap   ctop   cbot   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* charge and bottom-plate paths
+* The charge pfet is gated by the follow node, not by the output gate, so it
+* keeps ctop at vdd, and the output at vdd, while on is high and boost low.
+xcharge vdd   follow ctop   ctop   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ recharges 0.52 pF in a few ns
+xdisch  cbot  boostb vss    vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xlift   vin   follow cbot   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lifts cbot to vin in about 1 ns
+
+* output gate: on phase
+xpass   gate  ctl    ctop   ctop   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 11 switch gates, about 40 fF
+xstart  ctl   on     cbot   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ must beat xrelease at turn-on
+xhold   ctl   gate   cbot   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xrelease ctl  gate   ctop   ctop   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* output gate: pull-down, cascoded against the boosted level
+xprot   gate  vdd    gmid   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xoff    gmid  onb    vss    vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* follow node: boost phase
+* A copy of the output stage gated by boost drives xlift and xcharge. Gating
+* xlift from the output gate instead would short vin to vss through xdisch
+* while on is high and boost low.
+xfpass  follow fctl  ctop   ctop   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xfstart fctl  boost  cbot   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xfhold  fctl  follow cbot   vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xfrel   fctl  follow ctop   ctop   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xfprot  follow vdd   fmid   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xfoff   fmid  boostb vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* estimated wire loads
+cwtop   ctop   vss  10f   $ estimated wire load, nwells of four pfets and strap
+cwbot   cbot   vss  25f   $ estimated wire load, MIM bottom plate to substrate
+cwgate  gate   vss  15f   $ estimated wire load, gate line along eleven switches
+.ends

@@ -27,8 +27,11 @@ xhold   ctl   gate   cbot   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.14
 xrelease ctl  gate   ctop   ctop   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * output gate: pull-down, cascoded against the boosted level
+* The cascode node is driven high while on, because left floating it is
+* pumped above vdd by the fast boosted edge.
 xprot   gate  vdd    gmid   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xoff    gmid  onb    vss    vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkeep   gmid  onb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * follow node: boost phase
 * A copy of the output stage gated by boost drives xlift and xcharge. Gating
@@ -40,6 +43,7 @@ xfhold  fctl  follow cbot   vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xfrel   fctl  follow ctop   ctop   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xfprot  follow vdd   fmid   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xfoff   fmid  boostb vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xfkeep  fmid  boostb vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * estimated wire loads
 cwtop   ctop   vss  10f   $ estimated wire load, nwells of four pfets and strap

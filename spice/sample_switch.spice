@@ -11,7 +11,7 @@ xsbn   sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * transmission gates
 * Widths follow the group weight so that every plate settles with one time
 * constant. Groups b5 to bd stop at the minimum width and settle faster.
-xnb9  vin  gate    b9   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ about 300 Ohm for 4.7 pF, ss_cold
+xnb9  vin  gate    b9   vss  sky130_fd_pr__nfet_01v8 w=4     l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ about 280 Ohm into 4.7 pF, ss_cold
 xpb9  vin  sampleb b9   vdd  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnb8  vin  gate    b8   vss  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 xpb8  vin  sampleb b8   vdd  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58

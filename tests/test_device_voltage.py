@@ -2,13 +2,12 @@
 # test_device_voltage.py   thin-oxide voltage limits of the sampling path
 # =============================================================================
 import os
-import re
 from pathlib import Path
 
 import numpy
 import pytest
 
-from pon_trim.spice import SimulationError, batch, figures
+from pon_trim.spice import SimulationError, batch
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "device_voltage"

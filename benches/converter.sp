@@ -91,7 +91,7 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 .meas tran ivdd  avg i(vvdd)  from=7187.5n to=9187.5n
 .meas tran ivref avg i(vvref) from=7187.5n to=9187.5n
 
-.tran 0.1n 9250n
+.tran 1n 9250n
 .csparam supply = {vdd}
 .csparam reference = {vref}
 .csparam in0 = {d0}

@@ -74,22 +74,19 @@ module sar_logic (
     // Successive approximation
     // -------------------------------------------------------------------------
     logic [9:0] trial;
-    logic [9:0] result;
     logic [3:0] bit_index;
 
     assign bit_index = 4'd14 - cycle;
 
     // Decisions are taken on the falling edge that ends each comparison.
+    // After the last one the trial register holds the result.
     always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n) begin
-            trial  <= 10'b10_0000_0000;
-            result <= 10'd0;
-        end else if (cycle == 4'd15) begin
-            trial  <= 10'b10_0000_0000;
-            result <= 10'd0;
-        end else if (window) begin
-            trial[bit_index]  <= decision;
-            result[bit_index] <= decision;
+        if (!reset_n)
+            trial <= 10'b10_0000_0000;
+        else if (cycle == 4'd15)
+            trial <= 10'b10_0000_0000;
+        else if (window) begin
+            trial[bit_index] <= decision;
             if (bit_index != 4'd0)
                 trial[bit_index - 4'd1] <= 1'b1;
         end
@@ -107,7 +104,7 @@ module sar_logic (
             valid <= 1'b0;
             first <= 1'b1;
         end else if (cycle_next == 4'd15) begin
-            data  <= result;
+            data  <= trial;
             valid <= ~first;
             first <= 1'b0;
         end else begin

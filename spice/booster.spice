@@ -9,6 +9,18 @@ xonn   onb    on     vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.14
 xbstp  boostb boost  vdd    vdd    sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xbstn  boostb boost  vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
+* pull-down delay
+xdl1p  offa   onb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xdl1n  offa   onb    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xdl2p  offen  offa   vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xdl2n  offen  offa   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* on, referred to the bottom plate
+* Its low level is cbot rather than vss, so the release pfet below never sees
+* more than the capacitor voltage while ctop is still boosted.
+xoncp  onc    onb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+xoncn  onc    onb    cbot   vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
 * bootstrap capacitor
 * 0.52 pF, ten times the gate load with wire, so the boost is about 0.9 vdd
 xcap   ctop   cbot   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -23,15 +35,22 @@ xlift   vin   follow cbot   vss    sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58
 * output gate: on phase
 xpass   gate  ctl    ctop   ctop   sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 11 switch gates, about 40 fF
 xstart  ctl   on     cbot   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ must beat xrelease at turn-on
-xhold   ctl   gate   cbot   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xhold   ctl   follow cbot   vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xrelease ctl  gate   ctop   ctop   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* output gate: release ahead of the pull-down
+* The pass pfet is turned off from onc and follow, which fall before the
+* heavy gate line, so the pull-down never drains the capacitor through it.
+* The hold nfet is gated by follow for the same reason.
+xbreak  bmid  onc    ctop   ctop   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xbreak2 ctl   follow bmid   ctop   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * output gate: pull-down, cascoded against the boosted level
 * The cascode node is driven high while on, because left floating it is
 * pumped above vdd by the fast boosted edge.
 xprot   gate  vdd    gmid   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xoff    gmid  onb    vss    vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xkeep   gmid  onb    vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xoff    gmid  offen  vss    vss    sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xkeep   gmid  offen  vdd    vdd    sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * follow node: boost phase
 * A copy of the output stage gated by boost drives xlift and xcharge. Gating

@@ -15,12 +15,14 @@ xenp  enb  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xenn  enb  en   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pull-up path, nand(d, en) then two inverters
-* en sits next to the output in both stacks, so its edge cannot pump the
-* inner node of a stack that d holds open past the rails.
+* Each stack's inner node gets a tie device gated by d, so it is driven to a
+* rail whenever d opens the stack. Left floating, it was pumped 0.15 V past
+* the rail by the en edge.
 xuap  upa  d    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xubp  upa  en   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xuan  upa  en   upm  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xubn  upm  d    vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xutp  upm  d    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xucp  upb  upa  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xucn  upb  upa  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 xudp  pgate upb vdd  vdd  sky130_fd_pr__pfet_01v8 w={wbuf_p} l=0.15 ad={0.29*wbuf_p} as={0.29*wbuf_p} pd={2*(wbuf_p+0.29)} ps={2*(wbuf_p+0.29)}
@@ -29,6 +31,7 @@ xudn  pgate upb vss  vss  sky130_fd_pr__nfet_01v8 w={wbuf_n} l=0.15 ad={0.29*wbu
 * pull-down path, nor(d, enb) then two inverters
 xdap  dnm  d    vdd  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xdbp  dna  enb  dnm  vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdtn  dnm  d    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdan  dna  d    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdbn  dna  enb  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdcp  dnb  dna  vdd  vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58

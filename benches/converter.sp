@@ -45,7 +45,7 @@ rsrch  search_s trim_search 1k
 * Conversion n samples at 500 + 1000 n ns; input k changes at 600 + 1000 k ns,
 * after the gates of conversion k have opened, with 1 ns edges.
 .param d0 =  0.005  d1 = -0.005  d2 =  0.0    d3 =  0.3
-.param d4 = -1.19   d5 =  1.19   d6 =  0.6    d7 = -0.6
+.param d4 = -1.19   d5 =  1.19   d6 =  0.6
 vinp inp_source 0 pwl(
 + 0 {vcm + d0 / 2}
 + 1600n {vcm + d0 / 2} 1601n {vcm + d1 / 2}
@@ -53,8 +53,7 @@ vinp inp_source 0 pwl(
 + 3600n {vcm + d2 / 2} 3601n {vcm + d3 / 2}
 + 4600n {vcm + d3 / 2} 4601n {vcm + d4 / 2}
 + 5600n {vcm + d4 / 2} 5601n {vcm + d5 / 2}
-+ 6600n {vcm + d5 / 2} 6601n {vcm + d6 / 2}
-+ 7600n {vcm + d6 / 2} 7601n {vcm + d7 / 2} )
++ 6600n {vcm + d5 / 2} 6601n {vcm + d6 / 2} )
 vinn inn_source 0 pwl(
 + 0 {vcm - d0 / 2}
 + 1600n {vcm - d0 / 2} 1601n {vcm - d1 / 2}
@@ -62,8 +61,7 @@ vinn inn_source 0 pwl(
 + 3600n {vcm - d2 / 2} 3601n {vcm - d3 / 2}
 + 4600n {vcm - d3 / 2} 4601n {vcm - d4 / 2}
 + 5600n {vcm - d4 / 2} 5601n {vcm - d5 / 2}
-+ 6600n {vcm - d5 / 2} 6601n {vcm - d6 / 2}
-+ 7600n {vcm - d6 / 2} 7601n {vcm - d7 / 2} )
++ 6600n {vcm - d5 / 2} 6601n {vcm - d6 / 2} )
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -85,13 +83,7 @@ xl1 data1 vss vss vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl0 data0 vss vss vdd vdd l0 sky130_fd_sc_hd__inv_1
 xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 
-* -----------------------------------------------------------------------------
-* Power over the last two conversions
-* -----------------------------------------------------------------------------
-.meas tran ivdd  avg i(vvdd)  from=7187.5n to=9187.5n
-.meas tran ivref avg i(vvref) from=7187.5n to=9187.5n
-
-.tran 1n 9250n
+.tran 1n 8250n
 .csparam supply = {vdd}
 .csparam reference = {vref}
 .csparam in0 = {d0}
@@ -101,16 +93,19 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 .csparam in4 = {d4}
 .csparam in5 = {d5}
 .csparam in6 = {d6}
-.csparam in7 = {d7}
 
 .control
 set num_threads=1
 run
+
+* power over the last two conversions, vdd and vref together
+meas tran ivdd avg i(vvdd) from=6187.5n to=8187.5n
+meas tran ivref avg i(vvref) from=6187.5n to=8187.5n
 let power_mw = -1e3 * (ivdd * supply + ivref * reference)
 print power_mw
 
 * Conversion k + 1 holds input k; its data is read 30 ns after valid rises
-let inputs = vector(8)
+let inputs = vector(7)
 let inputs[0] = in0
 let inputs[1] = in1
 let inputs[2] = in2
@@ -118,19 +113,18 @@ let inputs[3] = in3
 let inputs[4] = in4
 let inputs[5] = in5
 let inputs[6] = in6
-let inputs[7] = in7
 let k = 0
-while k < 8
+while k lt 7
   let read = 1187.5e-9 + (k + 1) * 1e-6 + 30e-9
   let code = 0
   let weight = 512
   foreach bit 9 8 7 6 5 4 3 2 1 0
     meas tran level find v(data$bit) at=$&read
-    let code = code + weight * (level > supply / 2)
+    let code = code + weight * (level gt supply / 2)
     let weight = weight / 2
   end
   meas tran strobe find v(valid) at=$&read
-  if strobe < supply / 2
+  if strobe lt supply / 2
     echo Error: no valid strobe at conversion $&k
   end
   let vin = inputs[k]

@@ -19,7 +19,7 @@ from .spice import SimulationError, bench_inputs
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 BRACKET = 0.06
-STEPS = 13
+STEPS = 12
 LINES = " ".join(f"line{i}" for i in range(1, 32))
 PINS = " ".join(f"trim{i}" for i in range(4, -1, -1))
 DECODER_LINES = " ".join(f"line{i}" for i in range(31, 0, -1))
@@ -46,7 +46,7 @@ ctopp inp 0 9.5p
 ctopn inn 0 9.5p
 
 * clock through a kit buffer, with 100 ps edges at its input
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 5n 10n)
+vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 10n 40n)
 rclock clock_source clock_in 50
 xclock clock_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -99,14 +99,16 @@ class TrimBench:
     def set_corner(self, vdd, temp):
         self.vdd = vdd
         self.session.command(f"alter vvdd dc={vdd}")
-        self.session.command(f"alter @vclock[pulse] [ 0 {vdd} 1n 100p 100p 5n 10n ]")
+        self.session.command(f"alter @vclock[pulse] [ 0 {vdd} 1n 100p 100p 10n 40n ]")
         self.session.command(f"option temp={temp}")
         self.set_code(self.code)
         self.set_search(self.searching)
 
+    # The largest step stays at 20 ps: at 100 ps the regeneration from the
+    # balanced reset state was stepped over and the latch kept a wrong level.
     def decide(self):
-        """Two clock cycles from a fresh operating point; the second decides."""
-        self.session.command("tran 20p 16n")
+        """One evaluation from the reset operating point, read 7 ns after the edge."""
+        self.session.command("tran 0.02n 8n")
         outp = self.session.last("outp")
         outn = self.session.last("outn")
         if abs(outp - outn) < 0.5 * self.vdd:

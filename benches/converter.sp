@@ -83,6 +83,10 @@ xl1 data1 vss vss vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl0 data0 vss vss vdd vdd l0 sky130_fd_sc_hd__inv_1
 xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 
+* Only the read-out nets are kept, because all nets of a 8 us record
+* take gigabytes and slow every later step.
+.save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2)
++     v(data1) v(data0) v(valid) i(vvdd) i(vvref)
 .tran 1n 8250n
 .csparam supply = {vdd}
 .csparam reference = {vref}

@@ -1,0 +1,288 @@
+trim sweep: input-referred offset of the comparator at each trim code
+* =============================================================================
+* trim_sweep.sp   trim DAC transfer from the preamplifier null
+* =============================================================================
+.include $ROOT/spice/comparator.spice
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+vsupply   vdd     0       {vdd}
+vrefsrc   vref_s  0       {vref}
+rref      vref_s  vref    50
+ibias     vdd     ibias   10u
+
+* -----------------------------------------------------------------------------
+* Differential input at the top-plate common mode, through 1 kOhm
+* -----------------------------------------------------------------------------
+vcommon   cm      0       {vref}
+vdiff     vd      0       0
+einp      inp_s   cm      vd   0   0.5
+einn      inn_s   cm      vd   0  -0.5
+rinp      inp_s   inp     1k
+rinn      inn_s   inn     1k
+
+* -----------------------------------------------------------------------------
+* Latch clock held low, so the latch stays in reset
+* -----------------------------------------------------------------------------
+vclk      clk_s   0       0
+rclk      clk_s   clk     1k
+
+* -----------------------------------------------------------------------------
+* Trim lines and search, 1 kOhm drivers
+* -----------------------------------------------------------------------------
+vt1       t1_s     0       0
+vt2       t2_s     0       0
+vt3       t3_s     0       0
+vt4       t4_s     0       0
+vt5       t5_s     0       0
+vt6       t6_s     0       0
+vt7       t7_s     0       0
+vt8       t8_s     0       0
+vt9       t9_s     0       0
+vt10      t10_s    0       0
+vt11      t11_s    0       0
+vt12      t12_s    0       0
+vt13      t13_s    0       0
+vt14      t14_s    0       0
+vt15      t15_s    0       0
+vt16      t16_s    0       0
+vt17      t17_s    0       0
+vt18      t18_s    0       0
+vt19      t19_s    0       0
+vt20      t20_s    0       0
+vt21      t21_s    0       0
+vt22      t22_s    0       0
+vt23      t23_s    0       0
+vt24      t24_s    0       0
+vt25      t25_s    0       0
+vt26      t26_s    0       0
+vt27      t27_s    0       0
+vt28      t28_s    0       0
+vt29      t29_s    0       0
+vt30      t30_s    0       0
+vt31      t31_s    0       0
+rt1       t1_s     t1     1k
+rt2       t2_s     t2     1k
+rt3       t3_s     t3     1k
+rt4       t4_s     t4     1k
+rt5       t5_s     t5     1k
+rt6       t6_s     t6     1k
+rt7       t7_s     t7     1k
+rt8       t8_s     t8     1k
+rt9       t9_s     t9     1k
+rt10      t10_s    t10    1k
+rt11      t11_s    t11    1k
+rt12      t12_s    t12    1k
+rt13      t13_s    t13    1k
+rt14      t14_s    t14    1k
+rt15      t15_s    t15    1k
+rt16      t16_s    t16    1k
+rt17      t17_s    t17    1k
+rt18      t18_s    t18    1k
+rt19      t19_s    t19    1k
+rt20      t20_s    t20    1k
+rt21      t21_s    t21    1k
+rt22      t22_s    t22    1k
+rt23      t23_s    t23    1k
+rt24      t24_s    t24    1k
+rt25      t25_s    t25    1k
+rt26      t26_s    t26    1k
+rt27      t27_s    t27    1k
+rt28      t28_s    t28    1k
+rt29      t29_s    t29    1k
+rt30      t30_s    t30    1k
+rt31      t31_s    t31    1k
+vsearch   srch_s  0       0
+rsearch   srch_s  search  1k
+
+* -----------------------------------------------------------------------------
+* Comparator and its load
+* -----------------------------------------------------------------------------
+xcmp inp inn clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 search outp outn vref ibias vdd 0 comparator
+cloadp    outp    0       5f
+cloadn    outn    0       5f
+
+* -----------------------------------------------------------------------------
+* Code sweep
+* -----------------------------------------------------------------------------
+* Each code's offset is the input at which the preamplifier outputs cross, with
+* the latch in reset. It is found on a 7-point DC sweep 3 mV either side of the
+* previous code's offset, or after an 81-point sweep over 80 mV either side of
+* zero where that window misses. A failed measure keeps its old value, so every
+* measure starts from 1 V, outside both sweeps, and is checked.
+.control
+set store = $curplot
+let offset = vector(32)
+let failures = 0
+let supply = 0
+let code = 0
+let done = 0
+let center = 0
+let wide = 1
+let tries = 0
+let result = 1
+let wide_null = 1
+let fine_null = 1
+let low = 0
+let high = 0
+let searched = 1
+let replica_vds_min_v = 0
+let replica_drain_split_mv = 0
+let replica_tail_vds_v = 0
+let replica_split_mv = 0
+let replica_compression = 0
+let unit_ratio = 0
+let unit_na = 0
+
+op
+let {$store}.supply = v(vdd)
+destroy $curplot
+setplot $store
+
+* codes 0 to 31, then code 15 with the search cell moved
+while done = 0
+  if code > 0
+    if code < 32
+      alter vt$&code dc = $&supply
+    end
+  end
+  if code = 32
+    alter vsearch dc = $&supply
+    foreach line 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      alter vt$line dc = 0
+    end
+    let center = offset[15]
+  end
+  let result = 1
+  let tries = 0
+  while tries < 3
+    if wide = 1
+      dc vdiff -0.08 0.08 0.002
+      let null = 1
+      meas dc null when v(xcmp.pop)=v(xcmp.pon) > /dev/null
+      let {$store}.wide_null = null
+      destroy $curplot
+      setplot $store
+      let tries = tries + 1
+      if abs(wide_null) < 0.5
+        let center = wide_null
+        let wide = 0
+      else
+        let tries = 3
+      end
+    else
+      let low = center - 0.003
+      let high = center + 0.003
+      dc vdiff $&low $&high 0.001
+      let null = 1
+      meas dc null when v(xcmp.pop)=v(xcmp.pon) > /dev/null
+      let {$store}.fine_null = null
+      destroy $curplot
+      setplot $store
+      let tries = tries + 1
+      if abs(fine_null) < 0.5
+        let result = fine_null
+        let tries = 3
+      else
+        let wide = 1
+      end
+    end
+  end
+  if abs(result) > 0.5
+    let failures = failures + 1
+  end
+  if code < 32
+    let offset[code] = result
+    let center = result
+  else
+    let searched = result
+    let done = 1
+  end
+  let code = code + 1
+end
+alter vsearch dc = 0
+
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+let rising = 0
+let falling = 0
+let largest = 0
+let smallest = 1
+let index = 0
+while index < 31
+  let step = offset[index + 1] - offset[index]
+  if step > 0
+    let rising = rising + 1
+  end
+  if step < 0
+    let falling = falling + 1
+  end
+  if abs(step) > largest
+    let largest = abs(step)
+  end
+  if abs(step) < smallest
+    let smallest = abs(step)
+  end
+  let index = index + 1
+end
+let monotonic = 0
+if rising = 31
+  let monotonic = 1
+end
+if falling = 31
+  let monotonic = 1
+end
+let max_step_mv = 1000 * largest
+let min_step_mv = 1000 * smallest
+let midscale = (offset[15] + offset[16]) / 2
+let offset_mid_mv = 1000 * midscale
+let offset_code0_mv = 1000 * offset[0]
+let offset_code31_mv = 1000 * offset[31]
+let reach_mv = 1000 * min(abs(offset[0] - midscale), abs(offset[31] - midscale))
+let search_step_ratio = (offset[15] - searched) / (offset[16] - offset[15])
+
+* replica bias point and unit current, code 15
+* gm at the mean current is interpolated on log scales between the two sides,
+* which is exact for gm in any power of the drain current
+op
+let vds_p = v(xcmp.xtrim.dp) - v(xcmp.xtrim.tail)
+let vds_n = v(xcmp.xtrim.dn) - v(xcmp.xtrim.tail)
+let current_high = 0
+let current_low = 0
+let gm_high = 0
+let gm_low = 0
+foreach finger a b c d e f g h
+  let current_high = current_high + @m.xcmp.xtrim.xrp{$finger}.msky130_fd_pr__nfet_01v8[id]
+  let current_low = current_low + @m.xcmp.xtrim.xrn{$finger}.msky130_fd_pr__nfet_01v8[id]
+  let gm_high = gm_high + @m.xcmp.xtrim.xrp{$finger}.msky130_fd_pr__nfet_01v8[gm]
+  let gm_low = gm_low + @m.xcmp.xtrim.xrn{$finger}.msky130_fd_pr__nfet_01v8[gm]
+end
+let current_mid = (current_high + current_low) / 2
+let gm_mid = exp(ln(gm_low) + ln(gm_high / gm_low) * ln(current_mid / current_low) / ln(current_high / current_low))
+let split = v(xcmp.xtrim.gp) - v(xcmp.xtrim.gn)
+let unit_sum = 0
+foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let unit_sum = unit_sum + @m.xcmp.xtrim.xu{$unit}.msky130_fd_pr__nfet_01v8[id]
+end
+let {$store}.replica_vds_min_v = min(vds_p, vds_n)
+let {$store}.replica_drain_split_mv = 1000 * abs(vds_p - vds_n)
+let {$store}.replica_tail_vds_v = v(xcmp.xtrim.tail)
+let {$store}.replica_split_mv = 1000 * split
+let {$store}.replica_compression = (current_high - current_low) / (gm_mid * split)
+let {$store}.unit_ratio = 69 * (unit_sum / 31) / (gm_mid * split)
+let {$store}.unit_na = 1e9 * unit_sum / 31
+destroy $curplot
+setplot $store
+
+if failures > 0
+  echo "error: $&failures offset nulls not found"
+else
+  print monotonic max_step_mv min_step_mv reach_mv search_step_ratio
+  print offset_mid_mv offset_code0_mv offset_code31_mv
+  print replica_vds_min_v replica_drain_split_mv replica_tail_vds_v replica_split_mv
+  print replica_compression unit_ratio unit_na
+end
+.endc
+.end

@@ -1,0 +1,390 @@
+* =============================================================================
+* trim_dac.spice   thermometer trim DAC with gm replica unit current
+* =============================================================================
+.subckt trim_dac outp outn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 search vref nbias vdd vss
+
+* -----------------------------------------------------------------------------
+* Replica gate divider
+* -----------------------------------------------------------------------------
+* 48 equal segments of vref: gp 41/48 (1.025 V), gn 39/48 (0.975 V), dV = 50 mV
+* 1 x 20 um segments, 0.45% sigma on dV, 3.6 uA from vref
+xr01 vref ru1  vss sky130_fd_pr__res_high_po w=1 l=20
+xr02 ru1  ru2  vss sky130_fd_pr__res_high_po w=1 l=20
+xr03 ru2  ru3  vss sky130_fd_pr__res_high_po w=1 l=20
+xr04 ru3  ru4  vss sky130_fd_pr__res_high_po w=1 l=20
+xr05 ru4  ru5  vss sky130_fd_pr__res_high_po w=1 l=20
+xr06 ru5  ru6  vss sky130_fd_pr__res_high_po w=1 l=20
+xr07 ru6  gp   vss sky130_fd_pr__res_high_po w=1 l=20
+xr08 gp   tm   vss sky130_fd_pr__res_high_po w=1 l=20
+xr09 tm   gn   vss sky130_fd_pr__res_high_po w=1 l=20
+xr10 gn   rl1  vss sky130_fd_pr__res_high_po w=1 l=20
+xr11 rl1  rl2  vss sky130_fd_pr__res_high_po w=1 l=20
+xr12 rl2  rl3  vss sky130_fd_pr__res_high_po w=1 l=20
+xr13 rl3  rl4  vss sky130_fd_pr__res_high_po w=1 l=20
+xr14 rl4  rl5  vss sky130_fd_pr__res_high_po w=1 l=20
+xr15 rl5  rl6  vss sky130_fd_pr__res_high_po w=1 l=20
+xr16 rl6  rl7  vss sky130_fd_pr__res_high_po w=1 l=20
+xr17 rl7  rl8  vss sky130_fd_pr__res_high_po w=1 l=20
+xr18 rl8  rl9  vss sky130_fd_pr__res_high_po w=1 l=20
+xr19 rl9  rl10 vss sky130_fd_pr__res_high_po w=1 l=20
+xr20 rl10 rl11 vss sky130_fd_pr__res_high_po w=1 l=20
+xr21 rl11 rl12 vss sky130_fd_pr__res_high_po w=1 l=20
+xr22 rl12 rl13 vss sky130_fd_pr__res_high_po w=1 l=20
+xr23 rl13 rl14 vss sky130_fd_pr__res_high_po w=1 l=20
+xr24 rl14 rl15 vss sky130_fd_pr__res_high_po w=1 l=20
+xr25 rl15 rl16 vss sky130_fd_pr__res_high_po w=1 l=20
+xr26 rl16 rl17 vss sky130_fd_pr__res_high_po w=1 l=20
+xr27 rl17 rl18 vss sky130_fd_pr__res_high_po w=1 l=20
+xr28 rl18 rl19 vss sky130_fd_pr__res_high_po w=1 l=20
+xr29 rl19 rl20 vss sky130_fd_pr__res_high_po w=1 l=20
+xr30 rl20 rl21 vss sky130_fd_pr__res_high_po w=1 l=20
+xr31 rl21 rl22 vss sky130_fd_pr__res_high_po w=1 l=20
+xr32 rl22 rl23 vss sky130_fd_pr__res_high_po w=1 l=20
+xr33 rl23 rl24 vss sky130_fd_pr__res_high_po w=1 l=20
+xr34 rl24 rl25 vss sky130_fd_pr__res_high_po w=1 l=20
+xr35 rl25 rl26 vss sky130_fd_pr__res_high_po w=1 l=20
+xr36 rl26 rl27 vss sky130_fd_pr__res_high_po w=1 l=20
+xr37 rl27 rl28 vss sky130_fd_pr__res_high_po w=1 l=20
+xr38 rl28 rl29 vss sky130_fd_pr__res_high_po w=1 l=20
+xr39 rl29 rl30 vss sky130_fd_pr__res_high_po w=1 l=20
+xr40 rl30 rl31 vss sky130_fd_pr__res_high_po w=1 l=20
+xr41 rl31 rl32 vss sky130_fd_pr__res_high_po w=1 l=20
+xr42 rl32 rl33 vss sky130_fd_pr__res_high_po w=1 l=20
+xr43 rl33 rl34 vss sky130_fd_pr__res_high_po w=1 l=20
+xr44 rl34 rl35 vss sky130_fd_pr__res_high_po w=1 l=20
+xr45 rl35 rl36 vss sky130_fd_pr__res_high_po w=1 l=20
+xr46 rl36 rl37 vss sky130_fd_pr__res_high_po w=1 l=20
+xr47 rl37 rl38 vss sky130_fd_pr__res_high_po w=1 l=20
+xr48 rl38 vss  vss sky130_fd_pr__res_high_po w=1 l=20
+
+* -----------------------------------------------------------------------------
+* gm replica
+* -----------------------------------------------------------------------------
+* 40 uA tail, same 4/2 unit and 4x ratio as the preamp tail
+xmt1 tail nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2 tail nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3 tail nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt4 tail nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pair 32/4 a side, the preamp pair with W and L four times larger
+* Eight 4 um fingers a side keep the finger width of the preamp pair. With
+* 16 um fingers the model bin gave the replica 3% more gm than the pair.
+xrpa dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpb dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpc dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpd dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpe dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpf dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpg dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrph dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrna dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnb dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnc dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnd dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrne dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnf dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrng dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnh dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* -----------------------------------------------------------------------------
+* Drain loads and difference current
+* -----------------------------------------------------------------------------
+* Both drains sit on equal pfet diodes, which keeps them within 40 mV of each
+* other at every corner. A plain mirror load would leave them 0.3 V apart.
+* 400/2, 1.16 V at 20 uA and ss_cold, area for 1.3% sigma on the unit current
+xld dp   dp   vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xln dn   dn   vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcp unit dp   vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+xcn low  dn   vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 ad=116 as=116 pd=800.58 ps=800.58
+
+* low-side copy subtracted at node unit
+* 9/5 sits at the unit diode's gate voltage, so both pfet copies see one drain voltage
+xml low  low  vss vss sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xms unit low  vss vss sky130_fd_pr__nfet_01v8 w=9 l=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* -----------------------------------------------------------------------------
+* Unit diode, K = 69
+* -----------------------------------------------------------------------------
+* 0.5/16 unit, gm/I about 8 at 0.2 uA, about 1% sigma a unit
+xd01 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd02 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd03 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd04 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd05 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd06 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd07 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd08 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd09 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd10 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd11 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd12 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd13 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd14 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd15 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd16 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd17 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd18 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd19 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd20 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd21 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd22 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd23 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd24 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd25 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd26 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd27 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd28 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd29 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd30 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd31 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd32 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd33 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd34 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd35 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd36 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd37 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd38 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd39 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd40 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd41 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd42 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd43 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd44 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd45 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd46 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd47 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd48 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd49 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd50 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd51 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd52 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd53 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd54 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd55 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd56 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd57 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd58 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd59 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd60 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd61 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd62 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd63 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd64 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd65 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd66 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd67 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd68 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xd69 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* -----------------------------------------------------------------------------
+* Steered unit cells
+* -----------------------------------------------------------------------------
+* t high steers the unit to outp, its local inverse tb to outn
+* minimum switches on 0.2 uA, 0.84/0.15 pfet for a balanced inverter
+xu01  s1  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp01 outp t1   s1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn01 outn tb1  s1  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip01 tb1  t1   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin01 tb1  t1   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu02  s2  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp02 outp t2   s2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn02 outn tb2  s2  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip02 tb2  t2   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin02 tb2  t2   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu03  s3  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp03 outp t3   s3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn03 outn tb3  s3  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip03 tb3  t3   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin03 tb3  t3   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu04  s4  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp04 outp t4   s4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn04 outn tb4  s4  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip04 tb4  t4   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin04 tb4  t4   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu05  s5  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp05 outp t5   s5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn05 outn tb5  s5  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip05 tb5  t5   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin05 tb5  t5   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu06  s6  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp06 outp t6   s6  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn06 outn tb6  s6  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip06 tb6  t6   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin06 tb6  t6   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu07  s7  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp07 outp t7   s7  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn07 outn tb7  s7  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip07 tb7  t7   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin07 tb7  t7   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu08  s8  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp08 outp t8   s8  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn08 outn tb8  s8  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip08 tb8  t8   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin08 tb8  t8   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu09  s9  unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp09 outp t9   s9  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn09 outn tb9  s9  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip09 tb9  t9   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin09 tb9  t9   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu10  s10 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp10 outp t10  s10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn10 outn tb10 s10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip10 tb10 t10  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin10 tb10 t10  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu11  s11 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp11 outp t11  s11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn11 outn tb11 s11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip11 tb11 t11  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin11 tb11 t11  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu12  s12 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp12 outp t12  s12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn12 outn tb12 s12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip12 tb12 t12  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin12 tb12 t12  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu13  s13 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp13 outp t13  s13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn13 outn tb13 s13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip13 tb13 t13  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin13 tb13 t13  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu14  s14 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp14 outp t14  s14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn14 outn tb14 s14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip14 tb14 t14  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin14 tb14 t14  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu15  s15 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp15 outp t15  s15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn15 outn tb15 s15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip15 tb15 t15  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin15 tb15 t15  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu16  s16 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp16 outp t16  s16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn16 outn tb16 s16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip16 tb16 t16  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin16 tb16 t16  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu17  s17 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp17 outp t17  s17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn17 outn tb17 s17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip17 tb17 t17  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin17 tb17 t17  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu18  s18 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp18 outp t18  s18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn18 outn tb18 s18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip18 tb18 t18  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin18 tb18 t18  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu19  s19 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp19 outp t19  s19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn19 outn tb19 s19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip19 tb19 t19  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin19 tb19 t19  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu20  s20 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp20 outp t20  s20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn20 outn tb20 s20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip20 tb20 t20  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin20 tb20 t20  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu21  s21 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp21 outp t21  s21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn21 outn tb21 s21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip21 tb21 t21  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin21 tb21 t21  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu22  s22 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp22 outp t22  s22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn22 outn tb22 s22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip22 tb22 t22  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin22 tb22 t22  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu23  s23 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp23 outp t23  s23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn23 outn tb23 s23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip23 tb23 t23  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin23 tb23 t23  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu24  s24 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp24 outp t24  s24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn24 outn tb24 s24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip24 tb24 t24  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin24 tb24 t24  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu25  s25 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp25 outp t25  s25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn25 outn tb25 s25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip25 tb25 t25  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin25 tb25 t25  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu26  s26 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp26 outp t26  s26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn26 outn tb26 s26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip26 tb26 t26  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin26 tb26 t26  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu27  s27 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp27 outp t27  s27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn27 outn tb27 s27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip27 tb27 t27  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin27 tb27 t27  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu28  s28 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp28 outp t28  s28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn28 outn tb28 s28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip28 tb28 t28  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin28 tb28 t28  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu29  s29 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp29 outp t29  s29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn29 outn tb29 s29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip29 tb29 t29  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin29 tb29 t29  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu30  s30 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp30 outp t30  s30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn30 outn tb30 s30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip30 tb30 t30  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin30 tb30 t30  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xu31  s31 unit vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsp31 outp t31  s31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsn31 outn tb31 s31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xip31 tb31 t31  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xin31 tb31 t31  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Half-unit search cell
+* -----------------------------------------------------------------------------
+* Two unit devices in series give 0.93 to 0.97 of half a unit over the corners.
+* search high steers it to outn, which moves the threshold down by half a step.
+xh1   sh   unit hm  vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xh2   hm   unit vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=16   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhn   outn search  sh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhp   outp searchb sh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xhip  searchb search vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xhin  searchb search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* -----------------------------------------------------------------------------
+* Wiring
+* -----------------------------------------------------------------------------
+* estimated wire load, unit gate line along 102 devices
+cwu   unit vss 25f
+* estimated wire load, output buses along 32 cells
+cwp   outp vss 15f
+cwn   outn vss 15f
+.ends

@@ -5,7 +5,8 @@
 * -----------------------------------------------------------------------------
 * Typical trim code
 * -----------------------------------------------------------------------------
-* Code found by the trim bench at tt, schematic, no mismatch sample (seed 1).
+* Code 15 was found by the trim bench at tt, schematic, without mismatch
+* (signoff sim trim --corner tt --samples 0).
 .param trim_code = 15
 
 * -----------------------------------------------------------------------------

@@ -82,7 +82,9 @@ it. Findings P1 to P3 came up while the plan was written.
      - serious as reported
      - No fix. The thin-oxide rule is on Vgs, Vgd and Vds, and an inverted
        channel carries the source potential.
-     - tests/test_device_voltage.py at ff_cold
+     - tests/test_device_voltage.py at ff_cold, whose five cases are
+       listed misses today (booster turn-off and logic at the rail, see
+       signoff/pending)
    * - R9
      - One missing unit in bit 9 leaves the model's SNDR above 57 dB.
      - serious
@@ -176,4 +178,8 @@ with its resolution.
      - Two-phase tracking: the gates sit at vdd from 15.0 and are boosted
        from 15.5, after the plates have followed the input.
      - tests/test_device_voltage.py with plates left by a conversion at
-       midscale and after full-scale steps
+       midscale and after full-scale steps. The switch nfets stay within
+       1.98 V there (1.96 V worst, first cut), while single-phase tracking
+       gave 2.17 V.
+       The cases still miss on the booster's own turn-off and on logic at
+       the rail, and are listed in signoff/pending

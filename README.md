@@ -22,13 +22,53 @@ trim DAC injects at the preamplifier output.
 
 ## 1 Results
 
-The table gives every figure of the specification with the run that made
-it. All transistor figures are from schematic netlists with estimated wire
-loads; nothing is drawn or extracted yet.
+The table gives every row of the specification with the run that made its
+figure. Every transistor figure comes from schematic netlists with estimated
+wire loads, because nothing is drawn or extracted yet, so rows that the
+specification sets on extracted layouts are met on the schematic only.
 
-RESULTS
+| row | figure | limit | result | run |
+|---|---|---|---|---|
+| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.66 mV, worst of 16 samples | trim, tt, schematic, 16 samples |
+| residual_corners | trim.residual_corner_mv | at most 2.3 mV | RESIDUAL_CORNERS | trim, every corner, schematic, 16 samples |
+| trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, schematic, 16 samples |
+| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.54 mV (ss_hot) | trim_sweep, every corner, schematic, 16 samples |
+| trim_reach | trim_sweep.reach_mv | at least 18 mV | 20.9 mV (ss_cold) | trim_sweep, every corner, schematic, 16 samples |
+| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.218 mV rms, estimate from .noise | noise, ss_hot, schematic |
+| converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB | converter, tt, schematic |
+| converter_corners | converter.max_error_lsb | at most 2 LSB | CONVERTER_CORNERS | converter, every corner, schematic |
+| power | converter.power_mw | at most 0.6 mW | 0.296 mW | converter, tt, schematic |
+| model_sndr | model.sndr_db | at least 57 dB | not built | pending |
+| model_agreement | converter.model_diff_lsb | at most 1 LSB | not built | pending |
+| logic_bench, logic_reset | logic.* | 0 | not built | pending |
+| flow_* | flow.* | no violation, no negative slack | not built | pending |
+| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 2.25 mV | trim, tt, schematic, 16 samples |
+| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | RESIDUAL_STRETCH | trim, every corner, schematic, 16 samples |
 
-## 2 Use
+Items not yet met or built stand in signoff/pending, which CI prints, each
+with its reason.
+
+## 2 Trim
+
+The tester shorts the input, asserts trim_search, and searches the five trim
+bits MSB first on comparator decisions (pon_trim/trim.py). A bit is kept
+while the threshold is still below zero, which the decisions show as
+follows.
+
+| signal | level at shorted input when the code is still too small |
+|---|---|
+| latch outp (comparator bench) | 1 |
+| data[9] (converter) | 0, because bottom-plate sampling puts the larger input on the lower top plate |
+| kept code bit | 1 |
+
+A code k sinks k units from the preamplifier's outp, which raises the
+threshold by one step per code. While trim_search is high the half unit
+sinks from outn, and in operation from outp, so the search ends within half
+a step of zero in operation. The residuals that the trim bench prints are
+magnitudes, and offset_mv is signed. The procedure can take the majority of
+an odd number of decisions a bit, which a noisy comparator on silicon needs.
+
+## 3 Use
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with Yosys (with read_slang), ngspice 45 with libngspice,
@@ -46,7 +86,7 @@ configuration in signoff/:
 
     make test
 
-## 3 Layout of the repository
+## 4 Layout of the repository
 
 | path | contents |
 |---|---|

@@ -89,6 +89,10 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 .save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2)
 +     v(data1) v(data0) v(valid) i(vvdd) i(vvref)
 .tran 1n 8250n
+
+* Gear integration, because with the trapezoidal rule and 1 ns steps the
+* latch regenerated the wrong way in a trial at tt (doc/failures).
+.options method=gear
 .csparam supply = {vdd}
 .csparam reference = {vref}
 .csparam in0 = {d0}

@@ -21,8 +21,6 @@ TRIM_TEMP = 27.0
 BRACKET = 0.06
 STEPS = 12
 LINES = " ".join(f"line{i}" for i in range(1, 32))
-PINS = " ".join(f"trim{i}" for i in range(4, -1, -1))
-DECODER_LINES = " ".join(f"line{i}" for i in range(31, 0, -1))
 
 BENCH = """\
 * trim bench
@@ -50,9 +48,8 @@ vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 10n 40n)
 rclock clock_source clock_in 50
 xclock clock_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
-* trim pins through the decoder, search line from a kit buffer
-{pins}
-xdecoder {pin_nets} {decoder_lines} vdd vss trim_decoder
+* thermometer lines through 1 kOhm, search line from a kit buffer
+{lines_in}
 vsearch search_source 0 0
 rsearch search_source search_in 1k
 xsearch search_in vss vss vdd vdd search sky130_fd_sc_hd__buf_1
@@ -66,13 +63,13 @@ class TrimBench:
     def __init__(self, header, netlist, folder, root):
         self.session = Session(folder, "trim.log")
         self.vdd = TRIM_VDD
-        pins = "\n".join(
-            f"vtrim{i} trim{i}_source 0 0\nrtrim{i} trim{i}_source trim{i} 1k"
-            for i in range(4, -1, -1)
+        lines_in = "\n".join(
+            f"vline{i} line{i}_source 0 0\nrline{i} line{i}_source line{i} 1k"
+            for i in range(1, 32)
         )
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
-            pins=pins, pin_nets=PINS, decoder_lines=DECODER_LINES, lines=LINES,
+            lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
         self.session.command(f"option temp={TRIM_TEMP}")
@@ -83,9 +80,11 @@ class TrimBench:
         if not 0 <= code <= trim.LARGEST:
             raise trim.TrimError(f"code {code} out of range")
         self.code = code
-        for i in range(5):
-            level = self.vdd if code >> i & 1 else 0.0
-            self.session.command(f"alter vtrim{i} dc={level}")
+
+        # thermometer code, as the trim decoder gives it
+        for line in range(1, 32):
+            level = self.vdd if line <= code else 0.0
+            self.session.command(f"alter vline{line} dc={level}")
 
     def set_search(self, on):
         self.searching = on

@@ -32,8 +32,8 @@ specification sets on extracted layouts are met on the schematic only.
 | residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.66 mV, worst of 16 samples | trim, tt, schematic, 16 samples |
 | residual_corners | trim.residual_corner_mv | at most 2.3 mV | 2.21 mV (ff_cold, worst of 16 samples) | trim, every corner, schematic, 16 samples |
 | trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, schematic, 16 samples |
-| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.54 mV (ss_hot) | trim_sweep, every corner, schematic, 16 samples |
-| trim_reach | trim_sweep.reach_mv | at least 18 mV | 20.9 mV (ss_cold) | trim_sweep, every corner, schematic, 16 samples |
+| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.54 mV (ff_cold) | trim_sweep, every corner, schematic, 16 samples, CI run |
+| trim_reach | trim_sweep.reach_mv | at least 18 mV | 21.1 mV (ss_cold) | trim_sweep, every corner, schematic, 16 samples, CI run |
 | noise | noise.input_mv_rms | at most 0.45 mV rms | 0.218 mV rms, estimate from .noise | noise, ss_hot, schematic |
 | converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB | converter, tt, schematic |
 | converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, schematic |

@@ -27,7 +27,7 @@ JUNCTION_FORWARD_V = 0.3
 HOLD_S = 100e-12
 
 # booster 29, sample_switch 2 + 22, top_switch 2, cdac_driver 22 each
-EXPECTED_DEVICES = (29 + 24) + (29 + 2) + 11 * 22
+EXPECTED_DEVICES = (30 + 24) + (30 + 2) + 11 * 22
 
 PERIOD_NS = 62.5
 START_NS = 100.0
@@ -390,13 +390,14 @@ CASES_FF = {
 }
 
 
-# Known misses at ff_cold, schematic: the booster turn-off pulls cbot about
-# 0.1 V below vss (xdisch Vgd 2.08 V, xoncn and xoncp 2.08 V), ctop still
-# falls 0.34 V below vdd (xcharge junction), and the switch pfets and
-# driver output pfets see 2.03 V while the plates sit below ground.
+# Known misses at ff_cold, schematic: with the input at 0 V the bottom plates
+# float 30 to 50 mV below ground from the transmission gates' turn-off charge
+# until the drivers take them, so the switch pfets and the driver output pfets
+# see up to 2.03 V; kit-style inverters and driver stacks hold 1 to 20 mV past
+# 1.98 V for 100 ps after an edge. The booster devices stay within 2.00 V.
 TURN_OFF_MISS = pytest.mark.xfail(
-    reason="booster turn-off: xdisch Vgd 2.08 V, xoncn/xoncp 2.08 V, xcharge junction "
-           "+0.34 V; switch pfet Vgs 2.03 V; logic held 1-30 mV past the rails",
+    reason="plates float up to 50 mV below ground between gate turn-off and driver "
+           "enable (switch and driver pfets 2.03 V); logic held 1-20 mV past the rails",
     strict=True)
 
 

@@ -14,9 +14,21 @@ SAR_PORTS  := clk rst_n decision top sample boost enable compare \
 TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
-.PHONY: all logic cdac test pytest signoff converter clean
+.PHONY: all packages logic cdac test pytest signoff converter clean
 
 all: logic
+
+# -----------------------------------------------------------------------------
+# Python packages that the project imports
+# -----------------------------------------------------------------------------
+PACKAGES := build/packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	touch $@
 
 # -----------------------------------------------------------------------------
 # Logic netlists
@@ -38,15 +50,15 @@ build/spice/trim_decoder.spice: build/synth/trim_decoder.v tools/netlist_spice.p
 # -----------------------------------------------------------------------------
 test: pytest signoff
 
-pytest: logic
+pytest: logic $(PACKAGES)
 	$(PYTHON) -m pytest
 
-signoff: logic
+signoff: logic $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-converter: logic
+converter: logic $(PACKAGES)
 	signoff sim signoff/pon_trim.toml converter --corner tt
 
 clean:

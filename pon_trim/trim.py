@@ -14,6 +14,7 @@ threshold by one step per code.  While trim_search is high the half-unit cell
 sinks from outn, which puts the threshold half a step lower than in
 operation, so the search ends within half a step of zero in operation.
 """
+import math
 from dataclasses import dataclass
 
 BITS = 5
@@ -79,6 +80,91 @@ def bisect(decide_at, low, high, steps):
         else:
             low = middle
     return 0.5 * (low + high)
+
+
+def bracketed(decide_at, center, half_width, resolution, widenings):
+    """Threshold found from a bracket placed around an estimate.
+
+    The bracket center +/- half_width is doubled outward, at most widenings
+    times, until the decisions at its ends differ, then halved down to
+    resolution.  A bracket whose low end decides 1 and high end 0 means the
+    decision is read with the wrong sign, which raises.
+    """
+    if not half_width > 0 or not resolution > 0:
+        raise TrimError(f"bracket {half_width} and resolution {resolution} must be positive")
+    low, high = center - half_width, center + half_width
+    at_low, at_high = decide_at(low), decide_at(high)
+    for level in (at_low, at_high):
+        if level not in (0, 1):
+            raise TrimError(f"decision {level!r} is not 0 or 1")
+    if at_low == 1 and at_high == 0:
+        raise TrimError(f"decisions fall from {low} to {high}: the sign is swapped")
+
+    # widen outward, keeping the end already decided
+    width = high - low
+    for _ in range(widenings):
+        if at_low != at_high:
+            break
+        width *= 2
+        if at_low == 1:
+            high, low = low, low - width
+            at_low = decide_at(low)
+            if at_low not in (0, 1):
+                raise TrimError(f"decision {at_low!r} is not 0 or 1")
+        else:
+            low, high = high, high + width
+            at_high = decide_at(high)
+            if at_high not in (0, 1):
+                raise TrimError(f"decision {at_high!r} is not 0 or 1")
+    if at_low == at_high:
+        raise TrimError(f"threshold is not between {low} and {high} after {widenings} widenings")
+
+    # halve down to the resolution
+    steps = 0
+    while high - low > resolution * (1 + 1e-9):
+        middle = 0.5 * (low + high)
+        level = decide_at(middle)
+        if level not in (0, 1):
+            raise TrimError(f"decision {level!r} is not 0 or 1")
+        if level:
+            high = middle
+        else:
+            low = middle
+        steps += 1
+        if steps > 60:
+            raise TrimError("bisection did not reach the resolution")
+    return 0.5 * (low + high)
+
+
+def null_and_gain(output_at, center, delta):
+    """Input at which a linear differential output crosses zero, and its slope.
+
+    output_at(v) returns the differential output at input v.  A first secant
+    from center and center + delta places the null; a second one, delta either
+    side of it, gives the slope at the null and corrects the null.  A slope of
+    the wrong sign raises.
+    """
+    if not delta > 0:
+        raise TrimError(f"delta {delta} must be positive")
+
+    def read(v):
+        value = output_at(v)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"output {value!r} at {v} is not a number")
+        return float(value)
+
+    first, second = read(center), read(center + delta)
+    slope = (second - first) / delta
+    if not slope > 0:
+        raise TrimError(f"output slope {slope:.4g} is not positive")
+    estimate = center - first / slope
+
+    below, above = read(estimate - delta), read(estimate + delta)
+    gain = (above - below) / (2 * delta)
+    if not gain > 0:
+        raise TrimError(f"output slope {gain:.4g} at the null is not positive")
+    null = estimate - 0.5 * (above + below) / gain
+    return null, gain
 
 
 def worst(values):

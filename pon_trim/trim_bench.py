@@ -3,10 +3,11 @@
 # =============================================================================
 """Command bench: searches the trim code on the transistor comparator.
 
-The code is searched and the residual measured at 1.8 V and 27 C, then the
-supply and temperature are moved to the corner's and the residual is
-measured again with the same code, in the same ngspice session and so on
-the same mismatch sample.
+The code is searched at 1.8 V and 27 C, then the supply and temperature are
+moved to the corner's and the residual is measured with the same code, in the
+same ngspice session and so on the same mismatch sample.  Each threshold is
+bisected on latch decisions from a bracket placed at the preamplifier's DC
+null, read with the latch clock low.
 """
 import os
 import sys
@@ -18,9 +19,22 @@ from .spice import SimulationError, bench_inputs
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-BRACKET = 0.06
-STEPS = 12
 LINES = " ".join(f"line{i}" for i in range(1, 32))
+
+# threshold search
+HALF_WIDTH = 0.3e-3
+KNOWN_HALF_WIDTH = 0.08e-3
+SEARCHED_HALF_WIDTH = 0.4e-3
+RESOLUTION = 20e-6
+COARSE_RESOLUTION = 40e-6
+WIDENINGS = 8
+NULL_DELTA = 0.5e-3
+
+# decision timing
+CLOCK_DELAY = 0.2e-9
+FIRST_READ = 2.5e-9
+LAST_READ = 7e-9
+TIME_STEP = 0.02e-9
 
 BENCH = """\
 * trim bench
@@ -44,7 +58,7 @@ ctopp inp 0 9.5p
 ctopn inn 0 9.5p
 
 * clock through a kit buffer, with 100 ps edges at its input
-vclock clock_source 0 pulse(0 {vdd} 1n 100p 100p 10n 40n)
+vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p 10n 40n)
 rclock clock_source clock_in 50
 xclock clock_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -55,6 +69,7 @@ rsearch search_source search_in 1k
 xsearch search_in vss vss vdd vdd search sky130_fd_sc_hd__buf_1
 
 xcmp inp inn clk {lines} search outp outn vref ibias vdd vss comparator
+.save v(outp) v(outn) v(xcmp.pop) v(xcmp.pon) v(xcmp.xlat.sp) v(xcmp.xlat.sn) v(clk)
 .end
 """
 
@@ -63,18 +78,21 @@ class TrimBench:
     def __init__(self, header, netlist, folder, root):
         self.session = Session(folder, "trim.log")
         self.vdd = TRIM_VDD
+        self.temp = TRIM_TEMP
         lines_in = "\n".join(
             f"vline{i} line{i}_source 0 0\nrline{i} line{i}_source line{i} 1k"
             for i in range(1, 32)
         )
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
-            lines_in=lines_in, lines=LINES,
+            delay=CLOCK_DELAY, lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
         self.session.command(f"option temp={TRIM_TEMP}")
         self.code = 0
         self.searching = False
+        self.decisions = 0
+        self.late_reads = 0
 
     def set_code(self, code):
         if not 0 <= code <= trim.LARGEST:
@@ -95,75 +113,155 @@ class TrimBench:
         self.session.command(f"alter vinp dc={vref + differential / 2}")
         self.session.command(f"alter vinn dc={vref - differential / 2}")
 
-    def set_corner(self, vdd, temp):
+    def set_condition(self, vdd, temp):
         self.vdd = vdd
+        self.temp = temp
         self.session.command(f"alter vvdd dc={vdd}")
-        self.session.command(f"alter @vclock[pulse] [ 0 {vdd} 1n 100p 100p 10n 40n ]")
+        self.session.command(
+            f"alter @vclock[pulse] [ 0 {vdd} {CLOCK_DELAY} 100p 100p 10n 40n ]")
         self.session.command(f"option temp={temp}")
         self.set_code(self.code)
         self.set_search(self.searching)
 
     # The largest step stays at 20 ps: at 100 ps the regeneration from the
     # balanced reset state was stepped over and the latch kept a wrong level.
+    def read_latch(self, stop):
+        self.session.command(f"tran {TIME_STEP} {stop}")
+        levels = [self.session.last(name) for name in
+                  ("xcmp.xlat.sp", "xcmp.xlat.sn", "outp", "outn")]
+        self.session.command("destroy all")
+        return levels
+
     def decide(self):
-        """One evaluation from the reset operating point, read 7 ns after the edge."""
-        self.session.command("tran 0.02n 8n")
-        outp = self.session.last("outp")
-        outn = self.session.last("outn")
-        if abs(outp - outn) < 0.5 * self.vdd:
-            raise SimulationError(f"latch undecided: outp {outp:.3f} V, outn {outn:.3f} V")
-        return 1 if outp > outn else 0
+        """One evaluation from the reset operating point.
+
+        The set-reset pair holds whatever state the operating point gave it,
+        so its outputs alone can't tell a decision from a held level.  The
+        decision counts only when the StrongARM outputs sp and sn have split
+        and the set-reset pair agrees with them; the latch is read 2.3 ns after
+        the clock edge, and again at 6.8 ns if it has not settled by then.
+        """
+        self.decisions += 1
+        for stop in (FIRST_READ, LAST_READ):
+            level = settled(*self.read_latch(stop), self.vdd)
+            if level is not None:
+                return level
+            self.late_reads += 1
+        raise SimulationError(f"latch undecided {1e9 * (LAST_READ - CLOCK_DELAY):.1f} ns "
+                              "after the clock edge")
 
     def decide_at(self, differential):
         self.set_input(differential)
         return self.decide()
 
-    def threshold(self):
-        return trim.bisect(self.decide_at, -BRACKET, BRACKET, STEPS)
+    def preamp_output(self, differential):
+        """Differential preamplifier output at DC with the latch clock low."""
+        self.set_input(differential)
+        self.session.command("op")
+        output = self.session.last("xcmp.pop") - self.session.last("xcmp.pon")
+        self.session.command("destroy all")
+        return output
+
+    def null(self, center=0.0):
+        return trim.null_and_gain(self.preamp_output, center, NULL_DELTA)
+
+def settled(sp, sn, outp, outn, vdd):
+    """Latch decision, 1 when inp won, or None until sp, sn and the outputs agree."""
+    for value in (sp, sn, outp, outn):
+        if not -0.1 * vdd < value < 1.1 * vdd:
+            raise SimulationError(f"latch level {value:.4g} V is outside the rails")
+    if abs(sp - sn) < 0.8 * vdd or abs(outp - outn) < 0.8 * vdd:
+        return None
+    strongarm = 1 if sp < sn else 0
+    held = 1 if outp > outn else 0
+    return strongarm if strongarm == held else None
 
 
-def run(header, netlist, folder, root, corner_vdd, corner_temp, votes=1):
+def at_condition(bench, share=None, half_width=HALF_WIDTH, resolution=RESOLUTION):
+    """Preamplifier null and gain, threshold and latch share at the present code.
+
+    The bracket is centred on the null plus the latch share where one is
+    known, and on zero where share is "zero", the searched code having put
+    the threshold within half a step of it.
+    """
+    null, gain = bench.null()
+    if share == "zero":
+        center = 0.0
+    else:
+        center = null + (share or 0.0)
+    threshold = trim.bracketed(bench.decide_at, center, half_width, resolution, WIDENINGS)
+    return {"null": null, "gain": gain, "threshold": threshold, "share": threshold - null}
+
+
+def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1):
     bench = TrimBench(header, netlist, folder, root)
+    typical = corner == "tt"
+    same = corner_vdd == TRIM_VDD and corner_temp == TRIM_TEMP
+    figures = {}
+    notes = []
 
-    # offset before trim, at zero trim current
-    bench.set_code(15)
-    bench.set_search(False)
-    below = bench.threshold()
-    bench.set_code(16)
-    bench.set_search(True)
-    above = bench.threshold()
-    offset = 0.5 * (below + above)
+    # offset before trim, at tt only
+    if typical:
+        bench.set_code(15)
+        bench.set_search(False)
+        below = at_condition(bench)
+        bench.set_code(16)
+        bench.set_search(True)
+        above = at_condition(bench, below["share"], KNOWN_HALF_WIDTH)
+        figures["offset_mv"] = 1e3 * 0.5 * (below["threshold"] + above["threshold"])
 
-    # search at shorted input
+    # search at shorted input, trim condition
     bench.set_input(0.0)
     code = trim.search(bench.decide, bench.set_code, bench.set_search, votes, trim.LATCH)
-    residual = bench.threshold()
+    figures["code"] = code
+
+    # written code at the trim condition; the residual row reads it at tt only
+    if typical:
+        trimmed = at_condition(bench, below["share"], KNOWN_HALF_WIDTH)
+        figures["residual_mv"] = 1e3 * abs(trimmed["threshold"])
+        figures["residual_signed_mv"] = 1e3 * trimmed["threshold"]
+    else:
+        trimmed = at_condition(bench, "zero", SEARCHED_HALF_WIDTH, COARSE_RESOLUTION)
+        notes.append(f"threshold at the trim condition read to {1e6 * COARSE_RESOLUTION:.0f} uV "
+                     "for the latch share alone")
 
     # same code at the corner's supply and temperature
-    bench.set_corner(corner_vdd, corner_temp)
-    residual_corner = bench.threshold()
+    if same:
+        cornered = trimmed
+    else:
+        bench.set_condition(corner_vdd, corner_temp)
+        cornered = at_condition(bench, trimmed["share"])
+    figures["residual_corner_mv"] = 1e3 * abs(cornered["threshold"])
+    figures["residual_corner_signed_mv"] = 1e3 * cornered["threshold"]
+
+    # split of the threshold between preamplifier and latch
+    figures["gain_trim"] = trimmed["gain"]
+    figures["null_trim_mv"] = 1e3 * trimmed["null"]
+    figures["latch_share_trim_mv"] = 1e3 * trimmed["share"]
+    figures["gain_corner"] = cornered["gain"]
+    figures["null_corner_mv"] = 1e3 * cornered["null"]
+    figures["latch_share_corner_mv"] = 1e3 * cornered["share"]
+    figures["decisions"] = bench.decisions
+    figures["late_reads"] = bench.late_reads
     bench.session.flush()
-    return {
-        "offset_mv": 1e3 * offset,
-        "code": code,
-        "residual_mv": 1e3 * abs(residual),
-        "residual_corner_mv": 1e3 * abs(residual_corner),
-        "residual_signed_mv": 1e3 * residual,
-        "residual_corner_signed_mv": 1e3 * residual_corner,
-    }
+    return figures, notes
 
 
 def main():
     try:
         header, netlist, folder = bench_inputs()
+        corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         temp = float(os.environ["SIGNOFF_TEMP"])
         votes = int(os.environ.get("TRIM_VOTES", "1"))
-        figures = run(header, netlist, folder, Path.cwd(), vdd, temp, votes)
+        figures, notes = run(header, netlist, folder, Path.cwd(), corner, vdd, temp, votes)
     except (SimulationError, trim.TrimError, KeyError, ValueError, OSError) as exc:
         print(f"trim bench failed: {exc}", file=sys.stderr)
         return 1
     print("trim searched at 1.8 V and 27 C on latch decisions; residuals are magnitudes")
+    print("latch share = threshold less the preamplifier DC null, both input-referred")
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -165,3 +165,80 @@ def test_bench_without_its_inputs_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert trim_bench.main() == 1
     assert "trim bench failed" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Bracketed threshold and preamplifier null
+# -----------------------------------------------------------------------------
+class Decisions:
+    """Latch decisions about a known threshold, with a count of calls."""
+
+    def __init__(self, threshold, sign=1):
+        self.threshold = threshold
+        self.sign = sign
+        self.calls = 0
+
+    def __call__(self, v):
+        self.calls += 1
+        above = 1 if v > self.threshold else 0
+        return above if self.sign > 0 else 1 - above
+
+
+@pytest.mark.parametrize("threshold", [0.41e-3, -0.17e-3, 2.9e-3, -3.6e-3])
+def test_bracket_finds_a_known_threshold(threshold):
+    decide = Decisions(threshold)
+    found = trim.bracketed(decide, 0.1e-3, 0.3e-3, 20e-6, 8)
+    assert found == pytest.approx(threshold, abs=10e-6)
+
+
+def test_bracket_near_the_estimate_takes_few_decisions():
+    decide = Decisions(0.13e-3)
+    trim.bracketed(decide, 0.0, 0.3e-3, 20e-6, 8)
+    assert decide.calls == 7
+
+
+def test_bracket_with_a_swapped_sign_fails():
+    with pytest.raises(trim.TrimError):
+        trim.bracketed(Decisions(0.1e-3, sign=-1), 0.0, 0.3e-3, 20e-6, 8)
+
+
+def test_bracket_gives_up_after_its_widenings():
+    with pytest.raises(trim.TrimError):
+        trim.bracketed(Decisions(50e-3), 0.0, 0.3e-3, 20e-6, 4)
+    with pytest.raises(trim.TrimError):
+        trim.bracketed(Decisions(-50e-3), 0.0, 0.3e-3, 20e-6, 4)
+
+
+@pytest.mark.parametrize("level", [None, 2, 0.5, "1"])
+def test_bracket_with_a_garbled_decision_fails(level):
+    with pytest.raises(trim.TrimError):
+        trim.bracketed(lambda v: level, 0.0, 0.3e-3, 20e-6, 8)
+
+
+def test_bracket_needs_positive_widths():
+    with pytest.raises(trim.TrimError):
+        trim.bracketed(Decisions(0.0), 0.0, 0.0, 20e-6, 8)
+    with pytest.raises(trim.TrimError):
+        trim.bracketed(Decisions(0.0), 0.0, 0.3e-3, -1.0, 8)
+
+
+def preamp(null, gain, cubic=0.0):
+    return lambda v: gain * (v - null) - cubic * (v - null) ** 3
+
+
+@pytest.mark.parametrize("null, gain", [(1.37e-3, 7.5), (-2.2e-3, 19.0)])
+def test_null_and_gain_of_a_known_preamp(null, gain):
+    found, slope = trim.null_and_gain(preamp(null, gain, cubic=500.0), 0.0, 0.5e-3)
+    assert found == pytest.approx(null, abs=0.2e-6)
+    assert slope == pytest.approx(gain, rel=1e-3)
+
+
+def test_null_of_an_inverted_preamp_fails():
+    with pytest.raises(trim.TrimError):
+        trim.null_and_gain(preamp(0.4e-3, -7.5), 0.0, 0.5e-3)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "0.1"])
+def test_null_with_a_garbled_output_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.null_and_gain(lambda v: value, 0.0, 0.5e-3)

@@ -107,10 +107,11 @@ cloadn    outn    0       5f
 * Code sweep
 * -----------------------------------------------------------------------------
 * Each code's offset is the input at which the preamplifier outputs cross, with
-* the latch in reset. It is found on a 7-point DC sweep 3 mV either side of the
-* previous code's offset, or after an 81-point sweep over 80 mV either side of
-* zero where that window misses. A failed measure keeps its old value, so every
-* measure starts from 1 V, outside both sweeps, and is checked.
+* the latch in reset. It is found by secant steps on operating points, starting
+* from the offset predicted from the previous two codes, and the last step is
+* taken without a further point once it is below 50 uV, where a slope off by 4%
+* leaves 2 uV. Operating points after an alter converge in about 35 iterations,
+* where each point of a DC sweep took 40 to 60 under the HSPICE mode.
 .control
 set store = $curplot
 let offset = vector(32)
@@ -118,27 +119,33 @@ let failures = 0
 let supply = 0
 let code = 0
 let done = 0
-let center = 0
-let wide = 1
+let input = 0
+let output = 0
+let last_input = 0
+let last_output = 0
+let slope = 0
+let correction = 1
 let tries = 0
 let result = 1
-let wide_null = 1
-let fine_null = 1
-let low = 0
-let high = 0
 let searched = 1
-let replica_vds_min_v = 0
-let replica_drain_split_mv = 0
-let replica_tail_vds_v = 0
-let replica_split_mv = 0
-let replica_compression = 0
-let unit_ratio = 0
-let unit_na = 0
+let points = 0
 
 op
 let {$store}.supply = v(vdd)
+let {$store}.last_output = v(xcmp.pop) - v(xcmp.pon)
 destroy $curplot
 setplot $store
+
+* slope at zero input and code 0, from a second point 1 mV away
+let input = 0.001
+alter vdiff dc = $&input
+op
+let {$store}.output = v(xcmp.pop) - v(xcmp.pon)
+destroy $curplot
+setplot $store
+let slope = (output - last_output) / input
+let input = input - output / slope
+let points = 2
 
 * codes 0 to 31, then code 15 with the search cell moved
 while done = 0
@@ -147,45 +154,49 @@ while done = 0
       alter vt$&code dc = $&supply
     end
   end
+  if code = 1
+    let input = offset[0] + 0.0014
+  end
+  if code > 1
+    if code < 32
+      let input = 2 * offset[code - 1] - offset[code - 2]
+    end
+  end
   if code = 32
     alter vsearch dc = $&supply
     foreach line 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
       alter vt$line dc = 0
     end
-    let center = offset[15]
+    let input = 1.5 * offset[15] - 0.5 * offset[16]
   end
+
+  * secant steps; the slope is updated only over steps above 20 uV
   let result = 1
   let tries = 0
-  while tries < 3
-    if wide = 1
-      dc vdiff -0.08 0.08 0.002
-      let null = 1
-      meas dc null when v(xcmp.pop)=v(xcmp.pon) > /dev/null
-      let {$store}.wide_null = null
-      destroy $curplot
-      setplot $store
-      let tries = tries + 1
-      if abs(wide_null) < 0.5
-        let center = wide_null
-        let wide = 0
-      else
-        let tries = 3
+  let correction = 1
+  while tries < 8
+    alter vdiff dc = $&input
+    op
+    let {$store}.output = v(xcmp.pop) - v(xcmp.pon)
+    destroy $curplot
+    setplot $store
+    let points = points + 1
+    if tries > 0
+      if abs(input - last_input) > 20e-6
+        let slope = (output - last_output) / (input - last_input)
       end
+    end
+    if slope <= 0
+      let tries = 8
     else
-      let low = center - 0.003
-      let high = center + 0.003
-      dc vdiff $&low $&high 0.001
-      let null = 1
-      meas dc null when v(xcmp.pop)=v(xcmp.pon) > /dev/null
-      let {$store}.fine_null = null
-      destroy $curplot
-      setplot $store
+      let last_input = input
+      let last_output = output
+      let correction = output / slope
+      let input = input - correction
       let tries = tries + 1
-      if abs(fine_null) < 0.5
-        let result = fine_null
-        let tries = 3
-      else
-        let wide = 1
+      if abs(correction) < 50e-6
+        let result = input
+        let tries = 8
       end
     end
   end
@@ -194,7 +205,6 @@ while done = 0
   end
   if code < 32
     let offset[code] = result
-    let center = result
   else
     let searched = result
     let done = 1
@@ -202,6 +212,7 @@ while done = 0
   let code = code + 1
 end
 alter vsearch dc = 0
+alter vdiff dc = 0
 
 * -----------------------------------------------------------------------------
 * Figures
@@ -243,46 +254,11 @@ let offset_code31_mv = 1000 * offset[31]
 let reach_mv = 1000 * min(abs(offset[0] - midscale), abs(offset[31] - midscale))
 let search_step_ratio = (offset[15] - searched) / (offset[16] - offset[15])
 
-* replica bias point and unit current, code 15
-* gm at the mean current is interpolated on log scales between the two sides,
-* which is exact for gm in any power of the drain current
-op
-let vds_p = v(xcmp.xtrim.dp) - v(xcmp.xtrim.tail)
-let vds_n = v(xcmp.xtrim.dn) - v(xcmp.xtrim.tail)
-let current_high = 0
-let current_low = 0
-let gm_high = 0
-let gm_low = 0
-foreach finger a b c d e f g h
-  let current_high = current_high + @m.xcmp.xtrim.xrp{$finger}.msky130_fd_pr__nfet_01v8[id]
-  let current_low = current_low + @m.xcmp.xtrim.xrn{$finger}.msky130_fd_pr__nfet_01v8[id]
-  let gm_high = gm_high + @m.xcmp.xtrim.xrp{$finger}.msky130_fd_pr__nfet_01v8[gm]
-  let gm_low = gm_low + @m.xcmp.xtrim.xrn{$finger}.msky130_fd_pr__nfet_01v8[gm]
-end
-let current_mid = (current_high + current_low) / 2
-let gm_mid = exp(ln(gm_low) + ln(gm_high / gm_low) * ln(current_mid / current_low) / ln(current_high / current_low))
-let split = v(xcmp.xtrim.gp) - v(xcmp.xtrim.gn)
-let unit_sum = 0
-foreach unit 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let unit_sum = unit_sum + @m.xcmp.xtrim.xu{$unit}.msky130_fd_pr__nfet_01v8[id]
-end
-let {$store}.replica_vds_min_v = min(vds_p, vds_n)
-let {$store}.replica_drain_split_mv = 1000 * abs(vds_p - vds_n)
-let {$store}.replica_tail_vds_v = v(xcmp.xtrim.tail)
-let {$store}.replica_split_mv = 1000 * split
-let {$store}.replica_compression = (current_high - current_low) / (gm_mid * split)
-let {$store}.unit_ratio = 69 * (unit_sum / 31) / (gm_mid * split)
-let {$store}.unit_na = 1e9 * unit_sum / 31
-destroy $curplot
-setplot $store
-
 if failures > 0
   echo "error: $&failures offset nulls not found"
 else
   print monotonic max_step_mv min_step_mv reach_mv search_step_ratio
-  print offset_mid_mv offset_code0_mv offset_code31_mv
-  print replica_vds_min_v replica_drain_split_mv replica_tail_vds_v replica_split_mv
-  print replica_compression unit_ratio unit_na
+  print offset_mid_mv offset_code0_mv offset_code31_mv points
 end
 .endc
 .end

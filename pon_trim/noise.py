@@ -154,3 +154,34 @@ def shortest(times):
 def integration_bandwidth(time):
     """Noise bandwidth of an integrator over time, 1 / (2 T)."""
     return 1.0 / (2.0 * shortest([time]))
+
+
+# -----------------------------------------------------------------------------
+# Inner-net biases
+# -----------------------------------------------------------------------------
+MIN_DRIVE = 1e-9
+
+
+def between_rails(name, level, vdd):
+    """A bias set on or read from an inner net, strictly inside 0 to vdd."""
+    if not isinstance(level, (int, float)) or not math.isfinite(level):
+        raise NoiseError(f"{name} = {level!r} is not a number")
+    if not 0.0 < level < vdd:
+        raise NoiseError(f"{name} = {level:.4g} V is not between the rails 0 and {vdd:g} V")
+    return level
+
+
+def driven(name, level, vdd, current, moved):
+    """A net held by a source, which must carry more current when stepped.
+
+    A net that is not in the circuit becomes a new node with nothing but the
+    source on it, so stepping the source moves no current.
+    """
+    between_rails(name, level, vdd)
+    for value in (current, moved):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NoiseError(f"current of the source on {name} is {value!r}")
+    if abs(moved - current) < MIN_DRIVE:
+        raise NoiseError(f"stepping {name} moved {abs(moved - current):.3g} A: "
+                         "the net is not in the circuit")
+    return level

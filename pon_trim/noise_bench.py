@@ -36,6 +36,7 @@ POLE_SPAN = 10
 INPUT_STEP = 0.1e-3
 SOURCE_OHMS = 40e3
 TRIM_CODE = 15
+DRIVE_STEP = 0.01
 
 
 def title_and_includes(title, header, netlist, root, comparator=False):
@@ -108,7 +109,12 @@ ivt    dvt  0     1.333u
 op
 let trip_v = v(xl.sp)
 let pfet_vt_v = v(vdd) - v(dvt)
-print trip_v pfet_vt_v
+let short_a = i(vshort)
+print trip_v pfet_vt_v short_a
+alter vshort dc = {DRIVE_STEP:g}
+op
+let short_b = i(vshort)
+print short_b
 .endc
 .end
 """
@@ -157,6 +163,27 @@ print a_drain_v b_drain_v
 """
 
 
+HELD = ("sp", "sn", "xp", "xn")
+
+
+def drive_checks(trip, drain):
+    """Control lines that read each held net's source current, then step it."""
+    lines = []
+    for net in HELD:
+        level = trip if net.startswith("s") else drain
+        lines += [
+            "op",
+            f"let drive_{net}_a = i(v{net})",
+            f"print drive_{net}_a",
+            f"alter v{net} dc = {level + DRIVE_STEP:.6g}",
+            "op",
+            f"let drive_{net}_b = i(v{net})",
+            f"print drive_{net}_b",
+            f"alter v{net} dc = {level:.6g}",
+        ]
+    return "\n".join(lines)
+
+
 def latch_noise_deck(header, netlist, root, common_mode, trip, drain):
     """Latch input-referred noise with its inner nodes held at the evaluation bias."""
     return title_and_includes("noise bench: latch noise", header, netlist, root) + f"""
@@ -181,6 +208,9 @@ hxn    sensen 0   vxn 1k
 noise v(sensep, sensen) vin dec {POINTS} {F_LOW:g} {F_HIGH:g}
 setplot noise1
 wrdata latch_noise.txt inoise_spectrum
+
+* plots are numbered in order, so the checks come after the noise run
+{drive_checks(trip, drain)}
 .endc
 .end
 """
@@ -204,7 +234,7 @@ def run(header, netlist, folder, root):
 
     # preamplifier
     log = spice.batch(preamp_deck(header, netlist, root), folder, "preamp")
-    common_mode = spice.figure(log, "out_cm_v")
+    common_mode = noise.between_rails("preamplifier output", spice.figure(log, "out_cm_v"), vdd)
     freqs, gains = noise.read_columns(folder / "preamp_gain.txt")
     gain = gains[0]
     pole = noise.pole_frequency(freqs, gains)
@@ -214,7 +244,8 @@ def run(header, netlist, folder, root):
 
     # latch trip point and integration time
     log = spice.batch(trip_deck(header, netlist, root, common_mode), folder, "trip")
-    trip = spice.figure(log, "trip_v")
+    trip = noise.driven("sp and sn tied", spice.figure(log, "trip_v"), vdd,
+                        spice.figure(log, "short_a"), spice.figure(log, "short_b"))
     threshold = spice.figure(log, "pfet_vt_v")
     level = vdd - threshold
     log = spice.batch(integration_deck(header, netlist, root, common_mode, level, vdd),
@@ -223,11 +254,15 @@ def run(header, netlist, folder, root):
     times = {"a": spice.figure(log, "a_end_s") - edge, "b": spice.figure(log, "b_end_s") - edge}
     integration = noise.shortest(times.values())
     side = "a" if times["a"] == integration else "b"
-    drain = spice.figure(log, f"{side}_drain_v")
+    drain = noise.between_rails("xp and xn", spice.figure(log, f"{side}_drain_v"), vdd)
 
-    # latch noise
-    spice.batch(latch_noise_deck(header, netlist, root, common_mode, trip, drain),
-                folder, "latch")
+    # latch noise, after each held net is seen to be in the circuit
+    log = spice.batch(latch_noise_deck(header, netlist, root, common_mode, trip, drain),
+                      folder, "latch")
+    for net in HELD:
+        level = trip if net.startswith("s") else drain
+        noise.driven(net, level, vdd, spice.figure(log, f"drive_{net}_a"),
+                     spice.figure(log, f"drive_{net}_b"))
     freqs, density = noise.read_columns(folder / "latch_noise.txt")
     latch_own = noise.band_rms(freqs, density, F_LOW,
                                noise.integration_bandwidth(integration))

@@ -179,3 +179,46 @@ def test_res_high_po_makes_4ktr(tmp_path):
     freqs, density = noise.read_columns(tmp_path / "spectrum.txt")
     power = noise.band_power(freqs, density, 1e3, 1e5)
     assert power == pytest.approx(4 * BOLTZMANN * KELVIN_27C * resistance * (1e5 - 1e3), rel=0.02)
+
+
+# -----------------------------------------------------------------------------
+# Inner-net biases
+# -----------------------------------------------------------------------------
+def test_bias_between_the_rails_passes():
+    assert noise.between_rails("xp", 0.93, 1.62) == 0.93
+
+
+@pytest.mark.parametrize("level", [0.0, -0.02, 1.62, 1.7, float("nan"), None, "0.9"])
+def test_bias_on_or_past_a_rail_or_garbled_fails(level):
+    with pytest.raises(noise.NoiseError):
+        noise.between_rails("xp", level, 1.62)
+
+
+def test_driven_net_that_carries_current_passes():
+    assert noise.driven("sp", 0.81, 1.62, 2.0e-6, 2.4e-6) == 0.81
+    assert noise.driven("sp", 0.81, 1.62, 2.4e-6, 2.0e-6) == 0.81
+
+
+def test_driven_net_that_moves_no_current_fails():
+    # a source on a new floating node carries only the gmin current
+    with pytest.raises(noise.NoiseError):
+        noise.driven("sp", 0.81, 1.62, 1e-15, 1.1e-14)
+
+
+@pytest.mark.parametrize("current", [None, float("nan"), "2e-6"])
+def test_driven_net_with_a_garbled_current_fails(current):
+    with pytest.raises(noise.NoiseError):
+        noise.driven("sp", 0.81, 1.62, current, 2.0e-6)
+
+
+def test_driven_net_outside_the_rails_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.driven("sp", 1.9, 1.62, 2.0e-6, 2.4e-6)
+
+
+def test_latch_noise_deck_steps_every_held_net():
+    deck = noise_bench.latch_noise_deck("h.spice", "n.spice", Path("."), 0.9, 0.8, 0.5)
+    for net in noise_bench.HELD:
+        assert f"let drive_{net}_a = i(v{net})" in deck
+        assert f"let drive_{net}_b = i(v{net})" in deck
+    assert "@m" not in deck

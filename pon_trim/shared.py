@@ -53,6 +53,10 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
         os.environ["SPICE_USERINIT_DIR"] = str(self.folder)
+
+        # The library does not read .spiceinit, and its device loops ran on two
+        # OpenMP threads, so the thread count is set before it loads as well.
+        os.environ["OMP_NUM_THREADS"] = "1"
         self.log_path = self.folder / log_name
         self.lines = []
         self.errors = []
@@ -71,6 +75,8 @@ class Session:
         self._running = RUNNING(lambda *_: 0)
         self.lib.ngSpice_Init(self._output, self._status, self._exit, None, None,
                               self._running, None)
+        self.command("set num_threads=1")
+        self.command("set ngbehavior=hsa")
 
     def _on_output(self, text, _ident, _user):
         line = text.decode(errors="replace")

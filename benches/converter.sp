@@ -1,4 +1,10 @@
 * pon-trim whole converter at 1 MS/s, DC inputs, transistors and kit-cell logic
+* =============================================================================
+* converter.sp   whole converter from reset, up to three DC inputs a run
+* =============================================================================
+* The converter bench (pon_trim/converter.py) runs this deck once for each
+* group of DC inputs, after its own lines that set d0 to d2, conversions and
+* power.
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/pon_trim_adc.spice
 
@@ -43,26 +49,17 @@ rsrch  search_s trim_search 1k
 * -----------------------------------------------------------------------------
 * Differential input through 1 kOhm
 * -----------------------------------------------------------------------------
-* Conversion n samples at 500 + 1000 n ns; input k changes at 600 + 1000 k ns,
+* Conversion n samples at 500 + 1000 n ns. The first one after reset is not
+* read; conversion k + 1 holds input k, which arrives at 600 + 1000 k ns,
 * after the gates of conversion k have opened, with 1 ns edges.
-.param d0 =  0.005  d1 = -0.005  d2 =  0.0    d3 =  0.3
-.param d4 = -1.19   d5 =  1.19   d6 =  0.6
 vinp inp_source 0 pwl(
 + 0 {vcm + d0 / 2}
 + 1600n {vcm + d0 / 2} 1601n {vcm + d1 / 2}
-+ 2600n {vcm + d1 / 2} 2601n {vcm + d2 / 2}
-+ 3600n {vcm + d2 / 2} 3601n {vcm + d3 / 2}
-+ 4600n {vcm + d3 / 2} 4601n {vcm + d4 / 2}
-+ 5600n {vcm + d4 / 2} 5601n {vcm + d5 / 2}
-+ 6600n {vcm + d5 / 2} 6601n {vcm + d6 / 2} )
++ 2600n {vcm + d1 / 2} 2601n {vcm + d2 / 2} )
 vinn inn_source 0 pwl(
 + 0 {vcm - d0 / 2}
 + 1600n {vcm - d0 / 2} 1601n {vcm - d1 / 2}
-+ 2600n {vcm - d1 / 2} 2601n {vcm - d2 / 2}
-+ 3600n {vcm - d2 / 2} 3601n {vcm - d3 / 2}
-+ 4600n {vcm - d3 / 2} 4601n {vcm - d4 / 2}
-+ 5600n {vcm - d4 / 2} 5601n {vcm - d5 / 2}
-+ 6600n {vcm - d5 / 2} 6601n {vcm - d6 / 2} )
++ 2600n {vcm - d1 / 2} 2601n {vcm - d2 / 2} )
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -84,54 +81,60 @@ xl1 data1 vss vss vdd vdd l1 sky130_fd_sc_hd__inv_1
 xl0 data0 vss vss vdd vdd l0 sky130_fd_sc_hd__inv_1
 xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 
-* Only the read-out nets are kept, because all nets of a 8 us record
-* take gigabytes and slow every later step.
+* Only the read-out nets are kept, because all nets of a long record take
+* gigabytes and slow every later step.
 .save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2)
 +     v(data1) v(data0) v(valid) i(vvdd) i(vvref)
-.tran 1n 8250n
 
 * Gear integration, because with the trapezoidal rule and 1 ns steps the
-* latch regenerated the wrong way in a trial at tt (doc/failures).
-.options method=gear
+* latch regenerated the wrong way in a trial at tt (doc/failures). KLU halves
+* the time of each point against the sparse solver; the deck has no .noise.
+.options method=gear klu
 .csparam supply = {vdd}
 .csparam reference = {vref}
 .csparam in0 = {d0}
 .csparam in1 = {d1}
 .csparam in2 = {d2}
-.csparam in3 = {d3}
-.csparam in4 = {d4}
-.csparam in5 = {d5}
-.csparam in6 = {d6}
+.csparam count = {conversions}
+.csparam power_window = {power}
 
 .control
 set num_threads=1
-run
+
+* record up to the read-out of the last conversion
+let stop = 1250e-9 + count * 1e-6
+tran 1n $&stop
 
 * power over the last two conversions, vdd and vref together
-meas tran ivdd avg i(vvdd) from=6187.5n to=8187.5n
-meas tran ivref avg i(vvref) from=6187.5n to=8187.5n
-let power_mw = -1e3 * (ivdd * supply + ivref * reference)
-print power_mw
+if power_window > 0
+  let from = stop - 2062.5e-9
+  let to = stop - 62.5e-9
+  meas tran ivdd avg i(vvdd) from=$&from to=$&to
+  meas tran ivref avg i(vvref) from=$&from to=$&to
+  let power_mw = -1e3 * (ivdd * supply + ivref * reference)
+  print power_mw
+end
 
-* Conversion k + 1 holds input k; its data is read 30 ns after valid rises
-let inputs = vector(7)
+* conversion k + 1 holds input k; its data is read 30 ns after valid rises
+let inputs = vector(3)
 let inputs[0] = in0
 let inputs[1] = in1
 let inputs[2] = in2
-let inputs[3] = in3
-let inputs[4] = in4
-let inputs[5] = in5
-let inputs[6] = in6
 let k = 0
-while k lt 7
+while k lt count
   let read = 1187.5e-9 + (k + 1) * 1e-6 + 30e-9
   let code = 0
   let weight = 512
   foreach bit 9 8 7 6 5 4 3 2 1 0
+    let level = -1
     meas tran level find v(data$bit) at=$&read
+    if level lt 0
+      echo Error: data$bit not read at conversion $&k
+    end
     let code = code + weight * (level gt supply / 2)
     let weight = weight / 2
   end
+  let strobe = -1
   meas tran strobe find v(valid) at=$&read
   if strobe lt supply / 2
     echo Error: no valid strobe at conversion $&k
@@ -141,5 +144,6 @@ while k lt 7
   echo code_$&k = $&code
   let k = k + 1
 end
+rusage all
 .endc
 .end

@@ -1,8 +1,10 @@
 # =============================================================================
 # converter.py   code errors of the whole-converter bench
 # =============================================================================
-"""Reads the codes that benches/converter.sp printed and prints the worst error.
+"""Command bench: the whole converter on its DC inputs, in parallel runs.
 
+Each group of inputs is converted by one ngspice batch run of
+benches/converter.sp from reset, and the runs go at once, one thread each.
 The ideal code is floor(vin / LSB) + 512, clamped to 0 and 1023, with
 LSB = 2 vref / 1024.  An input within 1e-9 LSB of a threshold counts as above
 it, so that a threshold typed as a decimal lands on its own code.
@@ -11,12 +13,23 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .spice import FIGURE
+from .spice import FIGURE, SimulationError, batch, bench_inputs, figure
 
 CODES = 1024
 TOLERANCE = 1e-9
+
+# DC inputs, chosen for findings R1, R2, R16 and P1
+INPUTS = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
+
+# Every run spends its first conversion leaving reset. The last group
+# measures power over its last two conversions, inputs 5 and 6.
+GROUPS = ((0, 1, 2), (3, 4), (5, 6))
+POWER_GROUP = 2
+JOBS = 3
+RUN_SECONDS = 3600
 
 
 class ConverterError(RuntimeError):
@@ -60,18 +73,65 @@ def errors(pairs, vref):
     return [abs(code - ideal_code(vin, vref)) for vin, code in pairs]
 
 
+def group_deck(template, header, netlist, root, group, power):
+    """The converter deck for one group of inputs, after its title line."""
+    title, _, body = template.partition("\n")
+    values = [INPUTS[index] for index in group]
+    values += [values[-1]] * (3 - len(values))
+    params = " ".join(f"d{slot} = {value:g}" for slot, value in enumerate(values))
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".param {params}",
+        f".param conversions = {len(group)} power = {1 if power else 0}",
+        body.replace("$ROOT", str(root)),
+    ])
+
+
+def group_pairs(log, group):
+    """(vin, code) pairs of one run, each checked against the input it was given."""
+    pairs = read_log(log)
+    if len(pairs) != len(group):
+        raise ConverterError(f"{len(pairs)} conversions read, {len(group)} expected")
+    for (vin, _), index in zip(pairs, group):
+        if abs(vin - INPUTS[index]) > 1e-9:
+            raise ConverterError(f"input {vin} read where {INPUTS[index]} was set")
+    return pairs
+
+
+def run(header, netlist, folder, root, jobs):
+    template = (root / "benches" / "converter.sp").read_text()
+    decks = [group_deck(template, header, netlist, root, group, number == POWER_GROUP)
+             for number, group in enumerate(GROUPS)]
+
+    def simulate(number):
+        return batch(decks[number], folder / f"group{number}", "run", RUN_SECONDS)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        logs = list(pool.map(simulate, range(len(GROUPS))))
+    pairs = []
+    for log, group in zip(logs, GROUPS):
+        pairs += group_pairs(log, group)
+    return pairs, figure(logs[POWER_GROUP], "power_mw")
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, folder = bench_inputs()
         vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-        pairs = read_log((folder / "run.log").read_text())
+        jobs = int(os.environ.get("CONVERTER_JOBS", str(JOBS)))
+        if jobs < 1:
+            raise ConverterError(f"CONVERTER_JOBS = {jobs} is not a count")
+        pairs, power = run(header, netlist, folder, Path.cwd(), jobs)
         worst = errors(pairs, vref)
-    except (KeyError, OSError, ValueError, ConverterError) as exc:
-        print(f"converter post failed: {exc}", file=sys.stderr)
+    except (KeyError, OSError, ValueError, ConverterError, SimulationError) as exc:
+        print(f"converter bench failed: {exc}", file=sys.stderr)
         return 1
     for (vin, code), error in zip(pairs, worst):
         print(f"# vin {vin:+.4f} V  code {code:4d}  ideal {ideal_code(vin, vref):4d}  error {error}")
     print(f"max_error_lsb = {max(worst)}")
+    print(f"power_mw = {power:.6g}")
     return 0
 
 

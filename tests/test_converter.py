@@ -47,8 +47,45 @@ def test_missing_or_garbled_log_fails(text):
         converter.read_log(text)
 
 
-def test_post_without_a_log_fails(monkeypatch, tmp_path):
+def test_groups_hold_every_input_once():
+    held = sorted(index for group in converter.GROUPS for index in group)
+    assert held == list(range(len(converter.INPUTS)))
+    assert all(1 <= len(group) <= 3 for group in converter.GROUPS)
+    # power is read over the last two conversions of its group, inputs 5 and 6
+    assert converter.GROUPS[converter.POWER_GROUP][-2:] == (5, 6)
+
+
+def test_group_deck_sets_its_inputs(tmp_path):
+    template = "* title\n.include $ROOT/spice/comparator.spice\n.end\n"
+    deck = converter.group_deck(template, "h.spice", "n.spice", tmp_path, (3, 4), True)
+    lines = deck.splitlines()
+    assert lines[0] == "* title"
+    assert ".param d0 = 0.3 d1 = -1.19 d2 = -1.19" in lines
+    assert ".param conversions = 2 power = 1" in lines
+    assert f".include {tmp_path}/spice/comparator.spice" in lines
+
+
+def test_group_pairs_match_their_inputs():
+    log = "vin_0 = 0.3\ncode_0 = 640\nvin_1 = -1.19\ncode_1 = 4\n"
+    assert converter.group_pairs(log, (3, 4)) == [(0.3, 640), (-1.19, 4)]
+
+
+@pytest.mark.parametrize("log, group", [
+    ("vin_0 = 0.3\ncode_0 = 640\n", (3, 4)),
+    ("vin_0 = -1.19\ncode_0 = 4\nvin_1 = 0.3\ncode_1 = 640\n", (3, 4)),
+    ("vin_0 = 0.3\ncode_0 = 640\nvin_1 = -1.19\ncode_1 = 4\n", (3,)),
+])
+def test_group_pairs_missing_or_swapped_fail(log, group):
+    with pytest.raises(converter.ConverterError):
+        converter.group_pairs(log, group)
+
+
+def test_bench_without_its_inputs_fails(monkeypatch, tmp_path, capsys):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert converter.main() == 1
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert converter.main() == 1
-    (tmp_path / "run.log").write_text("vin_1 = 0.3\ncode_1 = 639\n")
-    assert converter.main() == 0
+    assert "converter bench failed" in capsys.readouterr().err

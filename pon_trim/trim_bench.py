@@ -165,6 +165,7 @@ class TrimBench:
     def null(self, center=0.0):
         return trim.null_and_gain(self.preamp_output, center, NULL_DELTA)
 
+
 def settled(sp, sn, outp, outn, vdd):
     """Latch decision, 1 when inp won, or None until sp, sn and the outputs agree."""
     for value in (sp, sn, outp, outn):

@@ -242,3 +242,39 @@ def test_null_of_an_inverted_preamp_fails():
 def test_null_with_a_garbled_output_fails(value):
     with pytest.raises(trim.TrimError):
         trim.null_and_gain(lambda v: value, 0.0, 0.5e-3)
+
+
+# -----------------------------------------------------------------------------
+# Latch read-out
+# -----------------------------------------------------------------------------
+def test_settled_latch_gives_its_decision():
+    from pon_trim import trim_bench
+
+    # sp falls when inp wins, and the set-reset pair then holds outp high
+    assert trim_bench.settled(0.02, 1.79, 1.8, 0.0, 1.8) == 1
+    assert trim_bench.settled(1.79, 0.02, 0.0, 1.8, 1.8) == 0
+
+
+def test_held_level_against_the_strongarm_is_no_decision():
+    from pon_trim import trim_bench
+
+    assert trim_bench.settled(0.02, 1.79, 0.0, 1.8, 1.8) is None
+    assert trim_bench.settled(1.79, 0.02, 1.8, 0.0, 1.8) is None
+
+
+def test_unsplit_strongarm_is_no_decision():
+    from pon_trim import trim_bench
+
+    # both StrongARM outputs still high, the pair holding an old level
+    assert trim_bench.settled(1.8, 1.8, 1.8, 0.0, 1.8) is None
+    assert trim_bench.settled(0.9, 0.7, 1.8, 0.0, 1.8) is None
+
+
+@pytest.mark.parametrize("levels", [(2.5, 0.0, 1.8, 0.0), (0.0, 1.8, -0.5, 1.8),
+                                    (float("nan"), 1.8, 1.8, 0.0)])
+def test_latch_level_outside_the_rails_fails(levels):
+    from pon_trim import trim_bench
+    from pon_trim.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        trim_bench.settled(*levels, 1.8)

@@ -1,0 +1,69 @@
+# CI time of the pon-trim benches
+
+A clean-clone CI run of the first cut took 84 to 110 minutes on 8 cores and about 418 CPU minutes. CI must finish within 30 minutes on 8 cores and within 120 minutes on 2, with the comparator and trim DAC extracted, and should take at most about 160 CPU minutes. Every row, corner, sample and check stays. The time comes out of the method of each bench.
+
+## 1 Method
+
+The trim bench bisects each threshold on latch decisions from a bracket placed at the preamplifier's DC null. The null and the preamplifier gain come from four operating points with the latch clock low, read on xcmp.pop and xcmp.pon. The bracket is 0.3 mV either side of the null, or 0.08 mV either side of the null plus the latch share once the share is known at the same supply and temperature, and it is doubled outward only while the decisions at its ends agree. Bisection stops at 20 uV. The offset before trim and the residual at the trim condition are measured at tt alone, where their rows read them, and at tt the corner residual is the same measurement. At the other corners the threshold at the trim condition is read to 40 uV, from a bracket 0.4 mV either side of zero, for the latch share alone. A decision is read 2.3 ns after the clock edge and counts only once sp and sn have split and the set-reset pair agrees with them (doc/failures/trim_decision_held_level.md). Every run prints the preamplifier gain, its null and the latch share at the trim condition and at the corner.
+
+The trim sweep finds each code's offset by secant steps on operating points from the offset predicted by the previous two codes, in place of DC sweeps (doc/failures/trim_sweep_dense_dc.md). It reads no device by name.
+
+The converter bench converts its seven DC inputs in three ngspice batch runs from reset, one thread each, all at once. The split is (+5 mV, -5 mV, 0), (+0.3 V, -1.19 V) and (+1.19 V, +0.6 V), and the last run measures power over its last two conversions as before. Each run spends its first conversion leaving reset, as the single run did, so the three runs simulate 10.75 us where the single run simulated 8.25 us. Subcircuit expansion took 10 to 13 s a run here, so repeating it costs little. KLU replaces the sparse solver and more than pays for the two extra conversions.
+
+## 2 Where the converter's time goes
+
+The table gives the split of one run of the first-cut converter bench at tt (schematic, no mismatch, one run alone on a machine shared with other work), from `rusage all`.
+
+| item | value |
+|---|---|
+| netlist parsing | 4.5 s |
+| subcircuit and parameter expansion | 13.2 s |
+| transient time points, accepted and rejected | 18,195 for 8.25 us |
+| Newton iterations | 69,133 |
+| device evaluation (matrix load) | 738 s |
+| matrix factoring, sparse solver | 352 s |
+| whole run | 1,312 s |
+
+A 700 ns trial of the same deck took 95.9 s with the sparse solver and 45.8 s with KLU, on the same 1,353 time points and 4,773 iterations. A trial with a 2 ns largest step gave the same codes at tt on the first run's inputs with 20% fewer time points and 24% less time, but it is not taken, because a long step let the latch regenerate the wrong way in an earlier trial (doc/failures/latch_regeneration_steps.md) and it has not been checked at the other corners.
+
+The time of a run depends on its inputs and corner. The table gives the three runs at tt, at ss_cold and at ff with 1.62 V and 85 C (schematic, no mismatch), at tt one after another and at the other two two at once. Every run converted within 1 LSB.
+
+| run | inputs | simulated | tt | ss_cold | ff, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| 1 | +5 mV, -5 mV, 0 | 4.25 us | 434 s, 9,285 time points | 462 s, 9,407 time points | 355 s |
+| 2 | +0.3 V, -1.19 V | 3.25 us | 300 s, 7,055 time points | 367 s, 7,244 time points | 255 s |
+| 3 | +1.19 V, +0.6 V, power | 3.25 us | 278 s, 7,020 time points | 305 s, 7,174 time points | 288 s |
+
+The runs took 78 to 113 s a simulated microsecond. Every code matched the single run of the first cut at tt (513, 509, 511, 639, 4, 1019, 767, worst error 1 LSB), and power at tt was 0.293963 mW in both.
+
+## 3 Runs and times
+
+The table gives, for each bench that a row reads, the runs in CI, the time of one run alone and the CPU minutes of all its runs, before (commit c32785b) and after (the commit that adds this file). All runs are schematic, made with `signoff sim signoff/pon_trim.toml BENCH --corner C` or the analog configuration, on this machine while other work ran on it. CPU minutes are runs times the time of one run alone, so they leave out the slowdown under full load.
+
+| bench | runs in CI | one run alone, before | one run alone, after | CPU minutes, before | CPU minutes, after |
+|---|---|---|---|---|---|
+| trim | 4 corners x 16 samples | 57 s and 110 s of CPU (tt), 48 s and 90 s of CPU (ss_hot), 61 decisions | 14 to 17 s (tt, 24 to 28 decisions); 13 to 14 s (ss_cold, ff_cold, 19 to 21 decisions) | 105 | 15 |
+| trim_sweep | 4 corners x 16 samples, and again under the planted trim fault | 12 s (ss_hot, samples 1 and 2) | 4 to 5 s (ss_cold, samples 1 and 2) | 26 | 10 |
+| noise | ss_hot | 6 s | 4 s | 0.1 | 0.1 |
+| converter | 4 corners, three runs a corner | 21.9 min (tt, 1,309 s of CPU) | 7.2 min (tt, longest of three runs, 17 min of CPU in all); 7.7 min (ss_cold, 19 min of CPU in all) | 87 | 72 |
+| preamp (signoff/preamp.toml) | 5 corners | 1 s, stops at an unknown subcircuit | same | 0 | 0 |
+| latch (signoff/latch.toml) | 5 corners | 21 s for all five | same | 0.4 | 0.4 |
+| trim_dac (signoff/trim_dac.toml) | 5 corners | 1 s, its deck is missing | same | 0 | 0 |
+| total | | | | 219 | 97 |
+
+The trim bench of the first cut ran its ngspice library on two threads (doc/failures/trim_session_settings.md), so its CPU minutes count two cores a run. With every run two to three times slower under full load, the longest single run is now a converter run of 15 to 23 minutes, and the 97 CPU minutes alone become about 190 to 290 core-minutes of wall on a busy machine at worst, 24 to 36 minutes on 8 cores and well within 120 minutes on 2, where the load is lighter.
+
+## 4 Time-outs
+
+A bench's `minutes` must be at least three times its slowest run with all cores busy, and runs slow down by a factor of two to three under full load. The table gives the time-outs against the slowest run alone.
+
+| bench | slowest run alone | three times, under full load | minutes |
+|---|---|---|---|
+| trim | 17 s (tt) | 2.6 min | 4 |
+| trim_sweep | 5 s | 0.8 min | default |
+| noise | 6 s | 0.9 min | default |
+| converter | 7.7 min (ss_cold, its longest run) | 69 min | 80 |
+
+## 5 Clean-clone CI
+
+The clean-clone CI time is added here bench by bench after the next full run.

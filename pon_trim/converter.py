@@ -1,5 +1,5 @@
 # =============================================================================
-# converter.py   code errors of the whole-converter bench
+# converter.py   whole-converter bench in parallel runs, code errors
 # =============================================================================
 """Command bench: the whole converter on its DC inputs, in parallel runs.
 

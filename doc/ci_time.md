@@ -24,7 +24,7 @@ The table gives the split of one run of the first-cut converter bench at tt (sch
 | matrix factoring, sparse solver | 352 s |
 | whole run | 1,312 s |
 
-A 700 ns trial of the same deck took 95.9 s with the sparse solver and 45.8 s with KLU, on the same 1,353 time points and 4,773 iterations. A trial with a 2 ns largest step gave the same codes at tt on the first run's inputs with 20% fewer time points and 24% less time, but it is not taken, because a long step let the latch regenerate the wrong way in an earlier trial (doc/failures/latch_regeneration_steps.md) and it has not been checked at the other corners.
+A 700 ns trial of the same deck took 95.9 s with the sparse solver and 45.8 s with KLU, on the same 1,353 time points and 4,773 iterations. A 2 ns largest step was tried on the three runs. It gave the same codes at tt (first run) and at ss_hot (all three) with 20% fewer time points, but it saved only 4 to 14% of the time at ss_hot, where each point took more iterations. The step stays at 1 ns, because a long step let the latch regenerate the wrong way in an earlier trial (doc/failures/latch_regeneration_steps.md).
 
 The time of a run depends on its inputs and corner. The table gives the three runs at tt, at ss_cold and at ff with 1.62 V and 85 C (schematic, no mismatch), at tt one after another and at the other two two at once. Every run converted within 1 LSB.
 

@@ -38,20 +38,22 @@ The runs took 78 to 113 s a simulated microsecond. Every code matched the single
 
 ## 3 Runs and times
 
-The table gives, for each bench that a row reads, the runs in CI, the time of one run alone and the CPU minutes of all its runs, before (commit c32785b) and after (the commit that adds this file). All runs are schematic, made with `signoff sim signoff/pon_trim.toml BENCH --corner C` or the analog configuration, on this machine while other work ran on it. CPU minutes are runs times the time of one run alone, so they leave out the slowdown under full load.
+The table gives, for each bench that a row reads, the runs in CI, the time of one run alone and the CPU minutes of all its runs, before (commit c32785b) and after (commit 04b77f1). All runs are schematic, made with `signoff sim signoff/pon_trim.toml BENCH --corner C` or the analog configuration, on this machine while other work ran on it. CPU minutes are runs times the time of one run alone, so they leave out the slowdown under full load.
 
 | bench | runs in CI | one run alone, before | one run alone, after | CPU minutes, before | CPU minutes, after |
 |---|---|---|---|---|---|
-| trim | 4 corners x 16 samples | 57 s and 110 s of CPU (tt), 48 s and 90 s of CPU (ss_hot), 61 decisions | 14 to 17 s (tt, 24 to 28 decisions); 13 to 14 s (ss_cold, ff_cold, 19 to 21 decisions) | 105 | 15 |
+| trim | 4 corners x 16 samples | 57 s and 110 s of CPU (tt), 48 s and 90 s of CPU (ss_hot), 61 decisions | 14 to 16 s (tt, 24 decisions); 14 to 18 s (ss_hot, ss_cold, ff_cold, samples 1 and 2, 19 to 21 decisions) | 105 | 17 |
 | trim_sweep | 4 corners x 16 samples, and again under the planted trim fault | 12 s (ss_hot, samples 1 and 2) | 4 to 5 s (ss_cold, samples 1 and 2) | 26 | 10 |
 | noise | ss_hot | 6 s | 4 s | 0.1 | 0.1 |
 | converter | 4 corners, three runs a corner | 21.9 min (tt, 1,309 s of CPU) | 7.2 min (tt, longest of three runs, 17 min of CPU in all); 7.7 min (ss_cold, 19 min of CPU in all) | 87 | 72 |
 | preamp (signoff/preamp.toml) | 5 corners | 1 s, stops at an unknown subcircuit | same | 0 | 0 |
 | latch (signoff/latch.toml) | 5 corners | 21 s for all five | same | 0.4 | 0.4 |
 | trim_dac (signoff/trim_dac.toml) | 5 corners | 1 s, its deck is missing | same | 0 | 0 |
-| total | | | | 219 | 97 |
+| total | | | | 219 | 100 |
 
-The trim bench of the first cut ran its ngspice library on two threads (doc/failures/trim_session_settings.md), so its CPU minutes count two cores a run. With every run two to three times slower under full load, the longest single run is now a converter run of 15 to 23 minutes, and the 97 CPU minutes alone become about 190 to 290 core-minutes of wall on a busy machine at worst, 24 to 36 minutes on 8 cores and well within 120 minutes on 2, where the load is lighter.
+The trim bench of the first cut ran its ngspice library on two threads (doc/failures/trim_session_settings.md), so its CPU minutes count two cores a run.
+
+The first cut's 219 CPU minutes alone took 418 in its CI run, a factor of 1.9. At the same factor the benches now take about 190 CPU minutes in CI, above the 160 aimed at, and 8 busy cores need about 24 minutes for them. The factor is likely lower now, because the first cut's trim runs each kept two cores busy. The converter holds 72 of the 100 minutes alone. Its longest run, about 15 minutes under load, is the longest single run in CI, so CI can stay within 30 minutes on 8 cores if the converter starts early. On 2 cores the 100 to 190 CPU minutes take 50 to 95 minutes.
 
 ## 4 Time-outs
 
@@ -59,7 +61,7 @@ A bench's `minutes` must be at least three times its slowest run with all cores 
 
 | bench | slowest run alone | three times, under full load | minutes |
 |---|---|---|---|
-| trim | 17 s (tt) | 2.6 min | 4 |
+| trim | 18 s (ff_cold) | 2.7 min | 4 |
 | trim_sweep | 5 s | 0.8 min | default |
 | noise | 6 s | 0.9 min | default |
 | converter | 7.7 min (ss_cold, its longest run) | 69 min | 80 |

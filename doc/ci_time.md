@@ -24,7 +24,7 @@ The table gives the split of one run of the first-cut converter bench at tt (sch
 | matrix factoring, sparse solver | 352 s |
 | whole run | 1,312 s |
 
-A 700 ns trial of the same deck took 95.9 s with the sparse solver and 45.8 s with KLU, on the same 1,353 time points and 4,773 iterations. A 2 ns largest step was tried on the three runs. It gave the same codes at tt (first run) and at ss_hot (all three) with 20% fewer time points, but it saved only 4 to 14% of the time at ss_hot, where each point took more iterations. The step stays at 1 ns, because a long step let the latch regenerate the wrong way in an earlier trial (doc/failures/latch_regeneration_steps.md).
+A 700 ns trial of the same deck took 95.9 s with the sparse solver and 45.8 s with KLU, on the same 1,353 time points and 4,773 iterations. A 2 ns largest step was tried on the three runs. It gave the same codes at tt and ff_cold (first run) and at ss_hot (all three) with 20% fewer time points, but it saved only 4 to 14% of the time at ss_hot, where each point took more iterations. The step stays at 1 ns, because a long step let the latch regenerate the wrong way in an earlier trial (doc/failures/latch_regeneration_steps.md).
 
 The time of a run depends on its inputs and corner. The table gives the three runs at tt, at ss_cold and at ff with 1.62 V and 85 C (schematic, no mismatch), at tt one after another and at the other two two at once. Every run converted within 1 LSB.
 
@@ -34,7 +34,7 @@ The time of a run depends on its inputs and corner. The table gives the three ru
 | 2 | +0.3 V, -1.19 V | 3.25 us | 300 s, 7,055 time points | 367 s, 7,244 time points | 255 s |
 | 3 | +1.19 V, +0.6 V, power | 3.25 us | 278 s, 7,020 time points | 305 s, 7,174 time points | 288 s |
 
-The runs took 78 to 113 s a simulated microsecond. Every code matched the single run of the first cut at tt (513, 509, 511, 639, 4, 1019, 767, worst error 1 LSB), and power at tt was 0.293963 mW in both.
+The runs took 78 to 113 s a simulated microsecond. At ss_hot they took 360, 283 and 280 s, and the first run at ff_cold 536 s, each two at once, with the same codes as at tt except 510 for -5 mV at ff_cold. Every code matched the single run of the first cut at tt (513, 509, 511, 639, 4, 1019, 767, worst error 1 LSB), and power at tt was 0.293963 mW in both.
 
 ## 3 Runs and times
 
@@ -64,7 +64,7 @@ A bench's `minutes` must be at least three times its slowest run with all cores 
 | trim | 18 s (ff_cold) | 2.7 min | 4 |
 | trim_sweep | 5 s | 0.8 min | default |
 | noise | 6 s | 0.9 min | default |
-| converter | 7.7 min (ss_cold, its longest run) | 69 min | 80 |
+| converter | 8.9 min (ff_cold, its first run, two at once) | 80 min | 90 |
 
 ## 5 Clean-clone CI
 

@@ -49,9 +49,10 @@ rsrch  search_s trim_search 1k
 * -----------------------------------------------------------------------------
 * Differential input through 1 kOhm
 * -----------------------------------------------------------------------------
-* Conversion n samples at 500 + 1000 n ns. The first one after reset is not
-* read; conversion k + 1 holds input k, which arrives at 600 + 1000 k ns,
-* after the gates of conversion k have opened, with 1 ns edges.
+* Conversion n samples at 500 + 1000 n ns. The first one after reset has no
+* valid strobe and is not read; conversion k + 1 holds input k, which arrives
+* at 600 + 1000 k ns, after the gates of conversion k have opened, with 1 ns
+* edges.
 vinp inp_source 0 pwl(
 + 0 {vcm + d0 / 2}
 + 1600n {vcm + d0 / 2} 1601n {vcm + d1 / 2}

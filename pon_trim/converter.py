@@ -24,8 +24,8 @@ TOLERANCE = 1e-9
 # DC inputs, chosen for findings R1, R2, R16 and P1
 INPUTS = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
 
-# Every run spends its first conversion leaving reset. The last group
-# measures power over its last two conversions, inputs 5 and 6.
+# The first conversion of every run, which has no valid strobe, is not read.
+# The last group measures power over its last two conversions, inputs 5 and 6.
 GROUPS = ((0, 1, 2), (3, 4), (5, 6))
 POWER_GROUP = 2
 JOBS = 3

@@ -8,7 +8,7 @@ The trim bench bisects each threshold on latch decisions from a bracket placed a
 
 The trim sweep finds each code's offset by secant steps on operating points from the offset predicted by the previous two codes, in place of DC sweeps (doc/failures/trim_sweep_dense_dc.md). It reads no device by name.
 
-The converter bench converts its seven DC inputs in three ngspice batch runs from reset, one thread each, all at once. The split is (+5 mV, -5 mV, 0), (+0.3 V, -1.19 V) and (+1.19 V, +0.6 V), and the last run measures power over its last two conversions as before. Each run spends its first conversion leaving reset, as the single run did, so the three runs simulate 10.75 us where the single run simulated 8.25 us. Subcircuit expansion took 10 to 13 s a run here, so repeating it costs little. KLU replaces the sparse solver and more than pays for the two extra conversions.
+The converter bench converts its seven DC inputs in three ngspice batch runs from reset, one thread each, all at once. The split is (+5 mV, -5 mV, 0), (+0.3 V, -1.19 V) and (+1.19 V, +0.6 V), and the last run measures power over its last two conversions as before. The logic gives no valid strobe for the first conversion after reset, so each run converts once more than it has inputs, as the single run did, and the three runs simulate 10.75 us where the single run simulated 8.25 us. Subcircuit expansion took 10 to 13 s a run here, so repeating it costs little. KLU replaces the sparse solver and more than pays for the two extra conversions.
 
 ## 2 Where the converter's time goes
 

@@ -34,7 +34,7 @@ The time of a run depends on its inputs and corner. The table gives the three ru
 | 2 | +0.3 V, -1.19 V | 3.25 us | 300 s, 7,055 time points | 367 s, 7,244 time points | 255 s |
 | 3 | +1.19 V, +0.6 V, power | 3.25 us | 278 s, 7,020 time points | 305 s, 7,174 time points | 288 s |
 
-The runs took 78 to 113 s a simulated microsecond. At ss_hot they took 360, 283 and 280 s, and the first run at ff_cold 536 s, each two at once, and every code was within 1 LSB. Every code matched the single run of the first cut at tt (513, 509, 511, 639, 4, 1019, 767, worst error 1 LSB), and power at tt was 0.293963 mW in both.
+The runs took 78 to 113 s a simulated microsecond. At ss_hot they took 371, 285 and 297 s through the bench, and the first run at ff_cold 536 s, each two at once, and every code was within 1 LSB. Every code matched the single run of the first cut at tt (513, 509, 511, 639, 4, 1019, 767, worst error 1 LSB), and power at tt was 0.293963 mW in both.
 
 ## 3 Runs and times
 
@@ -45,7 +45,7 @@ The table gives, for each bench that a row reads, the runs in CI, the time of on
 | trim | 4 corners x 16 samples | 57 s and 110 s of CPU (tt), 48 s and 90 s of CPU (ss_hot), 61 decisions | 14 to 16 s (tt, 24 decisions); 14 to 18 s (ss_hot, ss_cold, ff_cold, samples 1 and 2, 19 to 21 decisions) | 105 | 17 |
 | trim_sweep | 4 corners x 16 samples, and again under the planted trim fault | 12 s (ss_hot, samples 1 and 2) | 4 to 5 s (ss_cold, samples 1 and 2) | 26 | 10 |
 | noise | ss_hot | 6 s | 4 s | 0.1 | 0.1 |
-| converter | 4 corners, three runs a corner | 21.9 min (tt, 1,309 s of CPU) | 7.2 min (tt, longest of three runs, 17 min of CPU in all); 7.7 min (ss_cold, 19 min of CPU in all) | 87 | 72 |
+| converter | 4 corners, three runs a corner | 21.9 min (tt, 1,309 s of CPU) | 7.2 min (tt, longest of three runs, 17 min of CPU in all); 6.2 min (ss_hot, 16 min); 7.7 min (ss_cold, 19 min) | 87 | 72 |
 | preamp (signoff/preamp.toml) | 5 corners | 1 s, stops at an unknown subcircuit | same | 0 | 0 |
 | latch (signoff/latch.toml) | 5 corners | 21 s for all five | same | 0.4 | 0.4 |
 | trim_dac (signoff/trim_dac.toml) | 5 corners | 1 s, its deck is missing | same | 0 | 0 |

@@ -24,14 +24,14 @@ namespace eval lay {
     # ---------------------------------------------------------------------
     # Pitches, um
     # ---------------------------------------------------------------------
-    variable gap          0.60
-    variable track_pitch  0.80
+    variable gap          0.40
+    variable track_pitch  0.70
     variable track_width  0.38
     variable track_space  0.60
     variable stub_width   0.23
     variable column_pitch 0.90
     variable column_width 0.38
-    variable margin       0.80
+    variable margin       0.50
 }
 
 proc lay::snap {value} {

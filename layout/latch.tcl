@@ -18,8 +18,8 @@ lay::row {xm12 xm16 xm21 xm22 {xm26 flip 1} {xm25 flip 1} {xm18 flip 1} {xm14 fl
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------
-lay::columns {inp xp bp setb np vdd sp sn vss outp outn clk tail} {inn xn bn rstb nn vdd sn sp vss outn outp clk tail}
-lay::ties 2 {vss sp sn vss outp outn vss vdd clk tail}
+lay::columns {inp xp bp setb np vss sp vdd sn vss outp outn clk tail} {inn xn bn rstb nn vss sn vdd sp vss outn outp clk tail}
+lay::ties 2 {vss sp vdd sn vss outp outn vss clk tail}
 lay::pairs {{inp inn} {xp xn} {sp sn} {bp bn} {setb rstb} {np nn} {outp outn}}
 lay::labels {sp sn xp xn}
 

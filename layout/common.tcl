@@ -114,8 +114,10 @@ proc lay::device_cell {model w l nf} {
     load $name -force
     box values 0 0 0 0
     if {[string match *res_high_po* $model]} {
-        set width [format %.2f $w]
-        set suffix [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $width]
+        # the narrowest generator at least as wide as the schematic's w
+        foreach {width suffix} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
+            if {$width >= $w - 0.001} break
+        }
         set base sky130_fd_pr__res_high_po_$suffix
         sky130::${base}_draw [dict merge [sky130::${base}_defaults] \
             [dict create w $w l $l m 1 nx 1 guard 1]]
@@ -262,11 +264,12 @@ proc lay::build {output} {
             lassign $entry name options device cell offset
             lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
             set x [snap [expr {$left + $offset - $x1}]]
+            set kind [dict get $device kind]
             if {[dict get $options dummy]} {
                 set rail [expr {$kind eq "pfet" ? "vdd" : "vss"}]
                 foreach key {a b body d g s b} {dict set device $key $rail}
             }
-            lappend placed [list $row_index $cell $x]
+            lappend placed [list $row_index $cell $x $kind]
             set info $cells($cell)
             if {$kind eq "res"} {
                 lassign [lsort -real -index 1 [dict get $info heads]] bottom top
@@ -312,7 +315,8 @@ proc lay::build {output} {
     # columns beside the rows for nets in several channels
     lassign $columns left_nets right_nets
     foreach net [lsort [dict keys $net_channels]] {
-        if {[llength [lsort -unique [dict get $net_channels $net]]] < 2} continue
+        set channels [lsort -unique -integer [dict get $net_channels $net]]
+        if {[llength $channels] < 2 || [one_row $channels]} continue
         if {$net in $left_nets || $net in $right_nets} continue
         lappend right_nets $net
     }
@@ -376,6 +380,22 @@ proc lay::build {output} {
             set high [expr {max($high, [dict get $column_x $net])}]
         }
         dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+
+    # a net on both sides of one row only crosses it in metal3 at a gate
+    set jumpers [dict create]
+    dict for {net channels} $net_channels {
+        set channels [lsort -unique -integer $channels]
+        if {![one_row $channels]} continue
+        if {[dict exists $column_x $net<] || [dict exists $column_x $net>]} continue
+        set bottom [lindex $channels 0]
+        foreach terminal $terminals {
+            lassign $terminal name row side x y
+            if {$name eq $net && $side eq "top"} {dict set jumpers $net $x; break}
+        }
+        set x [dict get $jumpers $net]
+        lassign [dict get $spans [list $bottom $net]] low high
+        dict set spans [list $bottom $net] [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
 
     # tracks, paired halves first, then by left end
@@ -455,19 +475,20 @@ proc lay::build {output} {
     # top cell and devices
     file delete -force $block.mag
     load $block -force
+    set previous {}
     foreach device $placed {
-        lassign $device row cell x
-        box values [snap $x]um [lindex $row_y $row]um [snap $x]um [lindex $row_y $row]um
+        lassign $device row cell x kind
+        set center [lindex $row_y $row]
+        box values [snap $x]um ${center}um [snap $x]um ${center}um
         getcell $cell child 0 0
-    }
-    set row 0
-    foreach row_box $row_boxes {
-        lassign $row_box kind left right low high
-        if {$kind eq "pfet"} {
-            set center [lindex $row_y $row]
-            rect nwell $left [expr {$center + $low}] $right [expr {$center + $high}]
+
+        # one well over neighbouring pfets
+        lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
+        if {$kind eq "pfet" && [lindex $previous 0] == $row && [lindex $previous 1] eq "pfet"} {
+            lassign [lindex $row_boxes $row] row_kind left right low high
+            rect nwell [lindex $previous 2] [expr {$center + $low}] [expr {$x + $x2}] [expr {$center + $high}]
         }
-        incr row
+        set previous [list $row $kind [expr {$x + $x1}]]
     }
 
     # stubs and vias to the tracks
@@ -504,6 +525,12 @@ proc lay::build {output} {
         if {![dict exists $column_x $net]} continue
         via2 [dict get $column_x $net] $ty
         dict lappend column_span $net $ty
+    }
+    dict for {net x} $jumpers {
+        set ys [lmap key [dict keys $track_y [list * $net]] {dict get $track_y $key}]
+        foreach ty $ys {via2 $x $ty}
+        rect metal3 [expr {$x - $column_width / 2}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$x + $column_width / 2}] [tcl::mathfunc::max {*}$ys]
     }
     dict for {net ys} $tie_y {
         set low [dict get $column_x $net<]
@@ -549,6 +576,12 @@ proc lay::build {output} {
         [format %.2f [magic::i2u [expr {$by2 - $by1}]]] um"
     save $block
     gds write $output
+}
+
+# Whether the channels are the two of one row.
+proc lay::one_row {channels} {
+    return [expr {[llength $channels] == 2 && [lindex $channels 0] % 2 == 0 &&
+        [lindex $channels 1] == [lindex $channels 0] + 1}]
 }
 
 # Routed name of a net: its half on the given side, or the net with its column.

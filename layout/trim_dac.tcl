@@ -1,0 +1,115 @@
+# =============================================================================
+# trim_dac.tcl   trim DAC layout: divider, gm replica, mirrors, unit array
+# =============================================================================
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+lay::read_schematic [file join $here .. spice trim_dac.spice] trim_dac
+
+proc names {pattern} {
+    return [lsort -dictionary [lsearch -all -inline -regexp [array names lay::devices] $pattern]]
+}
+
+# -----------------------------------------------------------------------------
+# Replica gate divider, serpentine between dummies
+# -----------------------------------------------------------------------------
+set items [list [list xr01 dummy 1]]
+set flip 0
+foreach name [names {^xr\d+$}] {
+    lappend items [list $name flip $flip]
+    set flip [expr {1 - $flip}]
+}
+lappend items [list xr01 dummy 1]
+lay::row $items
+
+# -----------------------------------------------------------------------------
+# gm replica, ABBA over BAAB with end dummies, then its tail
+# -----------------------------------------------------------------------------
+set plus  [names {^xrp[a-z]$}]
+set minus [names {^xrn[a-z]$}]
+foreach pattern {{0 1 1 0 0 1 1 0} {1 0 0 1 1 0 0 1}} {
+    set items [list [list [lindex $plus 0] dummy 1]]
+    foreach side $pattern {
+        if {$side == 0} {
+            set plus [lassign $plus name]
+        } else {
+            set minus [lassign $minus name]
+        }
+        lappend items $name
+    }
+    lappend items [list [lindex $items 1] dummy 1]
+    lay::row $items
+}
+lay::row [concat [names {^xmt\d$}] xml xms]
+
+# -----------------------------------------------------------------------------
+# Drain diodes and their copies, four parts each, interleaved
+# -----------------------------------------------------------------------------
+foreach order {{xld xln xcp xcn xcn xcp xln xld} {xcp xcn xld xln xln xld xcn xcp}} {
+    lay::row [lmap name $order {list $name parts 4 nf 10}]
+}
+
+# -----------------------------------------------------------------------------
+# Unit array: the 31 steered units and the half cell on a common centroid,
+# with the K unit diodes spread between them
+# -----------------------------------------------------------------------------
+set slices {}
+foreach name [array names lay::devices] {
+    if {[regexp {^x([a-z]+)(\d\d)$} $name -> prefix index] && $prefix ni {r d}} {
+        dict lappend slices [scan $index %d] $name
+    }
+}
+set order {}
+for {set k 1} {$k <= 31} {incr k} {lappend order $k}
+
+set rows 8
+set per_row 4
+set positions {}
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $per_row} {incr c} {
+        set distance [expr {hypot(($r - ($rows - 1) / 2.0) * 3.0, $c - ($per_row - 1) / 2.0)}]
+        lappend positions [list $r $c $distance]
+    }
+}
+set positions [lsort -real -index 2 $positions]
+
+# the half cell takes the centre, then units alternate across it
+array set cell_at {}
+lassign [lindex $positions 0] r c
+set cell_at($r,$c) half
+set index 0
+foreach position [lrange $positions 1 end] {
+    lassign $position r c
+    set cell_at($r,$c) [lindex $order $index]
+    incr index
+}
+
+set diodes [names {^xd\d+$}]
+set per_gap [expr {double([llength $diodes]) / ($rows * ($per_row + 1))}]
+set placed 0.0
+set taken 0
+for {set r 0} {$r < $rows} {incr r} {
+    set items {}
+    for {set c 0} {$c <= $per_row} {incr c} {
+        set placed [expr {$placed + $per_gap}]
+        while {$taken < round($placed) && $taken < [llength $diodes]} {
+            lappend items [lindex $diodes $taken]
+            incr taken
+        }
+        if {$c == $per_row} break
+        set cell $cell_at($r,$c)
+        if {$cell eq "half"} {
+            lappend items {*}[names {^xh[a-z0-9]+$}]
+        } else {
+            lappend items {*}[lsort [dict get $slices $cell]]
+        }
+    }
+    lay::row $items
+}
+
+# -----------------------------------------------------------------------------
+# Routing
+# -----------------------------------------------------------------------------
+lay::columns {vss outp unit gp dp tail low} {vdd outn vref gn dn nbias}
+
+lay::build [lindex $argv end]
+quit -noprompt

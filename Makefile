@@ -34,6 +34,25 @@ build/spice/trim_decoder.spice: build/synth/trim_decoder.v tools/netlist_spice.p
 	$(PYTHON) tools/netlist_spice.py $< $@ --library $(CELL_LIBRARY) --ports "$(TRIM_PORTS)"
 
 # -----------------------------------------------------------------------------
+# Layouts
+# -----------------------------------------------------------------------------
+LAYOUT_CELLS := latch trim_dac preamp
+MAGIC_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
+
+# Magic goes on after a script error, so the GDS itself is the check.
+build/layout/%.gds: layout/%.tcl layout/common.tcl spice/%.spice
+	@mkdir -p build/layout/$*
+	@rm -f $@
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
+	    ../../../layout/$*.tcl ../$*.gds < /dev/null > ../$*.log 2>&1
+	@grep '^layout:' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 test: pytest signoff

@@ -32,6 +32,7 @@ lay::row {{xmd1 dummy 1} xmd1 xmd2 xms1 xms3 xmd3 {xms4 flip 1} {xms2 flip 1}
 # -----------------------------------------------------------------------------
 lay::columns {inp outn nbias vss vdd pbias} {inn outp tail vss vdd}
 lay::pairs {{inp inn} {outn outp}}
+lay::labels {tail pbias}
 
 lay::build [lindex $argv end]
 quit -noprompt

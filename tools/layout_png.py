@@ -8,16 +8,16 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# GDS layer/datatype, fill colour, drawn in this order
+# GDS layer/datatype, colour, KLayout stipple, drawn in this order
 LAYERS = [
-    ((64, 20), 0x9fc5e8, "nwell"),
-    ((65, 20), 0x6aa84f, "diff"),
-    ((65, 44), 0x38761d, "tap"),
-    ((66, 20), 0xcc0000, "poly"),
-    ((67, 20), 0x8e7cc3, "li1"),
-    ((68, 20), 0x3d85c6, "met1"),
-    ((69, 20), 0xe69138, "met2"),
-    ((70, 20), 0x4dd0e1, "met3"),
+    ((64, 20), 0x9fc5e8, 1, "nwell"),
+    ((65, 20), 0x6aa84f, 0, "diff"),
+    ((65, 44), 0x38761d, 0, "tap"),
+    ((66, 20), 0xcc0000, 0, "poly"),
+    ((67, 20), 0x8e7cc3, 1, "li1"),
+    ((68, 20), 0x3d85c6, 0, "met1"),
+    ((69, 20), 0xe69138, 0, "met2"),
+    ((70, 20), 0x4dd0e1, 0, "met3"),
 ]
 
 
@@ -27,14 +27,14 @@ def render(gds, png, width):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     index = view.load_layout(str(gds))
-    for (layer, datatype), colour, name in LAYERS:
+    view.clear_layers()
+    for (layer, datatype), colour, stipple, name in LAYERS:
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@{index + 1}"
         node.name = name
         node.fill_color = colour
         node.frame_color = colour
-        node.dither_pattern = 1
-        node.transparent = True
+        node.dither_pattern = stipple
         view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()

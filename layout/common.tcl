@@ -16,6 +16,7 @@ namespace eval lay {
     variable pairs {}
     variable labels {}
     variable tie_row 0
+    variable spine {{} {}}
     variable tie_order {}
     variable cells
     array set devices {}
@@ -193,6 +194,12 @@ proc lay::pairs {list} {
     variable pairs $list
 }
 
+# Column nets in the spine, a gap at the centre line of every row split by
+# "|", in order outward.
+proc lay::spine {left right} {
+    variable spine [list $left $right]
+}
+
 # Row below which the tie tracks of two-sided nets run, and their order from
 # the bottom. A net may be tied more than once, as a shield.
 proc lay::ties {row order} {
@@ -219,6 +226,7 @@ proc lay::build {output} {
     variable labels
     variable tie_row
     variable tie_order
+    variable spine
     variable gap
     variable track_pitch
     variable track_width
@@ -229,6 +237,13 @@ proc lay::build {output} {
     variable margin
 
     # devices and their terminals, by row
+    lassign $spine spine_left spine_right
+    set spine_count [expr {max([llength $spine_left], [llength $spine_right])}]
+    set spine_half 0
+    if {$spine_count > 0} {
+        set spine_half [expr {$column_pitch / 2 + ($spine_count - 1) * $column_pitch +
+            $column_width / 2 + $margin}]
+    }
     set placed {}
     set terminals {}
     set row_boxes {}
@@ -240,8 +255,13 @@ proc lay::build {output} {
         set low 0
         set high 0
         set kind ""
+        set split -1
         foreach item $items {
             set name [lindex $item 0]
+            if {$name eq "|"} {
+                set split [llength $entries]
+                continue
+            }
             set options [dict merge {flip 0 parts 1 nf 1 dummy 0} [lrange $item 1 end]]
             if {![info exists devices($name)]} {error "$name is not in the schematic"}
             set device $devices($name)
@@ -259,7 +279,25 @@ proc lay::build {output} {
         }
         set width [expr {$width - $gap}]
         set left [snap [expr {-$width / 2.0}]]
-        set half_width [expr {max($half_width, $width / 2.0)}]
+        set right [expr {$left + $width}]
+
+        # a row split at the spine leaves it free between its halves
+        if {$split > 0 && $split < [llength $entries]} {
+            set middle [lindex $entries $split 4]
+            set left [snap [expr {-$spine_half - $middle + $gap}]]
+            set shifted {}
+            set index 0
+            foreach entry $entries {
+                if {$index >= $split} {
+                    lset entry 4 [expr {[lindex $entry 4] + 2 * $spine_half - $gap}]
+                }
+                lappend shifted $entry
+                incr index
+            }
+            set entries $shifted
+            set right [expr {$left + $width + 2 * $spine_half - $gap}]
+        }
+        set half_width [expr {max($half_width, -$left, $right)}]
         foreach entry $entries {
             lassign $entry name options device cell offset
             lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
@@ -301,7 +339,7 @@ proc lay::build {output} {
             if {[dict get $options flip]} {set ring [expr {-$ring}]}
             lappend terminals [list $bulk $row_index ring [expr {$x + $ring}] 0]
         }
-        lappend row_boxes [list $kind [snap $left] [snap [expr {$left + $width}]] $low $high]
+        lappend row_boxes [list $kind [snap $left] [snap $right] $low $high]
         incr row_index
     }
 
@@ -317,10 +355,20 @@ proc lay::build {output} {
     foreach net [lsort [dict keys $net_channels]] {
         set channels [lsort -unique -integer [dict get $net_channels $net]]
         if {[llength $channels] < 2 || [one_row $channels]} continue
-        if {$net in $left_nets || $net in $right_nets} continue
+        if {$net in [concat $left_nets $right_nets $spine_left $spine_right]} continue
         lappend right_nets $net
     }
     set column_x [dict create]
+    set count 0
+    foreach net $spine_left {
+        dict set column_x $net< [snap [expr {-$column_pitch / 2 - $column_pitch * $count}]]
+        incr count
+    }
+    set count 0
+    foreach net $spine_right {
+        dict set column_x $net> [snap [expr {$column_pitch / 2 + $column_pitch * $count}]]
+        incr count
+    }
     set count 0
     foreach net $left_nets {
         if {![dict exists $net_channels $net]} continue
@@ -337,8 +385,10 @@ proc lay::build {output} {
     # A net with a column on each side is routed as two halves, each to its
     # own side, and the halves are joined on a tie track below the rows.
     set ties {}
-    foreach net $left_nets {
-        if {$net in $right_nets && [dict exists $net_channels $net]} {lappend ties $net}
+    foreach net [concat $left_nets $spine_left] {
+        if {$net in [concat $right_nets $spine_right] && [dict exists $net_channels $net]} {
+            lappend ties $net
+        }
     }
     set routed {}
     foreach terminal $terminals {

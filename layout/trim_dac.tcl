@@ -9,6 +9,20 @@ proc names {pattern} {
     return [lsort -dictionary [lsearch -all -inline -regexp [array names lay::devices] $pattern]]
 }
 
+# Instances in the order of their roles, the others after them.
+proc by_role {instances roles} {
+    set ordered {}
+    foreach role $roles {
+        foreach name $instances {
+            if {[regexp "^x${role}\\d*$" $name]} {lappend ordered $name}
+        }
+    }
+    foreach name [lsort $instances] {
+        if {$name ni $ordered} {lappend ordered $name}
+    }
+    return $ordered
+}
+
 # -----------------------------------------------------------------------------
 # Replica gate divider, serpentine between dummies
 # -----------------------------------------------------------------------------
@@ -98,9 +112,9 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$c == $per_row} break
         set cell $cell_at($r,$c)
         if {$cell eq "half"} {
-            lappend items {*}[names {^xh[a-z0-9]+$}]
+            lappend items {*}[by_role [names {^xh[a-z0-9]+$}] {h1 h2 hn hp hin hip}]
         } else {
-            lappend items {*}[lsort [dict get $slices $cell]]
+            lappend items {*}[by_role [dict get $slices $cell] {u sp sn in ip}]
         }
     }
     lay::row $items

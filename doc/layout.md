@@ -1,0 +1,84 @@
+# pon-trim layouts
+
+The comparator's three leaf blocks, preamp, latch and trim_dac, are drawn by
+short Magic Tcl scripts in layout/ from the kit's device generators
+(sky130::*_draw). Each script reads its block's schematic in spice/, so the
+layout takes every device size and every connection from the netlist that
+sign-off compares it with. `make layout` writes build/layout/NAME.gds, which
+signoff/NAME.toml judges with DRC, LVS, extraction and the block's bench.
+
+## 1 Blocks
+
+The table gives the drawn size of each block and its area as signoff reports
+it (CELL.area_um2).
+
+| block | script | size (um) | area (um2) | picture |
+|---|---|---|---|---|
+| latch | layout/latch.tcl | 40.96 x 57.14 | 2340.5 | doc/layout/latch.png |
+| preamp | layout/preamp.tcl | 57.06 x 86.54 | 4938 | doc/layout/preamp.png |
+| trim_dac | layout/trim_dac.tcl | 308.10 x 185.25 | 57075 | doc/layout/trim_dac.png |
+
+## 2 Construction
+
+Every device is a generator instance with its own guard ring, an nfet or
+resistor ring on vss and a pfet ring in its n-well on vdd, so each block ties
+its wells and the substrate inside itself and has one substrate ground. A
+schematic device may be drawn as several equal parts in parallel, and a dummy
+is a copy of a neighbour with every terminal on its rail, which LVS drops.
+
+Devices are placed in rows centred on the block's vertical centre line. Gates
+are brought up and sources, drains and rings down in metal1 to metal2 tracks
+in the channel beside the row. A net that reaches several channels gets a
+metal3 column, either outside the rows or in the spine, a gap kept free on the
+centre line of every row. A net on one row's two sides crosses that row in
+metal3 at one of its gates. A net with a column on each side of the centre
+line is routed as two mirrored halves, which are joined by a tie track below a
+chosen row. Differential nets are given mirrored tracks, so the wiring of each
+half of a symmetric block is the mirror image of the other.
+
+## 3 Placement and matching
+
+The preamplifier's input pair is four 4/1 fingers in the order ABBA with a
+dummy at each end, and its loads are the eight 1.41 x 38 um res_high_po
+segments in the order ABBAABBA with a dummy resistor at each end, each chain
+drawn in series up and down the row. The tail mirror is placed around its bias
+diode, and the trim return sources between their bias diodes. The trim DAC's
+replica pair is two rows of eight 4/4 fingers, ABBAABBA over BAABBAAB, with a
+dummy at each row end, and its four 400/2 pfets are drawn as four parts each,
+interleaved in two rows. The 31 steered units and the half-unit search cell
+occupy a common-centroid grid of eight rows of four: the search cell takes the
+centre and the units follow outwards in thermometer order, alternating across
+it, with the 69 unit diodes spread evenly between them. The latch is mirrored
+about its centre line. Its input pair, cross-coupled pair and precharge
+devices face their mirrors, sp, sn, xp and xn have mirrored columns in the
+spine, and the halves of sp and sn are tied between rails. The set-reset pair
+sits in the bottom rows, away from sp and sn.
+
+## 4 Ports and probes
+
+Every port is labelled on metal2 in the top cell. The inner nets that a bench
+drives or reads are labelled as well, as listed below.
+
+| block | labelled inner nets | bench |
+|---|---|---|
+| latch | sp, sn, xp, xn | noise |
+| preamp | tail, pbias | preamp |
+| trim_dac | none | |
+
+## 5 Sign-off
+
+The table gives the result of `signoff run signoff/NAME.toml -j 2` on each
+block, with the figure of its row on the extracted netlist.
+
+| block | drc | lvs | pex | row | figure (extracted, no mismatch) |
+|---|---|---|---|---|---|
+| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.80 (tt), 4.72 (ss_hot), 13.47 (ss_cold), 0.95 (ff_cold), 2.77 (ff_hot); missed at ss_cold |
+| preamp | pass | pass | pass | preamp.gain at least 16 | 6.9 to 10.5; missed at every corner |
+| trim_dac | pass | pass | pass | trim_dac.monotonic | not run, benches/trim_dac.sp is missing |
+
+## 6 Pictures
+
+tools/layout_png.py renders a GDS to a PNG with KLayout's Python module, for
+example `$PYTHON_EXE tools/layout_png.py build/layout/*.gds --out doc/layout`.
+The pictures in doc/layout/ are generated that way and committed with the
+script.

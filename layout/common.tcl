@@ -273,6 +273,14 @@ proc lay::build {output} {
                 [dict get $options nf]]
             lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
             lappend entries [list $name $options $device $cell $width]
+            if {![dict get $options dummy]} {
+                set share [expr {1.0 / [dict get $options parts]}]
+                if {[info exists drawn($name)]} {
+                    set drawn($name) [expr {$drawn($name) + $share}]
+                } else {
+                    set drawn($name) $share
+                }
+            }
             set width [expr {$width + $x2 - $x1 + $gap}]
             set low [expr {min($low, $y1)}]
             set high [expr {max($high, $y2)}]
@@ -341,6 +349,13 @@ proc lay::build {output} {
         }
         lappend row_boxes [list $kind [snap $left] [snap $right] $low $high]
         incr row_index
+    }
+
+    # every schematic device drawn once in all
+    foreach name [array names devices] {
+        if {![info exists drawn($name)] || abs($drawn($name) - 1.0) > 1e-6} {
+            error "$name is drawn [expr {[info exists drawn($name)] ? $drawn($name) : 0}] times"
+        }
     }
 
     # channels: row r has channel 2r below it and 2r+1 above

@@ -418,11 +418,14 @@ proc lay::build {output} {
         lappend routed [list $net $row $side $x $y]
     }
     set terminals $routed
+    # the crossed halves of tied pairs come last, so other tracks lie between
     set groups_of {}
+    set crossed {}
     foreach pair $pairs {
         lassign $pair first second
         if {$first in $ties && $second in $ties} {
-            lappend groups_of [list $first< $second>] [list $second< $first>]
+            lappend groups_of [list $first< $second>]
+            lappend crossed [list $second< $first>]
         } else {
             lappend groups_of [list [net_name $first $ties $column_x <] \
                 [net_name $second $ties $column_x >]]
@@ -431,6 +434,7 @@ proc lay::build {output} {
     foreach net $ties {
         if {[lsearch -glob [join $pairs] $net] < 0} {lappend groups_of [list $net< $net>]}
     }
+    lappend groups_of {*}$crossed
 
     # spans in each channel, out to the column
     set spans [dict create]

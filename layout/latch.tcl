@@ -21,7 +21,7 @@ lay::row {xm9 xm7 xm5 xm11 | {xm13 flip 1} {xm6 flip 1} {xm8 flip 1} {xm10 flip 
 # The set-reset pair sits apart from sp and sn, because its outputs move
 # during a decision and any coupling left from them would favour the last
 # decision.
-lay::spine   {sp tail sn xp clk} {sn tail sp xn clk}
+lay::spine   {tail sp clk sn xp} {tail sn clk sp xn}
 lay::columns {inp bp setb np outp vss vdd} {inn bn rstb nn outn vss vdd}
 lay::ties 4 {vss sp vdd sn vss clk tail}
 lay::pairs {{inp inn} {xp xn} {sp sn} {bp bn} {setb rstb} {np nn} {outp outn}}

@@ -86,15 +86,19 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 set positions [lsort -real -index 2 $positions]
 
-# the half cell takes the centre, then units alternate across it
+# The half cell takes a centre place and unit 1 its reflection. Later units
+# follow outwards in pairs that are reflections of each other.
 array set cell_at {}
-lassign [lindex $positions 0] r c
-set cell_at($r,$c) half
-set index 0
-foreach position [lrange $positions 1 end] {
+set cells [concat half $order]
+foreach position $positions {
     lassign $position r c
-    set cell_at($r,$c) [lindex $order $index]
-    incr index
+    if {[info exists cell_at($r,$c)]} continue
+    set cells [lassign $cells cell]
+    set cell_at($r,$c) $cell
+    set r [expr {$rows - 1 - $r}]
+    set c [expr {$per_row - 1 - $c}]
+    set cells [lassign $cells cell]
+    set cell_at($r,$c) $cell
 }
 
 set diodes [names {^xd\d+$}]

@@ -16,6 +16,7 @@ namespace eval lay {
     variable pairs {}
     variable labels {}
     variable tie_row 0
+    variable rings 1
     variable spine {{} {}}
     variable tie_order {}
     variable cells
@@ -107,7 +108,8 @@ proc lay::read_schematic {path subckt} {
 proc lay::device_cell {model w l nf} {
     variable block
     variable cells
-    set tag [string map {. p} "${model}_w${w}_l${l}_n${nf}"]
+    variable rings
+    set tag [string map {. p} "${model}_w${w}_l${l}_n${nf}_g${rings}"]
     set name "${block}_[string map {sky130_fd_pr__ {}} $tag]"
     if {[info exists cells($name)]} {return $name}
 
@@ -124,7 +126,7 @@ proc lay::device_cell {model w l nf} {
             [dict create w $w l $l m 1 nx 1 guard 1]]
     } else {
         sky130::${model}_draw [dict merge [sky130::${model}_defaults] \
-            [dict create w $w l $l nf $nf m 1 guard 1 topc 1 botc 0]]
+            [dict create w $w l $l nf $nf m 1 guard $rings topc 1 botc 0]]
     }
     save $name
 
@@ -165,9 +167,41 @@ proc lay::device_cell {model w l nf} {
             lappend heads [list $x $d]
         }
     }
+    if {$ring_x > 1e8} {set ring_x ""}
     set cells($name) [dict create bbox [list $x1 $y1 $x2 $y2] \
         columns [lsort -real $columns] heads $heads ring $ring_x]
     return $name
+}
+
+# A substrate tap (ptap) or n-well tap (ntap) for rows drawn without rings.
+proc lay::tap_cell {kind} {
+    variable block
+    variable cells
+    set name ${block}_$kind
+    if {[info exists cells($name)]} {return $name}
+
+    file delete -force $name.mag
+    load $name -force
+    set type [expr {$kind eq "ptap" ? "psubdiff" : "nsubdiff"}]
+    rect ${type}cont -0.085 -0.5 0.085 0.5
+    rect locali -0.085 -0.58 0.085 0.58
+    rect $type -0.085 -0.62 0.085 0.62
+    set x 0.085
+    set y 0.62
+    if {$kind eq "ntap"} {
+        set x 0.5
+        set y 1.0
+        rect nwell -$x -$y $x $y
+    }
+    save $name
+    set cells($name) [dict create bbox [list -$x -$y $x $y] columns {} heads {} ring 0]
+    return $name
+}
+
+# Transistors of the block are drawn with (1) or without (0) a guard ring
+# each. Without rings the rows need ptap and ntap items.
+proc lay::rings {on} {
+    variable rings $on
 }
 
 # -----------------------------------------------------------------------------
@@ -263,6 +297,17 @@ proc lay::build {output} {
                 continue
             }
             set options [dict merge {flip 0 parts 1 nf 1 dummy 0} [lrange $item 1 end]]
+            if {$name in {ptap ntap}} {
+                set cell [tap_cell $name]
+                set rail [expr {$name eq "ptap" ? "vss" : "vdd"}]
+                set device [dict create kind $name d $rail g $rail s $rail b $rail]
+                lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
+                lappend entries [list $name $options $device $cell $width]
+                set width [expr {$width + $x2 - $x1 + $gap}]
+                set low [expr {min($low, $y1)}]
+                set high [expr {max($high, $y2)}]
+                continue
+            }
             if {![info exists devices($name)]} {error "$name is not in the schematic"}
             set device $devices($name)
             set kind [dict get $device kind]
@@ -343,7 +388,9 @@ proc lay::build {output} {
                 }
                 set bulk [dict get $device b]
             }
+            # without its own ring a device's bulk is reached through the row's taps
             set ring [dict get $info ring]
+            if {$ring eq ""} continue
             if {[dict get $options flip]} {set ring [expr {-$ring}]}
             lappend terminals [list $bulk $row_index ring [expr {$x + $ring}] 0]
         }
@@ -553,7 +600,7 @@ proc lay::build {output} {
 
         # one well over neighbouring pfets
         lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
-        if {$kind eq "pfet" && [lindex $previous 0] == $row && [lindex $previous 1] eq "pfet"} {
+        if {$kind in {pfet ntap} && [lindex $previous 0] == $row && [lindex $previous 1] in {pfet ntap}} {
             lassign [lindex $row_boxes $row] row_kind left right low high
             rect nwell [lindex $previous 2] [expr {$center + $low}] [expr {$x + $x2}] [expr {$center + $high}]
         }

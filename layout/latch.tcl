@@ -8,12 +8,13 @@ lay::read_schematic [file join $here .. spice latch.spice] latch
 # -----------------------------------------------------------------------------
 # Rows, bottom up; the right half is the left half mirrored
 # -----------------------------------------------------------------------------
-lay::row {xm16 xm21 xm22 | {xm26 flip 1} {xm25 flip 1} {xm18 flip 1}}
-lay::row {xm15 xm19 xm20 | {xm24 flip 1} {xm23 flip 1} {xm17 flip 1}}
-lay::row {xm0a | {xm0b flip 1}}
-lay::row {xm1a xm1b | {xm2b flip 1} {xm2a flip 1}}
-lay::row {xm12 xm3 | {xm4 flip 1} {xm14 flip 1}}
-lay::row {xm9 xm7 xm5 xm11 | {xm13 flip 1} {xm6 flip 1} {xm8 flip 1} {xm10 flip 1}}
+lay::rings 0
+lay::row {ptap xm16 xm21 xm22 ptap | ptap {xm26 flip 1} {xm25 flip 1} {xm18 flip 1} ptap}
+lay::row {ntap xm15 xm19 xm20 ntap | ntap {xm24 flip 1} {xm23 flip 1} {xm17 flip 1} ntap}
+lay::row {ptap xm0a ptap | ptap {xm0b flip 1} ptap}
+lay::row {ptap xm1a xm1b ptap | ptap {xm2b flip 1} {xm2a flip 1} ptap}
+lay::row {ptap xm12 xm3 ptap | ptap {xm4 flip 1} {xm14 flip 1} ptap}
+lay::row {ntap xm9 xm7 xm5 xm11 ntap | ntap {xm13 flip 1} {xm6 flip 1} {xm8 flip 1} {xm10 flip 1} ntap}
 
 # -----------------------------------------------------------------------------
 # Routing

@@ -99,6 +99,33 @@ proc lay::read_schematic {path subckt} {
     if {!$inside} {error "no subcircuit $subckt in $path"}
 }
 
+# Instances whose name matches a pattern, in dictionary order.
+proc lay::names {pattern} {
+    variable devices
+    return [lsort -dictionary [lsearch -all -inline -regexp [array names devices] $pattern]]
+}
+
+# Instances with the given kind and terminal nets, in dictionary order.
+proc lay::matching {args} {
+    variable devices
+    set found {}
+    foreach name [lsort -dictionary [array names devices]] {
+        set match 1
+        dict for {key value} $args {
+            if {![dict exists $devices($name) $key] || [dict get $devices($name) $key] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {lappend found $name}
+    }
+    return $found
+}
+
+# The same instances mirrored, for the right half of a symmetric row.
+proc lay::mirrored {names} {
+    return [lmap name [lreverse $names] {list $name flip 1}]
+}
+
 # -----------------------------------------------------------------------------
 # Device cells
 # -----------------------------------------------------------------------------
@@ -676,7 +703,7 @@ proc lay::build {output} {
             if {[string trimright [lindex $key 1] <>] eq $net} {set found $key; break}
         }
         if {$found eq ""} {error "net $net has no track"}
-        set x [snap [lindex [dict get $spans $found] 0]]
+        set x [snap [expr {[lindex [dict get $spans $found] 0] - 0.17}]]
         set ty [dict get $track_y $found]
         box values ${x}um ${ty}um ${x}um ${ty}um
         label $net c metal2

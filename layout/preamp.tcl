@@ -8,12 +8,17 @@ lay::read_schematic [file join $here .. spice preamp.spice] preamp
 # -----------------------------------------------------------------------------
 # Tail mirror around the bias diode
 # -----------------------------------------------------------------------------
-lay::row {{xmb dummy 1} xmt1 xmt2 xmb xmbp xmt3 xmt4 {xmb dummy 1}}
+set tail [lay::matching kind nfet d tail g nbias]
+set half [expr {[llength $tail] / 2}]
+lay::row [concat {{xmb dummy 1}} [lrange $tail 0 $half-1] xmb \
+    [lay::matching kind nfet d pbias g nbias] [lrange $tail $half end] {{xmb dummy 1}}]
 
 # -----------------------------------------------------------------------------
 # Input pair ABBA between dummies
 # -----------------------------------------------------------------------------
-lay::row {{xm1a dummy 1} xm1a xm2a {xm2b flip 1} {xm1b flip 1} {xm1a dummy 1}}
+lassign [lay::matching kind nfet d outn g inp] a1 a2
+lassign [lay::matching kind nfet d outp g inn] b1 b2
+lay::row [list [list $a1 dummy 1] $a1 $b1 [list $b2 flip 1] [list $a2 flip 1] [list $a1 dummy 1]]
 
 # -----------------------------------------------------------------------------
 # Loads ABBAABBA between dummies, each chain in series up and down
@@ -22,10 +27,30 @@ lay::row {{xr1a dummy 1} xr1a xr2a {xr2b flip 1} {xr1b flip 1}
           xr1c xr2c {xr2d flip 1} {xr1d flip 1} {xr1a dummy 1}}
 
 # -----------------------------------------------------------------------------
-# Trim return sources between their bias diodes
+# pfet sources in ABBA order over two rows, their bias diodes at the ends
 # -----------------------------------------------------------------------------
-lay::row {{xmd1 dummy 1} xmd1 xmd2 xms1 xms3 xmd3 {xms4 flip 1} {xms2 flip 1}
-          {xmd4 flip 1} {xmd5 flip 1} {xmd1 dummy 1}}
+set plus   [lay::matching kind pfet d outp g pbias]
+set minus  [lay::matching kind pfet d outn g pbias]
+set diodes [lay::matching kind pfet d pbias g pbias]
+set sequence {}
+for {set i 0} {$i < 2 * [llength $plus]} {incr i} {
+    lappend sequence [expr {$i % 4 == 0 || $i % 4 == 3 ? "plus" : "minus"}]
+}
+set split [expr {[llength $sequence] / 2}]
+set shares [list [expr {([llength $diodes] + 1) / 2}] [expr {[llength $diodes] / 2}]]
+foreach pattern [list [lrange $sequence 0 $split-1] [lrange $sequence $split end]] share $shares {
+    set items {}
+    foreach side $pattern {
+        set $side [lassign [set $side] name]
+        lappend items $name
+    }
+    set ends [lrange $diodes 0 $share-1]
+    set diodes [lrange $diodes $share end]
+    if {[llength $ends] > 2} {
+        set items [linsert $items [expr {[llength $items] / 2}] [lindex $ends 2]]
+    }
+    lay::row [concat [lrange $ends 0 0] $items [lrange $ends 1 1]]
+}
 
 # -----------------------------------------------------------------------------
 # Routing

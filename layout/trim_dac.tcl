@@ -5,10 +5,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here common.tcl]
 lay::read_schematic [file join $here .. spice trim_dac.spice] trim_dac
 
-proc names {pattern} {
-    return [lsort -dictionary [lsearch -all -inline -regexp [array names lay::devices] $pattern]]
-}
-
 # Instances in the order of their roles, the others after them.
 proc by_role {instances roles} {
     set ordered {}
@@ -28,7 +24,7 @@ proc by_role {instances roles} {
 # -----------------------------------------------------------------------------
 set items [list [list xr01 dummy 1]]
 set flip 0
-foreach name [names {^xr\d+$}] {
+foreach name [lay::names {^xr\d+$}] {
     lappend items [list $name flip $flip]
     set flip [expr {1 - $flip}]
 }
@@ -38,8 +34,8 @@ lay::row $items
 # -----------------------------------------------------------------------------
 # gm replica, ABBA over BAAB with end dummies, then its tail
 # -----------------------------------------------------------------------------
-set plus  [names {^xrp[a-z]$}]
-set minus [names {^xrn[a-z]$}]
+set plus  [lay::names {^xrp[a-z]$}]
+set minus [lay::names {^xrn[a-z]$}]
 foreach pattern {{0 1 1 0 0 1 1 0} {1 0 0 1 1 0 0 1}} {
     set items [list [list [lindex $plus 0] dummy 1]]
     foreach side $pattern {
@@ -53,7 +49,7 @@ foreach pattern {{0 1 1 0 0 1 1 0} {1 0 0 1 1 0 0 1}} {
     lappend items [list [lindex $items 1] dummy 1]
     lay::row $items
 }
-lay::row [concat [names {^xmt\d$}] xml xms]
+lay::row [concat [lay::names {^xmt\d$}] xml xms]
 
 # -----------------------------------------------------------------------------
 # Drain diodes and their copies, four parts each, interleaved
@@ -101,7 +97,7 @@ foreach position $positions {
     set cell_at($r,$c) $cell
 }
 
-set diodes [names {^xd\d+$}]
+set diodes [lay::names {^xd\d+$}]
 set per_gap [expr {double([llength $diodes]) / ($rows * ($per_row + 1))}]
 set placed 0.0
 set taken 0
@@ -116,7 +112,7 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$c == $per_row} break
         set cell $cell_at($r,$c)
         if {$cell eq "half"} {
-            lappend items {*}[by_role [names {^xh[a-z0-9]+$}] {h1 h2 hn hp hin hip}]
+            lappend items {*}[by_role [lay::names {^xh[a-z0-9]+$}] {h1 h2 hn hp hin hip}]
         } else {
             lappend items {*}[by_role [dict get $slices $cell] {u sp sn in ip}]
         }

@@ -8,13 +8,21 @@ lay::read_schematic [file join $here .. spice latch.spice] latch
 # -----------------------------------------------------------------------------
 # Rows, bottom up; the right half is the left half mirrored
 # -----------------------------------------------------------------------------
+set input_p [lay::names {^xm1[a-z]?$}]
+set input_n [lay::names {^xm2[a-z]?$}]
+set cross_p [lay::names {^xm3[a-z]?$}]
+set cross_n [lay::names {^xm4[a-z]?$}]
+set load_p  [lay::names {^xm5[a-z]?$}]
+set load_n  [lay::names {^xm6[a-z]?$}]
+
 lay::rings 0
-lay::row {ptap xm16 xm21 xm22 ptap | ptap {xm26 flip 1} {xm25 flip 1} {xm18 flip 1} ptap}
-lay::row {ntap xm15 xm19 xm20 ntap | ntap {xm24 flip 1} {xm23 flip 1} {xm17 flip 1} ntap}
-lay::row {ptap xm0a ptap | ptap {xm0b flip 1} ptap}
-lay::row {ptap xm1a xm1b ptap | ptap {xm2b flip 1} {xm2a flip 1} ptap}
-lay::row {ptap xm12 xm3 ptap | ptap {xm4 flip 1} {xm14 flip 1} ptap}
-lay::row {ntap xm9 xm7 xm5 xm11 ntap | ntap {xm13 flip 1} {xm6 flip 1} {xm8 flip 1} {xm10 flip 1} ntap}
+lay::row [list ptap xm16 xm21 xm22 ptap | ptap {*}[lay::mirrored {xm18 xm25 xm26}] ptap]
+lay::row [list ntap xm15 xm19 xm20 ntap | ntap {*}[lay::mirrored {xm17 xm23 xm24}] ntap]
+lay::row [list ptap xm0a ptap | ptap {*}[lay::mirrored xm0b] ptap]
+lay::row [list ptap {*}$input_p ptap | ptap {*}[lay::mirrored $input_n] ptap]
+lay::row [list ptap xm12 {*}$cross_p ptap | ptap {*}[lay::mirrored [concat xm14 $cross_n]] ptap]
+lay::row [list ntap xm9 xm7 {*}$load_p xm11 ntap | \
+    ntap {*}[lay::mirrored [concat xm10 xm8 $load_n xm13]] ntap]
 
 # -----------------------------------------------------------------------------
 # Routing

@@ -20,11 +20,15 @@ it (CELL.area_um2).
 
 ## 2 Construction
 
-Every device is a generator instance with its own guard ring, an nfet or
-resistor ring on vss and a pfet ring in its n-well on vdd, so each block ties
-its wells and the substrate inside itself and has one substrate ground. A
-schematic device may be drawn as several equal parts in parallel, and a dummy
-is a copy of a neighbour with every terminal on its rail, which LVS drops.
+The preamplifier and the trim DAC draw every device with its own guard ring,
+an nfet or resistor ring on vss and a pfet ring in its n-well on vdd. The
+latch draws its transistors without rings, to keep its inner nets short, and
+places substrate and n-well taps at both ends of every half row. Each block
+therefore ties its wells and the substrate inside itself, with vss as its one
+substrate ground. A schematic device may be drawn as several equal parts in
+parallel, and a dummy is a copy of a neighbour with every terminal on its
+rail, which LVS drops. The scripts refuse a schematic in which a device is
+not drawn exactly once.
 
 Devices are placed in rows centred on the block's vertical centre line. Gates
 are brought up and sources, drains and rings down in metal1 to metal2 tracks

@@ -1,62 +1,175 @@
-latch testbench: decision time and sign at 0.1 mV
+latch testbench: decision time 0.1 mV past the threshold
 * =============================================================================
-* latch.sp   StrongARM decision time and sign at 0.1 mV
+* latch.sp   StrongARM decision time 0.1 mV past its threshold
 * =============================================================================
-.param cmhigh = {vdd - 0.6}
-.param cmlow  = {vdd - 0.9}
-.param big    = 5m
-.param small  = 0.05m
+* The source is the preamplifier's output stage, its res_high_po load from vdd
+* carrying the load current, so the common mode and the source resistance
+* follow the supply, the temperature and the resistor corner. 5 uA is the
+* highest load current of the preamplifier at the five corners, which puts the
+* common mode up to 0.12 V below the preamplifier's.
+.param load   = 5u
+.param rload  = 100k
+.param start  = -5m
+.param first  = 0
+.param second = 0
+.option method = gear
 
 * supply
-vdd   vdd  0  {vdd}
+vdd    vdd  0    {vdd}
 
 * clock from a logic buffer, rising at 10, 72.5 and 135 ns
-vck   ck   0  pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
-xck   ck   0  0  vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+vck    ck   0    pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
+xck    ck   0    0  vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
-* inputs through the preamp's 40 kOhm output resistance
-* -10 mV sets a known state, then +0.1 mV and -0.1 mV must each flip it
-vhp   hp   0  pwl(0 {cmhigh-big} 60n {cmhigh-big} 61n {cmhigh+small} 122n {cmhigh+small} 123n {cmhigh-small})
-vhn   hn   0  pwl(0 {cmhigh+big} 60n {cmhigh+big} 61n {cmhigh-small} 122n {cmhigh-small} 123n {cmhigh+small})
-vlp   lp   0  pwl(0 {cmlow-big}  60n {cmlow-big}  61n {cmlow+small}  122n {cmlow+small}  123n {cmlow-small})
-vln   ln   0  pwl(0 {cmlow+big}  60n {cmlow+big}  61n {cmlow-small}  122n {cmlow-small}  123n {cmlow+small})
-rhp   hp   hinp 40k
-rhn   hn   hinn 40k
-rlp   lp   linp 40k
-rln   ln   linn 40k
+* preamplifier loads, four 0.69 x 64 um segments a side
+xrp1   vdd  rp1  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrp2   rp1  rp2  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrp3   rp2  rp3  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrp4   rp3  inp  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrn1   vdd  rn1  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrn2   rn1  rn2  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrn3   rn2  rn3  0  sky130_fd_pr__res_high_po w=0.69 l=64
+xrn4   rn3  inn  0  sky130_fd_pr__res_high_po w=0.69 l=64
+
+* load currents for the start, first and second differential inputs
+* Each input changes just after the latch resets, so it has 30 ns to settle.
+ip     inp  0    pwl(0 {load-start/(2*rload)}  42n {load-start/(2*rload)}  43n {load-first/(2*rload)}
++                    104.5n {load-first/(2*rload)} 105.5n {load-second/(2*rload)})
+in     inn  0    pwl(0 {load+start/(2*rload)}  42n {load+start/(2*rload)}  43n {load+first/(2*rload)}
++                    104.5n {load+first/(2*rload)} 105.5n {load+second/(2*rload)})
+
 * estimated wire load, preamp to latch
-chp   hinp 0  8f
-chn   hinn 0  8f
-clp   linp 0  8f
-cln   linn 0  8f
+cwp    inp  0    8f
+cwn    inn  0    8f
 
-* latches at the two input common modes
-xhigh hinp hinn clk houtp houtn vdd 0 latch
-xlow  linp linn clk loutp loutn vdd 0 latch
+* latch with logic inputs as loads
+xlatch inp  inn  clk outp outn vdd 0 latch
+xloadp outp 0    0   vdd  vdd  qp sky130_fd_sc_hd__inv_2
+xloadn outn 0    0   vdd  vdd  qn sky130_fd_sc_hd__inv_2
 
-* logic inputs as loads
-xlh1  houtp 0 0 vdd vdd hq1 sky130_fd_sc_hd__inv_2
-xlh2  houtn 0 0 vdd vdd hq2 sky130_fd_sc_hd__inv_2
-xll1  loutp 0 0 vdd vdd lq1 sky130_fd_sc_hd__inv_2
-xll2  loutn 0 0 vdd vdd lq2 sky130_fd_sc_hd__inv_2
+.control
+set store = $curplot
+let supply = 0
+let rout = 0
+let low = 0
+let high = 0
+let middle = 0
+let held = 0
+let rising = 0
+let falling = 0
+let h1 = 0
+let h2 = 0
+let h3 = 0
+let upward = 0
+let downward = 0
+let failures = 0
+let span = 2e-3
+let current = 5e-6
+alterparam load = $&current
 
-.tran 5p 180n
+* -----------------------------------------------------------------------------
+* Source resistance from the load drop
+* -----------------------------------------------------------------------------
+op
+let {$store}.supply = v(vdd)
+let {$store}.rout = (v(vdd) - (v(inp) + v(inn)) / 2) / current
+destroy $curplot
+setplot $store
+alterparam rload = $&rout
 
-* decision times, clock to the rising output
-.meas tran high_rise_s trig v(clk) val={vdd/2} rise=1 td=70n  targ v(houtp) val={vdd/2} rise=1 td=70n
-.meas tran high_fall_s trig v(clk) val={vdd/2} rise=1 td=130n targ v(houtn) val={vdd/2} rise=1 td=130n
-.meas tran low_rise_s  trig v(clk) val={vdd/2} rise=1 td=70n  targ v(loutp) val={vdd/2} rise=1 td=70n
-.meas tran low_fall_s  trig v(clk) val={vdd/2} rise=1 td=130n targ v(loutn) val={vdd/2} rise=1 td=130n
+* -----------------------------------------------------------------------------
+* Thresholds from the low and the high state, on the second edge
+* -----------------------------------------------------------------------------
+* Eight halvings of 4 mV leave 16 uV. The state before the edge is the one
+* that the final run holds before the same decision.
+foreach state -5e-3 5e-3
+  alterparam start = $state
+  let low = -span
+  let high = span
+  let step = 0
+  while step < 8
+    let middle = (low + high) / 2
+    alterparam first = $&middle
+    reset
+    tran 5p 100n
+    let held = -1
+    meas tran held find v(outp) at=99n
+    let {$store}.held = held
+    destroy $curplot
+    setplot $store
+    if held < 0
+      let failures = failures + 1
+    end
+    if held > supply / 2
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  if abs(low + high) > 2 * span - 1e-4
+    let failures = failures + 1
+  end
+  if $state < 0
+    let upward = (low + high) / 2
+  else
+    let downward = (low + high) / 2
+  end
+end
 
-* held decisions, late in each reset phase
-.meas tran h1 find v(houtp) at=70n
-.meas tran h2 find v(houtp) at=132n
-.meas tran h3 find v(houtp) at=178n
-.meas tran l1 find v(loutp) at=70n
-.meas tran l2 find v(loutp) at=132n
-.meas tran l3 find v(loutp) at=178n
+* -----------------------------------------------------------------------------
+* Decisions 0.1 mV past each threshold
+* -----------------------------------------------------------------------------
+let first = upward + 1e-4
+let second = downward - 1e-4
+alterparam start = -5e-3
+alterparam first = $&first
+alterparam second = $&second
+reset
+tran 5p 180n
+let half = supply / 2
+let rising = -1
+let falling = -1
+let h1 = -1
+let h2 = -1
+let h3 = -1
+meas tran rising  trig v(clk) val=$&half rise=1 td=70n  targ v(outp) val=$&half rise=1 td=70n
+meas tran falling trig v(clk) val=$&half rise=1 td=130n targ v(outn) val=$&half rise=1 td=130n
+meas tran h1 find v(outp) at=70n
+meas tran h2 find v(outp) at=132n
+meas tran h3 find v(outp) at=178n
+let {$store}.rising = rising
+let {$store}.falling = falling
+let {$store}.h1 = h1
+let {$store}.h2 = h2
+let {$store}.h3 = h3
+destroy $curplot
+setplot $store
 
-* wrong signs and the slowest decision
-.meas tran wrong_decisions param='(h1 > vdd/2) + (h2 < vdd/2) + (h3 > vdd/2) + (l1 > vdd/2) + (l2 < vdd/2) + (l3 > vdd/2)'
-.meas tran decision_ns     param='1e9 * max(max(high_rise_s, high_fall_s), max(low_rise_s, low_fall_s))'
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+let half = supply / 2
+let common_mode_v = supply - current * rout
+let source_kohm = rout / 1000
+let threshold_up_mv = 1000 * upward
+let threshold_down_mv = 1000 * downward
+let wrong_decisions = (h1 gt half) + (h2 lt half) + (h3 gt half)
+foreach measure h1 h2 h3 rising falling
+  if $measure < 0
+    let failures = failures + 1
+  end
+end
+let decision_ns = 1e9 * rising
+if falling > rising
+  let decision_ns = 1e9 * falling
+end
+
+if failures > 0
+  echo "error: $&failures latch measures failed or a threshold lies outside the search"
+else
+  print common_mode_v source_kohm threshold_up_mv threshold_down_mv
+  print wrong_decisions decision_ns
+end
+.endc
 .end

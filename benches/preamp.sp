@@ -1,46 +1,76 @@
 preamp testbench: gain, pole and output common mode
 * =============================================================================
-* preamp.sp   preamplifier gain and output common mode
+* preamp.sp   preamplifier gain with its comparator loads
 * =============================================================================
+.include $ROOT/spice/latch.spice
+.include $ROOT/spice/trim_dac.spice
 
 * supplies and bias
-vdd   vdd   0     {vdd}
-vref  ref   0     {vref}
-ibias vdd   nbias 10u
+vdd    vdd   0     {vdd}
+vrefs  refs  0     {vref}
+rref   refs  ref   50
+ibias  vdd   nbias 10u
 
 * inputs from the top plates, 1 kOhm source
-vinp  sp    ref   dc 0 ac  0.5
-vinn  sn    ref   dc 0 ac -0.5
-rsp   sp    inp   1k
-rsn   sn    inn   1k
+vinp   sp    ref   dc 0 ac  0.5
+vinn   sn    ref   dc 0 ac -0.5
+rsp    sp    inp   1k
+rsn    sn    inn   1k
 
-* preamp loaded by the latch in reset
-x1    inp   inn   outp outn nbias vdd 0 preamp
-xlat  outp  outn  clk  lp   ln    vdd 0 latch
-vclk  clk   0     0
-* estimated wire load, preamp to latch
-cwp   outp  0     8f
-cwn   outn  0     8f
+* preamp
+xpre   inp   inn   outp outn nbias vdd 0 preamp
 
-* full trim common-mode current, about 8 uA in all
-* the current sources stand in for the trim DAC's unit sinks
-itp   outp  0     4u
-itn   outn  0     4u
+* latch in reset
+vclk   clk   0     0
+xlat   outp  outn  clk  lp   ln    vdd 0 latch
+
+* trim DAC at code 16, search cell in operation
+vhigh  high  0     {vdd}
+xtrim  outp  outn
++      high high high high high high high high high high high high high high high high
++      0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++      0 ref nbias vdd 0 trim_dac
+
+* estimated wire load, preamp to latch and trim DAC
+cwp    outp  0     8f
+cwn    outn  0     8f
 
 .control
+set store = $curplot
+let out_cm_v = 0
+let gain = 0
+let pole_hz = 0
+let failures = 0
+
 op
-let out_cm_v   = (v(outp) + v(outn)) / 2
-let tail_v     = v(x1.tail)
-let pair_vds_v = out_cm_v - tail_v
-let bias_v     = v(x1.pbias)
-print out_cm_v tail_v pair_vds_v bias_v
+let {$store}.out_cm_v = (v(outp) + v(outn)) / 2
+destroy $curplot
+setplot $store
 
 ac dec 40 1k 10g
 let diff = mag(v(outp) - v(outn))
+let gain = -1
+let pole_hz = -1
 meas ac gain find diff at=1k
 let half = gain / sqrt(2)
 meas ac pole_hz when diff=half fall=1
+let {$store}.gain = gain
+let {$store}.pole_hz = pole_hz
+destroy $curplot
+setplot $store
+
+if gain < 0
+  let failures = failures + 1
+end
+if pole_hz < 0
+  let failures = failures + 1
+end
 let pole_mhz = pole_hz / 1e6
-print pole_mhz
+let settling_tau_ns = 1e9 / (2 * pi * pole_hz)
+if failures > 0
+  echo "error: $&failures preamp measures failed"
+else
+  print gain pole_mhz settling_tau_ns out_cm_v
+end
 .endc
 .end

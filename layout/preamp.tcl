@@ -27,7 +27,7 @@ lay::row {{xr1a dummy 1} xr1a xr2a {xr2b flip 1} {xr1b flip 1}
           xr1c xr2c {xr2d flip 1} {xr1d flip 1} {xr1a dummy 1}}
 
 # -----------------------------------------------------------------------------
-# pfet sources in ABBA order over two rows, their bias diodes at the ends
+# pfet sources in ABBA order, their bias diodes at the row ends
 # -----------------------------------------------------------------------------
 set plus   [lay::matching kind pfet d outp g pbias]
 set minus  [lay::matching kind pfet d outn g pbias]
@@ -36,20 +36,20 @@ set sequence {}
 for {set i 0} {$i < 2 * [llength $plus]} {incr i} {
     lappend sequence [expr {$i % 4 == 0 || $i % 4 == 3 ? "plus" : "minus"}]
 }
-set split [expr {[llength $sequence] / 2}]
-set shares [list [expr {([llength $diodes] + 1) / 2}] [expr {[llength $diodes] / 2}]]
-foreach pattern [list [lrange $sequence 0 $split-1] [lrange $sequence $split end]] share $shares {
+
+# four rows, so the sources span about the width of the loads
+set rows 4
+set per_row [expr {int(ceil([llength $sequence] / double($rows)))}]
+for {set row 0} {$row < $rows} {incr row} {
     set items {}
-    foreach side $pattern {
+    foreach side [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]] {
         set $side [lassign [set $side] name]
         lappend items $name
     }
-    set ends [lrange $diodes 0 $share-1]
-    set diodes [lrange $diodes $share end]
-    if {[llength $ends] > 2} {
-        set items [linsert $items [expr {[llength $items] / 2}] [lindex $ends 2]]
-    }
-    lay::row [concat [lrange $ends 0 0] $items [lrange $ends 1 1]]
+    set ends {}
+    for {set k $row} {$k < [llength $diodes]} {incr k $rows} {lappend ends [lindex $diodes $k]}
+    set items [concat [lrange $ends 0 0] $items [lrange $ends 1 end]]
+    if {[llength $items] > 0} {lay::row $items}
 }
 
 # -----------------------------------------------------------------------------

@@ -57,7 +57,6 @@ for {set row 0} {$row < $rows} {incr row} {
 # -----------------------------------------------------------------------------
 lay::columns {inp outn nbias vss vdd pbias} {inn outp tail vss vdd}
 lay::pairs {{inp inn} {outn outp}}
-lay::labels {tail pbias}
 
 lay::build [lindex $argv end]
 quit -noprompt

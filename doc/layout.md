@@ -14,8 +14,8 @@ it (CELL.area_um2).
 
 | block | script | size (um) | area (um2) | picture |
 |---|---|---|---|---|
-| latch | layout/latch.tcl | 40.96 x 57.14 | 2340.5 | doc/layout/latch.png |
-| preamp | layout/preamp.tcl | 57.06 x 86.54 | 4938 | doc/layout/preamp.png |
+| latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
+| preamp | layout/preamp.tcl | 59.98 x 136.26 | 8172.9 | doc/layout/preamp.png |
 | trim_dac | layout/trim_dac.tcl | 308.10 x 185.25 | 57075 | doc/layout/trim_dac.png |
 
 ## 2 Construction
@@ -43,10 +43,11 @@ half of a symmetric block is the mirror image of the other.
 ## 3 Placement and matching
 
 The preamplifier's input pair is four 4/1 fingers in the order ABBA with a
-dummy at each end, and its loads are the eight 1.41 x 38 um res_high_po
+dummy at each end, and its loads are the eight 0.69 x 64 um res_high_po
 segments in the order ABBAABBA with a dummy resistor at each end, each chain
 drawn in series up and down the row. The tail mirror is placed around its bias
-diode, and the trim return sources between their bias diodes. The trim DAC's
+diode. The 22 pfet sources follow ABBA order over four rows, with their six
+bias diodes at the row ends. The trim DAC's
 replica pair is two rows of eight 4/4 fingers, ABBAABBA over BAABBAAB, with a
 dummy at each row end, and its four 400/2 pfets are drawn as four parts each,
 interleaved in two rows. The 31 steered units and the half-unit search cell
@@ -66,8 +67,6 @@ drives or reads are labelled as well, as listed below.
 | block | labelled inner nets | bench |
 |---|---|---|
 | latch | sp, sn, xp, xn | noise |
-| preamp | tail, pbias | preamp |
-| trim_dac | none | |
 
 ## 5 Sign-off
 
@@ -76,8 +75,8 @@ block, with the figure of its row on the extracted netlist.
 
 | block | drc | lvs | pex | row | figure (extracted, no mismatch) |
 |---|---|---|---|---|---|
-| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.80 (tt), 4.72 (ss_hot), 13.47 (ss_cold), 0.95 (ff_cold), 2.77 (ff_hot); missed at ss_cold |
-| preamp | pass | pass | pass | preamp.gain at least 16 | 6.9 to 10.5; missed at every corner |
+| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.02 (tt), 2.62 (ss_hot), 3.51 (ss_cold), 0.61 (ff_cold), 1.14 (ff_hot) |
+| preamp | pass | pass | pass | preamp.gain at least 16 | 25.2 (tt), 24.8 (ss_hot), 29.7 (ss_cold), 25.6 (ff_cold), 20.6 (ff_hot) |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | not run, benches/trim_dac.sp is missing |
 
 ## 6 Pictures

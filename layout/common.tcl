@@ -387,7 +387,7 @@ proc lay::build {output} {
                 set rail [expr {$kind eq "pfet" ? "vdd" : "vss"}]
                 foreach key {a b body d g s b} {dict set device $key $rail}
             }
-            lappend placed [list $row_index $cell $x $kind]
+            lappend placed [list $row_index $cell $x $kind [dict get $device b]]
             set info $cells($cell)
             if {$kind eq "res"} {
                 lassign [lsort -real -index 1 [dict get $info heads]] bottom top
@@ -620,18 +620,19 @@ proc lay::build {output} {
     load $block -force
     set previous {}
     foreach device $placed {
-        lassign $device row cell x kind
+        lassign $device row cell x kind bulk
         set center [lindex $row_y $row]
         box values [snap $x]um ${center}um [snap $x]um ${center}um
         getcell $cell child 0 0
 
-        # one well over neighbouring pfets
+        # one well over neighbouring pfets on the same well net
         lassign [dict get $cells($cell) bbox] x1 y1 x2 y2
-        if {$kind in {pfet ntap} && [lindex $previous 0] == $row && [lindex $previous 1] in {pfet ntap}} {
+        if {$kind in {pfet ntap} && [lindex $previous 0] == $row &&
+            [lindex $previous 1] in {pfet ntap} && [lindex $previous 3] eq $bulk} {
             lassign [lindex $row_boxes $row] row_kind left right low high
             rect nwell [lindex $previous 2] [expr {$center + $low}] [expr {$x + $x2}] [expr {$center + $high}]
         }
-        set previous [list $row $kind [expr {$x + $x1}]]
+        set previous [list $row $kind [expr {$x + $x1}] $bulk]
     }
 
     # stubs and vias to the tracks

@@ -112,9 +112,9 @@ for {set r 0} {$r < $rows} {incr r} {
         if {$c == $per_row} break
         set cell $cell_at($r,$c)
         if {$cell eq "half"} {
-            lappend items {*}[by_role [lay::names {^xh[a-z0-9]+$}] {h1 h2 hn hp hin hip}]
+            lappend items {*}[by_role [lay::names {^x[de]?h[a-z0-9]+$}] {h1 h2 hn hp ehp dhp dhn ehn}]
         } else {
-            lappend items {*}[by_role [dict get $slices $cell] {u sp sn in ip}]
+            lappend items {*}[by_role [dict get $slices $cell] {u sp sn en dn dp ep}]
         }
     }
     lay::row $items

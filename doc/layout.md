@@ -79,7 +79,20 @@ block, with the figure of its row on the extracted netlist.
 | preamp | pass | pass | pass | preamp.gain at least 16 | 25.2 (tt), 24.8 (ss_hot), 29.7 (ss_cold), 25.6 (ff_cold), 20.6 (ff_hot) |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | not run, benches/trim_dac.sp is missing |
 
-## 6 Pictures
+## 6 Exceptions
+
+The replica gate divider of the trim DAC is 48 res_high_po segments 1 um wide,
+a width for which the kit has no generator. They are drawn by the 1.41 um
+generator with its width set to 1 um. Magic extracts them as res_high_po of
+1 um width, both DRC decks pass them and LVS matches them, but the width is
+not one of the kit's fixed P+ poly resistor widths (0.35, 0.69, 1.41, 2.85 and
+5.73 um).
+
+The driver pfets of the trim DAC's steering switches sit in n-wells on cas,
+the 1.0 V tap of the divider, so their wells are tied to cas by their own
+rings and kept apart from the vdd wells.
+
+## 7 Pictures
 
 tools/layout_png.py renders a GDS to a PNG with KLayout's Python module, for
 example `$PYTHON_EXE tools/layout_png.py build/layout/*.gds --out doc/layout`.

@@ -14,11 +14,14 @@ lay::row [concat {{xmb dummy 1}} [lrange $tail 0 $half-1] xmb \
     [lay::matching kind nfet d pbias g nbias] [lrange $tail $half end] {{xmb dummy 1}}]
 
 # -----------------------------------------------------------------------------
-# Input pair ABBA between dummies
+# Input pair ABBA between dummies, the output clamps outside
 # -----------------------------------------------------------------------------
 lassign [lay::matching kind nfet d outn g inp] a1 a2
 lassign [lay::matching kind nfet d outp g inn] b1 b2
-lay::row [list [list $a1 dummy 1] $a1 $b1 [list $b2 flip 1] [list $a2 flip 1] [list $a1 dummy 1]]
+set clamps [concat [lay::matching kind nfet d outp g outp] \
+    [lay::mirrored [lay::matching kind nfet d outn g outn]]]
+lay::row [concat [lrange $clamps 0 end-1] [list [list $a1 dummy 1] $a1 $b1 \
+    [list $b2 flip 1] [list $a2 flip 1] [list $a1 dummy 1]] [lrange $clamps end end]]
 
 # -----------------------------------------------------------------------------
 # Loads ABBAABBA between dummies, each chain in series up and down

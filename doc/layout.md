@@ -15,8 +15,8 @@ it (CELL.area_um2).
 | block | script | size (um) | area (um2) | picture |
 |---|---|---|---|---|
 | latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
-| preamp | layout/preamp.tcl | 59.98 x 136.26 | 8172.9 | doc/layout/preamp.png |
-| trim_dac | layout/trim_dac.tcl | 308.10 x 185.25 | 57075 | doc/layout/trim_dac.png |
+| preamp | layout/preamp.tcl | 43.98 x 129.66 | 5702.4 | doc/layout/preamp.png |
+| trim_dac | layout/trim_dac.tcl | 329.08 x 191.55 | 63035 | doc/layout/trim_dac.png |
 
 ## 2 Construction
 
@@ -45,15 +45,16 @@ half of a symmetric block is the mirror image of the other.
 The preamplifier's input pair is four 4/1 fingers in the order ABBA with a
 dummy at each end, and its loads are the eight 0.69 x 64 um res_high_po
 segments in the order ABBAABBA with a dummy resistor at each end, each chain
-drawn in series up and down the row. The tail mirror is placed around its bias
-diode. The 22 pfet sources follow ABBA order over four rows, with their six
-bias diodes at the row ends. The trim DAC's
-replica pair is two rows of eight 4/4 fingers, ABBAABBA over BAABBAAB, with a
+drawn in series up and down the row. The output clamps sit outside the pair's
+dummies, one on each side. The tail mirror is placed around its bias diode,
+and the 22 pfet sources follow ABBA order over four rows, with their six bias
+diodes at the row ends. The trim DAC's replica pair is two rows of eight 4/4 fingers, ABBAABBA over BAABBAAB, with a
 dummy at each row end, and its four 400/2 pfets are drawn as four parts each,
 interleaved in two rows. The 31 steered units and the half-unit search cell
-occupy a common-centroid grid of eight rows of four: the search cell takes the
-centre and the units follow outwards in thermometer order, alternating across
-it, with the 69 unit diodes spread evenly between them. The latch is mirrored
+occupy a common-centroid grid of eight rows of four. The search cell and unit
+1 take two centre places that mirror each other through the centre, and the
+later units follow outwards in thermometer order, in pairs that mirror each
+other the same way. The 69 unit diodes are spread evenly between them. The latch is mirrored
 about its centre line. Its input pair, cross-coupled pair and precharge
 devices face their mirrors, sp, sn, xp and xn have mirrored columns in the
 spine, and the halves of sp and sn are tied between rails. The set-reset pair
@@ -76,8 +77,8 @@ block, with the figure of its row on the extracted netlist.
 | block | drc | lvs | pex | row | figure (extracted, no mismatch) |
 |---|---|---|---|---|---|
 | latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.02 (tt), 2.62 (ss_hot), 3.51 (ss_cold), 0.61 (ff_cold), 1.14 (ff_hot) |
-| preamp | pass | pass | pass | preamp.gain at least 16 | 25.2 (tt), 24.8 (ss_hot), 29.7 (ss_cold), 25.6 (ff_cold), 20.6 (ff_hot) |
-| trim_dac | pass | pass | pass | trim_dac.monotonic | not run, benches/trim_dac.sp is missing |
+| preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.2 (ss_hot), 29.1 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot) |
+| trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps 312 to 414 nA |
 
 ## 6 Exceptions
 

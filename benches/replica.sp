@@ -70,10 +70,9 @@ let replica_compression = (current_high - current_low) / (gm_mid * split)
 let unit_na = 1e9 * unit_sum / 31
 let unit_ratio = 69 * (unit_sum / 31) / (gm_mid * split)
 let unit_drain_v = v(xcmp.xtrim.s1)
-let switch_gate_v = v(xcmp.xtrim.cas)
 if current_low > 0
   print replica_vds_p_v replica_vds_n_v replica_drain_split_mv replica_tail_v replica_split_mv
-  print replica_compression unit_na unit_ratio unit_drain_v switch_gate_v
+  print replica_compression unit_na unit_ratio unit_drain_v
 else
   echo "error: replica operating point not found"
 end

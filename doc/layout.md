@@ -16,7 +16,7 @@ it (CELL.area_um2).
 |---|---|---|---|---|
 | latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
 | preamp | layout/preamp.tcl | 43.98 x 129.66 | 5702.4 | doc/layout/preamp.png |
-| trim_dac | layout/trim_dac.tcl | 329.08 x 191.55 | 63035 | doc/layout/trim_dac.png |
+| trim_dac | layout/trim_dac.tcl | 328.18 x 190.85 | 62633 | doc/layout/trim_dac.png |
 
 ## 2 Construction
 
@@ -78,7 +78,7 @@ block, with the figure of its row on the extracted netlist.
 |---|---|---|---|---|---|
 | latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.02 (tt), 2.62 (ss_hot), 3.51 (ss_cold), 0.61 (ff_cold), 1.14 (ff_hot) |
 | preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.2 (ss_hot), 29.1 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot) |
-| trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps 312 to 414 nA |
+| trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
 
 ## 6 Exceptions
 
@@ -89,9 +89,9 @@ generator with its width set to 1 um. Magic extracts them as res_high_po of
 not one of the kit's fixed P+ poly resistor widths (0.35, 0.69, 1.41, 2.85 and
 5.73 um).
 
-The driver pfets of the trim DAC's steering switches sit in n-wells on cas,
-the 1.0 V tap of the divider, so their wells are tied to cas by their own
-rings and kept apart from the vdd wells.
+The driver pfets of the trim DAC's steering switches sit in n-wells on vref,
+so their wells are tied to vref by their own rings and are bridged only to
+neighbouring wells on the same net.
 
 ## 7 Pictures
 

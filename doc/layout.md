@@ -21,7 +21,8 @@ it (CELL.area_um2).
 ## 2 Construction
 
 The preamplifier and the trim DAC draw every device with its own guard ring,
-an nfet or resistor ring on vss and a pfet ring in its n-well on vdd. The
+an nfet or resistor ring on vss and a pfet ring in its n-well on the pfet's
+bulk net. The
 latch draws its transistors without rings, to keep its inner nets short, and
 places substrate and n-well taps at both ends of every half row. Each block
 therefore ties its wells and the substrate inside itself, with vss as its one
@@ -48,17 +49,18 @@ segments in the order ABBAABBA with a dummy resistor at each end, each chain
 drawn in series up and down the row. The output clamps sit outside the pair's
 dummies, one on each side. The tail mirror is placed around its bias diode,
 and the 22 pfet sources follow ABBA order over four rows, with their six bias
-diodes at the row ends. The trim DAC's replica pair is two rows of eight 4/4 fingers, ABBAABBA over BAABBAAB, with a
-dummy at each row end, and its four 400/2 pfets are drawn as four parts each,
-interleaved in two rows. The 31 steered units and the half-unit search cell
-occupy a common-centroid grid of eight rows of four. The search cell and unit
-1 take two centre places that mirror each other through the centre, and the
-later units follow outwards in thermometer order, in pairs that mirror each
-other the same way. The 69 unit diodes are spread evenly between them. The latch is mirrored
-about its centre line. Its input pair, cross-coupled pair and precharge
-devices face their mirrors, sp, sn, xp and xn have mirrored columns in the
-spine, and the halves of sp and sn are tied between rails. The set-reset pair
-sits in the bottom rows, away from sp and sn.
+diodes at the row ends. The trim DAC's replica pair is two rows of eight 4/4
+fingers, ABBAABBA over BAABBAAB, with a dummy at each row end, and its four
+400/2 pfets are drawn as four parts each, interleaved in two rows. The 31
+steered units and the half-unit search cell occupy a common-centroid grid of
+eight rows of four. The search cell and unit 1 take two centre places that
+mirror each other through the centre, and the later units follow outwards in
+thermometer order, in pairs that mirror each other the same way. The 69 unit
+diodes are spread evenly between them. The latch is mirrored about its centre
+line. Its input pair, cross-coupled pair and precharge devices face their
+mirrors, sp, sn, xp and xn have mirrored columns in the spine, and the halves
+of sp and sn are tied between rails. The set-reset pair sits in the bottom
+rows, away from sp and sn.
 
 ## 4 Ports and probes
 
@@ -80,7 +82,17 @@ block, with the figure of its row on the extracted netlist.
 | preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.2 (ss_hot), 29.1 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot) |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
 
-## 6 Exceptions
+## 6 Planted faults
+
+Two planted faults test the drawn blocks. Each is a patch that signoff applies
+to a copy of the project before it rebuilds the layout.
+
+| patch | block | slip | caught by |
+|---|---|---|---|
+| tests/faults/preamp_pair_finger.patch | preamp | the drain of finger xm1b of the input pair wired to outp | lvs |
+| tests/faults/trim_unit_swapped.patch | trim_dac | unit 20 steered to the opposite outputs, in the schematic and so in the layout | trim_dac.monotonic |
+
+## 7 Exceptions
 
 The replica gate divider of the trim DAC is 48 res_high_po segments 1 um wide,
 a width for which the kit has no generator. They are drawn by the 1.41 um
@@ -93,7 +105,7 @@ The driver pfets of the trim DAC's steering switches sit in n-wells on vref,
 so their wells are tied to vref by their own rings and are bridged only to
 neighbouring wells on the same net.
 
-## 7 Pictures
+## 8 Pictures
 
 tools/layout_png.py renders a GDS to a PNG with KLayout's Python module, for
 example `$PYTHON_EXE tools/layout_png.py build/layout/*.gds --out doc/layout`.

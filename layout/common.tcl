@@ -1,11 +1,6 @@
 # =============================================================================
 # common.tcl   row placement and channel routing from the kit's generators
 # =============================================================================
-# Every device is drawn by the kit's generator with its own guard ring. Rows of
-# devices are placed centred on x = 0. Gates are routed up and sources, drains
-# and rings down, in metal1 stubs, to metal2 tracks in the channel next to the
-# row. A net that reaches more than one channel gets a metal3 column beside
-# the rows.
 
 namespace eval lay {
     variable block ""
@@ -84,6 +79,9 @@ proc lay::read_schematic {path subckt} {
             } else {
                 lappend nets $word
             }
+        }
+        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po}} {
+            error "$name: no generator is used for model '$model'"
         }
         if {[string match *res_high_po* $model]} {
             set devices($name) [dict create model $model kind res \
@@ -244,8 +242,9 @@ proc lay::row {items} {
     lappend rows $items
 }
 
-# Column nets on each side, in order outward. A net on both sides keeps a
-# mirrored block balanced; nets in no list go right.
+# Column nets on each side, in order outward. A net listed on both sides is
+# routed as two mirrored halves. A net in no list that needs a column gets one
+# on the right.
 proc lay::columns {left right} {
     variable columns [list $left $right]
 }
@@ -576,7 +575,7 @@ proc lay::build {output} {
             }
             set index 0
             foreach intervals $sets {
-                set chosen [free_track $ends $intervals 1]
+                set chosen [free_track $ends $intervals]
                 if {$chosen == [llength $ends]} {lappend ends {}}
                 lset ends $chosen [concat [lindex $ends $chosen] $intervals]
                 foreach interval $intervals {
@@ -737,20 +736,20 @@ proc lay::net_name {net ties column_x side} {
     return $net
 }
 
-proc lay::free_track {ends intervals count} {
+# First track index that is free over all the spans.
+proc lay::free_track {ends intervals} {
     variable track_space
-    for {set t 0} {1} {incr t} {
+    for {set t 0} {$t < [llength $ends]} {incr t} {
         set fits 1
-        for {set k $t} {$k < $t + $count && $k < [llength $ends]} {incr k} {
-            foreach interval $intervals {
-                foreach used [lindex $ends $k] {
-                    if {[lindex $interval 0] < [lindex $used 1] + $track_space &&
-                        [lindex $used 0] < [lindex $interval 1] + $track_space} {set fits 0}
-                }
+        foreach interval $intervals {
+            foreach used [lindex $ends $t] {
+                if {[lindex $interval 0] < [lindex $used 1] + $track_space &&
+                    [lindex $used 0] < [lindex $interval 1] + $track_space} {set fits 0}
             }
         }
         if {$fits} {return $t}
     }
+    return [llength $ends]
 }
 
 proc lay::via1 {x y} {

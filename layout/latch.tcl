@@ -6,8 +6,11 @@ source [file join $here common.tcl]
 lay::read_schematic [file join $here .. spice latch.spice] latch
 
 # -----------------------------------------------------------------------------
-# Rows, bottom up; the right half is the left half mirrored
+# Rows from the bottom, right halves mirrored
 # -----------------------------------------------------------------------------
+# The set-reset pair sits apart from sp and sn, because its outputs move
+# during a decision and any coupling left from them would favour the last
+# decision.
 set input_p [lay::names {^xm1[a-z]?$}]
 set input_n [lay::names {^xm2[a-z]?$}]
 set cross_p [lay::names {^xm3[a-z]?$}]
@@ -27,9 +30,6 @@ lay::row [list ntap xm9 xm7 {*}$load_p xm11 ntap | \
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------
-# The set-reset pair sits apart from sp and sn, because its outputs move
-# during a decision and any coupling left from them would favour the last
-# decision.
 lay::spine   {tail sp clk sn xp} {tail sn clk sp xn}
 lay::columns {inp bp setb np outp vss vdd} {inn bn rstb nn outn vss vdd}
 lay::ties 4 {vss sp vdd sn vss clk tail}

@@ -1,0 +1,113 @@
+# pon-trim layouts
+
+The comparator's three leaf blocks, preamp, latch and trim_dac, are drawn by
+short Magic Tcl scripts in layout/ from the kit's device generators
+(sky130::*_draw). Each script reads its block's schematic in spice/, so the
+layout takes every device size and every connection from the netlist that
+sign-off compares it with. `make layout` writes build/layout/NAME.gds, which
+signoff/NAME.toml judges with DRC, LVS, extraction and the block's bench.
+
+## 1 Blocks
+
+The table gives the drawn size of each block and its area as signoff reports
+it (CELL.area_um2).
+
+| block | script | size (um) | area (um2) | picture |
+|---|---|---|---|---|
+| latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
+| preamp | layout/preamp.tcl | 43.98 x 129.66 | 5702.4 | doc/layout/preamp.png |
+| trim_dac | layout/trim_dac.tcl | 328.18 x 190.85 | 62633 | doc/layout/trim_dac.png |
+
+## 2 Construction
+
+The preamplifier and the trim DAC draw every device with its own guard ring,
+an nfet or resistor ring on vss and a pfet ring in its n-well on the pfet's
+bulk net. The
+latch draws its transistors without rings, to keep its inner nets short, and
+places substrate and n-well taps at both ends of every half row. Each block
+therefore ties its wells and the substrate inside itself, with vss as its one
+substrate ground. A schematic device may be drawn as several equal parts in
+parallel, and a dummy is a copy of a neighbour with every terminal on its
+rail, which LVS drops. The scripts refuse a schematic in which a device is
+not drawn exactly once.
+
+Devices are placed in rows centred on the block's vertical centre line. Gates
+are brought up and sources, drains and rings down in metal1 to metal2 tracks
+in the channel beside the row. A net that reaches several channels gets a
+metal3 column, either outside the rows or in the spine, a gap kept free on the
+centre line of every row. A net on one row's two sides crosses that row in
+metal3 at one of its gates. A net with a column on each side of the centre
+line is routed as two mirrored halves, which are joined by a tie track below a
+chosen row. Differential nets are given mirrored tracks, so the wiring of each
+half of a symmetric block is the mirror image of the other.
+
+## 3 Placement and matching
+
+The preamplifier's input pair is four 4/1 fingers in the order ABBA with a
+dummy at each end, and its loads are the eight 0.69 x 64 um res_high_po
+segments in the order ABBAABBA with a dummy resistor at each end, each chain
+drawn in series up and down the row. The output clamps sit outside the pair's
+dummies, one on each side. The tail mirror is placed around its bias diode,
+and the 22 pfet sources follow ABBA order over four rows, with their six bias
+diodes at the row ends. The trim DAC's replica pair is two rows of eight 4/4
+fingers, ABBAABBA over BAABBAAB, with a dummy at each row end, and its four
+400/2 pfets are drawn as four parts each, interleaved in two rows. The 31
+steered units and the half-unit search cell occupy a common-centroid grid of
+eight rows of four. The search cell and unit 1 take two centre places that
+mirror each other through the centre, and the later units follow outwards in
+thermometer order, in pairs that mirror each other the same way. The 69 unit
+diodes are spread evenly between them. The latch is mirrored about its centre
+line. Its input pair, cross-coupled pair and precharge devices face their
+mirrors, sp, sn, xp and xn have mirrored columns in the spine, and the halves
+of sp and sn are tied between rails. The set-reset pair sits in the bottom
+rows, away from sp and sn.
+
+## 4 Ports and probes
+
+Every port is labelled on metal2 in the top cell. The inner nets that a bench
+drives or reads are labelled as well, as listed below.
+
+| block | labelled inner nets | bench |
+|---|---|---|
+| latch | sp, sn, xp, xn | noise |
+
+## 5 Sign-off
+
+The table gives the result of `signoff run signoff/NAME.toml -j 2` on each
+block, with the figure of its row on the extracted netlist.
+
+| block | drc | lvs | pex | row | figure (extracted, no mismatch) |
+|---|---|---|---|---|---|
+| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.02 (tt), 2.62 (ss_hot), 3.51 (ss_cold), 0.61 (ff_cold), 1.14 (ff_hot) |
+| preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.2 (ss_hot), 29.1 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot) |
+| trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
+
+## 6 Planted faults
+
+Two planted faults test the drawn blocks. Each is a patch that signoff applies
+to a copy of the project before it rebuilds the layout.
+
+| patch | block | slip | caught by |
+|---|---|---|---|
+| tests/faults/preamp_pair_finger.patch | preamp | the drain of finger xm1b of the input pair wired to outp | lvs |
+| tests/faults/trim_unit_swapped.patch | trim_dac | unit 20 steered to the opposite outputs, in the schematic and so in the layout | trim_dac.monotonic |
+
+## 7 Exceptions
+
+The replica gate divider of the trim DAC is 48 res_high_po segments 1 um wide,
+a width for which the kit has no generator. They are drawn by the 1.41 um
+generator with its width set to 1 um. Magic extracts them as res_high_po of
+1 um width, both DRC decks pass them and LVS matches them, but the width is
+not one of the kit's fixed P+ poly resistor widths (0.35, 0.69, 1.41, 2.85 and
+5.73 um).
+
+The driver pfets of the trim DAC's steering switches sit in n-wells on vref,
+so their wells are tied to vref by their own rings and are bridged only to
+neighbouring wells on the same net.
+
+## 8 Pictures
+
+tools/layout_png.py renders a GDS to a PNG with KLayout's Python module, for
+example `$PYTHON_EXE tools/layout_png.py build/layout/*.gds --out doc/layout`.
+The pictures in doc/layout/ are generated that way and committed with the
+script.

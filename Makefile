@@ -72,7 +72,7 @@ test: pytest signoff
 pytest: logic $(PACKAGES)
 	$(PYTHON) -m pytest
 
-signoff: logic $(PACKAGES)
+signoff: logic layout $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -180,9 +180,9 @@ xd69 unit unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1
 * Steered unit cells
 * -----------------------------------------------------------------------------
 * t high steers the unit to outp. The switch gates swing between vss and vref
-* (1.2 V), so the on switch holds its sink's drain at 0.3 to 0.7 V and a
+* (1.2 V), so the on switch holds its sink's drain at 0.36 to 0.50 V and a
 * saturated output moves it little, which keeps the unit line quiet. A 1.0 V
-* rail left the sink drains at 0.2 V at ss_cold and the unit current 5% low.
+* rail left the sink drains at 0.20 V at ss_cold and the unit current 4% low.
 * minimum switches on 0.2 uA, 0.84/0.15 pfets for balanced drivers
 * The drivers' pfets sit in an nwell on vref, so their gate drive is the full
 * 1.2 V at ss_cold.

@@ -1,0 +1,99 @@
+# Comparator runs
+
+The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady.
+
+Every figure below comes from schematic netlists with estimated wire loads and no mismatch unless samples are named. Run times are wall-clock times on a shared machine with two ngspice processes at a time.
+
+## 1 Latch decision time
+
+The latch bench finds the latch's own threshold from each held state by bisection, then times the decisions 0.1 mV past each threshold. Its source is the preamplifier's load resistors carrying 5 uA, the highest load current of the preamplifier at these corners, so the common mode is 0 to 0.12 V below the preamplifier's own. The table gives the figures of benches/latch.sp (`signoff run signoff/latch.toml -j 2`, 243 s for the five corners).
+
+| corner | input common mode (V) | source (kOhm) | thresholds (mV) | decision (ns) |
+|---|---|---|---|---|
+| tt | 1.187 | 122.7 | +0.008, -0.008 | 0.42 |
+| ss_hot | 0.910 | 142.0 | +0.008, -0.008 | 1.31 |
+| ss_cold | 0.952 | 133.6 | +0.008, -0.008 | 1.87 |
+| ff_cold | 1.464 | 103.3 | -0.008, +0.008 | 0.22 |
+| ff_hot | 1.071 | 109.8 | +0.008, -0.008 | 0.49 |
+
+The thresholds are zero within the 16 uV resolution of the search, as the symmetric schematic requires. The limit is 5 ns.
+
+## 2 Preamplifier gain
+
+The preamplifier bench loads the outputs with the latch in reset, the trim DAC at code 16 and the comparator's wire loads. The table gives the figures of benches/preamp.sp (`signoff run signoff/preamp.toml -j 1`, 4 s).
+
+| corner | gain | pole (MHz) | time constant (ns) | output common mode (V) |
+|---|---|---|---|---|
+| tt | 24.70 | 29.9 | 5.33 | 1.267 |
+| ss_hot | 24.25 | 24.9 | 6.39 | 1.032 |
+| ss_cold | 29.27 | 26.8 | 5.95 | 0.955 |
+| ff_cold | 25.04 | 37.8 | 4.21 | 1.498 |
+| ff_hot | 20.07 | 34.6 | 4.60 | 1.149 |
+
+The limit is a gain of 16.
+
+## 3 Trim DAC monotonicity
+
+The trim DAC bench holds both outputs at the preamplifier's output common mode and reads the differential current from the holding sources at all 32 codes, with the search cell low and high. The table gives the figures of benches/trim_dac.sp (`signoff run signoff/trim_dac.toml -j 1`, 37 s).
+
+| corner | monotonic | unit current (nA) | largest step (nA) | smallest step (nA) | search shift (steps) |
+|---|---|---|---|---|---|
+| tt | 1 | 178.4 | 356.8 | 356.8 | 0.474 |
+| ss_hot | 1 | 158.0 | 316.0 | 316.0 | 0.466 |
+| ss_cold | 1 | 199.7 | 399.4 | 399.4 | 0.484 |
+| ff_cold | 1 | 208.1 | 416.3 | 416.3 | 0.482 |
+| ff_hot | 1 | 162.1 | 324.1 | 324.1 | 0.466 |
+
+## 4 Threshold after a full-scale comparison
+
+The unit line bench bisects the comparator threshold 31 ns after a full-scale comparison, at codes 0 and 31 with the full-scale input on the side that holds every unit sink, and at code 15, where the two sides cancel. The shift is taken from the DC null of the preamplifier outputs. The table gives the figures of benches/unit_line.sp at ss_hot (`signoff sim ... unit_line --corner ss_hot --schematic`) for each step of the fix.
+
+| design | code 0 (mV) | code 15 (mV) | code 31 (mV) | run time |
+|---|---|---|---|---|
+| gates at vdd, no output clamp | -3.84 | -0.18 | beyond +3.98 | 7.6 min |
+| gates on a 1.0 V rail, no output clamp | -2.98 | not run | +3.26 | 6.3 min |
+| gates on a 1.0 V rail, output clamp | -0.555 | -0.383 | +0.570 | 8.5 min |
+| gates at vref, output clamp | -0.336 | -0.289 | +0.336 | 10.2 min |
+
+The preamplifier in every row is the present one with 2/2 pfet units. The code 15 column is the preamplifier's own recovery. What is left of the unit line at codes 0 and 31 is the difference, about 0.05 mV.
+
+## 5 Replica diagnostics
+
+The replica bench reads the replica pair and the unit sinks at code 15 by device name, so it runs on the schematic only. The table gives the figures of benches/replica.sp (`signoff sim ... replica --corner C --schematic`, about 10 s each).
+
+| corner | drain-source p (V) | drain-source n (V) | difference (mV) | tail (V) | compression | unit current (nA) | unit current over gm dV / K | unit sink drain (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.491 | 0.530 | -39.2 | 0.265 | 0.984 | 178.4 | 0.979 | 0.494 |
+| ss_hot | 0.396 | 0.436 | -39.7 | 0.271 | 0.986 | 158.0 | 0.980 | 0.463 |
+| ss_cold | 0.225 | 0.261 | -36.2 | 0.223 | 0.976 | 199.7 | 0.961 | 0.360 |
+| ff_cold | 0.577 | 0.614 | -37.0 | 0.252 | 0.977 | 208.1 | 0.972 | 0.502 |
+
+The compression is the replica's current difference over gm dV, with gm interpolated at the mean current.
+
+## 6 Trim sweep
+
+The trim sweep was run as it stands on the present comparator. The table gives the figures of benches/trim_sweep.sp at ss_cold (`signoff sim signoff/pon_trim.toml trim_sweep --corner ss_cold -j 1`, 16 samples, 6.0 min).
+
+| figure | least | greatest | limit |
+|---|---|---|---|
+| monotonic | 1 | 1 | 1 |
+| largest step (mV) | 1.379 | 1.471 | at most 1.6 |
+| reach (mV) | 20.90 | 21.93 | at least 18 |
+| offset at midscale (mV) | -3.25 | 6.62 | sigma 2.65 |
+| unit current over gm dV / K | 0.938 | 0.985 | |
+
+## 7 Trim and noise
+
+The trim bench searches the code at 1.8 V and 27 C and measures the residual there and at the corner in the same run. The table gives the figures of pon_trim/trim_bench.py at ff_cold (`signoff sim signoff/pon_trim.toml trim --corner ff_cold -j 2 --samples 16`, 10.3 min), where the latch share drifted most with the former preamplifier.
+
+| figure | worst of 16 samples | limit |
+|---|---|---|
+| residual at 1.8 V, 27 C (mV) | 0.718 | at most 1.1 |
+| residual at ff_cold with that code (mV) | 0.776 | at most 2.3 |
+| offset sigma before trim (mV) | 2.18 | at most 4 (stretch) |
+
+The noise bench gives 0.159 mV rms at the input at ss_hot, of which the latch share is 0.011 mV rms at a gain of 24.3 (`signoff sim signoff/pon_trim.toml noise --corner ss_hot`, an estimate from .noise). Its latch integration time still assumes a 40 kOhm source, against 110 to 142 kOhm now.
+
+## 8 Open items
+
+The preamplifier now recovers from a saturating comparison with a time constant of 4.2 to 6.4 ns, against 1.7 to 2.7 ns at the former gain of 8, and leaves about 0.3 mV 31 ns later at ss_hot. The whole-converter bench has not been run on this comparator.

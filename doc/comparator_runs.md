@@ -72,15 +72,15 @@ The compression is the replica's current difference over gm dV, with gm interpol
 
 ## 6 Trim sweep
 
-The trim sweep was run as it stands on the present comparator. The table gives the figures of benches/trim_sweep.sp at ss_cold (`signoff sim signoff/pon_trim.toml trim_sweep --corner ss_cold -j 1`, 16 samples, 6.0 min).
+The trim sweep was run as it stands on the present comparator, 16 samples at each corner with one process. The table gives the figures of benches/trim_sweep.sp (`signoff sim signoff/pon_trim.toml trim_sweep --corner C -j 1`).
 
-| figure | least | greatest | limit |
-|---|---|---|---|
-| monotonic | 1 | 1 | 1 |
-| largest step (mV) | 1.379 | 1.471 | at most 1.6 |
-| reach (mV) | 20.90 | 21.93 | at least 18 |
-| offset at midscale (mV) | -3.25 | 6.62 | sigma 2.65 |
-| unit current over gm dV / K | 0.938 | 0.985 | |
+| corner | monotonic | largest step (mV) | reach (mV) | offset sigma at midscale (mV) | run time |
+|---|---|---|---|---|---|
+| ss_hot | 1 | 1.402 to 1.488 | 21.24 to 22.32 | 2.68 | 5.6 min |
+| ss_cold | 1 | 1.379 to 1.471 | 20.90 to 21.93 | 2.65 | 6.0 min |
+| ff_cold | 1 | 1.408 to 1.499 | 21.25 to 22.29 | 2.65 | 11.6 min |
+
+The limits are 1.6 mV for the step and 18 mV for the reach. At ss_cold the unit current over gm dV / K ranges from 0.938 to 0.985 over the samples.
 
 ## 7 Trim and noise
 

@@ -14,7 +14,7 @@ SAR_PORTS  := clk rst_n decision top sample boost enable compare \
 TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
-.PHONY: all packages logic cdac test pytest signoff converter clean
+.PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line clean
 
 all: logic
 
@@ -77,8 +77,26 @@ signoff: logic layout $(PACKAGES)
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-converter: logic $(PACKAGES)
+converter: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml converter --corner tt
+
+# -----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# -----------------------------------------------------------------------------
+CROSSING_BENCHES := switch_ron switch_driver preamp latch trim_dac trim_sweep
+CROSSING_CORNERS := ff_hot,tt_high,tt_low,ss_hot_low,ss_cold_low,ff_cold_high
+
+crossings: logic layout $(PACKAGES)
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+
+# device reads by name, so the schematics
+replica: logic $(PACKAGES)
+	signoff sim signoff/pon_trim.toml replica --corner tt,ss_hot,ss_cold,ff_cold \
+	    --schematic --out build/replica
+
+unit_line: logic layout $(PACKAGES)
+	signoff sim signoff/pon_trim.toml unit_line --corner ss_hot --out build/unit_line
 
 clean:
 	rm -rf build

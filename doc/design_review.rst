@@ -83,8 +83,8 @@ it. Findings P1 to P3 came up while the plan was written.
      - No fix. The thin-oxide rule is on Vgs, Vgd and Vds, and an inverted
        channel carries the source potential.
      - tests/test_device_voltage.py at ff_cold, whose five cases are
-       listed misses today (booster turn-off and logic at the rail, see
-       signoff/pending)
+       listed misses today (bottom plates below ground before the drivers
+       take them, and logic at the rail, see signoff/pending)
    * - R9
      - One missing unit in bit 9 leaves the model's SNDR above 57 dB.
      - serious
@@ -181,5 +181,72 @@ with its resolution.
        midscale and after full-scale steps. The switch nfets stay within
        1.98 V there (1.96 V worst, first cut), while single-phase tracking
        gave 2.17 V.
-       The cases still miss on the booster's own turn-off and on logic at
-       the rail, and are listed in signoff/pending
+       The booster's own devices now stay within 2.00 V as well. The cases
+       still miss on the bottom plates before the drivers take them and on
+       logic at the rail, and are listed in signoff/pending
+
+3 Review of the first cut
+=========================
+
+The first cut on transistors was read as a designer would, one bench at a
+time, and its CI run was repeated in a clean clone. Each finding below is
+entered with the change it caused and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - On ff dies at 1.8 V, 27 C the preamplifier gain was 7.4 to 7.7, so
+       the latch's offset share equalled the pair's, and from the trim
+       condition to ff_cold the latch share moved by -1.7 to +1.3 mV
+       because the latch input common mode follows vdd.
+     - serious
+     - Pfet current sources carry most of the pair current, so the
+       res_high_po loads are 110 to 140 kOhm and the gain is 20 to 29 at
+       the five corners of the drawn block. The latch's cross-coupled
+       nfets are the input pair's size, which cut the drift of its own
+       threshold with the common mode to -2.0 to +0.9 mV before the gain
+       divides it. The latch is drawn mirror-symmetric.
+     - preamp.gain (signoff/preamp.toml, extracted), residual_corners, and
+       the trim bench, which prints the gain and the latch share at the
+       trim condition and at the corner for every sample
+   * - T2
+     - trim_sweep read replica currents and gm by device name, which an
+       extracted netlist renumbers, and the noise bench drove latch inner
+       nets that an unlabelled layout would leave floating.
+     - serious
+     - trim_sweep reads only the preamplifier outputs at the level above
+       the drawn blocks. The replica diagnostics are a schematic-only make
+       target (make replica). sp, sn, xp and xn are labelled in the latch
+       layout, and the noise bench checks every bias it sets there between
+       the rails, and that driving the net moved it, before it uses it.
+     - trim_sweep and noise on the extracted blocks in CI;
+       tests/test_noise.py with a renamed net, which must fail
+   * - T3
+     - CI took 88 to 110 minutes on 8 cores and about 418 CPU minutes, and
+       a run under load failed when eight trim runs passed their time-out.
+     - serious
+     - Trim brackets from the preamplifier's DC null, figures computed only
+       at the corners whose rows read them, decisions read 2.3 ns after the
+       clock edge, trim sweep offsets from operating points, the converter's
+       DC inputs over three parallel runs from reset with KLU, and the trim
+       fault moved to the drawn trim DAC's own 5-corner bench.
+     - the CI time recorded bench by bench in doc/ci_time.md
+   * - T4
+     - At ss_hot a saturating comparison at code 0 or 31 pulled one
+       preamplifier output low, the unit sinks on that side left saturation
+       and kicked the shared unit gate line, which moved the threshold 31 ns
+       later by about 0.5 mV (by more than 3 mV with the higher-gain
+       preamplifier).
+     - minor
+     - Steering switch gates swing between vss and vref, so the on switch
+       is a cascode on its sink, and a pair of diode-connected nfets between
+       the preamplifier outputs limits their swing to about 0.9 V.
+     - make unit_line (benches/unit_line.sp at ss_hot, codes 0, 15 and 31),
+       recorded in doc/comparator_runs.md

@@ -7,55 +7,55 @@
 * Replica gate divider
 * -----------------------------------------------------------------------------
 * 48 equal segments of vref: gp 41/48 (1.025 V), gn 39/48 (0.975 V), dV = 50 mV
-* 1 x 20 um segments, 0.45% sigma on dV, 3.6 uA from vref
-xr01 vref ru1  vss sky130_fd_pr__res_high_po w=1 l=20
-xr02 ru1  ru2  vss sky130_fd_pr__res_high_po w=1 l=20
-xr03 ru2  ru3  vss sky130_fd_pr__res_high_po w=1 l=20
-xr04 ru3  ru4  vss sky130_fd_pr__res_high_po w=1 l=20
-xr05 ru4  ru5  vss sky130_fd_pr__res_high_po w=1 l=20
-xr06 ru5  ru6  vss sky130_fd_pr__res_high_po w=1 l=20
-xr07 ru6  gp   vss sky130_fd_pr__res_high_po w=1 l=20
-xr08 gp   tm   vss sky130_fd_pr__res_high_po w=1 l=20
-xr09 tm   gn   vss sky130_fd_pr__res_high_po w=1 l=20
-xr10 gn   rl1  vss sky130_fd_pr__res_high_po w=1 l=20
-xr11 rl1  rl2  vss sky130_fd_pr__res_high_po w=1 l=20
-xr12 rl2  rl3  vss sky130_fd_pr__res_high_po w=1 l=20
-xr13 rl3  rl4  vss sky130_fd_pr__res_high_po w=1 l=20
-xr14 rl4  rl5  vss sky130_fd_pr__res_high_po w=1 l=20
-xr15 rl5  rl6  vss sky130_fd_pr__res_high_po w=1 l=20
-xr16 rl6  rl7  vss sky130_fd_pr__res_high_po w=1 l=20
-xr17 rl7  rl8  vss sky130_fd_pr__res_high_po w=1 l=20
-xr18 rl8  rl9  vss sky130_fd_pr__res_high_po w=1 l=20
-xr19 rl9  rl10 vss sky130_fd_pr__res_high_po w=1 l=20
-xr20 rl10 rl11 vss sky130_fd_pr__res_high_po w=1 l=20
-xr21 rl11 rl12 vss sky130_fd_pr__res_high_po w=1 l=20
-xr22 rl12 rl13 vss sky130_fd_pr__res_high_po w=1 l=20
-xr23 rl13 rl14 vss sky130_fd_pr__res_high_po w=1 l=20
-xr24 rl14 rl15 vss sky130_fd_pr__res_high_po w=1 l=20
-xr25 rl15 rl16 vss sky130_fd_pr__res_high_po w=1 l=20
-xr26 rl16 rl17 vss sky130_fd_pr__res_high_po w=1 l=20
-xr27 rl17 rl18 vss sky130_fd_pr__res_high_po w=1 l=20
-xr28 rl18 rl19 vss sky130_fd_pr__res_high_po w=1 l=20
-xr29 rl19 rl20 vss sky130_fd_pr__res_high_po w=1 l=20
-xr30 rl20 rl21 vss sky130_fd_pr__res_high_po w=1 l=20
-xr31 rl21 rl22 vss sky130_fd_pr__res_high_po w=1 l=20
-xr32 rl22 rl23 vss sky130_fd_pr__res_high_po w=1 l=20
-xr33 rl23 rl24 vss sky130_fd_pr__res_high_po w=1 l=20
-xr34 rl24 rl25 vss sky130_fd_pr__res_high_po w=1 l=20
-xr35 rl25 rl26 vss sky130_fd_pr__res_high_po w=1 l=20
-xr36 rl26 rl27 vss sky130_fd_pr__res_high_po w=1 l=20
-xr37 rl27 rl28 vss sky130_fd_pr__res_high_po w=1 l=20
-xr38 rl28 rl29 vss sky130_fd_pr__res_high_po w=1 l=20
-xr39 rl29 rl30 vss sky130_fd_pr__res_high_po w=1 l=20
-xr40 rl30 rl31 vss sky130_fd_pr__res_high_po w=1 l=20
-xr41 rl31 rl32 vss sky130_fd_pr__res_high_po w=1 l=20
-xr42 rl32 rl33 vss sky130_fd_pr__res_high_po w=1 l=20
-xr43 rl33 rl34 vss sky130_fd_pr__res_high_po w=1 l=20
-xr44 rl34 rl35 vss sky130_fd_pr__res_high_po w=1 l=20
-xr45 rl35 rl36 vss sky130_fd_pr__res_high_po w=1 l=20
-xr46 rl36 rl37 vss sky130_fd_pr__res_high_po w=1 l=20
-xr47 rl37 rl38 vss sky130_fd_pr__res_high_po w=1 l=20
-xr48 rl38 vss  vss sky130_fd_pr__res_high_po w=1 l=20
+* 1.41 x 28.2 um segments, a kit width, 0.32% sigma on dV, 3.6 uA from vref
+xr01 vref ru1  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr02 ru1  ru2  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr03 ru2  ru3  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr04 ru3  ru4  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr05 ru4  ru5  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr06 ru5  ru6  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr07 ru6  gp   vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr08 gp   tm   vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr09 tm   gn   vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr10 gn   rl1  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr11 rl1  rl2  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr12 rl2  rl3  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr13 rl3  rl4  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr14 rl4  rl5  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr15 rl5  rl6  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr16 rl6  rl7  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr17 rl7  rl8  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr18 rl8  rl9  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr19 rl9  rl10 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr20 rl10 rl11 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr21 rl11 rl12 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr22 rl12 rl13 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr23 rl13 rl14 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr24 rl14 rl15 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr25 rl15 rl16 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr26 rl16 rl17 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr27 rl17 rl18 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr28 rl18 rl19 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr29 rl19 rl20 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr30 rl20 rl21 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr31 rl21 rl22 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr32 rl22 rl23 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr33 rl23 rl24 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr34 rl24 rl25 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr35 rl25 rl26 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr36 rl26 rl27 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr37 rl27 rl28 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr38 rl28 rl29 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr39 rl29 rl30 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr40 rl30 rl31 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr41 rl31 rl32 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr42 rl32 rl33 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr43 rl33 rl34 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr44 rl34 rl35 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr45 rl35 rl36 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr46 rl36 rl37 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr47 rl37 rl38 vss sky130_fd_pr__res_high_po w=1.41 l=28.2
+xr48 rl38 vss  vss sky130_fd_pr__res_high_po w=1.41 l=28.2
 
 * -----------------------------------------------------------------------------
 * gm replica

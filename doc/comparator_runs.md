@@ -84,13 +84,13 @@ The limits are 1.6 mV for the step and 18 mV for the reach. At ss_cold the unit 
 
 ## 7 Trim and noise
 
-The trim bench searches the code at 1.8 V and 27 C and measures the residual there and at the corner in the same run. The table gives the figures of pon_trim/trim_bench.py at ff_cold (`signoff sim signoff/pon_trim.toml trim --corner ff_cold -j 2 --samples 16`, 10.3 min), where the latch share drifted most with the former preamplifier.
+The trim bench searches the code at 1.8 V and 27 C and measures the residual there and at the corner in the same run. The table gives the figures of pon_trim/trim_bench.py at ff_cold, where the latch share drifted most with the former preamplifier (`signoff sim signoff/pon_trim.toml trim --corner ff_cold -j 2 --samples 16`, 10.3 min), and at ss_hot (the same with `--corner ss_hot -j 1`, 21.1 min).
 
-| figure | worst of 16 samples | limit |
-|---|---|---|
-| residual at 1.8 V, 27 C (mV) | 0.718 | at most 1.1 |
-| residual at ff_cold with that code (mV) | 0.776 | at most 2.3 |
-| offset sigma before trim (mV) | 2.18 | at most 4 (stretch) |
+| figure | ff_cold, worst of 16 samples | ss_hot, worst of 16 samples | limit |
+|---|---|---|---|
+| residual at 1.8 V, 27 C (mV) | 0.718 | 0.688 | at most 1.1 |
+| residual at the corner with that code (mV) | 0.776 | 0.688 | at most 2.3 |
+| offset sigma before trim (mV) | 2.18 | 2.16 | at most 4 (stretch) |
 
 The noise bench gives 0.159 mV rms at the input at ss_hot, of which the latch share is 0.011 mV rms at a gain of 24.3 (`signoff sim signoff/pon_trim.toml noise --corner ss_hot`, an estimate from .noise). Its latch integration time still assumes a 40 kOhm source, against 110 to 142 kOhm now.
 

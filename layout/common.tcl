@@ -14,6 +14,7 @@ namespace eval lay {
     variable rings 1
     variable spine {{} {}}
     variable tie_order {}
+    variable buses {{} {}}
     variable cells
     array set devices {}
     array set cells {}
@@ -29,6 +30,8 @@ namespace eval lay {
     variable column_pitch 0.90
     variable column_width 0.38
     variable margin       0.50
+    variable bus_pitch    1.20
+    variable bus_width    0.30
 }
 
 proc lay::snap {value} {
@@ -267,6 +270,13 @@ proc lay::ties {row order} {
     variable tie_order $order
 }
 
+# Bus nets get equal tracks at the far side of each channel they reach, in
+# the order given and between two tracks of the shield net. Their stubs then
+# cross the other tracks, and no other stub crosses them.
+proc lay::buses {nets shield} {
+    variable buses [list $nets $shield]
+}
+
 # Inner nets that a testbench drives or reads.
 proc lay::labels {list} {
     variable labels $list
@@ -287,6 +297,9 @@ proc lay::build {output} {
     variable tie_row
     variable tie_order
     variable spine
+    variable buses
+    variable bus_pitch
+    variable bus_width
     variable gap
     variable track_pitch
     variable track_width
@@ -540,15 +553,44 @@ proc lay::build {output} {
         dict set spans [list $bottom $net] [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
 
+    # bus tracks share one span in each channel, so they match in length
+    lassign $buses bus_nets shield
+    set bus_in [dict create]
+    dict for {key span} $spans {
+        lassign $key channel net
+        set base [string trimright $net <>]
+        if {$base ni $bus_nets} continue
+        lassign $span low high
+        if {[dict exists $bus_in $channel]} {
+            lassign [dict get $bus_in $channel] members bus_low bus_high
+            set low [expr {min($low, $bus_low)}]
+            set high [expr {max($high, $bus_high)}]
+        } else {
+            set members {}
+        }
+        lappend members [list [lsearch $bus_nets $base] $net]
+        dict set bus_in $channel [list $members $low $high]
+    }
+    dict for {channel bus} $bus_in {
+        lassign $bus members low high
+        set members [lmap member [lsort -integer -index 0 $members] {lindex $member 1}]
+        foreach net $members {dict set spans [list $channel $net] [list $low $high]}
+        dict set bus_in $channel [list $members $low $high]
+    }
+
     # tracks, paired halves first, then by left end
     set track_of [dict create]
     set tracks_in [dict create]
     for {set channel 0} {$channel < 2 * [llength $rows]} {incr channel} {
         set groups {}
         set grouped {}
+        if {[dict exists $bus_in $channel]} {
+            lappend grouped {*}[lindex [dict get $bus_in $channel] 0]
+        }
         foreach pair $groups_of {
             set members {}
             foreach net $pair {
+                if {$net in $grouped} continue
                 if {[dict exists $spans [list $channel $net]]} {lappend members $net}
             }
             if {[llength $members] > 0} {
@@ -590,6 +632,7 @@ proc lay::build {output} {
     # rows and channels bottom up, with the tie tracks below the tie row
     set y 0
     set tie_y [dict create]
+    set bus_at [dict create]
     set row_y {}
     set channel_y {}
     for {set row 0} {$row < [llength $rows]} {incr row} {
@@ -605,13 +648,34 @@ proc lay::build {output} {
             }
             set y [expr {$y - $track_pitch + $margin}]
         }
-        dict set channel_y [expr {2 * $row}] [expr {$y + $margin}]
-        set y [expr {$y + 2 * $margin + $track_pitch * max(0, [dict get $tracks_in [expr {2 * $row}]] - 1)}]
-        set center [snap [expr {$y - $low}]]
-        lappend row_y $center
-        set y [expr {$center + $high}]
-        dict set channel_y [expr {2 * $row + 1}] [expr {$y + $margin}]
-        set y [expr {$y + 2 * $margin + $track_pitch * max(0, [dict get $tracks_in [expr {2 * $row + 1}]] - 1)}]
+        foreach channel [list [expr {2 * $row}] [expr {2 * $row + 1}]] {
+            if {$channel % 2 == 1} {
+                set center [snap [expr {$y - $low}]]
+                lappend row_y $center
+                set y [expr {$center + $high}]
+            }
+            set y [expr {$y + $margin}]
+            set regular [expr {$track_pitch * max(0, [dict get $tracks_in $channel] - 1)}]
+            if {![dict exists $bus_in $channel]} {
+                dict set channel_y $channel $y
+                set y [expr {$y + $regular + $margin}]
+                continue
+            }
+            # below a row the bus lies under the other tracks, above it over them
+            set members [lindex [dict get $bus_in $channel] 0]
+            set bus_height [expr {([llength $members] + 1) * $bus_pitch}]
+            set bus_base $y
+            if {$channel % 2 == 0} {
+                dict set channel_y $channel [expr {$y + $bus_height + $bus_pitch}]
+            } else {
+                dict set channel_y $channel $y
+                if {[dict get $tracks_in $channel] > 0} {
+                    set bus_base [expr {$y + $regular + $bus_pitch}]
+                }
+            }
+            dict set bus_at $channel $bus_base
+            set y [expr {$y + $regular + $bus_height + $bus_pitch + $margin}]
+        }
     }
 
     # top cell and devices
@@ -640,6 +704,18 @@ proc lay::build {output} {
         set channel [lindex $key 0]
         dict set track_y $key [snap [expr {[dict get $channel_y $channel] + $track_pitch * $track}]]
     }
+    set shields {}
+    dict for {channel bus} $bus_in {
+        lassign $bus members low high
+        set base [dict get $bus_at $channel]
+        set index 1
+        foreach net $members {
+            dict set track_y [list $channel $net] [snap [expr {$base + $bus_pitch * $index}]]
+            incr index
+        }
+        lappend shields [list [snap $base] $low $high]
+        lappend shields [list [snap [expr {$base + $bus_pitch * $index}]] $low $high]
+    }
     set half [expr {$stub_width / 2.0}]
     foreach terminal $terminals {
         lassign $terminal net row side x y
@@ -663,8 +739,10 @@ proc lay::build {output} {
         lassign $key channel net
         lassign $span low high
         set ty [dict get $track_y $key]
-        rect metal2 [expr {$low - 0.2}] [expr {$ty - $half_track}] \
-            [expr {$high + 0.2}] [expr {$ty + $half_track}]
+        set width $half_track
+        if {[string trimright $net <>] in $bus_nets} {set width [expr {$bus_width / 2}]}
+        rect metal2 [expr {$low - 0.2}] [expr {$ty - $width}] \
+            [expr {$high + 0.2}] [expr {$ty + $width}]
         if {![dict exists $column_x $net]} continue
         via2 [dict get $column_x $net] $ty
         dict lappend column_span $net $ty
@@ -686,6 +764,17 @@ proc lay::build {output} {
             dict lappend column_span $net< $ty
             dict lappend column_span $net> $ty
         }
+    }
+    # shields run out to a column of their net
+    foreach track $shields {
+        lassign $track ty low high
+        set net [net_name $shield $ties $column_x <]
+        if {![dict exists $column_x $net]} {error "shield $shield has no column"}
+        set cx [dict get $column_x $net]
+        rect metal2 [expr {min($low, $cx) - 0.2}] [expr {$ty - $bus_width / 2}] \
+            [expr {max($high, $cx) + 0.2}] [expr {$ty + $bus_width / 2}]
+        via2 $cx $ty
+        dict lappend column_span $net $ty
     }
     dict for {net ys} $column_span {
         set cx [dict get $column_x $net]

@@ -97,6 +97,8 @@ foreach position $positions {
     set cell_at($r,$c) $cell
 }
 
+# Each cell has its switches at the end nearer the centre line, and the
+# left half mirrors the right, which keeps the output buses short and equal.
 set diodes [lay::names {^xd\d+$}]
 set per_gap [expr {double([llength $diodes]) / ($rows * ($per_row + 1))}]
 set placed 0.0
@@ -105,16 +107,28 @@ for {set r 0} {$r < $rows} {incr r} {
     set items {}
     for {set c 0} {$c <= $per_row} {incr c} {
         set placed [expr {$placed + $per_gap}]
+        set gap_diodes {}
         while {$taken < round($placed) && $taken < [llength $diodes]} {
-            lappend items [lindex $diodes $taken]
+            lappend gap_diodes [lindex $diodes $taken]
             incr taken
         }
+        # the centre gap's diodes are shared out on both sides of the spine
+        if {$c == $per_row / 2} {
+            set left [expr {([llength $gap_diodes] + $r % 2) / 2}]
+            set gap_diodes [linsert $gap_diodes $left |]
+        }
+        lappend items {*}$gap_diodes
         if {$c == $per_row} break
         set cell $cell_at($r,$c)
         if {$cell eq "half"} {
-            lappend items {*}[by_role [lay::names {^x[de]?h[a-z0-9]+$}] {h1 h2 hn hp ehp dhp dhn ehn}]
+            set cell_items [by_role [lay::names {^x[de]?h[a-z0-9]+$}] {hp hn h1 h2 ehp dhp dhn ehn}]
         } else {
-            lappend items {*}[by_role [dict get $slices $cell] {u sp sn en dn dp ep}]
+            set cell_items [by_role [dict get $slices $cell] {sp sn u en dn dp ep}]
+        }
+        if {$c < $per_row / 2} {
+            lappend items {*}[lay::mirrored $cell_items]
+        } else {
+            lappend items {*}$cell_items
         }
     }
     lay::row $items
@@ -123,7 +137,9 @@ for {set r 0} {$r < $rows} {incr r} {
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------
-lay::columns {vss outp unit gp dp tail low} {vdd outn vref gn dn nbias}
+lay::columns {vss unit gp dp tail low} {vdd vref gn dn nbias}
+lay::spine {outp} {outn}
+lay::buses {outp outn} vss
 
 lay::build [lindex $argv end]
 quit -noprompt

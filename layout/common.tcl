@@ -13,6 +13,7 @@ namespace eval lay {
     variable tie_row 0
     variable rings 1
     variable spine {{} {}}
+    variable spine_clearance 0
     variable tie_order {}
     variable buses {{} {}}
     variable cells
@@ -30,8 +31,8 @@ namespace eval lay {
     variable column_pitch 0.90
     variable column_width 0.38
     variable margin       0.50
-    variable bus_pitch    1.20
-    variable bus_width    0.30
+    variable bus_pitch    2.00
+    variable bus_width    0.20
 }
 
 proc lay::snap {value} {
@@ -258,9 +259,10 @@ proc lay::pairs {list} {
 }
 
 # Column nets in the spine, a gap at the centre line of every row split by
-# "|", in order outward.
-proc lay::spine {left right} {
+# "|", in order outward, with an optional clearance each side of the centre.
+proc lay::spine {left right {clearance 0}} {
     variable spine [list $left $right]
+    variable spine_clearance $clearance
 }
 
 # Row below which the tie tracks of two-sided nets run, and their order from
@@ -270,9 +272,9 @@ proc lay::ties {row order} {
     variable tie_order $order
 }
 
-# Bus nets get equal tracks at the far side of each channel they reach, in
-# the order given and between two tracks of the shield net. Their stubs then
-# cross the other tracks, and no other stub crosses them.
+# Bus nets get equal tracks at the row side of each channel they reach, with
+# a track of the shield net on each side of every bus, in the order given on
+# every other row and reversed on the rest.
 proc lay::buses {nets shield} {
     variable buses [list $nets $shield]
 }
@@ -297,6 +299,7 @@ proc lay::build {output} {
     variable tie_row
     variable tie_order
     variable spine
+    variable spine_clearance
     variable buses
     variable bus_pitch
     variable bus_width
@@ -314,8 +317,8 @@ proc lay::build {output} {
     set spine_count [expr {max([llength $spine_left], [llength $spine_right])}]
     set spine_half 0
     if {$spine_count > 0} {
-        set spine_half [expr {$column_pitch / 2 + ($spine_count - 1) * $column_pitch +
-            $column_width / 2 + $margin}]
+        set spine_half [expr {$column_pitch / 2 + $spine_clearance +
+            ($spine_count - 1) * $column_pitch + $column_width / 2 + $margin}]
     }
     set placed {}
     set terminals {}
@@ -462,12 +465,12 @@ proc lay::build {output} {
     set column_x [dict create]
     set count 0
     foreach net $spine_left {
-        dict set column_x $net< [snap [expr {-$column_pitch / 2 - $column_pitch * $count}]]
+        dict set column_x $net< [snap [expr {-$column_pitch / 2 - $spine_clearance - $column_pitch * $count}]]
         incr count
     }
     set count 0
     foreach net $spine_right {
-        dict set column_x $net> [snap [expr {$column_pitch / 2 + $column_pitch * $count}]]
+        dict set column_x $net> [snap [expr {$column_pitch / 2 + $spine_clearance + $column_pitch * $count}]]
         incr count
     }
     set count 0
@@ -571,9 +574,11 @@ proc lay::build {output} {
         lappend members [list [lsearch $bus_nets $base] $net]
         dict set bus_in $channel [list $members $low $high]
     }
+    # the order alternates from row to row, so every bus has equal stubs in all
     dict for {channel bus} $bus_in {
         lassign $bus members low high
         set members [lmap member [lsort -integer -index 0 $members] {lindex $member 1}]
+        if {($channel / 2) % 2 == 1} {set members [lreverse $members]}
         foreach net $members {dict set spans [list $channel $net] [list $low $high]}
         dict set bus_in $channel [list $members $low $high]
     }
@@ -661,11 +666,11 @@ proc lay::build {output} {
                 set y [expr {$y + $regular + $margin}]
                 continue
             }
-            # below a row the bus lies under the other tracks, above it over them
+            # the bus lies next to its row, which keeps its stubs short
             set members [lindex [dict get $bus_in $channel] 0]
-            set bus_height [expr {([llength $members] + 1) * $bus_pitch}]
+            set bus_height [expr {2 * [llength $members] * $bus_pitch}]
             set bus_base $y
-            if {$channel % 2 == 0} {
+            if {$channel % 2 == 1} {
                 dict set channel_y $channel [expr {$y + $bus_height + $bus_pitch}]
             } else {
                 dict set channel_y $channel $y
@@ -708,13 +713,13 @@ proc lay::build {output} {
     dict for {channel bus} $bus_in {
         lassign $bus members low high
         set base [dict get $bus_at $channel]
+        lappend shields [list [snap $base] $low $high]
         set index 1
         foreach net $members {
             dict set track_y [list $channel $net] [snap [expr {$base + $bus_pitch * $index}]]
-            incr index
+            lappend shields [list [snap [expr {$base + $bus_pitch * ($index + 1)}]] $low $high]
+            incr index 2
         }
-        lappend shields [list [snap $base] $low $high]
-        lappend shields [list [snap [expr {$base + $bus_pitch * $index}]] $low $high]
     }
     set half [expr {$stub_width / 2.0}]
     foreach terminal $terminals {

@@ -138,7 +138,7 @@ for {set r 0} {$r < $rows} {incr r} {
 # Routing
 # -----------------------------------------------------------------------------
 lay::columns {vss unit gp dp tail low} {vdd vref gn dn nbias}
-lay::spine {outp} {outn}
+lay::spine {outp} {outn} 2.0
 lay::buses {outp outn} vss
 
 lay::build [lindex $argv end]

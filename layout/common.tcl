@@ -273,8 +273,8 @@ proc lay::ties {row order} {
 }
 
 # Bus nets get equal tracks at the row side of each channel they reach, with
-# a track of the shield net on each side of every bus, in the order given on
-# every other row and reversed on the rest.
+# a track of the shield net on each side of every bus, in the order given in
+# every other such channel and reversed in the rest.
 proc lay::buses {nets shield} {
     variable buses [list $nets $shield]
 }
@@ -574,11 +574,14 @@ proc lay::build {output} {
         lappend members [list [lsearch $bus_nets $base] $net]
         dict set bus_in $channel [list $members $low $high]
     }
-    # the order alternates from row to row, so every bus has equal stubs in all
-    dict for {channel bus} $bus_in {
-        lassign $bus members low high
+    # the order alternates from one bus channel to the next, so every bus has
+    # equal stubs in all
+    set count 0
+    foreach channel [lsort -integer [dict keys $bus_in]] {
+        lassign [dict get $bus_in $channel] members low high
         set members [lmap member [lsort -integer -index 0 $members] {lindex $member 1}]
-        if {($channel / 2) % 2 == 1} {set members [lreverse $members]}
+        if {$count % 2 == 1} {set members [lreverse $members]}
+        incr count
         foreach net $members {dict set spans [list $channel $net] [list $low $high]}
         dict set bus_in $channel [list $members $low $high]
     }

@@ -97,35 +97,37 @@ foreach position $positions {
     set cell_at($r,$c) $cell
 }
 
-# Each cell has its switches at the end nearer the centre line, and the
-# left half mirrors the right, which keeps the output buses short and equal.
+# Rows of unit diodes lie between the rows of cells and at both ends, so the
+# output buses need only span the cells. Each cell has its switches at the
+# end nearer the centre line.
 set diodes [lay::names {^xd\d+$}]
-set per_gap [expr {double([llength $diodes]) / ($rows * ($per_row + 1))}]
+set per_diode_row [expr {double([llength $diodes]) / ($rows + 1)}]
 set placed 0.0
 set taken 0
-for {set r 0} {$r < $rows} {incr r} {
+for {set r 0} {$r <= $rows} {incr r} {
+    set placed [expr {$placed + $per_diode_row}]
     set items {}
-    for {set c 0} {$c <= $per_row} {incr c} {
-        set placed [expr {$placed + $per_gap}]
-        set gap_diodes {}
-        while {$taken < round($placed) && $taken < [llength $diodes]} {
-            lappend gap_diodes [lindex $diodes $taken]
-            incr taken
-        }
-        # the centre gap's diodes are shared out on both sides of the spine
-        if {$c == $per_row / 2} {
-            set left [expr {([llength $gap_diodes] + $r % 2) / 2}]
-            set gap_diodes [linsert $gap_diodes $left |]
-        }
-        lappend items {*}$gap_diodes
-        if {$c == $per_row} break
+    while {$taken < round($placed) && $taken < [llength $diodes]} {
+        lappend items [lindex $diodes $taken]
+        incr taken
+    }
+    lay::row [linsert $items [expr {[llength $items] / 2}] |]
+    if {$r == $rows} break
+
+    set items {}
+    for {set c 0} {$c < $per_row} {incr c} {
+        if {$c == $per_row / 2} {lappend items |}
         set cell $cell_at($r,$c)
+        # the left half mirrors the right with the two outputs exchanged
+        set left [expr {$c < $per_row / 2}]
         if {$cell eq "half"} {
-            set cell_items [by_role [lay::names {^x[de]?h[a-z0-9]+$}] {hp hn h1 h2 ehp dhp dhn ehn}]
+            set roles [expr {$left ? {hn hp} : {hp hn}}]
+            set cell_items [by_role [lay::names {^x[de]?h[a-z0-9]+$}] [concat $roles {h1 h2 ehp dhp dhn ehn}]]
         } else {
-            set cell_items [by_role [dict get $slices $cell] {sp sn u en dn dp ep}]
+            set roles [expr {$left ? {sn sp} : {sp sn}}]
+            set cell_items [by_role [dict get $slices $cell] [concat $roles {u en dn dp ep}]]
         }
-        if {$c < $per_row / 2} {
+        if {$left} {
             lappend items {*}[lay::mirrored $cell_items]
         } else {
             lappend items {*}$cell_items

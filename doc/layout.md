@@ -16,7 +16,7 @@ it (CELL.area_um2).
 |---|---|---|---|---|
 | latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
 | preamp | layout/preamp.tcl | 43.98 x 129.66 | 5702.4 | doc/layout/preamp.png |
-| trim_dac | layout/trim_dac.tcl | 328.18 x 190.85 | 62633 | doc/layout/trim_dac.png |
+| trim_dac | layout/trim_dac.tcl | 208.86 x 307.32 | 64187 | doc/layout/trim_dac.png |
 
 ## 2 Construction
 
@@ -41,6 +41,13 @@ line is routed as two mirrored halves, which are joined by a tie track below a
 chosen row. Differential nets are given mirrored tracks, so the wiring of each
 half of a symmetric block is the mirror image of the other.
 
+A bus net (the trim DAC's outp and outn) is given its own track in every
+channel it reaches, next to the row, with a vss shield track on each side and
+a pitch of 2 um. The bus tracks of one channel share one span, and their order
+is reversed from one bus channel to the next, so both outputs have equal
+tracks and equal stubs. Their columns run in the spine, 2 um either side of
+the centre line.
+
 ## 3 Placement and matching
 
 The preamplifier's input pair is four 4/1 fingers in the order ABBA with a
@@ -56,11 +63,14 @@ steered units and the half-unit search cell occupy a common-centroid grid of
 eight rows of four. The search cell and unit 1 take two centre places that
 mirror each other through the centre, and the later units follow outwards in
 thermometer order, in pairs that mirror each other the same way. The 69 unit
-diodes are spread evenly between them. The latch is mirrored about its centre
-line. Its input pair, cross-coupled pair and precharge devices face their
-mirrors, sp, sn, xp and xn have mirrored columns in the spine, and the halves
-of sp and sn are tied between rails. The set-reset pair sits in the bottom
-rows, away from sp and sn.
+diodes are drawn in nine rows of seven or eight, one between each two rows of
+cells and one at each end, split at the spine. Each cell has its output
+switches at the end nearer the centre line. The cells left of the centre are
+mirror images of those on the right with outp and outn exchanged. The latch
+is mirrored about its centre line. Its input pair, cross-coupled pair and
+precharge devices face their mirrors, sp, sn, xp and xn have mirrored columns
+in the spine, and the halves of sp and sn are tied between rails. The
+set-reset pair sits in the bottom rows, away from sp and sn.
 
 ## 4 Ports and probes
 
@@ -82,7 +92,35 @@ block, with the figure of its row on the extracted netlist.
 | preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.2 (ss_hot), 29.1 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot) |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
 
-## 6 Planted faults
+## 6 Trim DAC output loads
+
+The trim DAC's outputs load the preamplifier's outputs, so their wiring sets
+the preamplifier's pole. The table gives the wiring capacitance of each
+output in the extracted netlist of `signoff run signoff/trim_dac.toml -j 2`
+(build/signoff/trim_dac/spec/trim_dac/tt/cells.spice, the sum of the
+capacitors on the net), before and after the outputs were drawn as shielded
+buses, with the pole and settling time of
+`signoff sim crossings/crossings.toml preamp --corner ff_cold_high` (extracted
+preamp and trim DAC, no mismatch).
+
+| figure | outp before | outn before | outp after | outn after |
+|---|---|---|---|---|
+| total (fF) | 427.8 | 295.9 | 133.2 | 133.2 |
+| to vss (fF) | 226.4 | 101.0 | 89.3 | 87.9 |
+| to unit (fF) | 180.3 | 25.2 | 2.2 | 2.2 |
+| to vref (fF) | 1.4 | 68.3 | 3.5 | 3.5 |
+| to the other output (fF) | 1.1 | 1.1 | 4.8 | 4.8 |
+| preamp pole at ff_cold_high (MHz) | 3.02 | | 5.55 | |
+| preamp settling time constant (ns) | 52.7 | | 28.7 | |
+
+The array gives each comparison 31 ns. Each bus track spans the two inner
+cells of its row (80 um), and the rest of each output is its column (170 um),
+its stubs and its switches' drains. Each output also couples by less than
+1 fF to every sink drain (s1 to s31 and sh, 22.9 fF and 22.7 fF summed) and
+to every switch gate net (p1 to p31, n1 to n31, hp
+and hn), and not at all to dp, dn, gp, gn and tail.
+
+## 7 Planted faults
 
 Two planted faults test the drawn blocks. Each is a patch that signoff applies
 to a copy of the project before it rebuilds the layout.
@@ -92,7 +130,7 @@ to a copy of the project before it rebuilds the layout.
 | tests/faults/preamp_pair_finger.patch | preamp | the drain of finger xm1b of the input pair wired to outp | lvs |
 | tests/faults/trim_unit_swapped.patch | trim_dac | unit 20 steered to the opposite outputs, in the schematic and so in the layout | trim_dac.monotonic |
 
-## 7 Exceptions
+## 8 Exceptions
 
 The replica gate divider of the trim DAC is 48 res_high_po segments 1 um wide,
 a width for which the kit has no generator. They are drawn by the 1.41 um
@@ -105,7 +143,7 @@ The driver pfets of the trim DAC's steering switches sit in n-wells on vref,
 so their wells are tied to vref by their own rings and are bridged only to
 neighbouring wells on the same net.
 
-## 8 Pictures
+## 9 Pictures
 
 tools/layout_png.py renders a GDS to a PNG with KLayout's Python module, for
 example `$PYTHON_EXE tools/layout_png.py build/layout/*.gds --out doc/layout`.

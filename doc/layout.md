@@ -103,22 +103,23 @@ buses, with the pole and settling time of
 `signoff sim crossings/crossings.toml preamp --corner ff_cold_high` (extracted
 preamp and trim DAC, no mismatch).
 
-| figure | outp before | outn before | outp after | outn after |
-|---|---|---|---|---|
-| total (fF) | 427.8 | 295.9 | 133.2 | 133.2 |
-| to vss (fF) | 226.4 | 101.0 | 89.3 | 87.9 |
-| to unit (fF) | 180.3 | 25.2 | 2.2 | 2.2 |
-| to vref (fF) | 1.4 | 68.3 | 3.5 | 3.5 |
-| to the other output (fF) | 1.1 | 1.1 | 4.8 | 4.8 |
-| preamp pole at ff_cold_high (MHz) | 3.02 | | 5.55 | |
-| preamp settling time constant (ns) | 52.7 | | 28.7 | |
+| figure | before | after |
+|---|---|---|
+| outp total (fF) | 427.8 | 133.2 |
+| outn total (fF) | 295.9 | 133.2 |
+| outp to vss, outn to vss (fF) | 226.4, 101.0 | 89.3, 87.9 |
+| outp to unit, outn to unit (fF) | 180.3, 25.2 | 2.2, 2.2 |
+| outp to vref, outn to vref (fF) | 1.4, 68.3 | 3.5, 3.5 |
+| outp to outn (fF) | 1.1 | 4.8 |
+| preamp pole at ff_cold_high (MHz) | 3.02 | 5.55 |
+| preamp settling time constant at ff_cold_high (ns) | 52.7 | 28.7 |
 
 The array gives each comparison 31 ns. Each bus track spans the two inner
-cells of its row (80 um), and the rest of each output is its column (170 um),
-its stubs and its switches' drains. Each output also couples by less than
-1 fF to every sink drain (s1 to s31 and sh, 22.9 fF and 22.7 fF summed) and
-to every switch gate net (p1 to p31, n1 to n31, hp
-and hn), and not at all to dp, dn, gp, gn and tail.
+cells of its row (80 um, 99 um in the row of the search cell), and the rest of
+each output is its column (170 um), its stubs and its switches' drains. Each
+output also couples by less than 1 fF to every sink drain (s1 to s31 and sh,
+22.9 fF and 22.7 fF summed) and to every switch gate net (p1 to p31, n1 to
+n31, hp and hn), and not at all to dp, dn, gp, gn and tail.
 
 ## 7 Planted faults
 

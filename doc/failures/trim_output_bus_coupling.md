@@ -5,3 +5,5 @@ The tracks of a channel are taken in the order of their left ends, and outp and 
 The outputs are now bus tracks next to their rows, each between two vss shield tracks, with columns in the spine. The unit diodes moved to rows of their own between the rows of cells, and every cell has its switches at its end nearer the centre line, so a bus track spans only the two inner cells. Each output now carries 133.2 fF with 2.2 fF to unit, and the preamp pole is 5.55 MHz (28.7 ns).
 
 With the buses on neighbouring tracks 1.2 um apart and their columns 0.9 um apart, outp and outn coupled by 70.9 fF, which a differential swing doubles. A vss shield between the two buses, a 2 um bus pitch and columns 2 um either side of the centre line brought that to 4.8 fF.
+
+The first split of the rows of cells at the spine put all the diodes of the centre gap on its right, so each row's right half was about 37 um wider than its left, and the block grew from 328 um to 365 um wide. The centre gap's diodes are now shared out on both sides of the spine, and the diode rows are split at their middle.

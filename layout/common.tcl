@@ -31,7 +31,7 @@ namespace eval lay {
     variable column_pitch 0.90
     variable column_width 0.38
     variable margin       0.50
-    variable bus_pitch    2.00
+    variable bus_pitch    1.50
     variable bus_width    0.20
 }
 

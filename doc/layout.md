@@ -16,7 +16,7 @@ it (CELL.area_um2).
 |---|---|---|---|---|
 | latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
 | preamp | layout/preamp.tcl | 43.98 x 129.66 | 5702.4 | doc/layout/preamp.png |
-| trim_dac | layout/trim_dac.tcl | 208.86 x 307.32 | 64187 | doc/layout/trim_dac.png |
+| trim_dac | layout/trim_dac.tcl | 208.86 x 287.32 | 60010 | doc/layout/trim_dac.png |
 
 ## 2 Construction
 
@@ -43,7 +43,7 @@ half of a symmetric block is the mirror image of the other.
 
 A bus net (the trim DAC's outp and outn) is given its own track in every
 channel it reaches, next to the row, with a vss shield track on each side and
-a pitch of 2 um. The bus tracks of one channel share one span, and their order
+a pitch of 1.5 um. The bus tracks of one channel share one span, and their order
 is reversed from one bus channel to the next, so both outputs have equal
 tracks and equal stubs. Their columns run in the spine, 2 um either side of
 the centre line.
@@ -105,20 +105,20 @@ preamp and trim DAC, no mismatch).
 
 | figure | before | after |
 |---|---|---|
-| outp total (fF) | 427.8 | 133.2 |
-| outn total (fF) | 295.9 | 133.2 |
-| outp to vss, outn to vss (fF) | 226.4, 101.0 | 89.3, 87.9 |
+| outp total (fF) | 427.8 | 130.8 |
+| outn total (fF) | 295.9 | 130.9 |
+| outp to vss, outn to vss (fF) | 226.4, 101.0 | 91.4, 90.2 |
 | outp to unit, outn to unit (fF) | 180.3, 25.2 | 2.2, 2.2 |
-| outp to vref, outn to vref (fF) | 1.4, 68.3 | 3.5, 3.5 |
-| outp to outn (fF) | 1.1 | 4.8 |
-| preamp pole at ff_cold_high (MHz) | 3.02 | 5.55 |
-| preamp settling time constant at ff_cold_high (ns) | 52.7 | 28.7 |
+| outp to vref, outn to vref (fF) | 1.4, 68.3 | 3.4, 3.4 |
+| outp to outn (fF) | 1.1 | 4.4 |
+| preamp pole at ff_cold_high (MHz) | 3.02 | 5.62 |
+| preamp settling time constant at ff_cold_high (ns) | 52.7 | 28.3 |
 
 The array gives each comparison 31 ns. Each bus track spans the two inner
 cells of its row (80 um, 99 um in the row of the search cell), and the rest of
-each output is its column (170 um), its stubs and its switches' drains. Each
+each output is its column (150 um), its stubs and its switches' drains. Each
 output also couples by less than 1 fF to every sink drain (s1 to s31 and sh,
-22.9 fF and 22.7 fF summed) and to every switch gate net (p1 to p31, n1 to
+19.7 fF and 19.5 fF summed) and to every switch gate net (p1 to p31, n1 to
 n31, hp and hn), and not at all to dp, dn, gp, gn and tail.
 
 ## 7 Planted faults

@@ -13,7 +13,9 @@ namespace eval lay {
     variable tie_row 0
     variable rings 1
     variable spine {{} {}}
+    variable spine_clearance 0
     variable tie_order {}
+    variable buses {{} {}}
     variable cells
     array set devices {}
     array set cells {}
@@ -29,6 +31,8 @@ namespace eval lay {
     variable column_pitch 0.90
     variable column_width 0.38
     variable margin       0.50
+    variable bus_pitch    1.50
+    variable bus_width    0.20
 }
 
 proc lay::snap {value} {
@@ -255,9 +259,10 @@ proc lay::pairs {list} {
 }
 
 # Column nets in the spine, a gap at the centre line of every row split by
-# "|", in order outward.
-proc lay::spine {left right} {
+# "|", in order outward, with an optional clearance each side of the centre.
+proc lay::spine {left right {clearance 0}} {
     variable spine [list $left $right]
+    variable spine_clearance $clearance
 }
 
 # Row below which the tie tracks of two-sided nets run, and their order from
@@ -265,6 +270,13 @@ proc lay::spine {left right} {
 proc lay::ties {row order} {
     variable tie_row $row
     variable tie_order $order
+}
+
+# Bus nets get equal tracks at the row side of each channel they reach, with
+# a track of the shield net on each side of every bus, in the order given in
+# every other such channel and reversed in the rest.
+proc lay::buses {nets shield} {
+    variable buses [list $nets $shield]
 }
 
 # Inner nets that a testbench drives or reads.
@@ -287,6 +299,10 @@ proc lay::build {output} {
     variable tie_row
     variable tie_order
     variable spine
+    variable spine_clearance
+    variable buses
+    variable bus_pitch
+    variable bus_width
     variable gap
     variable track_pitch
     variable track_width
@@ -301,8 +317,8 @@ proc lay::build {output} {
     set spine_count [expr {max([llength $spine_left], [llength $spine_right])}]
     set spine_half 0
     if {$spine_count > 0} {
-        set spine_half [expr {$column_pitch / 2 + ($spine_count - 1) * $column_pitch +
-            $column_width / 2 + $margin}]
+        set spine_half [expr {$column_pitch / 2 + $spine_clearance +
+            ($spine_count - 1) * $column_pitch + $column_width / 2 + $margin}]
     }
     set placed {}
     set terminals {}
@@ -449,12 +465,12 @@ proc lay::build {output} {
     set column_x [dict create]
     set count 0
     foreach net $spine_left {
-        dict set column_x $net< [snap [expr {-$column_pitch / 2 - $column_pitch * $count}]]
+        dict set column_x $net< [snap [expr {-$column_pitch / 2 - $spine_clearance - $column_pitch * $count}]]
         incr count
     }
     set count 0
     foreach net $spine_right {
-        dict set column_x $net> [snap [expr {$column_pitch / 2 + $column_pitch * $count}]]
+        dict set column_x $net> [snap [expr {$column_pitch / 2 + $spine_clearance + $column_pitch * $count}]]
         incr count
     }
     set count 0
@@ -540,15 +556,49 @@ proc lay::build {output} {
         dict set spans [list $bottom $net] [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
 
+    # bus tracks share one span in each channel, so they match in length
+    lassign $buses bus_nets shield
+    set bus_in [dict create]
+    dict for {key span} $spans {
+        lassign $key channel net
+        set base [string trimright $net <>]
+        if {$base ni $bus_nets} continue
+        lassign $span low high
+        if {[dict exists $bus_in $channel]} {
+            lassign [dict get $bus_in $channel] members bus_low bus_high
+            set low [expr {min($low, $bus_low)}]
+            set high [expr {max($high, $bus_high)}]
+        } else {
+            set members {}
+        }
+        lappend members [list [lsearch $bus_nets $base] $net]
+        dict set bus_in $channel [list $members $low $high]
+    }
+    # the order alternates from one bus channel to the next, so every bus has
+    # equal stubs in all
+    set count 0
+    foreach channel [lsort -integer [dict keys $bus_in]] {
+        lassign [dict get $bus_in $channel] members low high
+        set members [lmap member [lsort -integer -index 0 $members] {lindex $member 1}]
+        if {$count % 2 == 1} {set members [lreverse $members]}
+        incr count
+        foreach net $members {dict set spans [list $channel $net] [list $low $high]}
+        dict set bus_in $channel [list $members $low $high]
+    }
+
     # tracks, paired halves first, then by left end
     set track_of [dict create]
     set tracks_in [dict create]
     for {set channel 0} {$channel < 2 * [llength $rows]} {incr channel} {
         set groups {}
         set grouped {}
+        if {[dict exists $bus_in $channel]} {
+            lappend grouped {*}[lindex [dict get $bus_in $channel] 0]
+        }
         foreach pair $groups_of {
             set members {}
             foreach net $pair {
+                if {$net in $grouped} continue
                 if {[dict exists $spans [list $channel $net]]} {lappend members $net}
             }
             if {[llength $members] > 0} {
@@ -590,6 +640,7 @@ proc lay::build {output} {
     # rows and channels bottom up, with the tie tracks below the tie row
     set y 0
     set tie_y [dict create]
+    set bus_at [dict create]
     set row_y {}
     set channel_y {}
     for {set row 0} {$row < [llength $rows]} {incr row} {
@@ -605,13 +656,34 @@ proc lay::build {output} {
             }
             set y [expr {$y - $track_pitch + $margin}]
         }
-        dict set channel_y [expr {2 * $row}] [expr {$y + $margin}]
-        set y [expr {$y + 2 * $margin + $track_pitch * max(0, [dict get $tracks_in [expr {2 * $row}]] - 1)}]
-        set center [snap [expr {$y - $low}]]
-        lappend row_y $center
-        set y [expr {$center + $high}]
-        dict set channel_y [expr {2 * $row + 1}] [expr {$y + $margin}]
-        set y [expr {$y + 2 * $margin + $track_pitch * max(0, [dict get $tracks_in [expr {2 * $row + 1}]] - 1)}]
+        foreach channel [list [expr {2 * $row}] [expr {2 * $row + 1}]] {
+            if {$channel % 2 == 1} {
+                set center [snap [expr {$y - $low}]]
+                lappend row_y $center
+                set y [expr {$center + $high}]
+            }
+            set y [expr {$y + $margin}]
+            set regular [expr {$track_pitch * max(0, [dict get $tracks_in $channel] - 1)}]
+            if {![dict exists $bus_in $channel]} {
+                dict set channel_y $channel $y
+                set y [expr {$y + $regular + $margin}]
+                continue
+            }
+            # the bus lies next to its row, which keeps its stubs short
+            set members [lindex [dict get $bus_in $channel] 0]
+            set bus_height [expr {2 * [llength $members] * $bus_pitch}]
+            set bus_base $y
+            if {$channel % 2 == 1} {
+                dict set channel_y $channel [expr {$y + $bus_height + $bus_pitch}]
+            } else {
+                dict set channel_y $channel $y
+                if {[dict get $tracks_in $channel] > 0} {
+                    set bus_base [expr {$y + $regular + $bus_pitch}]
+                }
+            }
+            dict set bus_at $channel $bus_base
+            set y [expr {$y + $regular + $bus_height + $bus_pitch + $margin}]
+        }
     }
 
     # top cell and devices
@@ -640,6 +712,18 @@ proc lay::build {output} {
         set channel [lindex $key 0]
         dict set track_y $key [snap [expr {[dict get $channel_y $channel] + $track_pitch * $track}]]
     }
+    set shields {}
+    dict for {channel bus} $bus_in {
+        lassign $bus members low high
+        set base [dict get $bus_at $channel]
+        lappend shields [list [snap $base] $low $high]
+        set index 1
+        foreach net $members {
+            dict set track_y [list $channel $net] [snap [expr {$base + $bus_pitch * $index}]]
+            lappend shields [list [snap [expr {$base + $bus_pitch * ($index + 1)}]] $low $high]
+            incr index 2
+        }
+    }
     set half [expr {$stub_width / 2.0}]
     foreach terminal $terminals {
         lassign $terminal net row side x y
@@ -663,8 +747,10 @@ proc lay::build {output} {
         lassign $key channel net
         lassign $span low high
         set ty [dict get $track_y $key]
-        rect metal2 [expr {$low - 0.2}] [expr {$ty - $half_track}] \
-            [expr {$high + 0.2}] [expr {$ty + $half_track}]
+        set width $half_track
+        if {[string trimright $net <>] in $bus_nets} {set width [expr {$bus_width / 2}]}
+        rect metal2 [expr {$low - 0.2}] [expr {$ty - $width}] \
+            [expr {$high + 0.2}] [expr {$ty + $width}]
         if {![dict exists $column_x $net]} continue
         via2 [dict get $column_x $net] $ty
         dict lappend column_span $net $ty
@@ -686,6 +772,17 @@ proc lay::build {output} {
             dict lappend column_span $net< $ty
             dict lappend column_span $net> $ty
         }
+    }
+    # shields run out to a column of their net
+    foreach track $shields {
+        lassign $track ty low high
+        set net [net_name $shield $ties $column_x <]
+        if {![dict exists $column_x $net]} {error "shield $shield has no column"}
+        set cx [dict get $column_x $net]
+        rect metal2 [expr {min($low, $cx) - 0.2}] [expr {$ty - $bus_width / 2}] \
+            [expr {max($high, $cx) + 0.2}] [expr {$ty + $bus_width / 2}]
+        via2 $cx $ty
+        dict lappend column_span $net $ty
     }
     dict for {net ys} $column_span {
         set cx [dict get $column_x $net]

@@ -85,10 +85,11 @@ converter: logic layout $(PACKAGES)
 # -----------------------------------------------------------------------------
 CROSSING_BENCHES := switch_ron switch_driver preamp latch trim_dac trim_sweep
 CROSSING_CORNERS := ff_hot,tt_high,tt_low,ss_hot_low,ss_cold_low,ff_cold_high
+JOBS             ?= $(shell nproc)
 
 crossings: logic layout $(PACKAGES)
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) \
-	    --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
+	    --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings
 
 # device reads by name, so the schematics
 replica: logic $(PACKAGES)

@@ -8,14 +8,16 @@ transconductance of the preamplifier pair, so the trimmed offset holds over
 
 The converter samples on the bottom plates of two binary-weighted MIM arrays
 through bootstrapped transmission gates, with the top plates held at vref.
-A resistively loaded nfet preamplifier drives a StrongARM latch, and the
-trim DAC injects at the preamplifier output.
+An nfet preamplifier, whose pair current comes mostly from pfet sources so
+that its res_high_po loads give a gain of 20 or more, drives a StrongARM
+latch. The trim DAC injects at the preamplifier output through steering
+switches whose gates swing to vref, so every unit sink stays saturated.
 
 ```
  vinp ─1k─┬─[TG x11]── bottom plates P ─┤cdac P├─ top P ──┬───────────────┐
           │ bootstrap                                     [top switch]     ├─ preamp ─┬─ StrongARM ─ SR ─ decision
- vinn ─1k─┴─[TG x11]── bottom plates N ─┤cdac N├─ top N ──┴── vref         │ (R load) │
-                                                                           │          ├─ trim DAC ← trim[4:0], trim_search
+ vinn ─1k─┴─[TG x11]── bottom plates N ─┤cdac N├─ top N ──┴── vref         │ (R load, │
+                                                                           │  clamp)  ├─ trim DAC ← trim[4:0], trim_search
  clk ── sar_logic ── sample, boost, top, drivers P/N, latch clock, data[9:0], valid   └─ gm replica ← vref, ibias
  trim[4:0] ── trim_decoder ── 31 thermometer lines to the trim DAC
 ```
@@ -23,30 +25,17 @@ trim DAC injects at the preamplifier output.
 ## 1 Results
 
 The table gives every row of the specification with the run that made its
-figure. Every transistor figure comes from schematic netlists with estimated
-wire loads, because nothing is drawn or extracted yet, so rows that the
-specification sets on extracted layouts are met on the schematic only.
+figure. The preamplifier, latch and trim DAC are drawn, and every transistor
+row simulates their extracted layouts; the sampling switches, arrays and logic
+stay schematic with estimated wire loads. RESULTS_RUN
 
-| row | figure | limit | result | run |
-|---|---|---|---|---|
-| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.66 mV, worst of 16 samples | trim, tt, schematic, 16 samples |
-| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 2.21 mV (ff_cold, worst of 16 samples) | trim, every corner, schematic, 16 samples |
-| trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, schematic, 16 samples |
-| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.54 mV (ff_cold) | trim_sweep, every corner, schematic, 16 samples, CI run |
-| trim_reach | trim_sweep.reach_mv | at least 18 mV | 21.1 mV (ss_cold) | trim_sweep, every corner, schematic, 16 samples, CI run |
-| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.218 mV rms, estimate from .noise | noise, ss_hot, schematic |
-| converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB | converter, tt, schematic |
-| converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, schematic |
-| power | converter.power_mw | at most 0.6 mW | 0.294 mW | converter, tt, schematic |
-| model_sndr | model.sndr_db | at least 57 dB | not built | pending |
-| model_agreement | converter.model_diff_lsb | at most 1 LSB | not built | pending |
-| logic_bench, logic_reset | logic.* | 0 | not built | pending |
-| flow_* | flow.* | no violation, no negative slack | not built | pending |
-| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 2.25 mV | trim, tt, schematic, 16 samples |
-| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 2.21 mV (ff_cold), stretch missed | trim, every corner, schematic, 16 samples |
+RESULTS_TABLE
 
 Items not yet met or built stand in signoff/pending, which CI prints, each
-with its reason.
+with its reason. The comparator's block figures are in
+doc/comparator_runs.md, the crossing corners in doc/crossings.md, the CI time
+bench by bench in doc/ci_time.md, and the review findings with their fixes
+in doc/design_review.rst.
 
 ## 2 Trim
 
@@ -68,14 +57,35 @@ a step of zero in operation. The residuals that the trim bench prints are
 magnitudes, and offset_mv is signed. The procedure can take the majority of
 an odd number of decisions a bit, which a noisy comparator on silicon needs.
 
-## 3 Use
+## 3 Layout
+
+The three leaf blocks of the comparator are drawn by Magic Tcl scripts in
+layout/ from the kit's device generators, and each passes DRC, LVS and its
+own row in its configuration of kind analog. The table gives their sizes.
+
+| block | size (um) | area (um2) | own row | picture |
+|---|---|---|---|---|
+| preamp | 43.98 x 129.66 | 5,702 | preamp.gain at least 16 | doc/layout/preamp.png |
+| latch | 41.38 x 52.39 | 2,168 | latch.decision_ns at most 5 | doc/layout/latch.png |
+| trim_dac | 208.86 x 287.32 | 60,010 | trim_dac.monotonic | doc/layout/trim_dac.png |
+
+The input pair and the replica pair are common-centroid with dummies, the
+loads are interdigitated, the latch is mirrored about its centre line, and
+the 31 trim units with the half cell sit on a common centroid with the unit
+diodes in rows between them. doc/layout.md describes the placement and
+routing.
+
+![preamp](doc/layout/preamp.png) ![latch](doc/layout/latch.png) ![trim_dac](doc/layout/trim_dac.png)
+
+## 4 Use
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with Yosys (with read_slang), ngspice 45 with libngspice,
-Python 3 with pytest and numpy, and the SKY130 kit under `PDK_ROOT`. Only a
-run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is on the pending list, signoff/pending, which CI
-prints.
+Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 kit under
+`PDK_ROOT`. The make targets install the Python packages of
+requirements.txt. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list,
+signoff/pending, which CI prints.
 
 The main job, the whole converter on transistors at the typical corner:
 
@@ -86,15 +96,26 @@ configuration in signoff/:
 
     make test
 
-## 4 Layout of the repository
+Other targets run what CI does not and whose results are recorded in doc/.
+
+| target | runs |
+|---|---|
+| make layout | the three layouts, into build/layout |
+| make crossings | each block's shortest bench at the crossing corners (doc/crossings.md) |
+| make replica | the gm replica's bias point and unit current, schematic (doc/comparator_runs.md) |
+| make unit_line | the threshold 31 ns after a full-scale comparison at ss_hot (doc/comparator_runs.md) |
+
+## 5 Layout of the repository
 
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block; cdac.spice is typed out by tools/gen_cdac.py |
 | rtl/ | sar_logic.sv and trim_decoder.sv |
-| tools/ | synthesis script and the Verilog-to-SPICE netlister of the logic, the array generator |
+| layout/ | Magic Tcl scripts of the drawn blocks and their shared procedures |
+| tools/ | synthesis script, the Verilog-to-SPICE netlister of the logic, the array generator, the layout pictures |
 | benches/ | ngspice decks run by signoff |
 | pon_trim/ | trim procedure, noise budget, converter code check, ngspice drivers |
 | tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and notes on design failures |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI |
+| doc/ | design review, comparator and layout notes, CI time, crossing results, notes on design failures |

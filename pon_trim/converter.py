@@ -28,7 +28,10 @@ INPUTS = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
 # The last group measures power over its last two conversions, inputs 5 and 6.
 GROUPS = ((0, 1, 2), (3, 4), (5, 6))
 POWER_GROUP = 2
-JOBS = 3
+
+# Two runs at once, not three: each ngspice run holds about 2.1 GB, and twelve
+# of them with the four corners at once ran out of 24 GB.
+JOBS = 2
 RUN_SECONDS = 3600
 
 

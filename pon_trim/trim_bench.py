@@ -57,16 +57,14 @@ rinn inn_source inn 1k
 ctopp inp 0 9.5p
 ctopn inn 0 9.5p
 
-* clock through a kit buffer, with 100 ps edges at its input
+* clock through 50 Ohm with 100 ps edges
 vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p 10n 40n)
-rclock clock_source clock_in 50
-xclock clock_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+rclock clock_source clk 50
 
-* thermometer lines through 1 kOhm, search line from a kit buffer
+* thermometer and search lines through 1 kOhm
 {lines_in}
 vsearch search_source 0 0
-rsearch search_source search_in 1k
-xsearch search_in vss vss vdd vdd search sky130_fd_sc_hd__buf_1
+rsearch search_source search 1k
 
 xcmp inp inn clk {lines} search outp outn vref ibias vdd vss comparator
 .save v(outp) v(outn) v(xcmp.pop) v(xcmp.pon) v(xcmp.xlat.sp) v(xcmp.xlat.sn) v(clk)

@@ -235,8 +235,9 @@ entered with the change it caused and the run that covers it.
      - Trim brackets from the preamplifier's DC null, figures computed only
        at the corners whose rows read them, decisions read 2.3 ns after the
        clock edge, trim sweep offsets from operating points, the converter's
-       DC inputs over three parallel runs from reset with KLU, and the trim
-       fault moved to the drawn trim DAC's own 5-corner bench.
+       DC inputs in three groups from reset, two at once, with KLU, and the
+       trim fault moved to the drawn trim DAC's own 5-corner bench. A clean
+       clone ran CI in 21 minutes on 8 cores.
      - the CI time recorded bench by bench in doc/ci_time.md
    * - T4
      - At ss_hot a saturating comparison at code 0 or 31 pulled one

@@ -30,8 +30,8 @@ xmd6  pbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 * pfet sources, 11 units a side, 18.3 uA
 * They carry the pair current less about 4 uA, so the loads can be long.
 * 2/2 units hold their overdrive at 0.25 to 0.3 V within the 0.47 V left at ff_hot,
-* their gm stays under half the pair's, and their small drains keep the
-* output pole near 30 MHz.
+* their gm stays under half the pair's, and their small drains add little
+* to the output capacitance.
 xsp01 outp  pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp02 outp  pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsp03 outp  pbias vdd   vdd  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -27,9 +27,41 @@ switches whose gates swing to vref, so every unit sink stays saturated.
 The table gives every row of the specification with the run that made its
 figure. The preamplifier, latch and trim DAC are drawn, and every transistor
 row simulates their extracted layouts; the sampling switches, arrays and logic
-stay schematic with estimated wire loads. RESULTS_RUN
+stay schematic with estimated wire loads. Every figure comes from the
+clean-clone CI run of commit a0635e9 unless the table names another run.
 
-RESULTS_TABLE
+| row | figure | limit | result | run |
+|---|---|---|---|---|
+| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.644 mV, worst of 16 samples | trim, tt, extracted, 16 samples |
+| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.644 (tt), 0.695 (ss_hot), 0.740 (ss_cold), 0.824 mV (ff_cold) | trim, every corner, extracted, 16 samples |
+| trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, extracted, 16 samples |
+| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.497 (tt), 1.485 (ss_hot), 1.467 (ss_cold), 1.493 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
+| trim_reach | trim_sweep.reach_mv | at least 18 mV | 21.38 (tt), 21.28 (ss_hot), 20.80 (ss_cold), 21.13 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
+| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.093 mV rms, estimate from .noise | noise, ss_hot, extracted |
+| converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB | converter, tt, extracted comparator, schematic switches, arrays and logic |
+| converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, as above |
+| power | converter.power_mw | at most 0.6 mW | 0.298 mW | converter, tt, as above |
+| model_sndr | model.sndr_db | at least 57 dB | not built | pending |
+| model_agreement | converter.model_diff_lsb | at most 1 LSB | not built | pending |
+| logic_bench, logic_reset | logic.* | 0 | not built | pending |
+| flow_* | flow.* | no violation, no negative slack | not built | pending |
+| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.94 mV | trim, tt, extracted, 16 samples |
+| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.824 mV (ff_cold), met | trim, every corner, extracted, 16 samples |
+
+The drawn blocks' own rows are judged in their configurations of kind
+analog, on the extracted layouts at tt, ss_hot, ss_cold, ff_cold and ff_hot
+(ff, 1.62 V, 85 C), in the same CI run.
+
+| configuration | row | limit | result |
+|---|---|---|---|
+| signoff/preamp.toml | preamp.gain | at least 16 | 20.1 (ff_hot) to 29.3 (ss_cold), DRC and LVS clean |
+| signoff/latch.toml | latch.decision_ns | at most 5 ns | 0.61 (ff_cold) to 3.51 ns (ss_cold), DRC and LVS clean |
+| signoff/trim_dac.toml | trim_dac.monotonic | 1 | 1 at every corner, DRC and LVS clean |
+
+The trim bench prints, for every sample, the preamplifier gain and the
+latch's share of the threshold at the trim condition and at the corner. In
+the same run the gain lay between 24.1 and 29.8 and the latch share between
+-0.53 and +0.58 mV over the four corners and 16 samples.
 
 Items not yet met or built stand in signoff/pending, which CI prints, each
 with its reason. The comparator's block figures are in

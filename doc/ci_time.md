@@ -68,4 +68,21 @@ A bench's `minutes` must be at least three times its slowest run with all cores 
 
 ## 5 Clean-clone CI
 
-The clean-clone CI time is added here bench by bench after the next full run.
+A clean clone of commit a0635e9 with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 1,256 s (20.9 minutes) and exited 0, with every drawn block extracted. The table gives its time bench by bench, from the run's log and the run folders' file times. Times under load are wall-clock times of one run while the other runs of the same configuration shared the cores.
+
+| step | runs | one run under load | total |
+|---|---|---|---|
+| packages, logic synthesis, layouts | 1 | | about 40 s |
+| pytest | 144 tests | | 107 s |
+| signoff/latch.toml | DRC, LVS, extraction, latch bench at 5 corners | | about 90 s |
+| signoff/pon_trim.toml, spec | 64 trim, 64 trim_sweep, 1 noise, 4 converter | | 996 s |
+| trim | 4 corners x 16 samples | 19 to 39 s | 26 min of runs |
+| trim_sweep | 4 corners x 16 samples | 5 to 19 s | 9 min of runs |
+| noise | ss_hot | about 15 s | |
+| converter | 4 corners, two ngspice runs at once each | 10.0 min (ss_hot) to 12.0 min (ff_cold) | 44 min of runs |
+| signoff/preamp.toml | DRC, LVS, extraction, gain at 5 corners, pair-finger fault | | about 15 s |
+| signoff/trim_dac.toml | DRC, LVS, extraction, monotonic at 5 corners, swapped-unit fault | | about 80 s |
+
+The converter is the longest single run, so the macro configuration takes about as long as its slowest converter run plus the trim runs that do not fit beside it. An earlier clean-clone run of commit fc11aed, with three converter runs at once for each corner, finished in 1,219 s but lost one converter run at ss_hot to the kernel's out-of-memory killer (doc/failures/converter_memory.md).
+
+The converter's 90-minute time-out is 7.5 times its slowest run under load here (12.0 minutes at ff_cold). A 2-core machine was not tried. If the work scales with the core count, it takes about four times as long there, about 85 minutes, inside the 120 minutes a CI run may take.

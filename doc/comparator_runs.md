@@ -97,3 +97,7 @@ The noise bench gives 0.159 mV rms at the input at ss_hot, of which the latch sh
 ## 8 Open items
 
 The preamplifier now recovers from a saturating comparison with a time constant of 4.2 to 6.4 ns, against 1.7 to 2.7 ns at the former gain of 8, and leaves about 0.3 mV 31 ns later at ss_hot. The whole-converter bench has not been run on this comparator.
+
+## 9 Another draw of samples at ff_cold
+
+The first cut met residual_corners only on the fixed seeds: on another draw of 16 samples at ff_cold one sample drifted to 2.53 mV. The same check on the drawn comparator, `signoff sim signoff/pon_trim.toml trim --corner ff_cold --samples 16 --seed 7` (extracted preamp, latch and trim DAC, commit 4f12693), gave a worst residual of 0.719 mV at ff_cold with the code written at 1.8 V and 27 C, codes 13 to 17, and a latch share of -0.46 to +0.53 mV at the corner at a gain of 24.5 to 25.4.

@@ -101,3 +101,12 @@ unit_line: logic layout $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Logic: stock OpenROAD flow
+# -----------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	rm -rf build/flow
+	$(PYTHON) -m pon_trim.flow_bench

@@ -14,7 +14,8 @@ SAR_PORTS  := clk rst_n decision top sample boost enable compare \
 TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
-.PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line clean
+.PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line \
+        trim_data9 clean
 
 all: logic
 
@@ -98,6 +99,10 @@ replica: logic $(PACKAGES)
 
 unit_line: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml unit_line --corner ss_hot --out build/unit_line
+
+# the tester's trim procedure on the transistor converter, about 20 minutes
+trim_data9: logic layout $(PACKAGES)
+	signoff sim signoff/pon_trim.toml trim_data9 --corner tt --out build/trim_data9
 
 clean:
 	rm -rf build

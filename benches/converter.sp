@@ -3,17 +3,10 @@
 * converter.sp   whole converter from reset, up to three DC inputs a run
 * =============================================================================
 * The converter bench (pon_trim/converter.py) runs this deck once for each
-* group of DC inputs, after its own lines that set d0 to d2, conversions and
-* power.
+* group of DC inputs, after its own lines that set d0 to d2, conversions,
+* power, trim_code and trim_search.
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/pon_trim_adc.spice
-
-* -----------------------------------------------------------------------------
-* Typical trim code
-* -----------------------------------------------------------------------------
-* Code 15 was found by the trim bench at tt, schematic, without mismatch
-* (signoff sim trim --corner tt --samples 0).
-.param trim_code = 15
 
 * -----------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -43,7 +36,7 @@ rt3    trim3_s trim3 1k
 rt2    trim2_s trim2 1k
 rt1    trim1_s trim1 1k
 rt0    trim0_s trim0 1k
-vsrch  search_s 0 0
+vsrch  search_s 0 {vdd * trim_search}
 rsrch  search_s trim_search 1k
 
 * -----------------------------------------------------------------------------

@@ -29,6 +29,10 @@ INPUTS = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
 GROUPS = ((0, 1, 2), (3, 4), (5, 6))
 POWER_GROUP = 2
 
+# Typical trim code, found by the trim bench at tt, schematic, without
+# mismatch (signoff sim trim --corner tt --samples 0)
+TRIM_CODE = 15
+
 # Two runs at once, not three: each ngspice run holds about 2.1 GB, and twelve
 # of them with the four corners at once ran out of 24 GB.
 JOBS = 2
@@ -76,10 +80,13 @@ def errors(pairs, vref):
     return [abs(code - ideal_code(vin, vref)) for vin, code in pairs]
 
 
-def group_deck(template, header, netlist, root, group, power):
+def group_deck(template, header, netlist, root, group, power, code=TRIM_CODE, search=False,
+               inputs=INPUTS):
     """The converter deck for one group of inputs, after its title line."""
+    if not 0 <= code <= 31 or code != int(code):
+        raise ConverterError(f"trim code {code} is not 0 to 31")
     title, _, body = template.partition("\n")
-    values = [INPUTS[index] for index in group]
+    values = [inputs[index] for index in group]
     values += [values[-1]] * (3 - len(values))
     params = " ".join(f"d{slot} = {value:g}" for slot, value in enumerate(values))
     return "\n".join([
@@ -88,18 +95,19 @@ def group_deck(template, header, netlist, root, group, power):
         f".include {netlist}",
         f".param {params}",
         f".param conversions = {len(group)} power = {1 if power else 0}",
+        f".param trim_code = {int(code)} trim_search = {1 if search else 0}",
         body.replace("$ROOT", str(root)),
     ])
 
 
-def group_pairs(log, group):
+def group_pairs(log, group, inputs=INPUTS):
     """(vin, code) pairs of one run, each checked against the input it was given."""
     pairs = read_log(log)
     if len(pairs) != len(group):
         raise ConverterError(f"{len(pairs)} conversions read, {len(group)} expected")
     for (vin, _), index in zip(pairs, group):
-        if abs(vin - INPUTS[index]) > 1e-9:
-            raise ConverterError(f"input {vin} read where {INPUTS[index]} was set")
+        if abs(vin - inputs[index]) > 1e-9:
+            raise ConverterError(f"input {vin} read where {inputs[index]} was set")
     return pairs
 
 

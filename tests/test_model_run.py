@@ -1,0 +1,131 @@
+# =============================================================================
+# test_model_run.py   real-number model against known codes
+# =============================================================================
+import pytest
+
+from pon_trim import converter, model
+
+UNIT = 8.8e-15
+VREF = 1.2
+LSB = 2 * VREF / 1024
+
+
+def params(offset=0.0, sigma=0.0, seed=1, top=0.0, **weights):
+    values = {}
+    for side in "PN":
+        for bit in range(10):
+            values[f"C{side}{bit}"] = (1 << bit) * UNIT
+        values[f"C{side}D"] = UNIT
+        values[f"C{side}T"] = top
+    values.update(weights)
+    values.update(OFFSET=offset, STEP=1.38e-3, SIGMA=sigma, SEED=seed)
+    return values
+
+
+def build(folder, values):
+    model.write_params(folder / "model_params.svh", values, "tests/test_model_run.py")
+    return model.compile_model(folder, folder)
+
+
+def convert(tmp_path, values, inputs):
+    return model.run_model(build(tmp_path, values), inputs, tmp_path)
+
+
+# inputs between thresholds, both signs, ends of the range
+INPUTS = [0.5 * LSB, -0.5 * LSB, 3.3 * LSB, -7.7 * LSB, 0.3001, -0.6123, 1.1987, -1.1999,
+          1.25, -1.25]
+
+
+def test_ideal_model_gives_ideal_codes(tmp_path):
+    codes = convert(tmp_path, params(), INPUTS)
+    assert codes == [converter.ideal_code(vin, VREF) for vin in INPUTS]
+
+
+@pytest.mark.parametrize("offset_lsb", [3, -3])
+def test_offset_moves_every_threshold_down_by_its_size(tmp_path, offset_lsb):
+    values = params(offset=offset_lsb * LSB)
+    codes = convert(tmp_path, values, INPUTS[:4])
+    assert codes == [converter.ideal_code(vin + offset_lsb * LSB, VREF) for vin in INPUTS[:4]]
+
+
+def test_top_plate_load_scales_the_offset_alone(tmp_path):
+    # 1024 units more on each top plate halve the signal at the comparator
+    values = params(offset=3 * LSB, top=1024 * UNIT)
+    codes = convert(tmp_path, values, INPUTS[:4] + INPUTS[8:10])
+    shifted = [converter.ideal_code(vin + 6 * LSB, VREF) for vin in INPUTS[:4]]
+    assert codes == shifted + [1023, 0]
+
+
+def test_trim_code_raises_the_comparator_threshold(tmp_path):
+    binary = build(tmp_path, params())
+    step = 1.38e-3
+    # code 5 puts the comparator threshold 5 steps up, the converter's 5 steps down
+    vin = -4.5 * step
+    assert model.run_model(binary, [vin], tmp_path, trim=5)[0] == converter.ideal_code(vin + 5 * step, VREF)
+    assert model.run_model(binary, [vin], tmp_path, trim=0)[0] == converter.ideal_code(vin, VREF)
+    # the search cell takes half a step back
+    vin = -4.7 * step
+    assert model.run_model(binary, [vin], tmp_path, trim=5, search=True)[0] == \
+        converter.ideal_code(vin + 4.5 * step, VREF)
+
+
+def test_heavier_msb_moves_the_midscale_code(tmp_path):
+    # One unit more in bit 9 of the P array moves the MSB transition from 0 to
+    # vref * 0.5 / 1025, a quarter of an LSB up.
+    inputs = [0.2 * LSB, 0.3 * LSB, -0.2 * LSB]
+    assert convert(tmp_path / "a", params(), inputs) == [512, 512, 511]
+    assert convert(tmp_path / "b", params(CP9=513 * UNIT), inputs) == [511, 512, 511]
+
+
+def test_noise_is_seeded(tmp_path):
+    inputs = [0.1 * LSB] * 40
+    first = convert(tmp_path / "a", params(sigma=2 * LSB, seed=5), inputs)
+    again = convert(tmp_path / "b", params(sigma=2 * LSB, seed=5), inputs)
+    other = convert(tmp_path / "c", params(sigma=2 * LSB, seed=6), inputs)
+    assert first == again
+    assert first != other
+    assert len(set(first)) > 2
+
+
+def test_missing_parameter_fails(tmp_path):
+    values = params()
+    del values["STEP"]
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", values, "test")
+
+
+def test_bad_parameter_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", params(sigma=float("nan")), "test")
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", params(CP5=-UNIT), "test")
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.compile_model(tmp_path, tmp_path)
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    (tmp_path / "model_params.svh").write_text("localparam real CP9 = ;\n")
+    with pytest.raises(model.ModelError):
+        model.compile_model(tmp_path, tmp_path)
+
+
+def test_bad_inputs_fail(tmp_path):
+    binary = build(tmp_path, params())
+    with pytest.raises(model.ModelError):
+        model.run_model(binary, [], tmp_path)
+    with pytest.raises(model.ModelError):
+        model.run_model(binary, [0.1, float("nan")], tmp_path)
+    with pytest.raises(model.ModelError):
+        model.run_model(binary, [0.1], tmp_path, trim=32)
+
+
+def test_garbled_codes_fail(tmp_path):
+    (tmp_path / "codes").write_text("512\n5x2\n")
+    with pytest.raises(model.ModelError):
+        model.read_codes(tmp_path / "codes", 2)
+    (tmp_path / "codes").write_text("512\n")
+    with pytest.raises(model.ModelError):
+        model.read_codes(tmp_path / "codes", 2)

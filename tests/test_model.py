@@ -1,0 +1,146 @@
+# =============================================================================
+# test_model.py   block-run parameters and the model bench's sine
+# =============================================================================
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pon_trim import blocks, model, model_bench, spectrum
+from pon_trim.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "model_blocks"
+FEMTO = 1e-15
+STEP = 1.38e-3
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog missing")
+
+
+# -----------------------------------------------------------------------------
+# Array weights from an AC run of ideal stand-ins
+# -----------------------------------------------------------------------------
+@needs_ngspice
+def test_array_weights_read_each_group_and_the_top_plate(tmp_path):
+    params, figures = blocks.array_weights(CASES / "header.spice", CASES / "cells.spice",
+                                           tmp_path, CASES)
+    expected = {"9": 512, "8": 256, "7": 128, "6": 64, "5": 31, "4": 16, "3": 8,
+                "2": 4, "1": 2, "0": 1, "D": 1.5}
+    for side in "PN":
+        for bit, units in expected.items():
+            assert params[f"C{side}{bit}"] == pytest.approx(units * FEMTO, rel=1e-4)
+
+    # wire 50 fF, comparator 100 / 60 fF, switch 4 / 3 fF
+    assert params["CPT"] == pytest.approx(154 * FEMTO, rel=1e-4)
+    assert params["CNT"] == pytest.approx(113 * FEMTO, rel=1e-4)
+    assert figures["cpt_comparator_ff"] == pytest.approx(100, rel=1e-4)
+    assert figures["cnt_comparator_ff"] == pytest.approx(60, rel=1e-4)
+    assert figures["cnt_switch_ff"] == pytest.approx(3, rel=1e-4)
+    assert figures["cpt_wire_ff"] == pytest.approx(50, rel=1e-3)
+
+
+@needs_ngspice
+def test_array_run_without_the_top_switch_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        blocks.array_weights(CASES / "header.spice", CASES / "cells_no_switch.spice",
+                             tmp_path, CASES)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.model_parameters(tmp_path / "none.spice", CASES / "cells.spice", tmp_path,
+                                CASES, "tt", 1.8, 27, 1)
+
+
+# -----------------------------------------------------------------------------
+# Offset and step
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("code", [0, 13, 30])
+def test_offset_and_step_from_a_code_and_the_next(code):
+    offset = -21.4e-3
+
+    def threshold(k):
+        return offset + STEP * k
+
+    neighbour = blocks.neighbour_of(code)
+    assert neighbour == code + 1
+    found = blocks.offset_and_step(code, threshold(code), neighbour, threshold(neighbour))
+    assert found == pytest.approx((offset, STEP), rel=1e-9)
+
+
+def test_last_code_takes_the_one_below():
+    assert blocks.neighbour_of(31) == 30
+    offset, step = blocks.offset_and_step(31, 0.3e-3 + 31 * STEP, 30, 0.3e-3 + 30 * STEP)
+    assert step == pytest.approx(STEP, rel=1e-9)
+    assert offset == pytest.approx(0.3e-3, rel=1e-6)
+
+
+def test_falling_thresholds_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.offset_and_step(15, 0.0, 16, -STEP)
+
+
+def test_step_out_of_range_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.offset_and_step(15, 0.0, 16, 20 * STEP)
+
+
+# -----------------------------------------------------------------------------
+# Seed
+# -----------------------------------------------------------------------------
+def test_seed_is_the_run_seed():
+    assert blocks.noise_seed({"SIGNOFF_SEED": "7"}) == 7
+    assert blocks.noise_seed({"SIGNOFF_SEED": "7", "SIGNOFF_SAMPLE": "3"}) == 7003
+    assert blocks.noise_seed({"SIGNOFF_SEED": "3", "SIGNOFF_SAMPLE": "7"}) == 3007
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_SEED": ""}, {"SIGNOFF_SEED": "1.5"},
+                                     {"SIGNOFF_SEED": "x"}, {"SIGNOFF_SEED": "-1"},
+                                     {"SIGNOFF_SEED": str(2 ** 31)}])
+def test_bad_seed_fails(environ):
+    with pytest.raises(blocks.BlockError):
+        blocks.noise_seed(environ)
+
+
+# -----------------------------------------------------------------------------
+# Sine on the model
+# -----------------------------------------------------------------------------
+def test_sine_is_coherent_near_nyquist_at_half_a_db_below_full_scale():
+    cycles, inputs = model_bench.sine_record(1.2)
+    assert len(inputs) == model_bench.RECORD
+    assert spectrum.is_prime(cycles)
+    assert 0.48 < cycles / model_bench.RECORD < 0.5
+    assert max(inputs) == pytest.approx(1.2 * 10 ** (-0.5 / 20), rel=1e-4)
+
+
+def binary_params(bit5_units=32):
+    unit = 8.8e-15
+    params = {}
+    for side in "PN":
+        for bit in range(10):
+            params[f"C{side}{bit}"] = (bit5_units if bit == 5 else 2 ** bit) * unit
+        params[f"C{side}D"] = unit
+        params[f"C{side}T"] = 0.0
+    params.update(OFFSET=0.0, STEP=STEP, SIGMA=0.0, SEED=1)
+    return params
+
+
+def model_sndr(tmp_path, params):
+    model.write_params(tmp_path / "model_params.svh", params, "tests/test_model.py")
+    binary = model.compile_model(tmp_path, tmp_path)
+    cycles, inputs = model_bench.sine_record(1.2)
+    codes = model.run_model(binary, inputs, tmp_path, trim=0)
+    return spectrum.analyse(codes, cycles)
+
+
+@needs_icarus
+def test_ideal_model_gives_the_quantiser_limit(tmp_path):
+    result = model_sndr(tmp_path, binary_params())
+    assert result["signal_dbfs"] == pytest.approx(-0.5, abs=0.01)
+    assert result["sndr_db"] == pytest.approx(61.96 - 0.5, abs=0.15)
+
+
+@needs_icarus
+def test_bit_five_one_unit_short_costs_about_six_db(tmp_path):
+    result = model_sndr(tmp_path, binary_params(bit5_units=31))
+    assert 53 < result["sndr_db"] < 57

@@ -16,6 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import blocks, model
 from .spice import FIGURE, SimulationError, batch, bench_inputs, figure
 
 CODES = 1024
@@ -127,22 +128,53 @@ def run(header, netlist, folder, root, jobs):
     return pairs, figure(logs[POWER_GROUP], "power_mw")
 
 
+def model_codes(header, netlist, folder, root, corner, vdd, temp, vref, vcm):
+    """The model's codes for the same inputs and trim code, parameters from block runs."""
+    params, found = blocks.model_parameters(header, netlist, folder, root, corner, vdd, temp,
+                                            blocks.noise_seed(), TRIM_CODE)
+    model.write_params(folder / "model_params.svh", params, "pon_trim/converter.py")
+    binary = model.compile_model(folder, folder)
+    codes = model.run_model(binary, INPUTS, folder, trim=TRIM_CODE, vref=vref, vcm=vcm)
+    return codes, found
+
+
 def main():
     try:
         header, netlist, folder = bench_inputs()
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+        vref = float(os.environ["SIGNOFF_VREF"])
+        vcm = float(os.environ["SIGNOFF_VCM"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
         jobs = int(os.environ.get("CONVERTER_JOBS", str(JOBS)))
         if jobs < 1:
             raise ConverterError(f"CONVERTER_JOBS = {jobs} is not a count")
-        pairs, power = run(header, netlist, folder, Path.cwd(), jobs)
+        root = Path.cwd()
+
+        # The block runs for the model go beside the transistor runs.
+        with ThreadPoolExecutor(max_workers=1) as side:
+            modelled = side.submit(model_codes, header, netlist, folder / "model", root,
+                                   corner, vdd, temp, vref, vcm)
+            pairs, power = run(header, netlist, folder, root, jobs)
+            codes, found = modelled.result()
         worst = errors(pairs, vref)
-    except (KeyError, OSError, ValueError, ConverterError, SimulationError) as exc:
+        if len(codes) != len(pairs):
+            raise ConverterError(f"{len(codes)} model codes for {len(pairs)} conversions")
+        differences = [abs(code - modelled_code) for (_, code), modelled_code in zip(pairs, codes)]
+    except (KeyError, OSError, ValueError, ConverterError, SimulationError) + blocks.FAILURES as exc:
         print(f"converter bench failed: {exc}", file=sys.stderr)
         return 1
-    for (vin, code), error in zip(pairs, worst):
-        print(f"# vin {vin:+.4f} V  code {code:4d}  ideal {ideal_code(vin, vref):4d}  error {error}")
+    for (vin, code), error, modelled_code in zip(pairs, worst, codes):
+        print(f"# vin {vin:+.4f} V  code {code:4d}  ideal {ideal_code(vin, vref):4d}  "
+              f"error {error}  model {modelled_code:4d}")
+    print("# model_diff_lsb compares the real-number model, its parameters from block runs "
+          "at this corner, with the transistor converter, comparator and trim DAC extracted")
+    print(f"# model at trim code {TRIM_CODE}: offset {found['offset_mv']:.4f} mV at code 0, "
+          f"step {found['step_mv']:.4f} mV, noise {found['sigma_mv']:.4f} mV rms, "
+          f"threshold at code {TRIM_CODE} {found['threshold_mv']:.4f} mV")
     print(f"max_error_lsb = {max(worst)}")
     print(f"power_mw = {power:.6g}")
+    print(f"model_diff_lsb = {max(differences)}")
     return 0
 
 

@@ -16,6 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import blocks, model
 from .spice import FIGURE, SimulationError, batch, bench_inputs, figure
 
 CODES = 1024
@@ -28,6 +29,10 @@ INPUTS = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
 # The last group measures power over its last two conversions, inputs 5 and 6.
 GROUPS = ((0, 1, 2), (3, 4), (5, 6))
 POWER_GROUP = 2
+
+# Typical trim code, found by the trim bench at tt, schematic, without
+# mismatch (signoff sim trim --corner tt --samples 0)
+TRIM_CODE = 15
 
 # Two runs at once, not three: each ngspice run holds about 2.1 GB, and twelve
 # of them with the four corners at once ran out of 24 GB.
@@ -76,10 +81,13 @@ def errors(pairs, vref):
     return [abs(code - ideal_code(vin, vref)) for vin, code in pairs]
 
 
-def group_deck(template, header, netlist, root, group, power):
+def group_deck(template, header, netlist, root, group, power, code=TRIM_CODE, search=False,
+               inputs=INPUTS):
     """The converter deck for one group of inputs, after its title line."""
+    if not 0 <= code <= 31 or code != int(code):
+        raise ConverterError(f"trim code {code} is not 0 to 31")
     title, _, body = template.partition("\n")
-    values = [INPUTS[index] for index in group]
+    values = [inputs[index] for index in group]
     values += [values[-1]] * (3 - len(values))
     params = " ".join(f"d{slot} = {value:g}" for slot, value in enumerate(values))
     return "\n".join([
@@ -88,18 +96,19 @@ def group_deck(template, header, netlist, root, group, power):
         f".include {netlist}",
         f".param {params}",
         f".param conversions = {len(group)} power = {1 if power else 0}",
+        f".param trim_code = {int(code)} trim_search = {1 if search else 0}",
         body.replace("$ROOT", str(root)),
     ])
 
 
-def group_pairs(log, group):
+def group_pairs(log, group, inputs=INPUTS):
     """(vin, code) pairs of one run, each checked against the input it was given."""
     pairs = read_log(log)
     if len(pairs) != len(group):
         raise ConverterError(f"{len(pairs)} conversions read, {len(group)} expected")
     for (vin, _), index in zip(pairs, group):
-        if abs(vin - INPUTS[index]) > 1e-9:
-            raise ConverterError(f"input {vin} read where {INPUTS[index]} was set")
+        if abs(vin - inputs[index]) > 1e-9:
+            raise ConverterError(f"input {vin} read where {inputs[index]} was set")
     return pairs
 
 
@@ -119,22 +128,53 @@ def run(header, netlist, folder, root, jobs):
     return pairs, figure(logs[POWER_GROUP], "power_mw")
 
 
+def model_codes(header, netlist, folder, root, corner, vdd, temp, vref, vcm):
+    """The model's codes for the same inputs and trim code, parameters from block runs."""
+    params, found = blocks.model_parameters(header, netlist, folder, root, corner, vdd, temp,
+                                            blocks.noise_seed(), TRIM_CODE)
+    model.write_params(folder / "model_params.svh", params, "pon_trim/converter.py")
+    binary = model.compile_model(folder, folder)
+    codes = model.run_model(binary, INPUTS, folder, trim=TRIM_CODE, vref=vref, vcm=vcm)
+    return codes, found
+
+
 def main():
     try:
         header, netlist, folder = bench_inputs()
-        vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+        vref = float(os.environ["SIGNOFF_VREF"])
+        vcm = float(os.environ["SIGNOFF_VCM"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
         jobs = int(os.environ.get("CONVERTER_JOBS", str(JOBS)))
         if jobs < 1:
             raise ConverterError(f"CONVERTER_JOBS = {jobs} is not a count")
-        pairs, power = run(header, netlist, folder, Path.cwd(), jobs)
+        root = Path.cwd()
+
+        # The block runs for the model go beside the transistor runs.
+        with ThreadPoolExecutor(max_workers=1) as side:
+            modelled = side.submit(model_codes, header, netlist, folder / "model", root,
+                                   corner, vdd, temp, vref, vcm)
+            pairs, power = run(header, netlist, folder, root, jobs)
+            codes, found = modelled.result()
         worst = errors(pairs, vref)
-    except (KeyError, OSError, ValueError, ConverterError, SimulationError) as exc:
+        if len(codes) != len(pairs):
+            raise ConverterError(f"{len(codes)} model codes for {len(pairs)} conversions")
+        differences = [abs(code - modelled_code) for (_, code), modelled_code in zip(pairs, codes)]
+    except (KeyError, OSError, ValueError, ConverterError, SimulationError) + blocks.FAILURES as exc:
         print(f"converter bench failed: {exc}", file=sys.stderr)
         return 1
-    for (vin, code), error in zip(pairs, worst):
-        print(f"# vin {vin:+.4f} V  code {code:4d}  ideal {ideal_code(vin, vref):4d}  error {error}")
+    for (vin, code), error, modelled_code in zip(pairs, worst, codes):
+        print(f"# vin {vin:+.4f} V  code {code:4d}  ideal {ideal_code(vin, vref):4d}  "
+              f"error {error}  model {modelled_code:4d}")
+    print("# model_diff_lsb compares the real-number model, its parameters from block runs "
+          "at this corner, with the transistor converter, comparator and trim DAC extracted")
+    print(f"# model at trim code {TRIM_CODE}: offset {found['offset_mv']:.4f} mV at code 0, "
+          f"step {found['step_mv']:.4f} mV, noise {found['sigma_mv']:.4f} mV rms, "
+          f"threshold at code {TRIM_CODE} {found['threshold_mv']:.4f} mV")
     print(f"max_error_lsb = {max(worst)}")
     print(f"power_mw = {power:.6g}")
+    print(f"model_diff_lsb = {max(differences)}")
     return 0
 
 

@@ -108,10 +108,13 @@ clean:
 	rm -rf build
 
 # -----------------------------------------------------------------------------
-# Logic: stock OpenROAD flow
+# Logic: stock OpenROAD flow, reset test and bench
 # -----------------------------------------------------------------------------
-.PHONY: flow
+.PHONY: flow logic_bench
 
 flow:
 	rm -rf build/flow
 	$(PYTHON) -m pon_trim.flow_bench
+
+logic_bench:
+	$(PYTHON) -m pon_trim.logic_bench

@@ -20,8 +20,8 @@ set_timing_derate -late  1.05
 set_input_transition 0.2 [all_inputs]
 
 # The comparator evaluates on the rising edge of compare and decides within
-# 5 ns, so 12 ns after the rising clock edge covers the compare path, the SR
-# latch and the wire. The decision is taken on the falling edge.
+# 5 ns, so 12 ns after the rising clock edge covers the compare path (at most
+# 4 ns), the SR latch and the wire. The decision is taken on the falling edge.
 set_input_delay -max 12.0 -clock clk [get_ports decision]
 set_input_delay -min  0.0 -clock clk [get_ports decision]
 
@@ -45,6 +45,10 @@ set_output_delay [expr {$period / 2 - $output_budget}] -clock clk $control
 set_output_delay [expr {$period / 2 - $output_budget}] -clock clk -clock_fall -add_delay $control
 set_output_delay -min 0.0 -clock clk $control
 set_output_delay -min 0.0 -clock clk -clock_fall -add_delay $control
+
+# compare is the clock itself, gated by window, so its path from the clk pin
+# is timed as data against the same budget. The latch then starts at most 4 ns
+# after the rising edge and has the rest of the half cycle for its 5 ns.
 
 # kit buffers, both switches and the routing to them
 set_load 0.05 $control

@@ -105,12 +105,15 @@ def flow_environment(root):
     return environment
 
 
+# The flow runs in its work folder, because OpenROAD writes scratch files (the
+# extraction's .totCap) into its current folder.
 def make(root, work, targets, log, seconds):
-    command = ["make", "-C", os.environ["FLOW_HOME"], f"DESIGN_CONFIG={root / CONFIG}",
+    makefile = Path(os.environ["FLOW_HOME"]) / "Makefile"
+    command = ["make", f"--file={makefile}", f"DESIGN_CONFIG={root / CONFIG}",
                f"WORK_HOME={work}", "NUM_CORES=1", *targets]
     with open(log, "w") as output:
         try:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
+            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=work,
                                     env=flow_environment(root), timeout=seconds)
         except subprocess.TimeoutExpired:
             raise FlowError(f"make {' '.join(targets)} ran past {seconds} s") from None

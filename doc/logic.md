@@ -101,7 +101,7 @@ The slow Liberty is the cold one, because the kit's cells are slower at -40 C th
 | rst_n | false path | released through the reset synchroniser |
 | trim to line | at most 62.5 ns, at least 0 | static pins, written once at test |
 
-The table gives the figures of `signoff sim signoff/pon_trim.toml flow` (tt, no corners). The run took 1.86 minutes of wall time and 1.86 minutes of CPU.
+The table gives the figures of `signoff sim signoff/pon_trim.toml flow` (tt, no corners). The run took 1.95 minutes of wall time and 1.96 minutes of CPU.
 
 | figure | value | limit |
 |---|---|---|

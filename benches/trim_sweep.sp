@@ -254,11 +254,48 @@ let offset_code31_mv = 1000 * offset[31]
 let reach_mv = 1000 * min(abs(offset[0] - midscale), abs(offset[31] - midscale))
 let search_step_ratio = (offset[15] - searched) / (offset[16] - offset[15])
 
+* transfer curve, one offset a code
+let offset_code1_mv = 1000 * offset[1]
+let offset_code2_mv = 1000 * offset[2]
+let offset_code3_mv = 1000 * offset[3]
+let offset_code4_mv = 1000 * offset[4]
+let offset_code5_mv = 1000 * offset[5]
+let offset_code6_mv = 1000 * offset[6]
+let offset_code7_mv = 1000 * offset[7]
+let offset_code8_mv = 1000 * offset[8]
+let offset_code9_mv = 1000 * offset[9]
+let offset_code10_mv = 1000 * offset[10]
+let offset_code11_mv = 1000 * offset[11]
+let offset_code12_mv = 1000 * offset[12]
+let offset_code13_mv = 1000 * offset[13]
+let offset_code14_mv = 1000 * offset[14]
+let offset_code15_mv = 1000 * offset[15]
+let offset_code16_mv = 1000 * offset[16]
+let offset_code17_mv = 1000 * offset[17]
+let offset_code18_mv = 1000 * offset[18]
+let offset_code19_mv = 1000 * offset[19]
+let offset_code20_mv = 1000 * offset[20]
+let offset_code21_mv = 1000 * offset[21]
+let offset_code22_mv = 1000 * offset[22]
+let offset_code23_mv = 1000 * offset[23]
+let offset_code24_mv = 1000 * offset[24]
+let offset_code25_mv = 1000 * offset[25]
+let offset_code26_mv = 1000 * offset[26]
+let offset_code27_mv = 1000 * offset[27]
+let offset_code28_mv = 1000 * offset[28]
+let offset_code29_mv = 1000 * offset[29]
+let offset_code30_mv = 1000 * offset[30]
+let offset_code15_search_mv = 1000 * searched
+
 if failures > 0
   echo "error: $&failures offset nulls not found"
 else
   print monotonic max_step_mv min_step_mv reach_mv search_step_ratio
   print offset_mid_mv offset_code0_mv offset_code31_mv points
+  print offset_code1_mv offset_code2_mv offset_code3_mv offset_code4_mv offset_code5_mv offset_code6_mv offset_code7_mv offset_code8_mv offset_code9_mv offset_code10_mv
+  print offset_code11_mv offset_code12_mv offset_code13_mv offset_code14_mv offset_code15_mv offset_code16_mv offset_code17_mv offset_code18_mv offset_code19_mv offset_code20_mv
+  print offset_code21_mv offset_code22_mv offset_code23_mv offset_code24_mv offset_code25_mv offset_code26_mv offset_code27_mv offset_code28_mv offset_code29_mv offset_code30_mv
+  print offset_code15_search_mv
 end
 .endc
 .end

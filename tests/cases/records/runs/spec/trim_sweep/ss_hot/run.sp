@@ -1,0 +1,5 @@
+* run at ss_hot
+.option seed=1 
+.temp 27
+.include cells.spice
+.end

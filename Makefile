@@ -99,5 +99,39 @@ replica: logic $(PACKAGES)
 unit_line: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml unit_line --corner ss_hot --out build/unit_line
 
+# -----------------------------------------------------------------------------
+# Datasheet records and curves
+# -----------------------------------------------------------------------------
+.PHONY: records datasheet-plots
+
+ALL_CORNERS  := tt,ss_hot,ss_cold,ff_cold
+DOC_PACKAGES := build/packages-doc.stamp
+
+# one signoff sim and its record: name, bench, corners, samples
+define record
+	@mkdir -p build/records
+	@start=$$(date +%s); \
+	signoff sim signoff/pon_trim.toml $(2) --corner $(3) --samples $(4) -j 2 \
+	    --out build/records/$(1) > build/records/$(1).log && \
+	$(PYTHON) tools/record_runs.py build/records/$(1) doc/records/$(1).csv \
+	    --bench $(2) --corners $(3) --samples $(4) --wall $$(( $$(date +%s) - start ))
+endef
+
+records: logic layout $(PACKAGES)
+	$(call record,trim_sweep_corners,trim_sweep,$(ALL_CORNERS),0)
+	$(call record,trim_sweep_samples,trim_sweep,$(ALL_CORNERS),16)
+	$(call record,trim_tt,trim,tt,16)
+	$(call record,trim_ss_hot,trim,ss_hot,16)
+	$(call record,trim_ss_cold,trim,ss_cold,16)
+	$(call record,trim_ff_cold,trim,ff_cold,16)
+
+$(DOC_PACKAGES): requirements-doc.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	touch $@
+
+datasheet-plots: $(DOC_PACKAGES)
+	$(PYTHON) tools/datasheet_plots.py --records doc/records --out doc/datasheet
+
 clean:
 	rm -rf build

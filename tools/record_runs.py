@@ -113,7 +113,7 @@ def write(path, title, runs, names):
 
 
 def head_commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RecordError("no commit given and git could not name HEAD")

@@ -33,7 +33,7 @@ def test_record_keeps_printed_figures_and_names_the_run(tmp_path):
     status, path = record(tmp_path)
     assert status == 0
     title, columns, tt, ss_hot = path.read_text().splitlines()
-    assert title.startswith("# trim_sweep, tt ss_hot, no mismatch, extracted latch preamp")
+    assert title.startswith("# trim_sweep, tt ss_hot, no mismatch, seed 1, extracted latch preamp")
     assert "commit abc1234" in title and "wall time 20 s" in title
     assert "--corner tt,ss_hot --samples 0" in title
     assert columns == "corner,sample,seed,monotonic,max_step_mv,reach_mv,offset_code0_mv"

@@ -93,11 +93,11 @@ def header(bench, corners, samples, runs, commit, wall, config, jobs):
     netlist = f"extracted {' '.join(extracted)}" if extracted else "schematic"
     seeds = sorted({int(run["seed"]) for run in runs})
     seed_text = str(seeds[0]) if len(seeds) == 1 else f"{seeds[0]} to {seeds[-1]}"
-    mismatch = f"{samples} samples, seeds {seed_text}" if samples else "no mismatch"
+    mismatch = f"{samples} samples, seeds {seed_text}" if samples else f"no mismatch, seed {seed_text}"
     command = (f"signoff sim {config} {bench} --corner {','.join(corners)} "
                f"--samples {samples} -j {jobs}")
     return (f"# {bench}, {' '.join(corners)}, {mismatch}, {netlist}, commit {commit}, "
-            f"wall time {wall} s, made by: {command}")
+            f"wall time {wall} s, run as '{command}', written by tools/record_runs.py")
 
 
 def write(path, title, runs, names):

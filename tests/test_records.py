@@ -141,3 +141,24 @@ def test_plots_stop_on_a_missing_trim_record(tmp_path, capsys):
     assert datasheet_plots.main(["--records", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "trim_sweep_corners.csv: record missing" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_command_bench_samples_keep_their_seeds(tmp_path):
+    path = tmp_path / "trim.csv"
+    status = record_runs.main([str(RUNS), str(path), "--bench", "trim", "--corners", "tt",
+                               "--samples", "2", "--wall", "30", "--commit", "abc1234"])
+    assert status == 0
+    title, columns, first, second = path.read_text().splitlines()
+    assert "2 samples, seeds 1 to 2, extracted preamp" in title
+    assert columns == "corner,sample,seed,offset_mv,code,residual_signed_mv"
+    assert first == "tt,1,1,0.843306,15,0.494888"
+    assert second == "tt,2,2,-2.5,17,-0.3"
+
+
+def test_failed_command_bench_fails(tmp_path):
+    runs = runs_copy(tmp_path)
+    log = runs / "spec" / "trim" / "tt_sample_2" / "command.log"
+    log.write_text("trim bench failed: latch undecided 6.8 ns after the clock edge\n")
+    status = record_runs.main([str(runs), str(tmp_path / "trim.csv"), "--bench", "trim",
+                               "--corners", "tt", "--samples", "2", "--wall", "30"])
+    assert status == 1

@@ -35,9 +35,11 @@ def printed(log):
 
 def run_folder(folder, corner, sample):
     """Figures, seed and netlist kind of one run folder."""
-    log_path = folder / "run.log"
-    if not log_path.is_file():
-        raise RecordError(f"{folder}: no run.log")
+    # a deck's run logs to run.log, a command bench to command.log
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+    if len(logs) != 1:
+        raise RecordError(f"{folder}: expected one of run.log and command.log")
+    log_path = logs[0]
     log = log_path.read_text(errors="replace")
     failed = FAILED.search(log)
     if failed:

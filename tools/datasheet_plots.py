@@ -138,25 +138,35 @@ def save(fig, path):
 
 
 def transfer(plt, corners_rows, samples_rows, path):
-    fig, axes = figure(plt)
+    fig, (curve, steps) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_INCHES, HEIGHT_INCHES),
+                                       dpi=DPI, gridspec_kw={"height_ratios": [2, 1]})
     for row in samples_rows:
-        axes.plot(CODES, [row[f"offset_code{code}_mv"] for code in CODES],
-                  color="0.8", linewidth=0.6, zorder=1)
-    axes.plot([], [], color="0.8", linewidth=0.6, label="tt, 16 mismatch samples")
+        curve.plot(CODES, [row[f"offset_code{code}_mv"] for code in CODES],
+                   color="0.8", linewidth=0.5, zorder=1)
+    curve.plot([], [], color="0.8", linewidth=0.5, label="tt, 16 mismatch samples")
+
+    # corner curves lie within 0.5 mV of each other, so the steps show them apart
     for corner, rows in by_corner(corners_rows, CORNERS).items():
-        row = rows[0]
-        axes.plot(CODES, [row[f"offset_code{code}_mv"] for code in CODES], marker="o",
-                  markersize=2.5, linewidth=0.9, color=COLOURS[corner], label=corner, zorder=2)
+        offsets = [rows[0][f"offset_code{code}_mv"] for code in CODES]
+        curve.plot(CODES, offsets, linewidth=0.9, color=COLOURS[corner], label=corner, zorder=2)
+        steps.plot([code + 0.5 for code in CODES[:-1]],
+                   [high - low for low, high in zip(offsets, offsets[1:])],
+                   marker="o", markersize=2, linewidth=0.8, color=COLOURS[corner])
     searched = by_corner(corners_rows, ["tt"])["tt"][0]["offset_code15_search_mv"]
-    axes.plot([SEARCHED_CODE], [searched], marker="s", markersize=5, fillstyle="none",
-              linestyle="none", color="black", label="code 15, trim_search high (tt)", zorder=3)
-    axes.axhline(0, color="black", linewidth=0.5)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("input-referred offset (mV)")
-    axes.set_title("Trim transfer, extracted comparator, no mismatch", fontsize=9)
-    axes.set_xticks(range(0, 32, 4))
-    axes.grid(linewidth=0.3)
-    axes.legend(fontsize=7, loc="upper left")
+    curve.plot([SEARCHED_CODE], [searched], marker="s", markersize=4, fillstyle="none",
+               linestyle="none", color="black", label="code 15, trim_search high (tt)", zorder=3)
+
+    curve.axhline(0, color="black", linewidth=0.5)
+    curve.set_ylabel("offset (mV)")
+    curve.set_title("Trim transfer, extracted comparator, no mismatch at the corners", fontsize=9)
+    curve.legend(fontsize=7, loc="upper left")
+    steps.axhline(STEP_LIMIT_MV, color="black", linestyle="--", linewidth=0.8)
+    steps.set_ylim(1.3, 1.65)
+    steps.set_ylabel("step (mV)")
+    steps.set_xlabel("trim code")
+    steps.set_xticks(range(0, 32, 4))
+    for axes in (curve, steps):
+        axes.grid(linewidth=0.3)
     return save(fig, path)
 
 

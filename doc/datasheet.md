@@ -1,0 +1,222 @@
+# pon-trim datasheet
+
+pon-trim is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on
+SKY130. The input is sampled on the bottom plates of two binary-weighted MIM
+arrays through bootstrapped transmission gates while the top plates are held
+at vref, and a comparator decides one bit each clock cycle. The comparator's
+offset is trimmed once at test, at 1.8 V and 27 C, by a 5-bit
+current-steering DAC at the preamplifier output. The trim step is set by a
+replica of the preamplifier's input pair, so it follows the pair's
+transconductance and the code written at test holds over 1.62 to 1.98 V and
+-40 to 85 C without a second trim.
+
+## 1 Features
+
+- 10-bit resolution at 1 MS/s from a 16 MHz clock, 16 cycles a conversion
+- Full scale of plus or minus 1.2 V differential at a 0.6 V common mode, so
+  1 LSB is 2.34 mV
+- Bottom-plate sampling with bootstrapped NMOS gates, top plates at vref
+- Comparator of an nfet preamplifier with res_high_po loads (gain 20 to 29)
+  and a StrongARM latch with a set-reset output
+- 5-bit thermometer trim DAC of 31 unit sinks plus a half-unit search cell,
+  monotonic by construction, with a step of 1.31 to 1.50 mV input-referred
+- Residual offset after trim within 0.83 mV at every corner over the
+  mismatch set
+- Power of 0.30 mW at 1.8 V, 27 C and 1 MS/s, reference and logic included
+- Preamplifier, latch and trim DAC drawn in Magic, common-centroid input and
+  replica pairs, DRC and LVS clean
+
+## 2 Pins
+
+The macro has the pins listed below. Levels are CMOS at vdd unless stated.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vref | input | 1.2 V reference for the bottom-plate levels and the top-plate common mode |
+| ibias | input | 10 uA bias current, sunk into a diode-connected nfet |
+| vinp, vinn | input | differential input, 0.6 V common mode, full scale plus or minus 1.2 V differential |
+| clk | input | 16 MHz conversion clock |
+| rst_n | input | asynchronous reset, released synchronously |
+| trim[4:0] | input | trim code, written once at test, held in operation |
+| trim_search | input | high while the trim code is searched, low in operation |
+| data[9:0] | output | conversion result, straight binary |
+| valid | output | high for one clock cycle when data[9:0] is new |
+
+## 3 Conversion timing
+
+A conversion takes 16 cycles of the 16 MHz clock (62.5 ns each). The table
+gives the schedule in clock cycles, where x.5 is a falling edge.
+
+| cycle | action |
+|---|---|
+| 15.0 to 4.0 | tracking, with the top plates at vref, the bottom plates on the input through the transmission gates and the bottom-plate drivers disabled |
+| 4.0 | top switch opens, which is the sampling instant |
+| 4.5 | transmission gates open, then the drivers are enabled in the MSB test state |
+| 5.0 to 14.0 | one bit a cycle, MSB first, the comparator evaluating on the rising edge and the decision registered on the falling edge |
+| 15.0 | result registered, valid asserted for one cycle, tracking starts again |
+
+Every comparison, the MSB included, is given 31 ns of array settling. The
+input must settle by the sampling instant, 312 ns after tracking starts, which
+is 24 time constants of a 1 kOhm source and the switch into 9.5 pF. Note that
+vref must be driven below about 100 Ohm, because the MSB settles in 3 ns.
+
+The ideal code is floor(vin / LSB) + 512, clamped to 0 and 1023, since the
+thresholds lie at (D - 512) LSB. After reset the logic tracks with the
+bootstrap capacitors charging, and the first conversion gives no valid
+strobe.
+
+## 4 Electrical characteristics
+
+### 4.1 Runs
+
+Every figure in this datasheet comes from one of the runs below. The
+preamplifier, latch and trim DAC are simulated from their extracted layouts in
+every run. The sampling switches, arrays and logic are schematic with
+estimated wire loads. Mismatch samples use the fixed seeds 1 to 16.
+
+| run | command | commit | record |
+|---|---|---|---|
+| CI | `.ci/run` in a clean clone, `signoff run` on every configuration | a0635e9 | README results table |
+| sweep | `signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 33246a9 | doc/records/trim_sweep_corners.csv |
+| sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
+| trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
+| seed7 | `signoff sim signoff/pon_trim.toml trim --corner ff_cold --samples 16 --seed 7` | 4f12693 | doc/comparator_runs.md, section 9 |
+
+The corners are those of the specification.
+
+| corner | process | vdd (V) | temp (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss_hot | ss | 1.62 | 85 | high |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+| ff_hot (drawn blocks only) | ff | 1.62 | 85 | low |
+
+### 4.2 Characteristics
+
+The table gives every figure at its corner with the run that made it. A
+figure over mismatch is the worst of the 16 samples unless it is a sigma or a
+range. The limit is the specification's, or for the drawn blocks the row of
+their own configuration.
+
+| parameter | corner | figure | limit | run, netlist |
+|---|---|---|---|---|
+| Resolution | | 10 bits | | design |
+| Conversion rate | | 1 MS/s at 16 MHz | | design |
+| Code error, seven DC inputs from -1.19 to +1.19 V, trim code 15 | tt | 1 LSB | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
+| Code error, as above | ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
+| Power, reference and logic included | tt | 0.298 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
+| Comparator offset before trim, sigma | tt | 1.94 mV | at most 4 mV (stretch) | trim16, extracted |
+| Residual offset after trim | tt | 0.644 mV | at most 1.1 mV | trim16, extracted |
+| Residual offset with the code written at 1.8 V, 27 C | tt, ss_hot, ss_cold, ff_cold | 0.644, 0.695, 0.740, 0.824 mV | at most 2.3 mV (1.1 mV stretch) | trim16, extracted |
+| Residual offset, another draw of samples | ff_cold | 0.719 mV | at most 2.3 mV | seed7, extracted |
+| Trim monotonic | every corner | 1 in every sample | 1 | sweep16, extracted |
+| Largest trim step | tt, ss_hot, ss_cold, ff_cold | 1.497, 1.485, 1.467, 1.493 mV | at most 1.6 mV | sweep16, extracted |
+| Smallest trim step | tt, ss_hot, ss_cold, ff_cold | 1.346, 1.343, 1.309, 1.326 mV | | sweep16, extracted |
+| Trim step without mismatch | tt, ss_hot, ss_cold, ff_cold | 1.408 to 1.425, 1.402 to 1.415, 1.373 to 1.393, 1.393 to 1.416 mV | | sweep, extracted |
+| Trim reach from midscale, smaller side | tt, ss_hot, ss_cold, ff_cold | 21.38, 21.28, 20.80, 21.13 mV | at least 18 mV | sweep16, extracted |
+| Search cell shift, in steps | every corner | 0.448 to 0.496 | | sweep16, extracted |
+| Comparator input-referred noise | ss_hot | 0.093 mV rms, estimate from .noise | at most 0.45 mV rms | CI, noise, extracted |
+| Preamplifier gain | tt, ss_hot, ss_cold, ff_cold, ff_hot | 24.7, 24.2, 29.1, 25.0, 20.1 | at least 16 | CI, signoff/preamp.toml, extracted |
+| Latch decision 0.1 mV past threshold | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.02, 2.62, 3.51, 0.61, 1.14 ns | at most 5 ns | CI, signoff/latch.toml, extracted |
+| Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178, 158, 200, 208, 162 nA | | trim_dac bench, schematic (doc/comparator_runs.md, section 3) |
+| Model SNDR, -0.5 dBFS sine near Nyquist | tt | pending | at least 57 dB | the real-number model is not built yet |
+| Model against transistors, same DC inputs | every corner | pending | at most 1 LSB | the model is not built yet, so converter.model_diff_lsb is not printed |
+| INL and DNL | tt | pending | | comes from the model, which is not built yet |
+| Logic bench failures | | pending | 0 | the self-checking bench around the model is not built yet |
+| Logic unknown outputs after reset | | pending | 0 | the Icarus reset test is not built yet |
+| Routing violations of the logic | | pending | 0 | the OpenROAD flow script is not built yet |
+| Setup and hold slack of the logic, slow and fast | | pending | at least 0 ns | the OpenROAD flow script is not built yet |
+
+The comparator's noise is an estimate, because ngspice has no periodic noise
+analysis. The trim16 runs repeat the trim rows of the CI run on the same seeds
+and give the same figures.
+
+## 5 Trim procedure
+
+The trim is searched once at test, at 1.8 V and 27 C, with the converter
+running and its input shorted. The tester proceeds as follows.
+
+1. Short vinp to vinn at the 0.6 V common mode, release rst_n and let one
+   conversion pass, since the first conversion after reset gives no valid
+   strobe.
+2. Assert trim_search and start from code 0.
+3. For each bit of the code, MSB first, set that bit on top of the bits kept
+   so far, run one conversion and read data[9] at valid. A 0 on data[9]
+   means that the threshold is still below zero, so the bit is kept. A 1
+   clears it again.
+4. After the five conversions, write the code that is left, release
+   trim_search and hold both for the life of the part.
+
+A code k steers k units to sink from the preamplifier's outp and the other
+31 - k from outn, so each code raises the threshold by one step (about
+1.4 mV input-referred). With the input shorted, the balanced MSB test state
+makes data[9] the sign of the comparator's offset, and bottom-plate sampling
+puts the larger input on the lower top plate, so data[9] is 0 while the code
+is too small.
+
+A binary search on decisions alone ends on the largest code whose threshold
+is below zero, which can leave up to one whole step of residual. The
+half-unit search cell sinks from outn while trim_search is high and from outp
+in operation, so every threshold seen during the search lies half a step
+below the same code's threshold in operation. The searched code k thus has a
+search threshold below zero and code k + 1 one at or above zero, so in
+operation code k lies between minus half a step and plus half a step of
+zero. The half step is measured at 0.448 to 0.496 of a step (sweep16), and
+the search at tt left at most 0.644 mV against a half step of about 0.7 mV
+(trim16).
+
+On silicon a decision close to the threshold is noisy. The procedure can take
+the majority of an odd number of conversions for each bit (pon_trim/trim.py),
+at the cost of test time. In the trim bench the decisions are read on the
+latch output, whose polarity is the opposite of data[9] (a 1 keeps the bit).
+The search read through data[9] on the whole converter, with a known offset of
+each sign, has not been run yet and stands in signoff/pending.
+
+## 6 Typical performance curves
+
+The trim transfer below gives the input-referred offset of every code at the
+four corners without mismatch, over the 16 mismatch samples at tt, and the
+step between adjacent codes (sweep and sweep16).
+
+![trim transfer](datasheet/trim_transfer.png)
+
+The step and the reach are shown over the 16 mismatch samples at each corner
+(sweep16).
+
+![trim step and reach](datasheet/trim_step.png)
+
+The offset before trim and the residual after it are shown for the 16
+mismatch samples, at tt and with the same code at the other corners (trim16).
+
+![residual offset](datasheet/trim_residual.png)
+
+The model's output spectrum and its INL and DNL will be drawn from
+doc/records/model_spectrum.csv and doc/records/model_linearity.csv once the
+model is built.
+
+The curves are drawn by `make datasheet-plots` (tools/datasheet_plots.py, with
+the packages of requirements-doc.txt) from the records in doc/records/, which
+`make records` writes (tools/record_runs.py). Each record names its run in its
+first line.
+
+## 7 Layout
+
+The three leaf blocks of the comparator are drawn by Magic Tcl scripts in
+layout/ from the kit's device generators. The table gives their sizes and
+their areas as signoff reports them (CELL.area_um2). The sampling switches,
+arrays and logic are not drawn yet.
+
+| block | size (um) | area (um2) | picture |
+|---|---|---|---|
+| preamp | 43.98 x 129.66 | 5,702 | doc/layout/preamp.png |
+| latch | 41.38 x 52.39 | 2,168 | doc/layout/latch.png |
+| trim_dac | 208.86 x 287.32 | 60,010 | doc/layout/trim_dac.png |
+
+The input pair and the replica pair are common-centroid with dummies, the
+loads are interdigitated, the latch is mirrored about its centre line, and the
+31 trim units and the search cell sit on a common centroid with the unit
+diodes in rows between them.
+
+![preamp](layout/preamp.png) ![latch](layout/latch.png) ![trim_dac](layout/trim_dac.png)

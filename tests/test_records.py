@@ -162,3 +162,12 @@ def test_failed_command_bench_fails(tmp_path):
     status = record_runs.main([str(runs), str(tmp_path / "trim.csv"), "--bench", "trim",
                                "--corners", "tt", "--samples", "2", "--wall", "30"])
     assert status == 1
+
+
+def test_given_command_names_the_run(tmp_path):
+    path = tmp_path / "record.csv"
+    status = record_runs.main([str(RUNS), str(path), "--bench", "trim_sweep", "--corners", "tt",
+                               "--samples", "0", "--wall", "9", "--commit", "abc1234",
+                               "--command", "signoff run signoff/preamp.toml -j 2"])
+    assert status == 0
+    assert "run as 'signoff run signoff/preamp.toml -j 2'" in path.read_text().splitlines()[0]

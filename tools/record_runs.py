@@ -90,14 +90,12 @@ def collect(root, bench, corners, samples):
     return runs, names
 
 
-def header(bench, corners, samples, runs, commit, wall, config, jobs):
+def header(bench, corners, samples, runs, commit, wall, command):
     extracted = sorted(runs[0]["extracted"])
     netlist = f"extracted {' '.join(extracted)}" if extracted else "schematic"
     seeds = sorted({int(run["seed"]) for run in runs})
     seed_text = str(seeds[0]) if len(seeds) == 1 else f"{seeds[0]} to {seeds[-1]}"
     mismatch = f"{samples} samples, seeds {seed_text}" if samples else f"no mismatch, seed {seed_text}"
-    command = (f"signoff sim {config} {bench} --corner {','.join(corners)} "
-               f"--samples {samples} -j {jobs}")
     return (f"# {bench}, {' '.join(corners)}, {mismatch}, {netlist}, commit {commit}, "
             f"wall time {wall} s, run as '{command}', written by tools/record_runs.py")
 
@@ -133,6 +131,7 @@ def main(argv=None):
     parser.add_argument("--commit", help="commit that was run (default HEAD)")
     parser.add_argument("--config", default="signoff/pon_trim.toml")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--command", help="command that made the runs, when not signoff sim")
     args = parser.parse_args(argv)
 
     corners = [corner for corner in args.corners.split(",") if corner]
@@ -143,8 +142,10 @@ def main(argv=None):
             raise RecordError(f"samples {args.samples} is negative")
         runs, names = collect(args.runs, args.bench, corners, args.samples)
         commit = args.commit or head_commit()
-        title = header(args.bench, corners, args.samples, runs, commit, args.wall,
-                       args.config, args.jobs)
+        command = args.command or (f"signoff sim {args.config} {args.bench} "
+                                   f"--corner {','.join(corners)} --samples {args.samples} "
+                                   f"-j {args.jobs}")
+        title = header(args.bench, corners, args.samples, runs, commit, args.wall, command)
         write(args.record, title, runs, names)
     except (RecordError, OSError) as exc:
         print(f"record_runs: {exc}", file=sys.stderr)

@@ -3,6 +3,7 @@
 # =============================================================================
 import argparse
 import csv
+import io
 import math
 import sys
 from pathlib import Path
@@ -128,9 +129,21 @@ def figure(plt):
     return fig, axes
 
 
+# A palette of 256 colours keeps a dense curve (1,024 codes of DNL) below the
+# size limit, where a full-colour PNG of it took 62 kB.
 def save(fig, path):
+    from PIL import Image, PngImagePlugin
+
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI, metadata={"Software": None})
+    buffer = io.BytesIO()
+    fig.savefig(buffer, format="png", dpi=DPI)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(
+        colors=256, method=Image.Quantize.FASTOCTREE, dither=Image.Dither.NONE)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "tools/datasheet_plots.py")
+    info.add_text("Description", "drawn from doc/records")
+    image.save(path, optimize=True, pnginfo=info)
     size = Path(path).stat().st_size
     if size > LARGEST_PNG:
         raise RecordError(f"{path}: {size} bytes, more than {LARGEST_PNG}")

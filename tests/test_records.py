@@ -171,3 +171,16 @@ def test_given_command_names_the_run(tmp_path):
                                "--command", "signoff run signoff/preamp.toml -j 2"])
     assert status == 0
     assert "run as 'signoff run signoff/preamp.toml -j 2'" in path.read_text().splitlines()[0]
+
+
+def test_chosen_figures_skip_a_search_and_must_be_printed(tmp_path):
+    log = "held = 1.8\nheld = 1.0e-06\ndecision_ns = 1.02\nsource_kohm = 122.7\n"
+    assert record_runs.printed(log, ["source_kohm", "decision_ns"]) == {
+        "decision_ns": "1.02", "source_kohm": "122.7"}
+    runs = runs_copy(tmp_path)
+    path = tmp_path / "chosen.csv"
+    common = [str(runs), str(path), "--bench", "trim_sweep", "--corners", "tt,ss_hot",
+              "--samples", "0", "--wall", "9", "--commit", "abc1234"]
+    assert record_runs.main(common + ["--figures", "reach_mv,max_step_mv"]) == 0
+    assert path.read_text().splitlines()[1] == "corner,sample,seed,reach_mv,max_step_mv"
+    assert record_runs.main(common + ["--figures", "reach_mv,gain"]) == 1

@@ -19,21 +19,27 @@ class RecordError(RuntimeError):
     pass
 
 
-def printed(log):
-    """Figures of one run in the order printed; a name printed twice must agree."""
+def printed(log, wanted=None):
+    """Figures of one run in the order printed; a name printed twice must agree.
+
+    With wanted, only those names are kept, so a search's passing measures
+    (the latch bench's held level at each bisection step) are left out.
+    """
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
         name, value = match.groups()
+        if wanted is not None and name not in wanted:
+            continue
         if name in found and float(found[name]) != float(value):
             raise RecordError(f"{name} printed as {found[name]} and as {value}")
         found[name] = value
     return found
 
 
-def run_folder(folder, corner, sample):
+def run_folder(folder, corner, sample, wanted=None):
     """Figures, seed and netlist kind of one run folder."""
     # a deck's run logs to run.log, a command bench to command.log
     logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
@@ -44,9 +50,14 @@ def run_folder(folder, corner, sample):
     failed = FAILED.search(log)
     if failed:
         raise RecordError(f"{log_path}: the run failed ({failed.group(0).strip()})")
-    figures = printed(log)
+    figures = printed(log, wanted)
     if not figures:
         raise RecordError(f"{log_path}: no figure printed")
+    if wanted is not None:
+        missing = [name for name in wanted if name not in figures]
+        if missing:
+            raise RecordError(f"{log_path}: {', '.join(missing)} not printed")
+        figures = {name: figures[name] for name in wanted}
 
     # seed from the deck or header that signoff wrote
     seeds = set()
@@ -62,7 +73,7 @@ def run_folder(folder, corner, sample):
             "extracted": extracted, "figures": figures}
 
 
-def collect(root, bench, corners, samples):
+def collect(root, bench, corners, samples, wanted=None):
     """Every run of bench over corners and samples, in that order."""
     bench_folder = Path(root) / "spec" / bench
     if not bench_folder.is_dir():
@@ -75,7 +86,7 @@ def collect(root, bench, corners, samples):
             folder = bench_folder / name
             if not folder.is_dir():
                 raise RecordError(f"{folder}: run missing")
-            runs.append(run_folder(folder, corner, sample))
+            runs.append(run_folder(folder, corner, sample, wanted))
 
     # every run must print the same figures
     names = list(runs[0]["figures"])
@@ -132,6 +143,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/pon_trim.toml")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--command", help="command that made the runs, when not signoff sim")
+    parser.add_argument("--figures", help="comma-separated names to keep (default every one)")
     args = parser.parse_args(argv)
 
     corners = [corner for corner in args.corners.split(",") if corner]
@@ -140,7 +152,8 @@ def main(argv=None):
             raise RecordError("no corner given")
         if args.samples < 0:
             raise RecordError(f"samples {args.samples} is negative")
-        runs, names = collect(args.runs, args.bench, corners, args.samples)
+        wanted = [name for name in args.figures.split(",") if name] if args.figures else None
+        runs, names = collect(args.runs, args.bench, corners, args.samples, wanted)
         commit = args.commit or head_commit()
         command = args.command or (f"signoff sim {args.config} {args.bench} "
                                    f"--corner {','.join(corners)} --samples {args.samples} "

@@ -104,8 +104,10 @@ unit_line: logic layout $(PACKAGES)
 # -----------------------------------------------------------------------------
 .PHONY: records datasheet-plots
 
-ALL_CORNERS  := tt,ss_hot,ss_cold,ff_cold
-DOC_PACKAGES := build/packages-doc.stamp
+ALL_CORNERS   := tt,ss_hot,ss_cold,ff_cold
+BLOCK_CORNERS := $(ALL_CORNERS),ff_hot
+LATCH_FIGURES := common_mode_v,source_kohm,threshold_up_mv,threshold_down_mv,wrong_decisions,decision_ns
+DOC_PACKAGES  := build/packages-doc.stamp
 
 # One signoff sim and its record: name, bench, corners, samples. signoff sim
 # exits 1 away from tt, where the tt-only rows of the trim bench are not
@@ -120,6 +122,16 @@ define record
 	    --bench $(2) --corners $(3) --samples $(4) --wall $$(( $$(date +%s) - start ))
 endef
 
+# one drawn block's configuration, which must pass, and its record: name, figures to keep
+define record_block
+	@mkdir -p build/records
+	@start=$$(date +%s); \
+	signoff run signoff/$(1).toml -j 2 > build/records/signoff_$(1).log && \
+	$(PYTHON) tools/record_runs.py build/signoff/$(1) doc/records/$(1).csv \
+	    --bench $(1) --corners $(BLOCK_CORNERS) --samples 0 $(if $(2),--figures $(2)) \
+	    --command "signoff run signoff/$(1).toml -j 2" --wall $$(( $$(date +%s) - start ))
+endef
+
 records: logic layout $(PACKAGES)
 	$(call record,trim_sweep_corners,trim_sweep,$(ALL_CORNERS),0)
 	$(call record,trim_sweep_samples,trim_sweep,$(ALL_CORNERS),16)
@@ -127,6 +139,9 @@ records: logic layout $(PACKAGES)
 	$(call record,trim_ss_hot,trim,ss_hot,16)
 	$(call record,trim_ss_cold,trim,ss_cold,16)
 	$(call record,trim_ff_cold,trim,ff_cold,16)
+	$(call record_block,preamp)
+	$(call record_block,latch,$(LATCH_FIGURES))
+	$(call record_block,trim_dac)
 
 $(DOC_PACKAGES): requirements-doc.txt
 	@mkdir -p $(@D)

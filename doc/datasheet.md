@@ -72,8 +72,10 @@ strobe.
 
 Every figure in this datasheet comes from one of the runs below. The
 preamplifier, latch and trim DAC are simulated from their extracted layouts in
-every run. The sampling switches, arrays and logic are schematic with
-estimated wire loads. Mismatch samples use the fixed seeds 1 to 16.
+every run, except that a block's own configuration extracts that block alone.
+The sampling switches, arrays and logic are schematic with estimated wire
+loads. Mismatch samples use the fixed seeds 1 to 16 unless stated. The design
+is the same at every commit listed.
 
 | run | command | commit | record |
 |---|---|---|---|
@@ -82,6 +84,7 @@ estimated wire loads. Mismatch samples use the fixed seeds 1 to 16.
 | sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
 | seed7 | `signoff sim signoff/pon_trim.toml trim --corner ff_cold --samples 16 --seed 7` | 4f12693 | doc/comparator_runs.md, section 9 |
+| blocks | `signoff run signoff/NAME.toml -j 2` for preamp, latch and trim_dac, each passing | e2920b1 | doc/records/preamp.csv, latch.csv, trim_dac.csv |
 
 The corners are those of the specification.
 
@@ -107,7 +110,8 @@ their own configuration.
 | Code error, seven DC inputs from -1.19 to +1.19 V, trim code 15 | tt | 1 LSB | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Code error, as above | ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Power, reference and logic included | tt | 0.298 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
-| Comparator offset before trim, sigma | tt | 1.94 mV | at most 4 mV (stretch) | trim16, extracted |
+| Comparator offset before trim, sigma | tt | 1.94 mV (samples from -4.32 to +3.12 mV) | at most 4 mV (stretch) | trim16, extracted |
+| Trim code found | tt | 13 to 18 | | trim16, extracted |
 | Residual offset after trim | tt | 0.644 mV | at most 1.1 mV | trim16, extracted |
 | Residual offset with the code written at 1.8 V, 27 C | tt, ss_hot, ss_cold, ff_cold | 0.644, 0.695, 0.740, 0.824 mV | at most 2.3 mV (1.1 mV stretch) | trim16, extracted |
 | Residual offset, another draw of samples | ff_cold | 0.719 mV | at most 2.3 mV | seed7, extracted |
@@ -117,21 +121,26 @@ their own configuration.
 | Trim step without mismatch | tt, ss_hot, ss_cold, ff_cold | 1.408 to 1.425, 1.402 to 1.415, 1.373 to 1.393, 1.393 to 1.416 mV | | sweep, extracted |
 | Trim reach from midscale, smaller side | tt, ss_hot, ss_cold, ff_cold | 21.38, 21.28, 20.80, 21.13 mV | at least 18 mV | sweep16, extracted |
 | Search cell shift, in steps | every corner | 0.448 to 0.496 | | sweep16, extracted |
+| Latch share of the threshold, input-referred | every corner | -0.53 to +0.58 mV | | trim16, extracted |
 | Comparator input-referred noise | ss_hot | 0.093 mV rms, estimate from .noise | at most 0.45 mV rms | CI, noise, extracted |
-| Preamplifier gain | tt, ss_hot, ss_cold, ff_cold, ff_hot | 24.7, 24.2, 29.1, 25.0, 20.1 | at least 16 | CI, signoff/preamp.toml, extracted |
-| Latch decision 0.1 mV past threshold | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.02, 2.62, 3.51, 0.61, 1.14 ns | at most 5 ns | CI, signoff/latch.toml, extracted |
-| Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178, 158, 200, 208, 162 nA | | trim_dac bench, schematic (doc/comparator_runs.md, section 3) |
+| Preamplifier gain | tt, ss_hot, ss_cold, ff_cold, ff_hot | 24.70, 24.25, 29.27, 25.04, 20.07 | at least 16 | blocks, preamp, extracted |
+| Latch decision 0.1 mV past threshold | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.02, 2.62, 3.51, 0.61, 1.14 ns | at most 5 ns | blocks, latch, extracted |
+| Trim DAC monotonic, 32 codes, search cell low and high | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 at each | 1 | blocks, trim_dac, extracted |
+| Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178.4, 158.1, 199.9, 208.1, 162.1 nA | | blocks, trim_dac, extracted |
 | Model SNDR, -0.5 dBFS sine near Nyquist | tt | pending | at least 57 dB | the real-number model is not built yet |
 | Model against transistors, same DC inputs | every corner | pending | at most 1 LSB | the model is not built yet, so converter.model_diff_lsb is not printed |
-| INL and DNL | tt | pending | | comes from the model, which is not built yet |
+| INL | tt | pending | | comes from the model, which is not built yet |
+| DNL | tt | pending | | comes from the model, which is not built yet |
 | Logic bench failures | | pending | 0 | the self-checking bench around the model is not built yet |
 | Logic unknown outputs after reset | | pending | 0 | the Icarus reset test is not built yet |
 | Routing violations of the logic | | pending | 0 | the OpenROAD flow script is not built yet |
 | Setup and hold slack of the logic, slow and fast | | pending | at least 0 ns | the OpenROAD flow script is not built yet |
 
 The comparator's noise is an estimate, because ngspice has no periodic noise
-analysis. The trim16 runs repeat the trim rows of the CI run on the same seeds
-and give the same figures.
+analysis. The trim16, sweep16 and blocks runs repeat the rows of the CI run on
+the same seeds and give the same figures. The preamplifier gain in the trim
+runs, with the extracted trim DAC and latch as its load, lies between 24.1 and
+29.8 at the four corners over the 16 samples.
 
 ## 5 Trim procedure
 
@@ -162,10 +171,11 @@ half-unit search cell sinks from outn while trim_search is high and from outp
 in operation, so every threshold seen during the search lies half a step
 below the same code's threshold in operation. The searched code k thus has a
 search threshold below zero and code k + 1 one at or above zero, so in
-operation code k lies between minus half a step and plus half a step of
-zero. The half step is measured at 0.448 to 0.496 of a step (sweep16), and
-the search at tt left at most 0.644 mV against a half step of about 0.7 mV
-(trim16).
+operation code k lies within half a step of zero on either side. The shift of
+the search cell is measured at 0.448 to 0.496 of a step (sweep16), which
+widens the negative side to at most 0.55 of a step. An offset beyond the reach
+leaves the code at 0 or 31. The search at tt left at most 0.644 mV against a
+half step of about 0.7 mV (trim16).
 
 On silicon a decision close to the threshold is noisy. The procedure can take
 the majority of an odd number of conversions for each bit (pon_trim/trim.py),
@@ -178,7 +188,9 @@ each sign, has not been run yet and stands in signoff/pending.
 
 The trim transfer below gives the input-referred offset of every code at the
 four corners without mismatch, over the 16 mismatch samples at tt, and the
-step between adjacent codes (sweep and sweep16).
+step between adjacent codes (sweep and sweep16). Each offset is the input at
+which the preamplifier outputs cross with the latch in reset, so the latch's
+share of the threshold is not in it.
 
 ![trim transfer](datasheet/trim_transfer.png)
 
@@ -217,6 +229,6 @@ arrays and logic are not drawn yet.
 The input pair and the replica pair are common-centroid with dummies, the
 loads are interdigitated, the latch is mirrored about its centre line, and the
 31 trim units and the search cell sit on a common centroid with the unit
-diodes in rows between them.
+diodes in rows between them. Together the three blocks take 67,880 um2.
 
 ![preamp](layout/preamp.png) ![latch](layout/latch.png) ![trim_dac](layout/trim_dac.png)

@@ -40,7 +40,7 @@ The macro has the pins listed below. Levels are CMOS at vdd unless stated.
 | rst_n | input | asynchronous reset, released synchronously |
 | trim[4:0] | input | trim code, written once at test, held in operation |
 | trim_search | input | high while the trim code is searched, low in operation |
-| data[9:0] | output | conversion result, straight binary |
+| data[9:0] | output | conversion result in offset binary, 512 at zero input |
 | valid | output | high for one clock cycle when data[9:0] is new |
 
 ## 3 Conversion timing

@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-FOLDER = re.compile(r"^(?P<corner>[a-z0-9_]+?)(?:_sample_(?P<sample>\d+))?$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
 EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by", re.MULTILINE)
 FAILED = re.compile(r"^\s*(error|fatal)\b|bench failed", re.IGNORECASE | re.MULTILINE)

@@ -104,6 +104,58 @@ unit_line: logic layout $(PACKAGES)
 trim_data9: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml trim_data9 --corner tt --out build/trim_data9
 
+# -----------------------------------------------------------------------------
+# Datasheet records and curves
+# -----------------------------------------------------------------------------
+.PHONY: records datasheet-plots
+
+ALL_CORNERS   := tt,ss_hot,ss_cold,ff_cold
+BLOCK_CORNERS := $(ALL_CORNERS),ff_hot
+LATCH_FIGURES := common_mode_v,source_kohm,threshold_up_mv,threshold_down_mv,wrong_decisions,decision_ns
+DOC_PACKAGES  := build/packages-doc.stamp
+
+# One signoff sim and its record: name, bench, corners, samples. signoff sim
+# exits 1 away from tt, where the tt-only rows of the trim bench are not
+# measured, so the record writer checks every run's log in its place.
+define record
+	@rm -rf build/records/$(1) && mkdir -p build/records
+	@start=$$(date +%s); \
+	signoff sim signoff/pon_trim.toml $(2) --corner $(3) --samples $(4) -j 2 \
+	    --out build/records/$(1) > build/records/$(1).log \
+	    || echo "$(1): signoff sim exited non-zero, see build/records/$(1).log"; \
+	$(PYTHON) tools/record_runs.py build/records/$(1) doc/records/$(1).csv \
+	    --bench $(2) --corners $(3) --samples $(4) --wall $$(( $$(date +%s) - start ))
+endef
+
+# one drawn block's configuration, which must pass, and its record: name, figures to keep
+define record_block
+	@mkdir -p build/records
+	@start=$$(date +%s); \
+	signoff run signoff/$(1).toml -j 2 > build/records/signoff_$(1).log && \
+	$(PYTHON) tools/record_runs.py build/signoff/$(1) doc/records/$(1).csv \
+	    --bench $(1) --corners $(BLOCK_CORNERS) --samples 0 $(if $(2),--figures $(2)) \
+	    --command "signoff run signoff/$(1).toml -j 2" --wall $$(( $$(date +%s) - start ))
+endef
+
+records: logic layout $(PACKAGES)
+	$(call record,trim_sweep_corners,trim_sweep,$(ALL_CORNERS),0)
+	$(call record,trim_sweep_samples,trim_sweep,$(ALL_CORNERS),16)
+	$(call record,trim_tt,trim,tt,16)
+	$(call record,trim_ss_hot,trim,ss_hot,16)
+	$(call record,trim_ss_cold,trim,ss_cold,16)
+	$(call record,trim_ff_cold,trim,ff_cold,16)
+	$(call record_block,preamp)
+	$(call record_block,latch,$(LATCH_FIGURES))
+	$(call record_block,trim_dac)
+
+$(DOC_PACKAGES): requirements-doc.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	touch $@
+
+datasheet-plots: $(DOC_PACKAGES)
+	$(PYTHON) tools/datasheet_plots.py --records doc/records --out doc/datasheet
+
 clean:
 	rm -rf build
 

@@ -89,7 +89,7 @@ block, with the figure of its row on the extracted netlist.
 | block | drc | lvs | pex | row | figure (extracted, no mismatch) |
 |---|---|---|---|---|---|
 | latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.02 (tt), 2.62 (ss_hot), 3.51 (ss_cold), 0.61 (ff_cold), 1.14 (ff_hot) |
-| preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.2 (ss_hot), 29.1 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot) |
+| preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.3 (ss_hot), 29.3 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot), from the run of commit e2920b1 in doc/records/preamp.csv |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
 
 ## 6 Trim DAC output loads

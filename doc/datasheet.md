@@ -181,8 +181,39 @@ On silicon a decision close to the threshold is noisy. The procedure can take
 the majority of an odd number of conversions for each bit (pon_trim/trim.py),
 at the cost of test time. In the trim bench the decisions are read on the
 latch output, whose polarity is the opposite of data[9] (a 1 keeps the bit).
-The search read through data[9] on the whole converter, with a known offset of
-each sign, has not been run yet and stands in signoff/pending.
+
+### 5.1 Search through data[9]
+
+The procedure above, read through data[9] alone, is tested on the model in
+pytest (tests/test_trim_data9.py). Eight untrimmed offsets from -21 to +21 mV
+at midscale, both signs and up to the reach, each lead to the code of least
+residual, within half a step of zero. The same search with the latch's
+polarity on data[9] ends at the wrong end of the range, more than a step away,
+and the test requires it to.
+
+The search was run once on the transistor converter at tt (`make trim_data9`,
+extracted comparator and trim DAC, no mismatch, commit 19c2d7b), with the
+input shorted through a known differential offset of +8 mV and of -8 mV. Each
+decision is one conversion after the first one from reset, read at valid. The
+table gives the decisions (record doc/records/trim_data9.csv).
+
+| offset | trial codes, MSB first | data[9] | code written |
+|---|---|---|---|
+| +8 mV | 16, 8, 12, 10, 11 | 1, 0, 1, 0, 0 | 11 |
+| -8 mV | 16, 24, 20, 18, 19 | 0, 1, 1, 0, 0 | 19 |
+
+An offset at the input moves the code the opposite way from a comparator
+offset of the same sign, as expected. The static thresholds of the trim bench
+at tt (threshold -0.36 mV at code 15, step 1.41 mV at the comparator, top
+plates attenuated by 1.9%) put the least residual at codes 10 and 21, so the
+converter's MSB decision moved by fewer codes than the static thresholds
+predict. The cause has not been isolated. The preamplifier's output settles
+with a time constant of 22 to 29 ns against the 31 ns between the gates
+opening and the MSB decision, so part of an input step away from the tracking
+state may be missing at that decision. This does not affect the trim itself,
+because at shorted input without an added offset the MSB test state holds the
+preamplifier's input where it was while tracking. Each run took 190 to 200 s,
+and the search 1,003 s with both offsets at once.
 
 ## 6 Typical performance curves
 

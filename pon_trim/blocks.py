@@ -18,6 +18,9 @@ DRIVE = 0.5
 GROUPS = ("9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "d")
 MIDSCALE = 15
 
+# model noise draws of a run without mismatch
+NOMINAL_SEED = 1
+
 # comparator thresholds
 RESOLUTION = 5e-6
 LOWEST_STEP = 0.2e-3
@@ -222,10 +225,13 @@ def comparator_noise(header, netlist, folder, root, vdd):
 def noise_seed(environ=os.environ):
     """Seed of the model's noise draws, the run's own SIGNOFF_SEED.
 
-    signoff gives each mismatch sample its own seed. A sample number, where
-    one is given, is folded in as well.
+    signoff gives each mismatch sample its own seed, and an empty one to a
+    run without mismatch, whose noise draws then start from NOMINAL_SEED. A
+    sample number, where one is given, is folded in as well.
     """
     text = environ.get("SIGNOFF_SEED")
+    if text is not None and not text.strip():
+        return NOMINAL_SEED
     if text is None or not re.fullmatch(r"\s*\d+\s*", text):
         raise BlockError(f"SIGNOFF_SEED = {text!r} is not a whole number")
     seed = int(text)

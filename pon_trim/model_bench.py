@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import blocks, model, spectrum
+from . import blocks, linearity, model, spectrum
 from .spice import bench_inputs
 
 RATE = 1e6
@@ -14,6 +14,7 @@ RECORD = 8192
 NYQUIST_SHARE = 0.49
 LEVEL_DBFS = -0.5
 SHOWN = ("CP9", "CP5", "CP0", "CPT", "CN9", "CN5", "CN0", "CNT")
+PER_CODE = 64
 
 
 def corner_inputs(environ=os.environ):
@@ -28,6 +29,8 @@ def corner_inputs(environ=os.environ):
 
 
 def run_title(corner, seed):
+    if not os.environ.get("SIGNOFF_SEED", "").strip():
+        return f"model bench, corner {corner}, no mismatch, noise seed {seed}"
     return f"model bench, corner {corner}, mismatch seed {seed}"
 
 
@@ -50,38 +53,7 @@ def sine_record(vref):
     return cycles, spectrum.sine(RECORD, cycles, amplitude)
 
 
-def main():
-    started = time.monotonic()
-    try:
-        header, netlist, folder = bench_inputs()
-        folder.mkdir(parents=True, exist_ok=True)
-        params, figures = parameters(header, netlist, folder, Path.cwd())
-        blocks_seconds = time.monotonic() - started
-
-        # sine near Nyquist on the model
-        cycles, inputs = sine_record(figures["vref"])
-        binary = model.compile_model(folder, folder / "model")
-        codes = model.run_model(binary, inputs, folder / "model", trim=figures["code"],
-                                vref=figures["vref"], name="sine")
-        result = spectrum.analyse(codes, cycles)
-        found = spectrum.analyse(codes)["signal_bin"]
-        if found != cycles:
-            raise spectrum.SpectrumError(f"largest bin {found} is not the signal bin {cycles}")
-        spectrum.write_csv(folder / "spectrum.csv", codes, RATE,
-                           f"{figures['title']}, {RECORD} conversions at {RATE:g} S/s")
-    except blocks.FAILURES as exc:
-        print(f"model bench failed: {exc}", file=sys.stderr)
-        return 1
-
-    print(f"# {figures['title']}")
-    print(f"# sine of {cycles} cycles in {RECORD} conversions at {RATE:g} S/s, "
-          f"{LEVEL_DBFS} dBFS, no window, DC excluded")
-    print("# top-plate capacitance CPT/CNT: array wire load, comparator input and top switch")
-    print(f"sndr_db = {result['sndr_db']:.4f}")
-    print(f"sfdr_db = {result['sfdr_db']:.4f}")
-    print(f"enob = {result['enob']:.4f}")
-    print(f"signal_dbfs = {result['signal_dbfs']:.4f}")
-    print(f"input_khz = {cycles * RATE / RECORD / 1e3:.4f}")
+def print_parameters(params, figures):
     print(f"code = {figures['code']}")
     print(f"offset_mv = {figures['offset_mv']:.5f}")
     print(f"step_mv = {figures['step_mv']:.5f}")
@@ -91,6 +63,78 @@ def main():
         print(f"{name.lower()}_ff = {params[name] * 1e15:.4f}")
     for name in ("cpt_comparator_ff", "cpt_switch_ff", "cpt_wire_ff"):
         print(f"{name} = {figures[name]:.4f}")
+
+
+def sine_run(folder, binary, figures):
+    cycles, inputs = sine_record(figures["vref"])
+    codes = model.run_model(binary, inputs, folder / "model", trim=figures["code"],
+                            vref=figures["vref"], name="sine")
+    result = spectrum.analyse(codes, cycles)
+    found = spectrum.analyse(codes)["signal_bin"]
+    if found != cycles:
+        raise spectrum.SpectrumError(f"largest bin {found} is not the signal bin {cycles}")
+    spectrum.write_csv(folder / "spectrum.csv", codes, RATE,
+                       f"{figures['title']}, {RECORD} conversions at {RATE:g} S/s")
+    lines = [
+        f"# sine of {cycles} cycles in {RECORD} conversions at {RATE:g} S/s, "
+        f"{LEVEL_DBFS} dBFS, no window, DC excluded",
+        f"sndr_db = {result['sndr_db']:.4f}",
+        f"sfdr_db = {result['sfdr_db']:.4f}",
+        f"enob = {result['enob']:.4f}",
+        f"signal_dbfs = {result['signal_dbfs']:.4f}",
+        f"input_khz = {cycles * RATE / RECORD / 1e3:.4f}",
+    ]
+    return lines
+
+
+def ramp_run(folder, binary, figures):
+    inputs = linearity.ramp(figures["vref"], PER_CODE)
+    codes = model.run_model(binary, inputs, folder / "model", trim=figures["code"],
+                            vref=figures["vref"], name="ramp")
+    result = linearity.dnl_inl(codes)
+    linearity.write_csv(folder / "linearity.csv", result,
+                        f"{figures['title']}, ramp of {len(inputs)} conversions")
+    worst_dnl = 1 + int(abs(result["dnl"]).argmax())
+    worst_inl = 1 + int(abs(result["inl"]).argmax())
+    return [
+        f"# ramp of {len(inputs)} conversions, {PER_CODE} a code, end-point INL",
+        f"dnl_max_lsb = {result['dnl_max']:.4f}",
+        f"inl_max_lsb = {result['inl_max']:.4f}",
+        f"dnl_worst_code = {worst_dnl}",
+        f"inl_worst_code = {worst_inl}",
+        f"missing_codes = {len(result['missing'])}",
+    ]
+
+
+RUNS = {"sine": sine_run, "ramp": ramp_run}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    kinds = argv or os.environ.get("MODEL_RECORDS", "sine").split(",")
+    if not kinds or any(kind not in RUNS for kind in kinds):
+        print(f"usage: python3 -m pon_trim.model_bench [{' '.join(RUNS)}], "
+              "or MODEL_RECORDS=sine,ramp", file=sys.stderr)
+        return 2
+    started = time.monotonic()
+    try:
+        header, netlist, folder = bench_inputs()
+        folder.mkdir(parents=True, exist_ok=True)
+        params, figures = parameters(header, netlist, folder, Path.cwd())
+        blocks_seconds = time.monotonic() - started
+        binary = model.compile_model(folder, folder / "model")
+        lines = []
+        for kind in kinds:
+            lines += RUNS[kind](folder, binary, figures)
+    except blocks.FAILURES as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        return 1
+
+    print(f"# {figures['title']}")
+    print("# top-plate capacitance CPT/CNT: array wire load, comparator input and top switch")
+    for line in lines:
+        print(line)
+    print_parameters(params, figures)
     print(f"blocks_s = {blocks_seconds:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
     return 0

@@ -94,7 +94,11 @@ def test_seed_is_the_run_seed():
     assert blocks.noise_seed({"SIGNOFF_SEED": "3", "SIGNOFF_SAMPLE": "7"}) == 3007
 
 
-@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_SEED": ""}, {"SIGNOFF_SEED": "1.5"},
+def test_run_without_mismatch_takes_the_nominal_seed():
+    assert blocks.noise_seed({"SIGNOFF_SEED": ""}) == blocks.NOMINAL_SEED
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_SEED": "1.5"},
                                      {"SIGNOFF_SEED": "x"}, {"SIGNOFF_SEED": "-1"},
                                      {"SIGNOFF_SEED": str(2 ** 31)}])
 def test_bad_seed_fails(environ):

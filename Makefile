@@ -121,10 +121,10 @@ model_typical: logic layout $(PACKAGES)
 	    -j $(MODEL_JOBS) --out build/model_typical
 	@mkdir -p doc/records
 	@sample=$$(grep -H '^sndr_db' $(MODEL_SAMPLES)/*/command.log | sort -t= -k2 -g | head -1 | cut -d/ -f5); \
-	sed "1s|^# |# make model_typical, lowest SNDR of 16 samples ($$sample): |" \
+	sed "1s|^# |# make model_typical, lowest SNDR of 16 samples ($$sample), preamp, latch and trim_dac extracted: |" \
 	    $(MODEL_SAMPLES)/$$sample/spectrum.csv > doc/records/model_spectrum.csv
 	@sample=$$(grep -H '^inl_max_lsb' $(MODEL_SAMPLES)/*/command.log | sort -t= -k2 -g | tail -1 | cut -d/ -f5); \
-	sed "1s|^# |# make model_typical, largest INL of 16 samples ($$sample): |" \
+	sed "1s|^# |# make model_typical, largest INL of 16 samples ($$sample), preamp, latch and trim_dac extracted: |" \
 	    $(MODEL_SAMPLES)/$$sample/linearity.csv > doc/records/model_linearity.csv
 	@head -1 doc/records/model_spectrum.csv doc/records/model_linearity.csv
 

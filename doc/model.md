@@ -1,0 +1,94 @@
+# Real-number model
+
+The model of pon-trim is real-number SystemVerilog around the synthesisable SAR logic and trim decoder. Each capacitor array is a charge model whose top plate follows charge conservation from the sampling instant, and the comparator decides on the differential top-plate voltage against a threshold of OFFSET + STEP * code, half a step lower while trim_search is asserted, with a seeded Gaussian noise draw of SIGMA rms at every decision. Every parameter comes from block simulations of the same corner and mismatch sample, made by pon_trim/blocks.py through the header and netlist that signoff hands the model bench, so nothing is passed between benches or cached.
+
+Every figure below is from the model with parameters from block runs in which the preamp, latch and trim DAC are extracted from their layouts and the arrays, top switch and booster are schematic. Run times are wall-clock times on a shared machine with two runs at a time.
+
+## 1 Parameters
+
+The table lists the block run behind each parameter.
+
+| parameter | block run | content |
+|---|---|---|
+| CP9 to CP0, CPD, CN9 to CN0, CND | AC run at 1 MHz of two cdac instances, top plates driven at vref plus and minus 0.5 V, each bottom-plate group held by its own 0 V source | capacitance of each group from its source current, with the kit's per-unit MIM mismatch of the sample |
+| CPT, CNT | the same run, top-plate current less the group currents | array top route (50 fF estimated), comparator input with the latch in reset and the trim at code 15, top switch off |
+| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then thresholds at the corner at the searched code and its neighbour, bisected to 5 uV | STEP is the difference per code and OFFSET is threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
+| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner | comparator input-referred noise, an estimate from .noise |
+| SEED | SIGNOFF_SEED of the run | 1 in a run without mismatch |
+
+The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. It is 121 to 124 fF on the P input and 87 to 89 fF on the N input at tt with the extracted preamp, while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The difference is about 0.4% of an array and changes no figure below.
+
+## 2 SNDR at the typical corner
+
+The model bench converts a sine of 4013 cycles in 8192 conversions at 1 MS/s (489.87 kHz) at -0.5 dBFS, where full scale is plus or minus vref differential. The SNDR is taken from an FFT of the codes without a window, with DC excluded and the signal bin checked to be the largest. The spectrum of each run is written to spectrum.csv in its run folder. The ideal model gives 61.46 dB on the same record.
+
+The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), 76 to 86 s a run with the ramp. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt -j 2`) gave the same SNDR in each sample and took 29 to 34 s.
+
+| sample | code | OFFSET (mV) | STEP (mV) | threshold at code (mV) | SIGMA (mV rms) | SNDR (dB) | SFDR (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 15 | -20.027 | 1.3676 | +0.487 | 0.0885 | 61.372 | 83.47 |
+| 2 | 13 | -19.027 | 1.4418 | -0.284 | 0.0883 | 61.388 | 85.62 |
+| 3 | 14 | -19.873 | 1.3923 | -0.381 | 0.0883 | 61.363 | 83.75 |
+| 4 | 13 | -19.183 | 1.4644 | -0.145 | 0.0884 | 61.350 | 84.09 |
+| 5 | 15 | -21.228 | 1.3754 | -0.596 | 0.0883 | 61.388 | 83.81 |
+| 6 | 15 | -21.086 | 1.4052 | -0.009 | 0.0888 | 61.369 | 82.42 |
+| 7 | 17 | -23.145 | 1.3747 | +0.225 | 0.0880 | 61.369 | 84.80 |
+| 8 | 15 | -21.521 | 1.4619 | +0.407 | 0.0885 | 61.357 | 83.83 |
+| 9 | 16 | -22.960 | 1.4314 | -0.057 | 0.0884 | 61.371 | 83.77 |
+| 10 | 18 | -26.774 | 1.4629 | -0.442 | 0.0887 | 61.398 | 84.35 |
+| 11 | 14 | -19.725 | 1.4118 | +0.041 | 0.0879 | 61.376 | 83.42 |
+| 12 | 17 | -23.913 | 1.4377 | +0.528 | 0.0884 | 61.379 | 83.65 |
+| 13 | 15 | -19.963 | 1.3734 | +0.638 | 0.0884 | 61.361 | 84.04 |
+| 14 | 16 | -22.965 | 1.4413 | +0.096 | 0.0885 | 61.380 | 83.81 |
+| 15 | 15 | -21.118 | 1.3754 | -0.487 | 0.0880 | 61.381 | 84.10 |
+| 16 | 15 | -21.051 | 1.4449 | +0.622 | 0.0879 | 61.368 | 84.55 |
+
+The worst sample gives 61.35 dB against the specification's 57 dB. Noise of 0.09 mV rms and unit mismatch of the kit's MIM model cost about 0.1 dB, so the figure is set by quantisation. doc/records/model_spectrum.csv holds the spectrum of sample 4, the lowest.
+
+## 3 Linearity at the typical corner
+
+The same runs convert a ramp from 4 LSB below to 4 LSB above full scale, 64 conversions a code (66048 conversions), at the searched trim code. DNL is each code's count over the mean count of codes 1 to 1022, less one, and INL is the end-point sum of the DNL. The count resolution is 1/64 LSB. The table summarises the 16 samples of `make model_typical`.
+
+| figure | least | greatest |
+|---|---|---|
+| largest DNL magnitude (LSB) | 0.078 | 0.109 |
+| largest INL magnitude (LSB) | 0.070 | 0.127 |
+| missing codes | 0 | 0 |
+
+doc/records/model_linearity.csv holds sample 13, the largest INL.
+
+## 4 SNDR at the stretch corners
+
+The model bench was run at the other corners of the stretch rows, with the row's 16 samples (`make model_corners`, that is `signoff sim signoff/pon_trim.toml model --corner ss_hot,ss_cold,ff_cold -j 2`, 31 to 62 s a run). The table gives the results.
+
+| corner | runs | SNDR (dB) | codes | STEP (mV) | SIGMA (mV rms) | threshold at code (mV) |
+|---|---|---|---|---|---|---|
+| ss_hot | 16 of 16 | 61.343 to 61.381 | 13 to 18 | 1.363 to 1.454 | 0.092 to 0.093 | -0.69 to +0.66 |
+| ss_cold | 4 of 16 | 61.384 to 61.394 | 15 to 17 | 1.329 to 1.397 | 0.077 | -0.00 to +0.59 |
+| ff_cold | 16 of 16 | 61.356 to 61.403 | 13 to 18 | 1.348 to 1.462 | 0.082 to 0.083 | -0.82 to +0.64 |
+
+At ss_cold, 12 of the 16 runs failed in the noise bench's method, before the model ran. Its integration time ends when the latch's sp and sn common mode falls one pfet threshold (0.90 V) below vdd, and in those samples the latch decided with its common mode still above that level (0.80 V at the lowest in sample 2), so the measurement found no crossing within 4 ns. The SNDR of those samples is therefore not measured. The noise row itself is judged at ss_hot without mismatch, where the method runs.
+
+## 5 SNDR at the crossings
+
+The crossing corners of crossings/crossings.toml were run without mismatch (`make model_crossings`, the model bench added to that configuration, `--samples 0 -j 2`, 111 s for the six). The table gives the results.
+
+| crossing | process, supply, temperature, passives | SNDR (dB) | code | STEP (mV) | SIGMA (mV rms) | threshold at code (mV) |
+|---|---|---|---|---|---|---|
+| ff_hot | ff, 1.62 V, 85 C, low | 61.374 | 15 | 1.402 | 0.099 | -0.367 |
+| tt_high | tt, 1.80 V, 27 C, high | 61.404 | 15 | 1.412 | 0.085 | -0.368 |
+| tt_low | tt, 1.80 V, 27 C, low | 61.390 | 15 | 1.405 | 0.092 | -0.363 |
+| ss_hot_low | ss, 1.62 V, 85 C, low | 61.371 | 15 | 1.396 | 0.100 | -0.366 |
+| ss_cold_low | ss, 1.62 V, -40 C, low | 61.405 | 15 | 1.372 | 0.082 | -0.351 |
+| ff_cold_high | ff, 1.98 V, -40 C, high | 61.412 | 15 | 1.396 | 0.077 | -0.358 |
+
+## 6 Planted array fault
+
+tests/faults/cdac_bit5.patch leaves one unit out of group b5 of spice/cdac.spice, so bit 5 of both arrays has 31 units. The AC run then reads CP5 and CN5 at 286.4 to 286.8 fF in place of 295.6 to 296.1 fF, and the model's SNDR falls below the limit in every sample. The table gives the runs on a patched copy of the project.
+
+| run | samples | SNDR (dB) | SFDR (dB) | row |
+|---|---|---|---|---|
+| `signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2`, patched copy | 2 | 55.363 to 55.551 | 66.14 to 66.41 | missed |
+| `signoff sim signoff/pon_trim.toml model --corner tt -j 2`, patched copy, 279 s | 16 | 55.246 to 55.551 | 65.91 to 66.60 | missed in 16 of 16 |
+
+The ideal model with 31 units in bit 5 gives 55.30 dB (tests/test_model.py).

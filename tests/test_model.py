@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pon_trim import blocks, model, model_bench, spectrum
+from pon_trim import blocks, linearity, model, model_bench, spectrum
 from pon_trim.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases" / "model_blocks"
@@ -148,3 +148,41 @@ def test_ideal_model_gives_the_quantiser_limit(tmp_path):
 def test_bit_five_one_unit_short_costs_about_six_db(tmp_path):
     result = model_sndr(tmp_path, binary_params(bit5_units=31))
     assert 53 < result["sndr_db"] < 57
+
+
+def model_ramp(tmp_path, params):
+    model.write_params(tmp_path / "model_params.svh", params, "tests/test_model.py")
+    binary = model.compile_model(tmp_path, tmp_path)
+    codes = model.run_model(binary, linearity.ramp(1.2, 8), tmp_path, trim=0)
+    return linearity.dnl_inl(codes)
+
+
+@needs_icarus
+def test_ideal_model_ramp_has_every_code_at_one_lsb(tmp_path):
+    result = model_ramp(tmp_path, binary_params())
+    assert result["missing"] == []
+    assert result["dnl_max"] <= 1 / 8
+    assert result["inl_max"] <= 1 / 8
+
+
+@needs_icarus
+def test_bit_five_one_unit_short_misses_a_code_at_every_bit_five_step(tmp_path):
+    result = model_ramp(tmp_path, binary_params(bit5_units=31))
+    assert result["missing"] == list(range(31, 1023, 64))
+    # the unit goes to the code below each bit-6 step, 31 + 31 units against 64
+    for code in range(63, 1023, 64):
+        assert result["dnl"][code - 1] == pytest.approx(1.0, abs=1 / 8)
+
+
+# -----------------------------------------------------------------------------
+# Bench failures
+# -----------------------------------------------------------------------------
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main([]) == 1
+    assert "model bench failed" in capsys.readouterr().err
+
+
+def test_bench_with_an_unknown_record_fails():
+    assert model_bench.main(["square"]) == 2

@@ -141,7 +141,7 @@ def model_sndr(tmp_path, params):
 def test_ideal_model_gives_the_quantiser_limit(tmp_path):
     result = model_sndr(tmp_path, binary_params())
     assert result["signal_dbfs"] == pytest.approx(-0.5, abs=0.01)
-    assert result["sndr_db"] == pytest.approx(61.96 - 0.5, abs=0.15)
+    assert result["sndr_db"] == pytest.approx(61.96 - 0.5, abs=0.05)
 
 
 @needs_icarus

@@ -22,7 +22,7 @@ The comparator input in CPT and CNT is its small-signal capacitance, which inclu
 
 The model bench converts a sine of 4013 cycles in 8192 conversions at 1 MS/s (489.87 kHz) at -0.5 dBFS, where full scale is plus or minus vref differential. The SNDR is taken from an FFT of the codes without a window, with DC excluded and the signal bin checked to be the largest. The spectrum of each run is written to spectrum.csv in its run folder. The ideal model gives 61.46 dB on the same record.
 
-The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), 76 to 86 s a run with the ramp. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt -j 2`) gave the same SNDR in each sample and took 29 to 34 s, of which 23 to 29 s were the block runs. The bench's time-out is 8 minutes a run, which covers the slowest corner run (62 s) three times over at a load three times heavier.
+The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), 76 to 86 s a run with the ramp. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt -j 2`) gave the same SNDR in each sample and took 29 to 34 s, of which 23 to 29 s were the block runs. The time-out is 10 minutes a run, three times the slowest corner run (62 s) slowed by a further factor of three under full load.
 
 | sample | code | OFFSET (mV) | STEP (mV) | threshold at code (mV) | SIGMA (mV rms) | SNDR (dB) | SFDR (dB) |
 |---|---|---|---|---|---|---|---|

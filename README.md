@@ -113,8 +113,8 @@ routing.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with Yosys (with read_slang), ngspice 45 with libngspice,
-Magic, Netgen, KLayout, Python 3 with pip, and the SKY130 kit under
-`PDK_ROOT`. The make targets install the Python packages of
+Magic, Netgen, KLayout, Icarus Verilog, the OpenROAD flow scripts under
+`FLOW_HOME`, Python 3 with pip, and the SKY130 kit under `PDK_ROOT`. The make targets install the Python packages of
 requirements.txt. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
@@ -136,6 +136,10 @@ Other targets run what CI does not and whose results are recorded in doc/.
 | make crossings | each block's shortest bench at the crossing corners (doc/crossings.md) |
 | make replica | the gm replica's bias point and unit current, schematic (doc/comparator_runs.md) |
 | make unit_line | the threshold 31 ns after a full-scale comparison at ss_hot (doc/comparator_runs.md) |
+| make trim_data9 | the tester's trim search through data[9] on the transistor converter at tt (doc/datasheet.md, section 5.1) |
+| make model_records | the model's SNDR, INL and DNL at tt, the stretch corners and the crossing corners (doc/model.md) |
+| make flow, make logic_bench | the OpenROAD flow and the logic's bench and reset test alone (doc/logic.md) |
+| make records, make datasheet-plots | the datasheet's records and curves (doc/records/, doc/datasheet/) |
 
 ## 5 Layout of the repository
 
@@ -143,11 +147,13 @@ Other targets run what CI does not and whose results are recorded in doc/.
 |---|---|
 | spice/ | one hand-written subcircuit a block; cdac.spice is typed out by tools/gen_cdac.py |
 | rtl/ | sar_logic.sv and trim_decoder.sv |
+| model/ | real-number SystemVerilog model around the RTL, its testbench and ideal parameters |
+| flow/ | OpenROAD flow configuration and constraints of the logic |
 | layout/ | Magic Tcl scripts of the drawn blocks and their shared procedures |
 | tools/ | synthesis script, the Verilog-to-SPICE netlister of the logic, the array generator, the layout pictures |
 | benches/ | ngspice decks run by signoff |
-| pon_trim/ | trim procedure, noise budget, converter code check, ngspice drivers |
-| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/ |
+| pon_trim/ | trim procedure, noise budget, converter code check, model parameters from block runs, FFT and linearity, logic and flow benches, ngspice and Icarus drivers |
+| tests/ | pytest tests, their inputs in tests/cases/, planted faults in tests/faults/, the logic's testbenches in tests/logic/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
-| doc/ | design review, comparator and layout notes, CI time, crossing results, notes on design failures |
+| doc/ | datasheet, design review, comparator, model, logic and layout notes, CI time, crossing results, run records, notes on design failures |

@@ -246,6 +246,8 @@ def residual(plt, trim_tt_rows, corner_rows, path):
 
 
 def spectrum(plt, rows, path):
+    # the DC bin holds the midscale code, not a signal
+    rows = [row for row in rows if row["bin"] != 0]
     fig, axes = figure(plt)
     axes.plot([row["frequency"] / 1e3 for row in rows], [row["dbfs"] for row in rows],
               linewidth=0.6, color=COLOURS["tt"])

@@ -85,6 +85,8 @@ is the same at every commit listed.
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
 | seed7 | `signoff sim signoff/pon_trim.toml trim --corner ff_cold --samples 16 --seed 7` | 4f12693 | doc/comparator_runs.md, section 9 |
 | blocks | `signoff run signoff/NAME.toml -j 2` for preamp, latch and trim_dac, each passing | e2920b1 | doc/records/preamp.csv, latch.csv, trim_dac.csv |
+| model16 | `make model_records` (the model bench at tt with the ramp, at ss_hot, ss_cold and ff_cold with 16 samples, and at the crossing corners) | 5870685 | doc/model.md, doc/records/model_spectrum.csv, model_linearity.csv |
+| data9 | `make trim_data9` | 19c2d7b | doc/records/trim_data9.csv |
 
 The corners are those of the specification.
 
@@ -127,17 +129,23 @@ their own configuration.
 | Latch decision 0.1 mV past threshold | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.02, 2.62, 3.51, 0.61, 1.14 ns | at most 5 ns | blocks, latch, extracted |
 | Trim DAC monotonic, 32 codes, search cell low and high | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 at each | 1 | blocks, trim_dac, extracted |
 | Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178.4, 158.1, 199.9, 208.1, 162.1 nA | | blocks, trim_dac, extracted |
-| Model SNDR, -0.5 dBFS sine near Nyquist | tt | pending | at least 57 dB | the real-number model is not built yet |
-| Model against transistors, same DC inputs | every corner | pending | at most 1 LSB | the model is not built yet, so converter.model_diff_lsb is not printed |
-| INL | tt | pending | | comes from the model, which is not built yet |
-| DNL | tt | pending | | comes from the model, which is not built yet |
-| Logic bench failures | | pending | 0 | the self-checking bench around the model is not built yet |
-| Logic unknown outputs after reset | | pending | 0 | the Icarus reset test is not built yet |
-| Routing violations of the logic | | pending | 0 | the OpenROAD flow script is not built yet |
-| Setup and hold slack of the logic, slow and fast | | pending | at least 0 ns | the OpenROAD flow script is not built yet |
+| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 61.35 dB, worst of 16 samples (61.35 to 61.40) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
+| Model SNDR, as above | ss_hot, ff_cold | 61.34 to 61.38 dB, 61.36 to 61.40 dB over 16 samples | | model16, as above |
+| Model SNDR, as above | six crossing corners | 61.37 to 61.41 dB | | model16, as above, no mismatch |
+| Model against transistors, seven DC inputs, trim code 15 | tt, ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 1 LSB | CI, converter, model against extracted comparator and trim DAC |
+| Largest DNL magnitude, ramp of 64 conversions a code | tt | 0.078 to 0.109 LSB over 16 samples, no missing codes | | model16, model |
+| Largest INL magnitude, end-point | tt | 0.070 to 0.127 LSB over 16 samples | | model16, model |
+| Logic bench failures, 25 cases | | 0 | 0 | CI, logic, RTL and model with ideal parameters |
+| Logic output bits unknown after reset | | 0 of 36 | 0 | CI, logic, RTL |
+| Routing violations of the logic, DRC and antenna | | 0 | 0 | CI, flow, sky130hd |
+| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.330 ns, 2.626 ns | at least 0 ns | CI, flow, sky130hd |
+| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 1.198 ns, 0.209 ns | at least 0 ns | CI, flow, sky130hd |
 
 The comparator's noise is an estimate, because ngspice has no periodic noise
-analysis. The trim16, sweep16 and blocks runs repeat the rows of the CI run on
+analysis. At ss_cold the model's SNDR was measured in 4 of the 16 samples
+only (61.38 to 61.39 dB), because the noise bench's method, which gives the
+model its noise, found no end of the latch's integration time in the other
+12 (doc/model.md, section 4). The trim16, sweep16 and blocks runs repeat the rows of the CI run on
 the same seeds and give the same figures. The preamplifier gain in the trim
 runs, with the extracted trim DAC and latch as its load, lies between 24.1 and
 29.8 at the four corners over the 16 samples.
@@ -235,9 +243,15 @@ mismatch samples, at tt and with the same code at the other corners (trim16).
 
 ![residual offset](datasheet/trim_residual.png)
 
-The model's output spectrum and its INL and DNL will be drawn from
-doc/records/model_spectrum.csv and doc/records/model_linearity.csv once the
-model is built.
+The model's output spectrum is shown for the sample of lowest SNDR at tt
+(sample 4, 61.35 dB), with the DC bin left out (model16).
+
+![model spectrum](datasheet/model_spectrum.png)
+
+The DNL and INL from the ramp are shown for the sample of largest INL at tt
+(sample 13), at 1/64 LSB resolution (model16).
+
+![model linearity](datasheet/model_linearity.png)
 
 The curves are drawn by `make datasheet-plots` (tools/datasheet_plots.py, with
 the packages of requirements-doc.txt) from the records in doc/records/, which

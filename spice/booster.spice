@@ -1,9 +1,10 @@
 * =============================================================================
 * booster.spice   bootstrapped NMOS gate drive, two-phase
 * =============================================================================
-.subckt booster vin gate on boost vdd vss
+.subckt booster vin gate onb on boost vdd vss
 
 * control inverters
+* onb is also a port, the pull-up drive of the sample switch's pfet gates.
 xonp   onb    on     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xonn   onb    on     vss    vss    sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xbstp  boostb boost  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58

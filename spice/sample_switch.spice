@@ -4,8 +4,12 @@
 .subckt sample_switch vin b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd sample boost vdd vss
 
 * gate drives
-xboost vin gate sample boost vdd vss booster
-xsbp   sampleb sample vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pfet gates are pulled up by an nfet follower, so they stop near
+* vdd - Vt rather than at vdd. That still clears the 0 to 1.2 V input range,
+* and it keeps the pfets within 1.98 V while turn-off charge holds the plates
+* below ground at ff_cold.
+xboost vin gate off sample boost vdd vss booster
+xsbu   vdd off sampleb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsbn   sampleb sample vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * transmission gates

@@ -6,7 +6,7 @@
 * gate drive
 * The top plates are near vref when tracking starts, so this booster takes
 * boost with on and needs no unboosted phase.
-xboost vref gate top top vdd vss booster
+xboost vref gate off top top vdd vss booster
 
 * switches
 * NMOS only, because the top plates swing to 1.8 V, above vdd at 1.62 V,

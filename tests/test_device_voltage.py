@@ -390,18 +390,20 @@ CASES_FF = {
 }
 
 
-# Known misses at ff_cold, schematic: with the input at 0 V the bottom plates
-# float 30 to 50 mV below ground from the transmission gates' turn-off charge
-# until the drivers take them, so the switch pfets and the driver output pfets
-# see up to 2.03 V; kit-style inverters and driver stacks hold 1 to 20 mV past
-# 1.98 V for 100 ps after an edge. The booster devices stay within 2.00 V.
-TURN_OFF_MISS = pytest.mark.xfail(
-    reason="plates float up to 50 mV below ground between gate turn-off and driver "
-           "enable (switch and driver pfets 2.03 V); logic held 1-20 mV past the rails",
+# Known misses at ff_cold, schematic: logic at the rails. A gate whose input
+# is one of this bench's 0.5 ns edges holds its output past the rail until the
+# input reaches the threshold of the device that takes over (165 to 185 ps),
+# and the same edges push nodes that do not switch past their rail, by up to
+# 17.7 mV in all. The bottom plates still float below ground until the drivers
+# take them, but the pfet gates on them stop near vdd - Vt, so no device on a
+# plate is over the limit.
+RAIL_MISS = pytest.mark.xfail(
+    reason="logic held up to 17.7 mV past the rails for 100 ps after the bench's "
+           "0.5 ns input edges",
     strict=True)
 
 
-@pytest.mark.parametrize("case", [pytest.param(name, marks=TURN_OFF_MISS)
+@pytest.mark.parametrize("case", [pytest.param(name, marks=RAIL_MISS)
                                   for name in sorted(CASES_FF)])
 def test_device_voltages_ff_cold(case):
     vin_before, vin_after, plates_high = CASES_FF[case]

@@ -394,11 +394,11 @@ CASES_FF = {
 # is one of this bench's 0.5 ns edges holds its output past the rail until the
 # input reaches the threshold of the device that takes over (165 to 185 ps),
 # and the same edges push nodes that do not switch past their rail, by up to
-# 17.7 mV in all. The bottom plates still float below ground until the drivers
-# take them, but the pfet gates on them stop near vdd - Vt, so no device on a
-# plate is over the limit.
+# 18.3 mV in all. The bottom plates still float below ground until the drivers
+# take them, but the pfet gates on them stop near vdd - Vt, so the switch and
+# driver pfets stay within 1.62 V.
 RAIL_MISS = pytest.mark.xfail(
-    reason="logic held up to 17.7 mV past the rails for 100 ps after the bench's "
+    reason="logic held up to 18.3 mV past the rails for 100 ps after the bench's "
            "0.5 ns input edges",
     strict=True)
 

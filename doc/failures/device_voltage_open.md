@@ -1,16 +1,16 @@
 # Device-voltage check still fails at ff_cold
 
-test_device_voltage fails in all five cases at ff_cold (schematic) and stays a strict expected failure. No device on a bottom plate is over the limit any more (plate_turn_off_undershoot.md), and no junction is forward-biased by more than 0.1 V. What remains is logic at the rails. The table gives the devices over 1.98 V for at least 100 ps in each case and the worst of them.
+test_device_voltage fails in all five cases at ff_cold (schematic) and stays a strict expected failure. The switch and driver pfets on the bottom plates are no longer over the limit (1.62 V at most, plate_turn_off_undershoot.md), and no junction is forward-biased by more than 0.133 V (xcharge of the top booster). What remains is logic at the rails. The table gives the devices over 1.98 V for at least 100 ps in each case and the worst of them, as the test reports them.
 
 | case | devices over | worst device | worst level |
 |---|---|---|---|
-| hold_0v | 270 | xtop.xboost.xoncp (Vgd) | 1.9963 V |
+| hold_0v | 270 | xsw.xboost.xstart (Vgs) | 1.9983 V |
 | hold_1v2 | 270 | xtop.xboost.xoncp (Vgd) | 1.9975 V |
-| midscale | 270 | xtop.xboost.xoncp (Vgd) | 1.9968 V |
-| step_down | 282 | xtop.xboost.xoncp (Vgd) | 1.9977 V |
-| step_up | 271 | xtop.xboost.xoncp (Vgd) | 1.9949 V |
+| midscale | 270 | xtop.xboost.xoncn (Vgd) | 1.9974 V |
+| step_down | 282 | xtop.xboost.xoncp (Vgd) | 1.9978 V |
+| step_up | 271 | xtop.xboost.xoncn (Vgd) | 1.9974 V |
 
-About 55 to 60 devices of each case are over by less than 1 mV, and the rest by 1 to 17.7 mV. Every one of them follows an edge of the bench's logic inputs (sample, boost, top, en and the data inputs at 15.0, 15.5, 4.0, 4.3, 4.5 and 4.55).
+About 55 to 60 devices of each case are over by less than 1 mV, and the rest by 1 to 18.3 mV. Every one of them follows an edge of the bench's logic inputs (sample, boost, top, en and the data inputs at 15.0, 15.5, 4.0, 4.3, 4.5 and 4.55). The driver output nfets on the plates are among them, at up to 1.9852 V, because their gates overshoot vdd as en rises while the array pulls some plates 30 mV below ground on the way to the MSB test state.
 
 ## 1 Cause
 

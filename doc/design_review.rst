@@ -83,18 +83,22 @@ it. Findings P1 to P3 came up while the plan was written.
      - No fix. The thin-oxide rule is on Vgs, Vgd and Vds, and an inverted
        channel carries the source potential.
      - tests/test_device_voltage.py at ff_cold, whose five cases are
-       listed misses today (bottom plates below ground before the drivers
-       take them, and logic at the rail, see signoff/pending)
+       listed misses today (logic held past the rail after the bench's
+       input edges, see signoff/pending); the plates' dip below ground no
+       longer stresses the switch and driver pfets, whose gates are now
+       pulled up by nfet followers
    * - R9
      - One missing unit in bit 9 leaves the model's SNDR above 57 dB.
      - serious
      - The planted array fault is bit 5 of both arrays built from 31 units.
-     - not built yet: the model and its fault are on the pending list
+     - fault_cdac_bit5 in signoff/pon_trim.toml, caught by model_sndr
+       (55.25 to 55.55 dB over 16 samples at tt, doc/model.md section 6)
    * - R10
      - A complementary N code leaves 1.17 mV in the MSB test state.
      - minor
      - Exactly balanced MSB test state (dummy units included).
-     - converter inputs of +5 mV and -5 mV; logic bench not built yet
+     - converter inputs of +5 mV and -5 mV; logic bench case
+       balanced_msb_shorted (top plates equal within 1 nV, doc/logic.md)
    * - R11
      - .noise cannot give the latch's share at a latched point.
      - minor
@@ -169,8 +173,9 @@ with its resolution.
      - One polarity table in pon_trim/trim.py: keep a bit on latch outp = 1
        or on data[9] = 0. The converter decision is the latch's outn.
      - tests/test_trim.py (both routes agree, the wrong route mistrims);
-       the search through data[9] on the converter or the model is not
-       built yet and is on the pending list
+       tests/test_trim_data9.py (the search through data[9] on the model,
+       offsets of each sign, the wrong polarity mistrims); make trim_data9
+       on the transistor converter at tt
    * - S3
      - At midscale, ff_cold, the boosted gates reach about 2.4 V while half
        the bottom plates are still at ground from the last conversion.
@@ -182,8 +187,8 @@ with its resolution.
        1.98 V there (1.96 V worst, first cut), while single-phase tracking
        gave 2.17 V.
        The booster's own devices now stay within 2.00 V as well. The cases
-       still miss on the bottom plates before the drivers take them and on
-       logic at the rail, and are listed in signoff/pending
+       still miss on logic held past the rail after the bench's input
+       edges, and are listed in signoff/pending
 
 3 Review of the first cut
 =========================

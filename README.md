@@ -28,7 +28,9 @@ The table gives every row of the specification with the run that made its
 figure. The preamplifier, latch and trim DAC are drawn, and every transistor
 row simulates their extracted layouts; the sampling switches, arrays and logic
 stay schematic with estimated wire loads. Every figure comes from the
-clean-clone CI run of commit a0635e9 unless the table names another run.
+clean-clone CI run of commit a125779 unless the table names another run.
+The datasheet, doc/datasheet.md, gives the electrical characteristics with
+their corners and runs, the trim procedure and the main curves.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
@@ -40,11 +42,14 @@ clean-clone CI run of commit a0635e9 unless the table names another run.
 | noise | noise.input_mv_rms | at most 0.45 mV rms | 0.093 mV rms, estimate from .noise | noise, ss_hot, extracted |
 | converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB | converter, tt, extracted comparator, schematic switches, arrays and logic |
 | converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, as above |
-| power | converter.power_mw | at most 0.6 mW | 0.298 mW | converter, tt, as above |
-| model_sndr | model.sndr_db | at least 57 dB | not built | pending |
-| model_agreement | converter.model_diff_lsb | at most 1 LSB | not built | pending |
-| logic_bench, logic_reset | logic.* | 0 | not built | pending |
-| flow_* | flow.* | no violation, no negative slack | not built | pending |
+| power | converter.power_mw | at most 0.6 mW | 0.298 mW (0.267 at ss_hot, 0.269 at ss_cold, 0.329 at ff_cold) | converter, tt, as above |
+| model_sndr | model.sndr_db | at least 57 dB | 61.35 dB, worst of 16 samples (61.35 to 61.40) | model, tt, parameters from block runs, extracted comparator, 16 samples |
+| model_agreement | converter.model_diff_lsb | at most 1 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, model against the transistor converter with extracted comparator |
+| logic_bench | logic.failures | 0 | 0 of 25 cases | logic, RTL in Icarus around the model with ideal parameters |
+| logic_reset | logic.reset_unknown_outputs | 0 | 0 of 36 output bits | logic, RTL in Icarus |
+| flow_routing | flow.route_violations | 0 | 0 | flow, stock OpenROAD flow, sky130hd |
+| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.330 ns setup, 1.198 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
+| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.626 ns setup, 0.209 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
 | offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.94 mV | trim, tt, extracted, 16 samples |
 | residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.824 mV (ff_cold), met | trim, every corner, extracted, 16 samples |
 
@@ -60,11 +65,16 @@ analog, on the extracted layouts at tt, ss_hot, ss_cold, ff_cold and ff_hot
 
 The trim bench prints, for every sample, the preamplifier gain and the
 latch's share of the threshold at the trim condition and at the corner. In
-the same run the gain lay between 24.1 and 29.8 and the latch share between
--0.53 and +0.58 mV over the four corners and 16 samples.
+the same run the gain lay between 21.4 (ff models at 1.8 V and 27 C) and
+29.8, and the latch share between -0.53 and +0.58 mV, over the four corners
+and 16 samples.
 
-Items not yet met or built stand in signoff/pending, which CI prints, each
-with its reason. The comparator's block figures are in
+All four planted faults are caught in the same run: the preamp pair finger
+(LVS), the swapped trim unit (trim_dac.monotonic), bit 5 of both arrays built
+from 31 units (model_sndr) and a decision registered into the next bit
+(logic_bench). The one item that signoff/pending still holds, which CI
+prints, is the project's own device-voltage test at ff_cold, whose five
+cases are listed misses on logic held past the rails after its input edges. The comparator's block figures are in
 doc/comparator_runs.md, the crossing corners in doc/crossings.md, the CI time
 bench by bench in doc/ci_time.md, and the review findings with their fixes
 in doc/design_review.rst.

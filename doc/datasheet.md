@@ -74,12 +74,15 @@ Every figure in this datasheet comes from one of the runs below. The
 preamplifier, latch and trim DAC are simulated from their extracted layouts in
 every run, except that a block's own configuration extracts that block alone.
 The sampling switches, arrays and logic are schematic with estimated wire
-loads. Mismatch samples use the fixed seeds 1 to 16 unless stated. The design
-is the same at every commit listed.
+loads. Mismatch samples use the fixed seeds 1 to 16 unless stated. The
+comparator, trim DAC and logic are the same at every commit listed. Commit
+a125779 also holds new pull-ups of the switch and driver pfet gates
+(doc/failures/plate_turn_off_undershoot.md), so the data9 and model16 runs
+were made with the earlier pull-ups.
 
 | run | command | commit | record |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone, `signoff run` on every configuration | a0635e9 | README results table |
+| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | a125779 | README results table |
 | sweep | `signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 33246a9 | doc/records/trim_sweep_corners.csv |
 | sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
@@ -112,6 +115,7 @@ their own configuration.
 | Code error, seven DC inputs from -1.19 to +1.19 V, trim code 15 | tt | 1 LSB | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Code error, as above | ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Power, reference and logic included | tt | 0.298 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
+| Power, as above | ss_hot, ss_cold, ff_cold | 0.267, 0.269, 0.329 mW | | CI, converter, as above |
 | Comparator offset before trim, sigma | tt | 1.94 mV (samples from -4.32 to +3.12 mV) | at most 4 mV (stretch) | trim16, extracted |
 | Trim code found | tt | 13 to 18 | | trim16, extracted |
 | Residual offset after trim | tt | 0.644 mV | at most 1.1 mV | trim16, extracted |

@@ -28,7 +28,7 @@ The table gives every row of the specification with the run that made its
 figure. The preamplifier, latch and trim DAC are drawn, and every transistor
 row simulates their extracted layouts; the sampling switches, arrays and logic
 stay schematic with estimated wire loads. Every figure comes from the
-clean-clone CI run of commit a125779 unless the table names another run.
+clean-clone CI run of commit e6e38f6 unless the table names another run.
 The datasheet, doc/datasheet.md, gives the electrical characteristics with
 their corners and runs, the trim procedure and the main curves.
 

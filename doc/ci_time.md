@@ -89,23 +89,25 @@ The converter's 90-minute time-out is 7.5 times its slowest run under load here 
 
 ## 6 Clean-clone CI with the model, logic and flow
 
-A clean clone of commit a125779 with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 1,682 s (28.0 minutes) and exited 0. It adds the model bench (16 samples at tt), the model's block runs inside the converter bench at each corner, the logic bench, the flow and the two planted faults of the model and the logic. The table gives its time bench by bench, from the run's log, the checks' times in each report.json and the run folders' file times.
+A clean clone of commit e6e38f6 with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 1,487 s (24.8 minutes) and exited 0. It adds the model bench (16 samples at tt), the model's block runs inside the converter bench at each corner, the logic bench, the flow and the two planted faults of the model and the logic. The table gives its time bench by bench, from the run's log, the checks' times in each report.json and the run folders' file times.
 
 | step | runs | one run under load | total |
 |---|---|---|---|
 | packages, logic synthesis, layouts | 1 | | about 10 s before pytest, the layouts after it |
-| pytest | 285 tests | | 132 s |
-| signoff/latch.toml | DRC, LVS, extraction, latch bench at 5 corners | | 78 s |
-| signoff/pon_trim.toml, spec | 64 trim, 64 trim_sweep, 1 noise, 4 converter, 16 model, 1 logic, 1 flow | | 1,246 s |
-| trim | 4 corners x 16 samples | 20 to 34 s | 27 min of runs |
-| trim_sweep | 4 corners x 16 samples | 6 to 33 s | 9 min of runs |
-| noise | ss_hot | 7 s | |
-| converter | 4 corners, two ngspice runs and the model's block runs at once each | 13.7 min to 16.1 min | 60 min of runs, about 120 CPU minutes |
-| model | tt x 16 samples | 52 to 85 s | 19 min of runs |
+| pytest | 285 tests | | 138 s |
+| signoff/latch.toml | DRC, LVS, extraction, latch bench at 5 corners | | about 77 s |
+| signoff/pon_trim.toml, spec | 64 trim, 64 trim_sweep, 1 noise, 4 converter, 16 model, 1 logic, 1 flow | | 1,066 s |
+| trim | 4 corners x 16 samples | 18 to 30 s | 23 min of runs |
+| trim_sweep | 4 corners x 16 samples | 5 to 21 s | 9 min of runs |
+| noise | ss_hot | 6 s | |
+| converter | 4 corners, two ngspice runs and the model's block runs at once each | 11.5 to 13.7 min | 50 min of runs, about 100 CPU minutes |
+| model | tt x 16 samples | 45 to 71 s | 15 min of runs |
 | logic | one run | 1 s | |
-| flow | one run, one thread | 150 s | |
-| signoff/pon_trim.toml, faults | bit 5 of the arrays (model, 16 samples), decision into the next bit (logic) | | 155 s |
+| flow | one run, one thread | 137 s | |
+| signoff/pon_trim.toml, faults | bit 5 of the arrays (model, 16 samples), decision into the next bit (logic) | | 139 s |
 | signoff/preamp.toml | DRC, LVS, extraction, gain at 5 corners, pair-finger fault | | about 7 s |
-| signoff/trim_dac.toml | DRC, LVS, extraction, monotonic at 5 corners, swapped-unit fault | | 56 s |
+| signoff/trim_dac.toml | DRC, LVS, extraction, monotonic at 5 corners, swapped-unit fault | | about 55 s |
 
-The converter runs started 271 s into the spec check, after the first trim and trim_sweep runs had taken the cores, and the spec check ended with them 968 s later, so the converter's start sets the time of the whole run. The benches took about 190 CPU minutes under load: 120 for the converter, 27 for trim, 19 for the model, 9 for trim_sweep, about 10 for the faults and 2.5 for the flow, with pytest and the drawn blocks' configurations beside them. A 2-core machine was not tried. At that count the same work takes about 95 minutes of runs plus the serial steps, inside the 120 minutes a CI run may take, with the converter's two runs a corner holding both cores.
+The converter runs started 236 s into the spec check, after the first trim runs had taken the cores, and the spec check ended with them, so the converter's start sets the time of the whole run. signoff started the trim bench first although the converter is listed first in signoff/pon_trim.toml. The benches took about 160 CPU minutes under load: 100 for the converter, 23 for trim, 15 for the model, 9 for trim_sweep, about 8 for the faults and 2.3 for the flow, with pytest and the drawn blocks' configurations beside them.
+
+The run before it, of commit a125779 with the converter listed after the trim benches, took 1,682 s on the same machine, with the same figures. Its converter runs took 13.7 to 16.1 minutes, so most of the difference is load on the machine, not the order of the list. A 2-core machine was not tried. At that count the same work takes about 80 to 95 minutes of runs plus the serial steps, inside the 120 minutes a CI run may take, with the converter's two runs a corner holding both cores.

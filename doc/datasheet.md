@@ -76,13 +76,13 @@ every run, except that a block's own configuration extracts that block alone.
 The sampling switches, arrays and logic are schematic with estimated wire
 loads. Mismatch samples use the fixed seeds 1 to 16 unless stated. The
 comparator, trim DAC and logic are the same at every commit listed. Commit
-a125779 also holds new pull-ups of the switch and driver pfet gates
+e6e38f6 also holds new pull-ups of the switch and driver pfet gates
 (doc/failures/plate_turn_off_undershoot.md), so the data9 and model16 runs
 were made with the earlier pull-ups.
 
 | run | command | commit | record |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | a125779 | README results table |
+| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | e6e38f6 | README results table |
 | sweep | `signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 33246a9 | doc/records/trim_sweep_corners.csv |
 | sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |

@@ -8,6 +8,9 @@ import pytest
 from pon_trim.flow_bench import (FlowError, antenna_violations, corner_slack, derate_percent,
                                  route_violations)
 
+# The flow_route and flow_timing logs are shortened from logs of this
+# project's own flow bench; each variant differs from its base log only in the
+# lines that its test names (a count, a slack, a warning, a cut end).
 CASES = Path(__file__).parent / "cases"
 
 

@@ -17,23 +17,27 @@ set cross_p [lay::names {^xm3[a-z]?$}]
 set cross_n [lay::names {^xm4[a-z]?$}]
 set load_p  [lay::names {^xm5[a-z]?$}]
 set load_n  [lay::names {^xm6[a-z]?$}]
+set equaliser_p [lay::matching d inp g eqb]
+set equaliser_n [lay::matching d inn g eqb]
 
 lay::rings 0
-lay::row [list ptap xm16 xm21 xm22 ptap | ptap {*}[lay::mirrored {xm18 xm25 xm26}] ptap]
-lay::row [list ntap xm15 xm19 xm20 ntap | ntap {*}[lay::mirrored {xm17 xm23 xm24}] ntap]
+lay::row [list ptap xm29 xm16 xm21 xm22 ptap | ptap {*}[lay::mirrored {xm32 xm18 xm25 xm26}] ptap]
+lay::row [list ntap xm27 xm28 xm15 xm19 xm20 ntap | \
+    ntap {*}[lay::mirrored {xm30 xm31 xm17 xm23 xm24}] ntap]
 lay::row [list ptap xm0a ptap | ptap {*}[lay::mirrored xm0b] ptap]
 lay::row [list ptap {*}$input_p ptap | ptap {*}[lay::mirrored $input_n] ptap]
 lay::row [list ptap xm12 {*}$cross_p ptap | ptap {*}[lay::mirrored [concat xm14 $cross_n]] ptap]
 lay::row [list ntap xm9 xm7 {*}$load_p xm11 ntap | \
     ntap {*}[lay::mirrored [concat xm10 xm8 $load_n xm13]] ntap]
+lay::row [list ntap {*}$equaliser_p ntap | ntap {*}[lay::mirrored $equaliser_n] ntap]
 
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------
 lay::spine   {tail sp clk sn xp} {tail sn clk sp xn}
-lay::columns {inp bp setb np outp vss vdd} {inn bn rstb nn outn vss vdd}
+lay::columns {inp bp setb np outp vss vdd eqb} {inn bn rstb nn outn vss vdd eqb}
 lay::ties 4 {vss sp vdd sn vss clk tail}
-lay::pairs {{inp inn} {xp xn} {sp sn} {bp bn} {setb rstb} {np nn} {outp outn}}
+lay::pairs {{inp inn} {xp xn} {sp sn} {bp bn} {setb rstb} {np nn} {outp outn} {ep en}}
 lay::labels {sp sn xp xn}
 
 lay::build [lindex $argv end]

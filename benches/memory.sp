@@ -1,0 +1,238 @@
+memory: comparator threshold 31 ns after a 0.6 V residue of either sign
+* =============================================================================
+* memory.sp   threshold shift after a large residue
+* =============================================================================
+.include $ROOT/spice/comparator.spice
+.option method = gear
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+vsupply   vdd     0       {vdd}
+vrefsrc   vref_s  0       {vref}
+rref      vref_s  vref    50
+ibias     vdd     ibias   10u
+
+* -----------------------------------------------------------------------------
+* Differential input at the top-plate common mode, through 1 kOhm
+* -----------------------------------------------------------------------------
+* vtest holds the first residue until the latch resets at 33.45 ns, then
+* steps to the test value, which has 31 ns before the second decision. The
+* control section rewrites both levels for every run.
+vcommon   cm      0       {vref}
+vtest     vd      vx      pulse(0.6 0 33.5n 1n 1n 1u 2u)
+vnull     vx      0       0
+einp      inp_s   cm      vd   0   0.5
+einn      inn_s   cm      vd   0  -0.5
+rinp      inp_s   inp     1k
+rinn      inn_s   inn     1k
+
+* -----------------------------------------------------------------------------
+* Clock from a logic buffer, 16 MHz, rising at 2 and 64.5 ns
+* -----------------------------------------------------------------------------
+vclock    ck      0       pulse(0 {vdd} 2n 0.2n 0.2n 31.05n 62.5n)
+xclock    ck      0       0    vdd  vdd  clk  sky130_fd_sc_hd__clkbuf_4
+
+* -----------------------------------------------------------------------------
+* Trim lines and search, 1 kOhm drivers
+* -----------------------------------------------------------------------------
+vlow      low_s   0       0
+vhigh     high_s  0       0
+rt1       low_s   t1      1k
+rt2       low_s   t2      1k
+rt3       low_s   t3      1k
+rt4       low_s   t4      1k
+rt5       low_s   t5      1k
+rt6       low_s   t6      1k
+rt7       low_s   t7      1k
+rt8       low_s   t8      1k
+rt9       low_s   t9      1k
+rt10      low_s   t10     1k
+rt11      low_s   t11     1k
+rt12      low_s   t12     1k
+rt13      low_s   t13     1k
+rt14      low_s   t14     1k
+rt15      low_s   t15     1k
+rt16      high_s  t16     1k
+rt17      high_s  t17     1k
+rt18      high_s  t18     1k
+rt19      high_s  t19     1k
+rt20      high_s  t20     1k
+rt21      high_s  t21     1k
+rt22      high_s  t22     1k
+rt23      high_s  t23     1k
+rt24      high_s  t24     1k
+rt25      high_s  t25     1k
+rt26      high_s  t26     1k
+rt27      high_s  t27     1k
+rt28      high_s  t28     1k
+rt29      high_s  t29     1k
+rt30      high_s  t30     1k
+rt31      high_s  t31     1k
+vsearch   srch_s  0       0
+rsearch   srch_s  search  1k
+
+* -----------------------------------------------------------------------------
+* Comparator and its load
+* -----------------------------------------------------------------------------
+xcmp inp inn clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 search outp outn vref ibias vdd 0 comparator
+xloadp    outp    0       0    vdd  vdd  qp   sky130_fd_sc_hd__inv_2
+xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
+
+* -----------------------------------------------------------------------------
+* Reference and shifted thresholds, codes 0, 15 and 31
+* -----------------------------------------------------------------------------
+* Each threshold is bisected on the second decision, 12 halvings of a 60 mV
+* bracket (15 uV). The reference has its first comparison at the test value
+* itself and its bracket about the DC null of the preamplifier outputs; the
+* shifted thresholds have a first residue of +0.6 or -0.6 V and their bracket
+* about the reference. A bracket end reached, or a decision or null not read,
+* voids the figure.
+.control
+set store = $curplot
+set timestep = 250p
+let supply = 0
+let first = 0
+let center = 0
+let null = 0
+let low = 0
+let high = 0
+let middle = 0
+let held = 0
+let step = 0
+let reference = 0
+let failures = 0
+let span = 0.03
+let halvings = 12
+let shift_mv = 0
+let shift_code0_pos_mv = 0
+let shift_code0_neg_mv = 0
+let shift_code15_pos_mv = 0
+let shift_code15_neg_mv = 0
+let shift_code31_pos_mv = 0
+let shift_code31_neg_mv = 0
+let reference_code0_mv = 0
+let reference_code15_mv = 0
+let reference_code31_mv = 0
+
+op
+let {$store}.supply = v(vdd)
+destroy $curplot
+setplot $store
+
+foreach code 0 15 31
+  alter vlow dc = 0
+  alter vhigh dc = 0
+  if $code > 0
+    alter vlow dc = $&supply
+  end
+  if $code = 31
+    alter vhigh dc = $&supply
+  end
+
+  * DC null with the latch in reset
+  alter @vtest[pulse] = [ 0 0 33.5n 1n 1n 1u 2u ]
+  dc vnull -0.04 0.04 0.002
+  let null = 1
+  meas dc null when v(xcmp.pop)=v(xcmp.pon)
+  let {$store}.null = null
+  destroy $curplot
+  setplot $store
+  if abs(null) > 0.04
+    let failures = failures + 1
+  end
+
+  * reference, then the two signs of the first residue
+  foreach sign 0 1 -1
+    let first = 0.6 * $sign
+    let center = null
+    if $sign <> 0
+      let center = reference
+    end
+    let low = center - span
+    let high = center + span
+    let step = 0
+    while step < halvings
+      let middle = (low + high) / 2
+      if $sign = 0
+        let first = middle
+      end
+      alter @vtest[pulse] = [ $&first $&middle 33.5n 1n 1n 1u 2u ]
+      tran $timestep 80n
+      let held = -1
+      meas tran held find v(outp) at=79n
+      let {$store}.held = held
+      destroy $curplot
+      setplot $store
+      if held < 0
+        let failures = failures + 1
+      end
+      if held > supply / 2
+        let high = middle
+      else
+        let low = middle
+      end
+      let step = step + 1
+    end
+    let middle = (low + high) / 2
+    if abs(middle - center) > span - 2 * span / 2^halvings
+      let failures = failures + 1
+    end
+    if $sign = 0
+      let reference = middle
+      let shift = 0
+    else
+      let shift = 1000 * (middle - reference)
+      if abs(shift) > shift_mv
+        let shift_mv = abs(shift)
+      end
+    end
+
+    * figures by code and sign
+    if $code = 0
+      if $sign = 0
+        let reference_code0_mv = 1000 * reference
+      end
+      if $sign = 1
+        let shift_code0_pos_mv = shift
+      end
+      if $sign = -1
+        let shift_code0_neg_mv = shift
+      end
+    end
+    if $code = 15
+      if $sign = 0
+        let reference_code15_mv = 1000 * reference
+      end
+      if $sign = 1
+        let shift_code15_pos_mv = shift
+      end
+      if $sign = -1
+        let shift_code15_neg_mv = shift
+      end
+    end
+    if $code = 31
+      if $sign = 0
+        let reference_code31_mv = 1000 * reference
+      end
+      if $sign = 1
+        let shift_code31_pos_mv = shift
+      end
+      if $sign = -1
+        let shift_code31_neg_mv = shift
+      end
+    end
+  end
+end
+
+if failures > 0
+  echo "error: $&failures memory measures failed or a threshold reached its bracket end"
+else
+  print reference_code0_mv reference_code15_mv reference_code31_mv
+  print shift_code0_pos_mv shift_code0_neg_mv
+  print shift_code15_pos_mv shift_code15_neg_mv
+  print shift_code31_pos_mv shift_code31_neg_mv
+  print shift_mv
+end
+.endc
+.end

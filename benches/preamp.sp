@@ -1,4 +1,4 @@
-preamp testbench: gain, pole and output common mode
+preamp testbench: gain, pole, output common mode and input capacitance
 * =============================================================================
 * preamp.sp   preamplifier gain with its comparator loads
 * =============================================================================
@@ -40,6 +40,8 @@ set store = $curplot
 let out_cm_v = 0
 let gain = 0
 let pole_hz = 0
+let input_p = 0
+let input_n = 0
 let failures = 0
 
 op
@@ -59,18 +61,40 @@ let {$store}.pole_hz = pole_hz
 destroy $curplot
 setplot $store
 
+* input capacitance of each side at 1 MHz, Miller included
+* Each side's current is read from its 1 kOhm source resistor.
+ac lin 1 1meg 1meg
+let input_p = -1
+let input_n = -1
+let input_p = imag((v(sp) - v(inp)) / 1k / v(inp)) / (2 * pi * 1e6)
+let input_n = imag((v(sn) - v(inn)) / 1k / v(inn)) / (2 * pi * 1e6)
+let {$store}.input_p = input_p
+let {$store}.input_n = input_n
+destroy $curplot
+setplot $store
+
 if gain < 0
   let failures = failures + 1
 end
 if pole_hz < 0
   let failures = failures + 1
 end
+if input_p <= 0
+  let failures = failures + 1
+end
+if input_n <= 0
+  let failures = failures + 1
+end
 let pole_mhz = pole_hz / 1e6
+let input_p_ff = 1e15 * input_p
+let input_n_ff = 1e15 * input_n
+let input_mismatch_pct = 200 * abs(input_p - input_n) / (input_p + input_n)
 let settling_tau_ns = 1e9 / (2 * pi * pole_hz)
 if failures > 0
   echo "error: $&failures preamp measures failed"
 else
   print gain pole_mhz settling_tau_ns out_cm_v
+  print input_p_ff input_n_ff input_mismatch_pct
 end
 .endc
 .end

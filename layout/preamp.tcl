@@ -14,14 +14,19 @@ lay::row [concat {{xmb dummy 1}} [lrange $tail 0 $half-1] xmb \
     [lay::matching kind nfet d pbias g nbias] [lrange $tail $half end] {{xmb dummy 1}}]
 
 # -----------------------------------------------------------------------------
-# Input pair ABBA between dummies, the output clamps outside
+# Input pair as a cross-coupled quad in two rows, the output clamps above
 # -----------------------------------------------------------------------------
+# Each row mirrors onto itself with inp and inn exchanged, so both inputs see
+# the same wiring. A common-centroid row (ABBA) can't do that, and its longer
+# inp track took a Miller-multiplied 1 fF from outn. The clamp row keeps the
+# load resistors' inner nodes away from the gate tracks.
 lassign [lay::matching kind nfet d outn g inp] a1 a2
 lassign [lay::matching kind nfet d outp g inn] b1 b2
-set clamps [concat [lay::matching kind nfet d outp g outp] \
-    [lay::mirrored [lay::matching kind nfet d outn g outn]]]
-lay::row [concat [lrange $clamps 0 end-1] [list [list $a1 dummy 1] $a1 $b1 \
-    [list $b2 flip 1] [list $a2 flip 1] [list $a1 dummy 1]] [lrange $clamps end end]]
+set clamp_p [lay::matching kind nfet d outp g outp]
+set clamp_n [lay::matching kind nfet d outn g outn]
+lay::row [list [list $a1 dummy 1] $a1 [list $b1 flip 1] [list $a1 dummy 1 flip 1]]
+lay::row [list [list $a1 dummy 1] $b2 [list $a2 flip 1] [list $a1 dummy 1 flip 1]]
+lay::row [list $clamp_p [list $clamp_n flip 1]]
 
 # -----------------------------------------------------------------------------
 # Loads ABBAABBA between dummies, each chain in series up and down
@@ -58,8 +63,12 @@ for {set row 0} {$row < $rows} {incr row} {
 # -----------------------------------------------------------------------------
 # Routing
 # -----------------------------------------------------------------------------
-lay::columns {inp outn nbias vss vdd pbias} {inn outp tail vss vdd}
+# Inputs and outputs have a column on each side, so every track to the pair
+# is a short one mirrored by its partner. The vss columns shield the inputs
+# from the outputs.
+lay::columns {inp inn vss outn vdd outp nbias pbias} {inn inp vss outp vdd outn tail}
 lay::pairs {{inp inn} {outn outp}}
+lay::ties 0 {vss outn vdd inp vss inn vdd outp vss}
 
 lay::build [lindex $argv end]
 quit -noprompt

@@ -1,6 +1,6 @@
 # Comparator runs
 
-The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady.
+The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, low-threshold pfets in the latch short the preamplifier outputs until 2 to 3 ns after the latch resets, so every residue starts from equal outputs.
 
 Every figure below comes from schematic netlists with estimated wire loads and no mismatch unless samples are named. Run times are wall-clock times on a shared machine with two ngspice processes at a time.
 
@@ -101,3 +101,17 @@ The preamplifier now recovers from a saturating comparison with a time constant 
 ## 9 Another draw of samples at ff_cold
 
 The first cut met residual_corners only on the fixed seeds: on another draw of 16 samples at ff_cold one sample drifted to 2.53 mV. The same check on the drawn comparator, `signoff sim signoff/pon_trim.toml trim --corner ff_cold --samples 16 --seed 7` (extracted preamp, latch and trim DAC, commit 4f12693), gave a worst residual of 0.719 mV at ff_cold with the code written at 1.8 V and 27 C, codes 13 to 17, and a latch share of -0.46 to +0.53 mV at the corner at a gain of 24.5 to 25.4.
+
+## 10 Threshold after a large residue
+
+The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later, in a 60 mV bracket about a reference whose first comparison is at the test value itself. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle, and the input through 1 kOhm as in the unit line bench. The bisection resolves 15 uV, and a transient step limited to 250 ps moves the shifts by about 30 uV against 100 ps (tt, before the fix). The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 6370ee4; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
+
+| corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv | run time |
+|---|---|---|---|---|---|
+| tt | +0.007 / +0.037 | +0.007 / +0.007 | +0.007 / -0.037 | 0.037 | 4.6 min |
+| ss_hot | -0.037 / +0.007 | +0.007 / +0.007 | +0.022 / +0.007 | 0.037 | 4.9 min |
+| ss_cold | -0.051 / +0.022 | -0.007 / +0.007 | +0.007 / +0.037 | 0.051 | 5.0 min |
+| ff_cold | +0.037 / +0.066 | +0.007 / +0.007 | -0.022 / -0.066 | 0.066 | 4.1 min |
+| ff_hot | -0.007 / +0.022 | -0.007 / +0.007 | +0.022 / -0.022 | 0.022 | 4.0 min |
+
+The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. The run times are with three memory runs at once beside other work on the machine, about 2.7 s for each transient.

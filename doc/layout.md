@@ -14,8 +14,8 @@ it (CELL.area_um2).
 
 | block | script | size (um) | area (um2) | picture |
 |---|---|---|---|---|
-| latch | layout/latch.tcl | 41.38 x 52.39 | 2167.9 | doc/layout/latch.png |
-| preamp | layout/preamp.tcl | 43.98 x 129.66 | 5702.4 | doc/layout/preamp.png |
+| latch | layout/latch.tcl | 46.58 x 64.10 | 2985.8 | doc/layout/latch.png |
+| preamp | layout/preamp.tcl | 47.58 x 150.24 | 7148.4 | doc/layout/preamp.png |
 | trim_dac | layout/trim_dac.tcl | 208.86 x 287.32 | 60010 | doc/layout/trim_dac.png |
 
 ## 2 Construction
@@ -50,11 +50,16 @@ the centre line.
 
 ## 3 Placement and matching
 
-The preamplifier's input pair is four 4/1 fingers in the order ABBA with a
-dummy at each end, and its loads are the eight 0.69 x 64 um res_high_po
+The preamplifier's input pair is four 4/1 fingers as a cross-coupled quad,
+AB over BA, in two rows with a dummy at each row end. Each row is its own
+mirror image with inp and inn exchanged, which a single common-centroid row
+cannot be. The output clamps have a row of their own above the pair, which
+keeps the load resistors' inner nodes away from the gate tracks. The inputs
+and outputs are routed as tied halves, and the column order (inputs, vss,
+first output, vdd, second output) shields the inputs from the outputs and
+the outputs from each other. The loads are the eight 0.69 x 64 um res_high_po
 segments in the order ABBAABBA with a dummy resistor at each end, each chain
-drawn in series up and down the row. The output clamps sit outside the pair's
-dummies, one on each side. The tail mirror is placed around its bias diode,
+drawn in series up and down the row. The tail mirror is placed around its bias diode,
 and the 22 pfet sources follow ABBA order over four rows, with their six bias
 diodes at the row ends. The trim DAC's replica pair is two rows of eight 4/4
 fingers, ABBAABBA over BAABBAAB, with a dummy at each row end, and its four
@@ -70,7 +75,10 @@ mirror images of those on the right with outp and outn exchanged. The latch
 is mirrored about its centre line. Its input pair, cross-coupled pair and
 precharge devices face their mirrors, sp, sn, xp and xn have mirrored columns
 in the spine, and the halves of sp and sn are tied between rails. The
-set-reset pair sits in the bottom rows, away from sp and sn.
+set-reset pair sits in the bottom rows, away from sp and sn. The equaliser's
+NOR shares those rows, each half beside its own side of the set-reset pair,
+and its four low-threshold pfets (pfet_01v8_lvt, drawn by the kit's generator)
+form the top row, two a side.
 
 ## 4 Ports and probes
 
@@ -88,9 +96,34 @@ block, with the figure of its row on the extracted netlist.
 
 | block | drc | lvs | pex | row | figure (extracted, no mismatch) |
 |---|---|---|---|---|---|
-| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.02 (tt), 2.62 (ss_hot), 3.51 (ss_cold), 0.61 (ff_cold), 1.14 (ff_hot) |
-| preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.3 (ss_hot), 29.3 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot), from the run of commit e2920b1 in doc/records/preamp.csv |
+| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.05 (tt), 2.28 (ss_hot), 3.15 (ss_cold), 0.69 (ff_cold), 1.12 (ff_hot), with the equaliser, from `signoff run signoff/latch.toml -j 1` at commit 5c859b2 |
+| preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.3 (ss_hot), 29.3 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot), from `signoff run signoff/preamp.toml -j 1` at commit 6370ee4 |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
+
+The latch's own threshold, which the latch bench finds from each held state,
+moved from within 8 uV of zero to +0.21 (tt), -0.13 (ss_hot), -0.30
+(ss_cold), +0.62 (ff_cold) and +0.51 mV (ff_hot) when the equaliser was
+drawn, equal from both held states. Divided by the preamplifier gain it is at
+most 31 uV at the comparator input, within the trim's reach.
+
+The preamplifier bench also prints the input capacitance of each side at
+1 MHz, Miller effect included, with the latch in reset and the trim DAC at
+code 16 as loads. The table gives it for the same run. The ABBA pair of the
+earlier layout gave 124.4 fF on inp and 89.6 fF on inn at tt.
+
+| corner | inp (fF) | inn (fF) | mismatch (%) | pole (MHz) |
+|---|---|---|---|---|
+| tt | 111.5 | 112.2 | 0.64 | 9.46 |
+| ss_hot | 109.1 | 109.8 | 0.64 | 8.32 |
+| ss_cold | 118.9 | 119.6 | 0.62 | 8.95 |
+| ff_cold | 115.1 | 116.0 | 0.77 | 11.32 |
+| ff_hot | 105.3 | 106.3 | 0.88 | 10.72 |
+
+The mirrored output columns cost output capacitance. With the preamp alone
+extracted, the pole at tt fell from 12.85 MHz with the ABBA pair to 9.46 MHz,
+and with the preamp, latch and trim DAC extracted (`signoff sim` of the same
+bench in the macro's configuration) from 6.08 to 4.93 MHz, a time constant of
+32 ns. The equaliser removes the memory that this slower pole would cause.
 
 ## 6 Trim DAC output loads
 
@@ -123,13 +156,14 @@ n31, hp and hn), and not at all to dp, dn, gp, gn and tail.
 
 ## 7 Planted faults
 
-Two planted faults test the drawn blocks. Each is a patch that signoff applies
+Three planted faults test the drawn blocks. Each is a patch that signoff applies
 to a copy of the project before it rebuilds the layout.
 
 | patch | block | slip | caught by |
 |---|---|---|---|
 | tests/faults/preamp_pair_finger.patch | preamp | the drain of finger xm1b of the input pair wired to outp | lvs |
 | tests/faults/trim_unit_swapped.patch | trim_dac | unit 20 steered to the opposite outputs, in the schematic and so in the layout | trim_dac.monotonic |
+| tests/faults/latch_equaliser_gate.patch | latch | the equaliser's gates on ep, an inner node of the NOR, in the schematic and so in the layout | comparator_memory (25.73 mV at tt, extracted) |
 
 ## 8 Exceptions
 

@@ -84,7 +84,7 @@ converter: logic layout $(PACKAGES)
 # -----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/
 # -----------------------------------------------------------------------------
-CROSSING_BENCHES := switch_ron switch_driver preamp latch trim_dac trim_sweep
+CROSSING_BENCHES := switch_ron switch_driver preamp latch trim_dac trim_sweep memory
 CROSSING_CORNERS := ff_hot,tt_high,tt_low,ss_hot_low,ss_cold_low,ff_cold_high
 JOBS             ?= $(shell nproc)
 

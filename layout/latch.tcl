@@ -10,7 +10,8 @@ lay::read_schematic [file join $here .. spice latch.spice] latch
 # -----------------------------------------------------------------------------
 # The set-reset pair sits apart from sp and sn, because its outputs move
 # during a decision and any coupling left from them would favour the last
-# decision.
+# decision. The equaliser's NOR shares its rows, and the equaliser itself
+# takes the top row.
 set input_p [lay::names {^xm1[a-z]?$}]
 set input_n [lay::names {^xm2[a-z]?$}]
 set cross_p [lay::names {^xm3[a-z]?$}]

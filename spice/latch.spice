@@ -1,5 +1,5 @@
 * =============================================================================
-* latch.spice   StrongARM latch with NAND set-reset hold
+* latch.spice   StrongARM latch, set-reset hold and input equaliser
 * =============================================================================
 .subckt latch inp inn clk outp outn vdd vss
 

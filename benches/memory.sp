@@ -18,7 +18,10 @@ ibias     vdd     ibias   10u
 * -----------------------------------------------------------------------------
 * vtest holds the first residue until the latch resets at 33.45 ns, then
 * steps to the test value, which has 31 ns before the second decision. The
-* control section rewrites both levels for every run.
+* control section rewrites both levels for every run. The 1.5 pF loads make
+* the step settle with a 1.5 ns time constant, slower than the top plates of
+* the converter at ss_cold (about 1 ns after a bit change), so the old residue
+* is still at the preamplifier when the equaliser releases.
 vcommon   cm      0       {vref}
 vtest     vd      vx      pulse(0.6 0 33.5n 1n 1n 1u 2u)
 vnull     vx      0       0
@@ -26,6 +29,8 @@ einp      inp_s   cm      vd   0   0.5
 einn      inn_s   cm      vd   0  -0.5
 rinp      inp_s   inp     1k
 rinn      inn_s   inn     1k
+cinp      inp     0       1.5p
+cinn      inn     0       1.5p
 
 * -----------------------------------------------------------------------------
 * Clock from a logic buffer, 16 MHz, rising at 2 and 64.5 ns

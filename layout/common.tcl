@@ -84,8 +84,7 @@ proc lay::read_schematic {path subckt} {
                 lappend nets $word
             }
         }
-        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_lvt
-            sky130_fd_pr__res_high_po}} {
+        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_high_po}} {
             error "$name: no generator is used for model '$model'"
         }
         if {[string match *res_high_po* $model]} {

@@ -18,8 +18,8 @@ set cross_p [lay::names {^xm3[a-z]?$}]
 set cross_n [lay::names {^xm4[a-z]?$}]
 set load_p  [lay::names {^xm5[a-z]?$}]
 set load_n  [lay::names {^xm6[a-z]?$}]
-set equaliser_p [lay::matching d inp s inn]
-set equaliser_n [lay::matching d inn s inp]
+set equaliser_p [concat [lay::matching d inp s vdd] [lay::matching d inp s inn]]
+set equaliser_n [concat [lay::matching d inn s vdd] [lay::matching d inn s inp]]
 
 lay::rings 0
 lay::row [list ptap xm29 xm16 xm21 xm22 ptap | ptap {*}[lay::mirrored {xm32 xm18 xm25 xm26}] ptap]

@@ -57,23 +57,23 @@ xm25 outn rstb nn   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=
 xm26 nn   outp vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * equaliser control, low once the latch has decided, high in reset
 * The NOR is split into two halves with the series order swapped, so bp and
-* bn carry equal loads. Its long pull-ups hold the equaliser on for 2 to 3 ns
-* after the reset, until the next residue has reached the preamplifier; a
-* release at the reset let the old residue slew the outputs by 70 mV.
-xm27 ep   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm28 eqb  bn   ep   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bn carry equal loads. Its 2 um pull-ups hold the equaliser on for about 5 ns
+* after the reset, while the array settles to the next residue; a release at
+* the reset let the old residue slew the outputs by 70 mV.
+xm27 ep   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm28 eqb  bn   ep   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm29 eqb  bp   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xm30 en   bn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm31 eqb  bp   en   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm30 en   bn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm31 eqb  bp   en   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm32 eqb  bn   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* equaliser across the inputs, on from the decision until just after the reset
-* Low-threshold pfets are the only switch with overdrive at the 0.95 V input
-* common mode and 1.62 V of ss_cold. 16/0.35 in all, about 0.5 kOhm at tt,
-* leaves 10 mV across the outputs with a saturating residue; four fingers,
-* two a side.
-xm33a inp  eqb  inn  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm33b inn  eqb  inp  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm33c inp  eqb  inn  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm33d inn  eqb  inp  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* equaliser, on from the decision until after the reset
+* Both inputs are pulled to vdd and shorted together. At the 0.95 V input
+* common mode of ss_cold a pfet between the inputs alone has no overdrive,
+* but with its source pulled to vdd it has the whole supply. 4/0.15 a side
+* leaves about 10 mV across the outputs with a saturating residue.
+xm33a inp  eqb  inn  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm33b inn  eqb  inp  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm34a inp  eqb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm34b inn  eqb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

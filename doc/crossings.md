@@ -35,6 +35,7 @@ of each row and where it fell.
 | trim_monotonic | trim_sweep | 1 | 1 | every crossing | 1 |
 | trim_step | trim_sweep | at most 1.6 mV | 1.426 mV | tt_high | 1.390 to 1.426 mV |
 | trim_reach | trim_sweep | at least 18 mV | 21.33 mV | ss_cold_low | 21.33 to 21.93 mV |
+| comparator_memory | memory | at most 1.17 mV | 0.051 mV | tt_low, ss_hot_low and ff_cold_high | 0.022 to 0.051 mV |
 
 The switch_ron and msb_driver rows are the first-cut targets of the
 sampling switch and the MSB driver. The others hold the specification's
@@ -43,9 +44,31 @@ limits or the drawn blocks' own rows.
 ## 3 Preamplifier settling
 
 The preamplifier bench also prints the output pole with the extracted trim
-DAC and latch as load, which no row holds. It lies at 5.4 to 7.3 MHz, a time
-constant of 21.9 to 29.2 ns (tt_high the slowest), against the 31 ns that
-the array gives each comparison. The output clamp limits what a large
-residue leaves behind, and the whole converter stayed within 1 LSB at
-ss_hot and ss_cold (converter bench, extracted comparator, same layouts),
-but this settling is the comparator's smallest margin.
+DAC and latch as load, which no row holds. In the run above it lay at 5.4 to
+7.3 MHz, a time constant of 21.9 to 29.2 ns (tt_high the slowest), against
+the 31 ns that the array gives each comparison. The mirrored preamp layout
+has since lowered it to 4.93 MHz at tt (the macro's configuration, preamp,
+latch and trim DAC extracted). Before the fix a large
+residue left enough behind to move the next threshold by 12.7 to 19.2 mV at
+the macro's four corners, as the failure note "Extracted comparator
+remembers its last decision" records.
+
+The latch now equalises the preamplifier outputs after every decision, so
+each residue starts from equal outputs. The comparator_memory row comes from
+a later run of the memory bench alone, `signoff sim crossings/crossings.toml
+memory --corner ff_hot,tt_high,tt_low,ss_hot_low,ss_cold_low,ff_cold_high
+--samples 0 -j 3` at commit 4b71056 (11.8 min for the six with three at
+once), whose shifts are given below.
+
+| corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv |
+|---|---|---|---|---|
+| ff_hot | -0.007 / +0.022 | -0.007 / +0.007 | +0.022 / -0.022 | 0.022 |
+| tt_high | -0.007 / +0.022 | +0.007 / +0.007 | +0.007 / -0.022 | 0.022 |
+| tt_low | +0.022 / +0.051 | -0.007 / -0.007 | -0.007 / -0.051 | 0.051 |
+| ss_hot_low | +0.007 / +0.051 | -0.007 / +0.007 | -0.007 / -0.051 | 0.051 |
+| ss_cold_low | -0.022 / +0.037 | -0.007 / +0.007 | -0.007 / -0.007 | 0.037 |
+| ff_cold_high | +0.007 / +0.051 | -0.007 / +0.007 | -0.007 / -0.051 | 0.051 |
+
+The bisection resolves 15 uV, so every shift is within four steps of zero.
+The other rows of the table have not been rerun on the equalised latch and
+the mirrored preamp layout.

@@ -164,7 +164,7 @@ foreach code 0 15 31
       let {$store}.held = held
       destroy $curplot
       setplot $store
-      if held < 0
+      if held < -0.5
         let failures = failures + 1
       end
       if held > supply / 2

@@ -82,12 +82,13 @@ xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 * -----------------------------------------------------------------------------
 * Reference and shifted thresholds, codes 0, 15 and 31
 * -----------------------------------------------------------------------------
-* Each threshold is bisected on the second decision, 12 halvings of a 60 mV
-* bracket (15 uV). The reference has its first comparison at the test value
-* itself and its bracket about the DC null of the preamplifier outputs; the
-* shifted thresholds have a first residue of +0.6 or -0.6 V and their bracket
-* about the reference. A bracket end reached, or a decision or null not read,
-* voids the figure.
+* Each threshold is bisected on the second decision, first within 1 mV of
+* its centre (7 halvings, 16 uV) and, when the two ends of that bracket decide
+* alike, within 30 mV (12 halvings, 15 uV). The reference has its first
+* comparison at the test value itself and its centre at the DC null of the
+* preamplifier outputs; the shifted thresholds have a first residue of +0.6
+* or -0.6 V and their centre at the reference. A wide bracket end reached, or
+* a decision or null not read, voids the figure.
 .control
 set store = $curplot
 set timestep = 250p
@@ -104,6 +105,12 @@ let reference = 0
 let failures = 0
 let span = 0.03
 let halvings = 12
+let near = 0.001
+let near_halvings = 7
+let wide = 0
+let phase = 0
+let steps = 0
+let above = 0
 let shift_mv = 0
 let shift_code0_pos_mv = 0
 let shift_code0_neg_mv = 0
@@ -149,28 +156,66 @@ foreach code 0 15 31
     if $sign <> 0
       let center = reference
     end
-    let low = center - span
-    let high = center + span
+    let low = center - near
+    let high = center + near
+    let wide = 0
+    let phase = 0
     let step = 0
-    while step < halvings
-      let middle = (low + high) / 2
+    let steps = 2 + near_halvings
+    while step < steps
+      if phase = 0
+        let middle = low
+      end
+      if phase = 1
+        let middle = high
+      end
+      if phase = 2
+        let middle = (low + high) / 2
+      end
       if $sign = 0
         let first = middle
       end
       alter @vtest[pulse] = [ $&first $&middle 33.5n 1n 1n 1u 2u ]
-      tran $timestep 80n
+      tran $timestep 76n
       let held = -1
-      meas tran held find v(outp) at=79n
+      meas tran held find v(outp) at=75n
       let {$store}.held = held
       destroy $curplot
       setplot $store
       if held < -0.5
         let failures = failures + 1
       end
+      let above = 0
       if held > supply / 2
-        let high = middle
-      else
-        let low = middle
+        let above = 1
+      end
+
+      * bisection, then the checks of the near bracket's two ends
+      if phase = 2
+        if above = 1
+          let high = middle
+        else
+          let low = middle
+        end
+      end
+      if phase = 1
+        if above = 0
+          let wide = 1
+        end
+        let phase = 2
+      end
+      if phase = 0
+        let phase = 1
+        if above = 1
+          let wide = 1
+          let phase = 2
+        end
+      end
+      if wide = 1
+        let wide = 2
+        let low = center - span
+        let high = center + span
+        let steps = step + 1 + halvings
       end
       let step = step + 1
     end

@@ -13,7 +13,7 @@ DECK = Path(__file__).parent.parent / "benches" / "memory.sp"
 STEP = 1.4e-3
 RESIDUE = 0.6
 TAU = 45e-9
-SETTLE = 45e-9
+SETTLE = 41e-9
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
@@ -22,8 +22,8 @@ def comparator(after_positive, after_negative, decides=True):
     """Threshold at the code's offset, less a memory of k (held - input).
 
     held is the input through a 45 ns low-pass, so the memory is zero for a
-    steady input and k E (residue - threshold) when read 45 ns after the step,
-    with E = exp(-1).
+    steady input and k E (residue - threshold) when read 41 ns after the step,
+    with E = exp(-41 / 45).
     """
     ports = " ".join(f"t{index}" for index in range(1, 32))
     lines = " + ".join(f"v(t{index})" for index in range(1, 32))
@@ -90,6 +90,13 @@ def test_worst_after_a_negative_residue(tmp_path):
     found = run(tmp_path, after_positive=0.01, after_negative=0.03)
     assert found["shift_mv"] == pytest.approx(expected_mv(0.03, 31, -RESIDUE), abs=0.03)
     assert found["shift_code31_neg_mv"] > 0
+
+
+def test_small_shift_within_the_near_bracket(tmp_path):
+    found = run(tmp_path, after_positive=0.002, after_negative=0.002)
+    assert found["shift_code15_pos_mv"] == pytest.approx(expected_mv(0.002, 15, RESIDUE), abs=0.02)
+    assert found["shift_code15_neg_mv"] == pytest.approx(expected_mv(0.002, 15, -RESIDUE), abs=0.02)
+    assert found["shift_mv"] == pytest.approx(abs(expected_mv(0.002, 0, RESIDUE)), abs=0.02)
 
 
 def test_shift_beyond_the_bracket_fails(tmp_path):

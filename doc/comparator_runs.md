@@ -104,7 +104,7 @@ The first cut met residual_corners only on the fixed seeds: on another draw of 1
 
 ## 10 Threshold after a large residue
 
-The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later, in a 60 mV bracket about a reference whose first comparison is at the test value itself. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle, and the input through 1 kOhm as in the unit line bench. The bisection resolves 15 uV, and a transient step limited to 250 ps moves the shifts by about 30 uV against 100 ps (tt, before the fix). The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 6370ee4; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
+The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. Each bisection starts within 1 mV of its centre and moves to a 60 mV bracket when both ends of the narrow one decide alike, so a shift of up to 30 mV is still found. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle, and the input through 1 kOhm as in the unit line bench. The bisection resolves 15 uV, and a transient step limited to 250 ps moves the shifts by about 30 uV against 100 ps (tt, before the fix). The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 6370ee4; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
 
 | corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv | run time |
 |---|---|---|---|---|---|

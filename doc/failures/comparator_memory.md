@@ -16,7 +16,7 @@ The latch now equalises the preamplifier outputs itself. A NOR of its buffered o
 A release at the reset was not enough. At that moment the next residue had not yet reached the preamplifier, so the old one slewed the outputs back to 70 mV within a nanosecond, and 1.55 mV of threshold shift was left at tt (latch schematic, preamp and trim DAC extracted). The NOR's pull-ups are now long 0.42/1 pfets, which hold the switch on for 2 to 3 ns after the reset, and the shift fell to 0.081 mV at ss_cold (same netlists).
 An nfet or transmission-gate switch was not used because at the 0.95 V output common mode of ss_cold, with 1.62 V supply, a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm, against 2.0 kOhm for an 8/0.35 low-threshold pfet (a short DC deck at ss_cold with 20 uA through the switch).
 
-With the equaliser drawn, the same bench on the extracted comparator gives shift_mv of 0.037 mV at tt, 0.037 mV at ss_hot, 0.051 mV at ss_cold, 0.066 mV at ff_cold and 0.022 mV at ff_hot (commit 6370ee4), of which the bisection's own resolution is 15 uV. Comparator runs, section 10, has every shift.
+With the equaliser drawn, the same bench on the extracted comparator gives shift_mv of 0.039 mV at tt, 0.023 mV at ss_hot, 0.039 mV at ss_cold, 0.055 mV at ff_cold and 0.023 mV at ff_hot (commit 532b21c), of which the bisection's own resolution is 16 uV. Comparator runs, section 10, has every shift.
 
 The converter's codes at +0.590625 V and -0.590625 V on the equalised comparator go in the table below; they have not been run yet.
 

@@ -163,7 +163,7 @@ to a copy of the project before it rebuilds the layout.
 |---|---|---|---|
 | tests/faults/preamp_pair_finger.patch | preamp | the drain of finger xm1b of the input pair wired to outp | lvs |
 | tests/faults/trim_unit_swapped.patch | trim_dac | unit 20 steered to the opposite outputs, in the schematic and so in the layout | trim_dac.monotonic |
-| tests/faults/latch_equaliser_gate.patch | latch | the equaliser's gates on ep, an inner node of the NOR, in the schematic and so in the layout | comparator_memory (25.7 mV at tt with the memory bench of commit a39e1be, 29.3 mV at ss_hot with that of commit 532b21c, extracted) |
+| tests/faults/latch_equaliser_gate.patch | latch | the equaliser's gates on ep, an inner node of the NOR, in the schematic and so in the layout | comparator_memory (25.7 mV at tt with the memory bench of commit a39e1be, 29.3 mV at ss_hot and 24.0 mV at ss_cold with that of commit 532b21c, extracted) |
 
 ## 8 Exceptions
 

@@ -70,5 +70,13 @@ once), whose shifts are given below.
 | ff_cold_high | +0.007 / +0.051 | -0.007 / +0.007 | -0.007 / -0.051 | 0.051 |
 
 The bisection resolves 15 uV, so every shift is within four steps of zero.
-The other rows of the table have not been rerun on the equalised latch and
-the mirrored preamp layout.
+The preamp and latch benches were rerun on the equalised latch and the
+mirrored preamp layout, `signoff sim crossings/crossings.toml preamp latch
+--corner` (the six) `-j 2` at commit f5e172d (4.6 min). The gain was
+unchanged at 19.20 (ss_hot_low) to 31.82 (ff_cold_high), the latch decided in
+0.72 to 2.37 ns (ss_cold_low the slowest), and the output pole lay at 4.43
+(tt_high) to 5.92 MHz, a time constant of 26.9 to 35.9 ns. The two inputs'
+capacitances matched within 0.72% (ss_hot_low the worst). The latch's own
+threshold lay between -0.45 and +1.37 mV (ff_cold_high), equal from both held
+states, which is at most 43 uV at the comparator input. The switch, driver,
+trim DAC and trim sweep rows have not been rerun.

@@ -115,3 +115,5 @@ The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the
 | ff_hot | -0.008 / +0.023 | +0.008 / +0.008 | +0.008 / -0.023 | 0.023 | 3.0 min (3.0 min) |
 
 The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. Each run takes 81 transients on the equalised comparator. The wall times are with three memory runs at once beside other work on the machine, whose load stood at about nine on eight cores; the CPU time is the run's own.
+
+The trim still works on the equalised comparator. `signoff sim signoff/pon_trim.toml trim --corner tt --samples 2 -j 1` (extracted, commit 6370ee4, 1.0 min) gave residuals of 0.112 and 0.340 mV at code 15, with latch shares of -0.73 and +0.09 mV, and `signoff sim signoff/pon_trim.toml trim_sweep --corner ss_cold --samples 2 -j 1` gave monotonic transfers with largest steps of 1.418 and 1.447 mV and reaches of 21.32 and 21.62 mV. The noise bench at ss_hot gives 0.087 mV rms at the input (`signoff sim signoff/pon_trim.toml noise --corner ss_hot`, extracted, commit f5e172d, an estimate from .noise at the DC gain of 24.3).

@@ -89,7 +89,7 @@ xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 * -----------------------------------------------------------------------------
 * Each threshold is bisected on the second decision, first within 1 mV of
 * its centre (7 halvings, 16 uV) and, when the two ends of that bracket decide
-* alike, within 30 mV (12 halvings, 15 uV). The reference has its first
+* alike, within 60 mV (13 halvings, 15 uV). The reference has its first
 * comparison at the test value itself and its centre at the DC null of the
 * preamplifier outputs; the shifted thresholds have a first residue of +0.6
 * or -0.6 V and their centre at the reference. A wide bracket end reached, or
@@ -108,8 +108,8 @@ let held = 0
 let step = 0
 let reference = 0
 let failures = 0
-let span = 0.03
-let halvings = 12
+let span = 0.06
+let halvings = 13
 let near = 0.001
 let near_halvings = 7
 let wide = 0

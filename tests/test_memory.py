@@ -14,6 +14,7 @@ STEP = 1.4e-3
 RESIDUE = 0.6
 TAU = 45e-9
 SETTLE = 41e-9
+INPUT_TAU = 1.5e-9
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
@@ -65,9 +66,13 @@ def run(tmp_path, after_positive=0.02, after_negative=0.02, **options):
 
 
 def expected_mv(k, code, residue):
-    """Shift of the threshold, th - offset = k E (offset - residue) / (1 - k E)."""
+    """Shift of the threshold, th - offset = k E (offset - residue) / (1 - k E).
+
+    The deck's input reaches the comparator through 1 kOhm and 1.5 pF, which
+    lags the low-pass's start by INPUT_TAU and raises E by TAU / (TAU - INPUT_TAU).
+    """
     offset = STEP * (code - 15)
-    memory = k * math.exp(-SETTLE / TAU)
+    memory = k * math.exp(-SETTLE / TAU) * TAU / (TAU - INPUT_TAU)
     return 1e3 * memory * (offset - residue) / (1 - memory)
 
 
@@ -101,7 +106,7 @@ def test_small_shift_within_the_near_bracket(tmp_path):
 
 def test_shift_beyond_the_bracket_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
-        run(tmp_path, after_positive=0.2, after_negative=0.2)
+        run(tmp_path, after_positive=0.3, after_negative=0.3)
 
 
 def test_comparator_that_never_decides_fails(tmp_path):

@@ -73,10 +73,22 @@ test: pytest signoff
 pytest: logic $(PACKAGES)
 	$(PYTHON) -m pytest
 
+# The macro's configuration holds the longest runs, so the drawn blocks'
+# configurations go beside it rather than before it. Each prints its log
+# whole once all have ended.
+MACRO_CONFIG  := signoff/pon_trim.toml
+BLOCK_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
+
 signoff: logic layout $(PACKAGES)
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs
+	@signoff run $(MACRO_CONFIG) > build/logs/pon_trim.log 2>&1 & macro=$$!; \
+	status=0; for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/$$name.log 2>&1 || status=1; \
+	    cat build/logs/$$name.log; \
+	done; \
+	wait $$macro || status=1; \
+	cat build/logs/pon_trim.log; exit $$status
 
 converter: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml converter --corner tt

@@ -271,8 +271,8 @@ arrays and logic are not drawn yet.
 
 | block | size (um) | area (um2) | picture |
 |---|---|---|---|
-| preamp | 43.98 x 129.66 | 5,702 | doc/layout/preamp.png |
-| latch | 41.38 x 52.39 | 2,168 | doc/layout/latch.png |
+| preamp | 47.58 x 150.24 | 7,148 | doc/layout/preamp.png |
+| latch | 50.58 x 64.10 | 3,242 | doc/layout/latch.png |
 | trim_dac | 208.86 x 287.32 | 60,010 | doc/layout/trim_dac.png |
 
 The input pair and the replica pair are common-centroid with dummies, the

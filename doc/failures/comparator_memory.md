@@ -12,15 +12,22 @@ benches/memory.sp gives a first comparison a residue of +0.6 or -0.6 V and bisec
 
 The limit is half an LSB, 1.17 mV. The pon-trim design review (section 5, review of the built converter) found the same fault with a comparator bench and a converter run at tt on the extracted comparator, which converted +0.59 V to 768 and -0.59 V to 255, where 763 and 260 are ideal. The schematic comparator, with 8 fF of estimated wire load, decided those cases correctly.
 
-The latch now equalises the preamplifier outputs itself. A NOR of its buffered outputs bp and bn turns on four low-threshold 4/0.35 pfets between its inputs once it has decided, and turns them off when it resets. With the switch on, a saturating residue still pushes about 20 uA through it, which leaves about 10 mV across the outputs at tt instead of 0.7 V.
-A release at the reset was not enough. At that moment the next residue had not yet reached the preamplifier, so the old one slewed the outputs back to 70 mV within a nanosecond, and 1.55 mV of threshold shift was left at tt (latch schematic, preamp and trim DAC extracted). The NOR's pull-ups are now long 0.42/1 pfets, which hold the switch on for 2 to 3 ns after the reset, and the shift fell to 0.081 mV at ss_cold (same netlists). Minimum-length 0.42/0.15 pull-ups also left less than 0.06 mV at tt and ss_hot (extracted), but the longer hold also covers a residue that reaches the preamplifier more slowly than the bench's 1 ns edge.
-An nfet or transmission-gate switch was not used because at the 0.95 V output common mode of ss_cold, with 1.62 V supply, a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm, against 2.0 kOhm for an 8/0.35 low-threshold pfet (a short DC deck at ss_cold with 20 uA through the switch).
+The latch now equalises the preamplifier outputs itself. A NOR of its buffered outputs bp and bn turns on four 4/0.15 pfet_01v8 devices once it has decided: one from each input to vdd and two between the inputs. It turns them off after the latch resets. With the inputs pulled to vdd the short between them has the whole supply as overdrive, and a saturating residue leaves about 10 mV across the outputs instead of 0.7 V.
 
-With the equaliser drawn, the same bench on the extracted comparator gives shift_mv of 0.039 mV at tt, 0.023 mV at ss_hot, 0.039 mV at ss_cold, 0.055 mV at ff_cold and 0.023 mV at ff_hot (commit 532b21c), of which the bisection's own resolution is 16 uV. Comparator runs, section 10, has every shift.
+The first cut used four low-threshold pfets (pfet_01v8_lvt, 4/0.35) between the inputs alone, because at the 0.95 V output common mode of ss_cold a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm. The converter is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only, so that device was replaced. A standard transmission gate (two 4/0.15 pfets and four 4/0.15 nfets between the inputs) left 4.67 mV at ss_cold (latch schematic, preamp and trim DAC extracted), and the pull-ups to vdd brought it to 0.095 mV on the same netlists.
 
-The converter's codes at +0.590625 V and -0.590625 V on the equalised comparator go in the table below; they have not been run yet.
+A release at the reset was not enough either. At that moment the next residue had not yet reached the preamplifier, so the old one slewed the outputs back to 70 mV within a nanosecond, and 1.55 mV of threshold shift was left at tt. The bench first stepped its input in 1 ns through 1 kOhm with nothing but the preamplifier's input as load, which made a release 2 to 3 ns after the reset look safe. With 1.5 pF on each input, so that the step settles with a 1.5 ns time constant, the same release left 18.3 mV at tt. In the converter at ss_cold the top plates take about 4 ns after a bit change to come within 2 mV of the next residue (`signoff sim` of one conversion of +0.590625 V with the top plates saved, latch schematic). The NOR's pull-ups are now 0.42/2 pfets, which hold the equaliser on for about 5 ns after the reset, and the bench keeps the 1.5 pF loads.
 
-| input (V) | code on the equalised comparator | run |
-|---|---|---|
-| +0.590625 | not yet run | converter, tt, extracted comparator |
-| -0.590625 | not yet run | converter, tt, extracted comparator |
+With the equaliser drawn, the bench on the extracted comparator gives the shifts below (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 2b16fc6; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The bisection resolves about 16 uV.
+
+| corner | shift_mv |
+|---|---|
+| tt | 0.039 |
+| ss_hot | SSHOT |
+| ss_cold | 0.055 |
+| ff_cold | FFCOLD |
+| ff_hot | FFHOT |
+
+The planted fault tests/faults/latch_equaliser_gate.patch, which takes the equaliser's gates from an inner node of the NOR, gives 28.4 mV at tt on the same bench.
+
+The converter at tt converted -0.590625 V to 259 (ideal 260) with the first cut of the equaliser, where it gave 255 before (`signoff sim signoff/pon_trim.toml converter --corner tt`, extracted comparator). The converter's codes on the final comparator are those of the CI run in the README.

@@ -104,16 +104,16 @@ The first cut met residual_corners only on the fixed seeds: on another draw of 1
 
 ## 10 Threshold after a large residue
 
-The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. Each bisection starts within 1 mV of its centre and moves to a 60 mV bracket when both ends of the narrow one decide alike, so a shift of up to 30 mV is still found. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle, and the input through 1 kOhm as in the unit line bench. The bisection resolves 16 uV, and a transient step limited to 250 ps moves the shifts by about 30 uV against 100 ps (tt, before the fix). The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 532b21c; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
+The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. Each bisection starts within 1 mV of its centre and widens to 60 mV either side when both ends of the narrow one decide alike. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle. The input comes through 1 kOhm into 1.5 pF a side, so the step settles with a 1.5 ns time constant, slower than the converter's top plates after a bit change. The bisection resolves 16 uV. The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 2b16fc6; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
 
-| corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv | run time (CPU) |
-|---|---|---|---|---|---|
-| tt | +0.008 / +0.039 | +0.008 / +0.008 | +0.008 / -0.039 | 0.039 | 4.5 min (3.2 min) |
-| ss_hot | -0.023 / +0.008 | -0.008 / -0.008 | +0.023 / +0.008 | 0.023 | 4.8 min (3.6 min) |
-| ss_cold | -0.039 / +0.023 | -0.008 / +0.008 | +0.008 / +0.039 | 0.039 | 4.8 min (3.6 min) |
-| ff_cold | +0.023 / +0.055 | +0.008 / +0.008 | -0.008 / -0.055 | 0.055 | 3.4 min (3.4 min) |
-| ff_hot | -0.008 / +0.023 | +0.008 / +0.008 | +0.008 / -0.023 | 0.023 | 3.0 min (3.0 min) |
+| corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv |
+|---|---|---|---|---|
+| tt | -0.039 / +0.023 | -0.008 / +0.008 | +0.023 / +0.008 | 0.039 |
+| ss_hot | -0.055 / +0.008 | -0.008 / -0.008 | +0.039 / +0.023 | 0.055 |
+| ss_cold | -0.055 / +0.023 | -0.008 / +0.008 | -0.008 / +0.008 | 0.055 |
+| ff_cold | -0.086 / +0.102 | -0.070 / +0.070 | -0.070 / +0.039 | 0.102 |
+| ff_hot | -0.055 / +0.008 | +0.008 / +0.008 | +0.039 / +0.023 | 0.055 |
 
-The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. Each run takes 81 transients on the equalised comparator. The wall times are with three memory runs at once beside other work on the machine, whose load stood at about nine on eight cores; the CPU time is the run's own.
+The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. Each run takes about 80 transients and 3 to 4 minutes of CPU.
 
 The trim still works on the equalised comparator. `signoff sim signoff/pon_trim.toml trim --corner tt --samples 2 -j 1` (extracted, commit 6370ee4, 1.0 min) gave residuals of 0.112 and 0.340 mV at code 15, with latch shares of -0.73 and +0.09 mV, and `signoff sim signoff/pon_trim.toml trim_sweep --corner ss_cold --samples 2 -j 1` gave monotonic transfers with largest steps of 1.418 and 1.447 mV and reaches of 21.32 and 21.62 mV. The noise bench at ss_hot gives 0.087 mV rms at the input (`signoff sim signoff/pon_trim.toml noise --corner ss_hot`, extracted, commit f5e172d, an estimate from .noise at the DC gain of 24.3).

@@ -23,10 +23,10 @@ With the equaliser drawn, the bench on the extracted comparator gives the shifts
 | corner | shift_mv |
 |---|---|
 | tt | 0.039 |
-| ss_hot | SSHOT |
+| ss_hot | 0.055 |
 | ss_cold | 0.055 |
-| ff_cold | FFCOLD |
-| ff_hot | FFHOT |
+| ff_cold | 0.102 |
+| ff_hot | 0.055 |
 
 The planted fault tests/faults/latch_equaliser_gate.patch, which takes the equaliser's gates from an inner node of the NOR, gives 28.4 mV at tt on the same bench.
 

@@ -256,3 +256,63 @@ entered with the change it caused and the run that covers it.
        the preamplifier outputs limits their swing to about 0.9 V.
      - make unit_line (benches/unit_line.sp at ss_hot, codes 0, 15 and 31),
        recorded in doc/comparator_runs.md
+
+4 Review of the built converter
+===============================
+
+The converter as built, with the comparator and trim DAC drawn, was read as
+a designer would, with short runs of the extracted comparator at four
+corners and one whole-converter run at tt on inputs chosen for the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - About 190 fF of trim DAC bus and preamp wiring on each extracted
+       preamplifier output put its pole at 5.4 to 7.3 MHz, a time constant
+       of 22 to 29 ns against 31 ns between decisions. After a 0.6 V
+       residue the next threshold moved by 12.7 to 19.2 mV at the four
+       corners, and the converter at tt gave 768 for +0.59 V and 255 for
+       -0.59 V, where 763 and 260 are ideal.
+     - serious
+     - Once the latch has decided, four pfet_01v8 devices in the latch pull
+       the preamplifier outputs to vdd and short them together. Slow
+       pull-ups in the equaliser's NOR hold it on for about 5 ns after the
+       latch resets, while the array settles to the next residue, so every
+       residue starts from equal outputs and the preamplifier has the rest
+       of the cycle. The trim bench decides with the same timing. The shift
+       is 0.04 to 0.10 mV at the five block corners and at most 0.12 mV at
+       the six crossings (doc/failures/comparator_memory.md).
+     - comparator_memory (benches/memory.sp at every corner, extracted),
+       the planted equaliser fault, converter_typical and converter_corners
+       on the transition inputs, make crossings
+   * - V2
+     - No figure in CI could see a threshold that depends on the previous
+       residue. The seven DC inputs never put a small residue right after a
+       large one of the other sign, the model's comparator had a fixed
+       threshold, the trim benches decided from operating points, and the
+       unit-line run was schematic.
+     - moderate
+     - The converter also converts plus and minus (0.6 V - 4 LSB),
+       (0.3 V - 4 LSB) and (0.9 V - 4 LSB) at every corner. The model's
+       comparator adds a fraction of the previous residue to its threshold,
+       measured in the comparator's own run at the corner. The memory bench
+       runs the extracted blocks at every corner in CI.
+     - converter_typical, converter_corners and model_agreement on the
+       thirteen inputs; comparator_memory
+   * - V3
+     - The noise estimate divided the latch's share by the preamplifier's
+       DC gain, but at ss_hot the preamplifier reaches only about 60% of it
+       by the decision, so the estimate read low (0.093 mV rms, about
+       0.155 mV with the gain reached).
+     - minor
+     - The noise bench takes the gain reached at the decision from a
+       transient with the converter's timing and divides the latch's share
+       by it, and says so with the figure.
+     - noise (ss_hot, extracted)

@@ -1,9 +1,9 @@
 * pon-trim whole converter at 1 MS/s, DC inputs, transistors and kit-cell logic
 * =============================================================================
-* converter.sp   whole converter from reset, up to three DC inputs a run
+* converter.sp   whole converter from reset, up to five DC inputs a run
 * =============================================================================
 * The converter bench (pon_trim/converter.py) runs this deck once for each
-* group of DC inputs, after its own lines that set d0 to d2, conversions,
+* group of DC inputs, after its own lines that set d0 to d4, conversions,
 * power, trim_code and trim_search.
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/pon_trim_adc.spice
@@ -49,11 +49,15 @@ rsrch  search_s trim_search 1k
 vinp inp_source 0 pwl(
 + 0 {vcm + d0 / 2}
 + 1600n {vcm + d0 / 2} 1601n {vcm + d1 / 2}
-+ 2600n {vcm + d1 / 2} 2601n {vcm + d2 / 2} )
++ 2600n {vcm + d1 / 2} 2601n {vcm + d2 / 2}
++ 3600n {vcm + d2 / 2} 3601n {vcm + d3 / 2}
++ 4600n {vcm + d3 / 2} 4601n {vcm + d4 / 2} )
 vinn inn_source 0 pwl(
 + 0 {vcm - d0 / 2}
 + 1600n {vcm - d0 / 2} 1601n {vcm - d1 / 2}
-+ 2600n {vcm - d1 / 2} 2601n {vcm - d2 / 2} )
++ 2600n {vcm - d1 / 2} 2601n {vcm - d2 / 2}
++ 3600n {vcm - d2 / 2} 3601n {vcm - d3 / 2}
++ 4600n {vcm - d3 / 2} 4601n {vcm - d4 / 2} )
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -83,12 +87,17 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 * Gear integration, because with the trapezoidal rule and 1 ns steps the
 * latch regenerated the wrong way in a trial at tt (doc/failures). KLU halves
 * the time of each point against the sparse solver; the deck has no .noise.
-.options method=gear klu
+* A looser truncation-error bound than the default (trtol, chgtol) takes about
+* a third fewer time points. Device bypass stays off, because it skipped the
+* preamplifier's sub-millivolt steps and converted -5 mV to 512.
+.options method=gear klu trtol=14 chgtol=1e-13
 .csparam supply = {vdd}
 .csparam reference = {vref}
 .csparam in0 = {d0}
 .csparam in1 = {d1}
 .csparam in2 = {d2}
+.csparam in3 = {d3}
+.csparam in4 = {d4}
 .csparam count = {conversions}
 .csparam power_window = {power}
 
@@ -110,10 +119,12 @@ if power_window > 0
 end
 
 * conversion k + 1 holds input k; its data is read 30 ns after valid rises
-let inputs = vector(3)
+let inputs = vector(5)
 let inputs[0] = in0
 let inputs[1] = in1
 let inputs[2] = in2
+let inputs[3] = in3
+let inputs[4] = in4
 let k = 0
 while k lt count
   let read = 1187.5e-9 + (k + 1) * 1e-6 + 30e-9

@@ -22,13 +22,28 @@ from .spice import FIGURE, SimulationError, batch, bench_inputs, figure
 CODES = 1024
 TOLERANCE = 1e-9
 
+VREF = 1.2
+LSB = 2 * VREF / CODES
+
 # DC inputs, chosen for findings R1, R2, R16 and P1
-INPUTS = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
+TYPICAL = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
+
+# Four LSB short of the major transitions, for findings V1 and V2. The residue
+# a bit after a large one of the other sign is then -4 LSB or +4 LSB. Each of
+# these six inputs lies exactly on a code threshold, so its ideal code is the
+# one above it and a converter within the spec may give either.
+TRANSITIONS = tuple(round(sign * (level - 4 * LSB), 9) for level in (0.6, 0.3, 0.9) for sign in (1, -1))
+
+INPUTS = TYPICAL + TRANSITIONS
 
 # The first conversion of every run, which has no valid strobe, is not read.
-# The last group measures power over its last two conversions, inputs 5 and 6.
-GROUPS = ((0, 1, 2), (3, 4), (5, 6))
+# The longest group goes first. The last one measures power over its last two
+# conversions, inputs 5 and 6.
+GROUPS = ((0, 1, 2, 7, 8), (3, 4, 9, 10), (11, 12, 5, 6))
 POWER_GROUP = 2
+
+# inputs that benches/converter.sp holds in one run
+SLOTS = 5
 
 # Typical trim code, found by the trim bench at tt, schematic, without
 # mismatch (signoff sim trim --corner tt --samples 0)
@@ -84,12 +99,14 @@ def errors(pairs, vref):
 def group_deck(template, header, netlist, root, group, power, code=TRIM_CODE, search=False,
                inputs=INPUTS):
     """The converter deck for one group of inputs, after its title line."""
+    if not 1 <= len(group) <= SLOTS:
+        raise ConverterError(f"{len(group)} inputs in one run, 1 to {SLOTS} fit the deck")
     if not 0 <= code <= 31 or code != int(code):
         raise ConverterError(f"trim code {code} is not 0 to 31")
     title, _, body = template.partition("\n")
     values = [inputs[index] for index in group]
-    values += [values[-1]] * (3 - len(values))
-    params = " ".join(f"d{slot} = {value:g}" for slot, value in enumerate(values))
+    values += [values[-1]] * (SLOTS - len(values))
+    params = " ".join(f"d{slot} = {value:.9g}" for slot, value in enumerate(values))
     return "\n".join([
         title,
         f".include {header}",
@@ -112,7 +129,32 @@ def group_pairs(log, group, inputs=INPUTS):
     return pairs
 
 
-def run(header, netlist, folder, root, jobs):
+def in_input_order(group_results, groups=GROUPS, count=len(INPUTS)):
+    """The pairs of every group, put back in the order of the inputs."""
+    found = {}
+    for group, pairs in zip(groups, group_results, strict=True):
+        for index, pair in zip(group, pairs, strict=True):
+            if index in found:
+                raise ConverterError(f"input {index} is in two groups")
+            found[index] = pair
+    if sorted(found) != list(range(count)):
+        raise ConverterError(f"inputs {sorted(found)} read, 0 to {count - 1} expected")
+    return [found[index] for index in range(count)]
+
+
+def elapsed(log):
+    """ngspice's own elapsed time of a run in seconds, or None where it printed none."""
+    found = re.search(r"^Total elapsed time \(seconds\) = ([0-9.]+)", log, re.MULTILINE)
+    return float(found.group(1)) if found else None
+
+
+def run(header, netlist, folder, root, jobs, side):
+    """Codes, power and run times of every group, and the result of side().
+
+    The longest group goes first and side() second, so that the block runs for
+    the model take a place in the pool and a corner never holds more than
+    jobs ngspice processes.
+    """
     template = (root / "benches" / "converter.sp").read_text()
     decks = [group_deck(template, header, netlist, root, group, number == POWER_GROUP)
              for number, group in enumerate(GROUPS)]
@@ -121,11 +163,14 @@ def run(header, netlist, folder, root, jobs):
         return batch(decks[number], folder / f"group{number}", "run", RUN_SECONDS)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        logs = list(pool.map(simulate, range(len(GROUPS))))
-    pairs = []
-    for log, group in zip(logs, GROUPS):
-        pairs += group_pairs(log, group)
-    return pairs, figure(logs[POWER_GROUP], "power_mw")
+        first = pool.submit(simulate, 0)
+        beside = pool.submit(side)
+        rest = [pool.submit(simulate, number) for number in range(1, len(GROUPS))]
+        logs = [future.result() for future in [first] + rest]
+        side_result = beside.result()
+    pairs = in_input_order([group_pairs(log, group) for log, group in zip(logs, GROUPS)])
+    times = [elapsed(log) for log in logs]
+    return pairs, figure(logs[POWER_GROUP], "power_mw"), times, side_result
 
 
 def model_codes(header, netlist, folder, root, corner, vdd, temp, vref, vcm):
@@ -151,12 +196,11 @@ def main():
             raise ConverterError(f"CONVERTER_JOBS = {jobs} is not a count")
         root = Path.cwd()
 
-        # The block runs for the model go beside the transistor runs.
-        with ThreadPoolExecutor(max_workers=1) as side:
-            modelled = side.submit(model_codes, header, netlist, folder / "model", root,
-                                   corner, vdd, temp, vref, vcm)
-            pairs, power = run(header, netlist, folder, root, jobs)
-            codes, found = modelled.result()
+        def side():
+            return model_codes(header, netlist, folder / "model", root, corner, vdd, temp,
+                               vref, vcm)
+
+        pairs, power, times, (codes, found) = run(header, netlist, folder, root, jobs, side)
         worst = errors(pairs, vref)
         if len(codes) != len(pairs):
             raise ConverterError(f"{len(codes)} model codes for {len(pairs)} conversions")
@@ -172,6 +216,9 @@ def main():
     print(f"# model at trim code {TRIM_CODE}: offset {found['offset_mv']:.4f} mV at code 0, "
           f"step {found['step_mv']:.4f} mV, noise {found['sigma_mv']:.4f} mV rms, "
           f"threshold at code {TRIM_CODE} {found['threshold_mv']:.4f} mV")
+    for number, (group, seconds) in enumerate(zip(GROUPS, times)):
+        shown = "not printed" if seconds is None else f"{seconds:.0f} s"
+        print(f"# run {number}: {len(group)} inputs, {len(group) + 1} conversions, {shown}")
     print(f"max_error_lsb = {max(worst)}")
     print(f"power_mw = {power:.6g}")
     print(f"model_diff_lsb = {max(differences)}")

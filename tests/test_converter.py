@@ -17,6 +17,19 @@ def test_ideal_code(vin, code):
     assert converter.ideal_code(vin, VREF) == code
 
 
+def test_transition_inputs_sit_on_their_thresholds():
+    # 4 LSB short of midscale +- 1/4, 1/2 and 3/4 of full scale
+    codes = [converter.ideal_code(vin, VREF) for vin in converter.TRANSITIONS]
+    assert codes == [764, 260, 636, 388, 892, 132]
+    for vin, code in zip(converter.TRANSITIONS, codes):
+        assert converter.ideal_code(vin - 1e-6, VREF) == code - 1
+
+
+def test_inputs_keep_the_typical_set():
+    assert converter.INPUTS[:7] == (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
+    assert len(set(converter.INPUTS)) == 13
+
+
 def test_ideal_code_follows_the_reference():
     # half the reference doubles the codes away from midscale
     assert converter.ideal_code(0.3, 0.6) == 512 + 256
@@ -50,9 +63,11 @@ def test_missing_or_garbled_log_fails(text):
 def test_groups_hold_every_input_once():
     held = sorted(index for group in converter.GROUPS for index in group)
     assert held == list(range(len(converter.INPUTS)))
-    assert all(1 <= len(group) <= 3 for group in converter.GROUPS)
+    assert all(1 <= len(group) <= converter.SLOTS for group in converter.GROUPS)
     # power is read over the last two conversions of its group, inputs 5 and 6
     assert converter.GROUPS[converter.POWER_GROUP][-2:] == (5, 6)
+    # the longest run starts first
+    assert len(converter.GROUPS[0]) == max(len(group) for group in converter.GROUPS)
 
 
 def test_group_deck_sets_its_inputs(tmp_path):
@@ -60,9 +75,20 @@ def test_group_deck_sets_its_inputs(tmp_path):
     deck = converter.group_deck(template, "h.spice", "n.spice", tmp_path, (3, 4), True)
     lines = deck.splitlines()
     assert lines[0] == "* title"
-    assert ".param d0 = 0.3 d1 = -1.19 d2 = -1.19" in lines
+    assert ".param d0 = 0.3 d1 = -1.19 d2 = -1.19 d3 = -1.19 d4 = -1.19" in lines
     assert ".param conversions = 2 power = 1" in lines
     assert f".include {tmp_path}/spice/comparator.spice" in lines
+
+
+def test_group_deck_holds_the_transition_inputs_exactly(tmp_path):
+    deck = converter.group_deck("* title\n.end\n", "h.spice", "n.spice", tmp_path, (7, 8), False)
+    assert ".param d0 = 0.590625 d1 = -0.590625" in deck
+
+
+@pytest.mark.parametrize("group", [(), (0, 1, 2, 3, 4, 5)])
+def test_group_deck_refuses_a_group_that_does_not_fit(tmp_path, group):
+    with pytest.raises(converter.ConverterError):
+        converter.group_deck("* title\n.end\n", "h.spice", "n.spice", tmp_path, group, False)
 
 
 def test_group_pairs_match_their_inputs():
@@ -89,3 +115,24 @@ def test_bench_without_its_inputs_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert converter.main() == 1
     assert "converter bench failed" in capsys.readouterr().err
+
+
+def test_pairs_return_to_the_order_of_the_inputs():
+    groups = ((2, 0), (1,))
+    results = [[(0.3, 640), (0.005, 514)], [(-0.005, 509)]]
+    assert converter.in_input_order(results, groups, 3) == [(0.005, 514), (-0.005, 509), (0.3, 640)]
+
+
+@pytest.mark.parametrize("groups, results", [
+    (((0, 1), (1,)), [[(0.0, 512), (0.3, 640)], [(0.3, 640)]]),
+    (((0,), (2,)), [[(0.0, 512)], [(0.3, 640)]]),
+    (((0, 1), (2,)), [[(0.0, 512)], [(0.3, 640)]]),
+])
+def test_pairs_missing_or_repeated_fail(groups, results):
+    with pytest.raises((converter.ConverterError, ValueError)):
+        converter.in_input_order(results, groups, 3)
+
+
+def test_elapsed_time_of_a_run():
+    assert converter.elapsed("x\nTotal elapsed time (seconds) = 211.061 \n") == 211.061
+    assert converter.elapsed("no time here\n") is None

@@ -87,10 +87,10 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 * Gear integration, because with the trapezoidal rule and 1 ns steps the
 * latch regenerated the wrong way in a trial at tt (doc/failures). KLU halves
 * the time of each point against the sparse solver; the deck has no .noise.
-* A looser truncation-error bound than the default (trtol, chgtol) takes about
-* a third fewer time points. Device bypass stays off, because it skipped the
-* preamplifier's sub-millivolt steps and converted -5 mV to 512.
-.options method=gear klu trtol=14 chgtol=1e-13
+* Keep device bypass off and the truncation-error bound at its default. Bypass
+* skipped the preamplifier's sub-millivolt steps (-5 mV converted to 512), and
+* chgtol = 1e-13 let a decision go the wrong way (-1.19 V converted to 64).
+.options method=gear klu
 .csparam supply = {vdd}
 .csparam reference = {vref}
 .csparam in0 = {d0}

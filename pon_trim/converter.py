@@ -39,8 +39,8 @@ INPUTS = TYPICAL + TRANSITIONS
 # The first conversion of every run, which has no valid strobe, is not read.
 # The longest group goes first. The last one measures power over its last two
 # conversions, inputs 5 and 6.
-GROUPS = ((0, 1, 2, 7, 8), (3, 4, 9, 10), (11, 12, 5, 6))
-POWER_GROUP = 2
+GROUPS = ((0, 1, 2, 7), (3, 4, 8), (9, 10, 11), (12, 5, 6))
+POWER_GROUP = 3
 
 # inputs that benches/converter.sp holds in one run
 SLOTS = 5

@@ -4,7 +4,8 @@
 """Command bench: the whole converter on its DC inputs, in parallel runs.
 
 Each group of inputs is converted by one ngspice batch run of
-benches/converter.sp from reset, and the runs go at once, one thread each.
+benches/converter.sp from reset, one thread each, JOBS at a time beside the
+block runs for the model.
 The ideal code is floor(vin / LSB) + 512, clamped to 0 and 1023, with
 LSB = 2 vref / 1024.  An input within 1e-9 LSB of a threshold counts as above
 it, so that a threshold typed as a decimal lands on its own code.
@@ -22,17 +23,19 @@ from .spice import FIGURE, SimulationError, batch, bench_inputs, figure
 CODES = 1024
 TOLERANCE = 1e-9
 
+# LSB of the inputs at the specified 1.2 V reference
 VREF = 1.2
 LSB = 2 * VREF / CODES
 
 # DC inputs, chosen for findings R1, R2, R16 and P1
 TYPICAL = (0.005, -0.005, 0.0, 0.3, -1.19, 1.19, 0.6)
 
-# Four LSB short of the major transitions, for findings V1 and V2. The residue
-# a bit after a large one of the other sign is then -4 LSB or +4 LSB. Each of
-# these six inputs lies exactly on a code threshold, so its ideal code is the
-# one above it and a converter within the spec may give either.
-TRANSITIONS = tuple(round(sign * (level - 4 * LSB), 9) for level in (0.6, 0.3, 0.9) for sign in (1, -1))
+# Four LSB short of the major transitions, for findings V1 and V2, so that a
+# residue of 4 LSB follows a large one of the other sign. These six inputs lie
+# exactly on code thresholds, so each counts as the code above it and a code
+# 1 LSB below is as near.
+TRANSITIONS = tuple(round(sign * (level - 4 * LSB), 9)
+                    for level in (0.6, 0.3, 0.9) for sign in (1, -1))
 
 INPUTS = TYPICAL + TRANSITIONS
 
@@ -52,7 +55,9 @@ TRIM_CODE = 15
 # Two runs at once, not three: each ngspice run holds about 2.1 GB, and twelve
 # of them with the four corners at once ran out of 24 GB.
 JOBS = 2
-RUN_SECONDS = 3600
+
+# three times the slowest run under full load, the first one at ss_cold
+RUN_SECONDS = 2400
 
 
 class ConverterError(RuntimeError):

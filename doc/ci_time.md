@@ -66,6 +66,8 @@ A bench's `minutes` must be at least three times its slowest run with all cores 
 | noise | 6 s | 0.9 min | default |
 | converter | 8.9 min (ff_cold, its first run, two at once) | 80 min | 90 |
 
+The converter's time-out has since been set from runs under load, in section 7.3.
+
 ## 5 Clean-clone CI
 
 A clean clone of commit a0635e9 with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 1,256 s (20.9 minutes) and exited 0, with every drawn block extracted. The table gives its time bench by bench, from the run's log and the run folders' file times. Times under load are wall-clock times of one run while the other runs of the same configuration shared the cores.
@@ -111,3 +113,68 @@ A clean clone of commit e6e38f6 with ../shared beside it and an empty HOME ran `
 The converter runs started 236 s into the spec check, after the first trim runs had taken the cores, and the spec check ended with them, so the converter's start sets the time of the whole run. signoff started the trim bench first although the converter is listed first in signoff/pon_trim.toml. The benches took about 160 CPU minutes under load: 100 for the converter, 23 for trim, 15 for the model, 9 for trim_sweep, about 8 for the faults and 2.3 for the flow, with pytest and the drawn blocks' configurations beside them.
 
 The run before it, of commit a125779 with the converter listed after the trim benches, took 1,682 s on the same machine, with the same figures. Its converter runs took 13.7 to 16.1 minutes, so most of the difference is load on the machine, not the order of the list. A 2-core machine was not tried. At that count the same work takes about 80 to 95 minutes of runs plus the serial steps, inside the 120 minutes a CI run may take, with the converter's two runs a corner holding both cores.
+
+## 7 Converter bench with the transition inputs
+
+The converter bench converts thirteen DC inputs at each corner: the seven above and plus and minus (0.6 V - 4 LSB), (0.3 V - 4 LSB) and (0.9 V - 4 LSB), which put a residue of 4 LSB right after a large residue of the other sign. It runs them as four ngspice batch runs from reset, one thread each, two at once. The model's block runs take a place in the same pool after the first run, so a corner never holds more than two ngspice processes and the four corners stay within about 17 GB, as the note on the converter running out of memory requires. The table gives the runs in the order they start.
+
+| run | inputs | conversions | simulated |
+|---|---|---|---|
+| 0 | +5 mV, -5 mV, 0, +0.590625 V | 5 | 5.25 us |
+| block runs | arrays, comparator at trim code 15 and its neighbour, noise | | about 22 s |
+| 1 | +0.3 V, -1.19 V, -0.590625 V | 4 | 4.25 us |
+| 2 | +0.290625 V, -0.290625 V, +0.890625 V | 4 | 4.25 us |
+| 3 | -0.890625 V, +1.19 V, +0.6 V, power over the last two | 4 | 4.25 us |
+
+A corner simulates 18 us where it simulated 10.75 us. Longer runs pay the conversion after reset less often, but a run of five inputs would take more than 13 minutes under full load, and three runs of up to five inputs leave one pool place idle for a whole run. With four runs each pool place holds about 9.5 us.
+
+### 7.1 Solver options
+
+Each option was tried for time on one conversion of +0.590625 V (2.25 us simulated) at tt with the extracted comparator before its equaliser, three trials at once. The table gives the trials.
+
+| options beside gear and KLU | time points | Newton iterations | analysis time | code |
+|---|---|---|---|---|
+| none | 4,902 | 18,546 | 244 s | 768 |
+| bypass=1 | 4,912 | 18,735 | 197 s | 768 |
+| trtol=14 | 4,171 | 15,817 | 212 s | 768 |
+| bypass=1 trtol=14 | 4,173 | 15,901 | 157 s | 768 |
+| bypass=1 trtol=14 abstol=1e-10 vntol=1e-5 | 4,185 | 15,809 | 148 s | 768 |
+| bypass=1 trtol=14 chgtol=1e-13 | 3,244 | 12,276 | 124 s | 768 |
+
+One code is not enough to judge an option, so the candidates were run on whole runs and compared with the defaults. Device bypass converted +5 mV, -5 mV and 0 all to 512 (the defaults gave 513, 510 and 512 there), because it skips a device whose voltages moved by less than reltol times their value, which hides the preamplifier's sub-millivolt steps. The table gives run 1 at tt under each remaining option, before and after the equaliser.
+
+| comparator | options | +0.3 V | -1.19 V | -0.590625 V | time points | elapsed |
+|---|---|---|---|---|---|---|
+| before the equaliser | none | 639 | 3 | 255 | 9,344 | 447 s |
+| before the equaliser | trtol=14 | 638 | 3 | 255 | 7,875 | 428 s |
+| before the equaliser | chgtol=1e-13 | 638 | 64 | 255 | 6,427 | 347 s |
+| before the equaliser | trtol=14 chgtol=1e-13 | 638 | 3 | 255 | 6,078 | 307 s |
+| with the equaliser | none | 639 | 4 | 259 | 9,448 | 471 s |
+| with the equaliser | trtol=14 | 639 | 4 | 259 | 7,998 | 386 s |
+
+trtol = 14 was then run on all four runs at tt and on runs 0 and 1 at ss_cold, with the equaliser, three at once. It kept 12 of the 13 codes at tt and all 7 at ss_cold, and took 15 to 17% fewer time points, but it converted +0.6 V to 768 where the defaults gave 767 at tt.
+
+chgtol = 1e-13 let a decision go the wrong way at -1.19 V. It lifts the charge bound of the truncation-error test above the whole charge of the latch nodes, so their regeneration is no longer followed. trtol = 14 moved a code that lies on a threshold, so no option left every code unchanged and the deck keeps the defaults. Before the equaliser the codes moved by 1 LSB with the stop time alone (run 0 gave 513, 510 and 512 for +5 mV, -5 mV and 0, where the three-input run of section 6 gave 513, 509 and 511), because decisions a bit after a saturating residue were then decided by the tail of the settling.
+
+### 7.2 Runs and times
+
+The table gives the four runs and the block runs at tt and ss_cold, extracted comparator with its equaliser, no mismatch, made with `signoff sim signoff/pon_trim.toml converter --corner C` at commit 70e73af, which holds the equaliser. They ran two at once beside one more run of the same size and the other work on the machine, whose load average stood at about 8 on 8 cores, so the times are under full load. CPU time was read from /proc every 5 s. No run was made alone, because the machine was never idle.
+
+| run | tt, elapsed | tt, CPU | tt, time points | ss_cold, elapsed | ss_cold, CPU | ss_cold, time points |
+|---|---|---|---|---|---|---|
+| 0 | 572 s | 544 s | 11,665 | 797 s | 690 s | 11,958 |
+| block runs | 22 s | | | 31 s | | |
+| 1 | 471 s | 441 s | 9,448 | 625 s | 544 s | 9,647 |
+| 2 | 454 s | 450 s | 9,456 | 672 s | 568 s | 9,634 |
+| 3 | 438 s | 436 s | 9,427 | 681 s | 557 s | 9,620 |
+| bench, start to end | 16.9 min | 31.5 min | | 24.6 min | 39.8 min | |
+
+The runs took 103 to 111 s a simulated microsecond at tt and 147 to 160 s at ss_cold under this load. At ss_cold the machine held more runs than cores, so CPU time fell short of elapsed time. The same four runs before the equaliser (defaults, three at once) took 447 to 574 s, and with bypass, trtol = 14 and chgtol = 1e-13 they took 233 to 289 s but gave wrong codes.
+
+The longest run under load was run 0 at ss_cold, 13.3 minutes, about the 13 minutes aimed at. The bench used 31.5 CPU minutes at tt and 39.8 at ss_cold. ss_hot and ff_cold were not run. If ss_hot takes what tt takes and ff_cold what ss_cold takes, as in sections 3 and 4, the four corners need about 140 CPU minutes, against about 100 for the seven inputs in the CI run of section 6. That aim is not met, because the work rose from 10.75 to 18 us a corner and no solver option that was tried left every code unchanged.
+
+A corner's bench took 16.9 minutes at tt and 24.6 minutes at ss_cold under load, against 11.5 to 13.7 minutes in section 6. Two runs at once cannot take less than about 9 us of simulation a corner, and a third run for each corner would need about 25 GB. The converter runs started 236 s into the spec check in section 6 and end it, so the spec check grows from 1,066 s to about 1,710 s and CI from 1,487 s to about 2,130 s (35 minutes) on 8 cores, over the 30 minutes allowed. CI was not run. The remaining time has to come from the simulation of each microsecond, which device evaluation dominates (75% of the analysis time in the trials, 5,380 MOSFETs of which 3,966 are kit-cell logic).
+
+### 7.3 Time-outs
+
+The converter's `minutes` is 75, three times its slowest bench under load (24.6 minutes at ss_cold), and each of its ngspice runs has 40 minutes, three times its slowest run under load (13.3 minutes, run 0 at ss_cold).

@@ -171,7 +171,18 @@ The table gives the four runs and the block runs at tt and ss_cold, extracted co
 
 The runs took 103 to 111 s a simulated microsecond at tt and 147 to 160 s at ss_cold under this load. At ss_cold the machine held more runs than cores, so CPU time fell short of elapsed time. The same four runs before the equaliser (defaults, three at once) took 447 to 574 s, and with bypass, trtol = 14 and chgtol = 1e-13 they took 233 to 289 s but gave wrong codes.
 
-The longest run under load was run 0 at ss_cold, 13.3 minutes, about the 13 minutes aimed at. The bench used 31.5 CPU minutes at tt and 39.8 at ss_cold. ss_hot and ff_cold were not run. If ss_hot takes what tt takes and ff_cold what ss_cold takes, as in sections 3 and 4, the four corners need about 140 CPU minutes, against about 100 for the seven inputs in the CI run of section 6. That aim is not met, because the work rose from 10.75 to 18 us a corner and no solver option that was tried left every code unchanged.
+The table gives the same bench at ff_cold, two runs at once, and at ss_hot, one run at a time (CONVERTER_JOBS=1), made together beside the other work on the machine.
+
+| run | ff_cold, elapsed | ff_cold, CPU | ss_hot, elapsed | ss_hot, CPU |
+|---|---|---|---|---|
+| 0 | 677 s | 663 s | 543 s | 537 s |
+| block runs | 25 s | | 33 s | |
+| 1 | 553 s | 544 s | 417 s | 406 s |
+| 2 | 549 s | 538 s | 421 s | 417 s |
+| 3 | 538 s | 536 s | 403 s | 399 s |
+| bench, start to end | 20.3 min | 38.4 min | 30.3 min | 29.9 min |
+
+The longest run under load was run 0 at ss_cold, 13.3 minutes, about the 13 minutes aimed at. The four corners used 139.6 CPU minutes (31.5 at tt, 29.9 at ss_hot, 39.8 at ss_cold and 38.4 at ff_cold), against about 100 for the seven inputs in the CI run of section 6. That aim is not met, because the work rose from 10.75 to 18 us a corner and no solver option that was tried left every code unchanged.
 
 A corner's bench took 16.9 minutes at tt and 24.6 minutes at ss_cold under load, against 11.5 to 13.7 minutes in section 6. Two runs at once cannot take less than about 9 us of simulation a corner, and a third run for each corner would need about 25 GB. The converter runs started 236 s into the spec check in section 6 and end it, so the spec check grows from 1,066 s to about 1,710 s and CI from 1,487 s to about 2,130 s (35 minutes) on 8 cores, over the 30 minutes allowed. CI was not run. The remaining time has to come from the simulation of each microsecond, which device evaluation dominates (75% of the analysis time in the trials, 5,380 MOSFETs of which 3,966 are kit-cell logic).
 

@@ -30,4 +30,15 @@ With the equaliser drawn, the bench on the extracted comparator gives the shifts
 
 The planted fault tests/faults/latch_equaliser_gate.patch, which takes the equaliser's gates from an inner node of the NOR, gives 28.4 mV at tt on the same bench.
 
-The converter at tt converted -0.590625 V to 259 (ideal 260) with the first cut of the equaliser, where it gave 255 before (`signoff sim signoff/pon_trim.toml converter --corner tt`, extracted comparator). The converter's codes on the final comparator are those of the CI run in the README.
+The converter bench on the thirteen DC inputs at tt, extracted comparator, trim code 15, gave the codes below before the fix (commit e1aaac0's comparator, the bench's own decks run in ngspice) and with the first cut of the equaliser, the low-threshold one released 2 to 3 ns after the reset (`signoff sim signoff/pon_trim.toml converter --corner tt`, commit 70e73af). The ideal code of an input on a threshold is the code above it.
+
+| input (V) | ideal | before | first cut of the equaliser |
+|---|---|---|---|
+| +0.590625 | 764 | 768 | 763 |
+| -0.590625 | 260 | 255 | 259 |
+| +0.890625 | 892 | 896 | 891 |
+| -0.890625 | 132 | 127 | 131 |
+| +0.290625 | 636 | 636 | 635 |
+| -0.290625 | 388 | 387 | 387 |
+
+The converter's codes on the final comparator are those of the CI run in the README.

@@ -167,6 +167,27 @@ def null_and_gain(output_at, center, delta):
     return null, gain
 
 
+def secant(output_at, center, delta):
+    """Slope of a differential output and the input of its zero, from two reads.
+
+    output_at(v) is read delta either side of center; a slope of the wrong
+    sign raises.
+    """
+    if not delta > 0:
+        raise TrimError(f"delta {delta} must be positive")
+    reads = []
+    for v in (center - delta, center + delta):
+        value = output_at(v)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"output {value!r} at {v} is not a number")
+        reads.append(float(value))
+    below, above = reads
+    gain = (above - below) / (2 * delta)
+    if not gain > 0:
+        raise TrimError(f"output slope {gain:.4g} is not positive")
+    return center - 0.5 * (above + below) / gain, gain
+
+
 def worst(values):
     """Largest magnitude of a set of residuals."""
     values = list(values)

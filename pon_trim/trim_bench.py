@@ -7,7 +7,9 @@ The code is searched at 1.8 V and 27 C, then the supply and temperature are
 moved to the corner's and the residual is measured with the same code, in the
 same ngspice session and so on the same mismatch sample.  Each threshold is
 bisected on latch decisions from a bracket placed at the preamplifier's DC
-null, read with the latch clock low.
+null.  Every decision follows the converter's timing: a first evaluation on
+the rising edge of a 16 MHz latch clock, reset on its falling edge, and the
+evaluation that counts one period after the first.
 """
 import os
 import sys
@@ -29,18 +31,36 @@ RESOLUTION = 20e-6
 COARSE_RESOLUTION = 40e-6
 WIDENINGS = 8
 NULL_DELTA = 0.5e-3
+DECISION_DELTA = 0.5e-3
 
-# decision timing
+# latch clock, 16 MHz as compare = clk & window gives it
+PERIOD = 62.5e-9
+EDGE = 0.1e-9
 CLOCK_DELAY = 0.2e-9
-FIRST_READ = 2.5e-9
-LAST_READ = 7e-9
-TIME_STEP = 0.02e-9
+HIGH = PERIOD / 2 - EDGE
+DECISION_EDGE = CLOCK_DELAY + PERIOD
+
+# reads after the edge of the evaluation that counts
+FIRST_READ = 2.3e-9
+LAST_READ = 6.8e-9
+
+# Gear integration with a 0.5 ns largest step gave thresholds within 10 uV of
+# the trapezoidal rule at 20 ps, at tt and ss_cold, in a twelfth of the time.
+# The step grows back to 0.5 ns within the evaluation after each clock edge's
+# breakpoint, and the trapezoidal rule rang through the regeneration from the
+# balanced reset state at 1 ns, so it is not used with long steps.
+FINE_STEP = 0.02e-9
+SETTLING_STEP = 0.5e-9
+
+# first comparison of another input, ended by the falling edge
+STEP_OHMS = 10.0
 
 BENCH = """\
 * trim bench
 {header}
 .include {netlist}
 .include {root}/spice/comparator.spice
+.options method={method}
 
 * supplies; the reference comes through 10 Ohm
 vvdd vdd 0 {vdd}
@@ -49,16 +69,19 @@ vref vref_source 0 {{vref}}
 rref vref_source vref 10
 iib vdd ibias 10u
 
-* shorted or differential input through 1 kOhm, array top plates as load
-vinp inp_source 0 {{vref}}
-vinn inn_source 0 {{vref}}
+* shorted or differential input through 1 kOhm, array top plates as load;
+* vfirst adds the first comparison's own input until the falling edge
+vinp inp_dc 0 {{vref}}
+vinn inn_dc 0 {{vref}}
+vfirstp inp_source inp_dc pulse(0 0 {fall} 100p 100p 1u 2u)
+vfirstn inn_source inn_dc pulse(0 0 {fall} 100p 100p 1u 2u)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 ctopp inp 0 9.5p
 ctopn inn 0 9.5p
 
-* clock through 50 Ohm with 100 ps edges
-vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p 10n 40n)
+* latch clock, 16 MHz through 50 Ohm with 100 ps edges
+vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p {high} {period})
 rclock clock_source clk 50
 
 * thermometer and search lines through 1 kOhm
@@ -73,17 +96,20 @@ xcmp inp inn clk {lines} search outp outn vref ibias vdd vss comparator
 
 
 class TrimBench:
-    def __init__(self, header, netlist, folder, root):
+    def __init__(self, header, netlist, folder, root, max_step=SETTLING_STEP, method="gear"):
         self.session = Session(folder, "trim.log")
         self.vdd = TRIM_VDD
         self.temp = TRIM_TEMP
+        self.max_step = max_step
         lines_in = "\n".join(
             f"vline{i} line{i}_source 0 0\nrline{i} line{i}_source line{i} 1k"
             for i in range(1, 32)
         )
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
-            delay=CLOCK_DELAY, lines_in=lines_in, lines=LINES,
+            delay=CLOCK_DELAY, high=HIGH, period=PERIOD, fall=falling_edge(),
+            method=method,
+            lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
         self.session.command(f"option temp={TRIM_TEMP}")
@@ -91,6 +117,8 @@ class TrimBench:
         self.searching = False
         self.decisions = 0
         self.late_reads = 0
+        self.input = 0.0
+        self.first = None
 
     def set_code(self, code):
         if not 0 <= code <= trim.LARGEST:
@@ -107,45 +135,71 @@ class TrimBench:
         self.session.command(f"alter vsearch dc={self.vdd if on else 0.0}")
 
     def set_input(self, differential):
+        """Input of the evaluation that counts, and of the first one unless set apart."""
         vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
         self.session.command(f"alter vinp dc={vref + differential / 2}")
         self.session.command(f"alter vinn dc={vref - differential / 2}")
+        self.input = differential
+        if self.first is not None:
+            self._first_step()
+
+    def set_first(self, differential):
+        """Input of the first evaluation alone, or None for the input of both.
+
+        The difference is stepped away on the falling edge that resets the
+        latch, as the drivers switch the array for the next trial.
+        """
+        self.first = differential
+        self._first_step()
+
+    def set_source(self, ohms):
+        """Input source resistance, 1 kOhm unless a first input is stepped away."""
+        for name in ("rinp", "rinn"):
+            self.session.command(f"alter {name} = {ohms}")
+
+    def _first_step(self):
+        difference = 0.0 if self.first is None else self.first - self.input
+        for name, sign in (("vfirstp", 1), ("vfirstn", -1)):
+            level = sign * difference / 2
+            self.session.command(
+                f"alter @{name}[pulse] [ {level} 0 {falling_edge()} 100p 100p 1u 2u ]")
 
     def set_condition(self, vdd, temp):
         self.vdd = vdd
         self.temp = temp
         self.session.command(f"alter vvdd dc={vdd}")
         self.session.command(
-            f"alter @vclock[pulse] [ 0 {vdd} {CLOCK_DELAY} 100p 100p 10n 40n ]")
+            f"alter @vclock[pulse] [ 0 {vdd} {CLOCK_DELAY} 100p 100p {HIGH} {PERIOD} ]")
         self.session.command(f"option temp={temp}")
         self.set_code(self.code)
         self.set_search(self.searching)
 
-    # The largest step stays at 20 ps: at 100 ps the regeneration from the
-    # balanced reset state was stepped over and the latch kept a wrong level.
+    def transient(self, stop):
+        self.session.command(f"tran {FINE_STEP} {stop} 0 {self.max_step}")
+
     def read_latch(self, stop):
-        self.session.command(f"tran {TIME_STEP} {stop}")
+        self.transient(stop)
         levels = [self.session.last(name) for name in
                   ("xcmp.xlat.sp", "xcmp.xlat.sn", "outp", "outn")]
         self.session.command("destroy all")
         return levels
 
     def decide(self):
-        """One evaluation from the reset operating point.
+        """The decision of the second evaluation, one clock period after the first.
 
-        The set-reset pair holds whatever state the operating point gave it,
-        so its outputs alone can't tell a decision from a held level.  The
+        The set-reset pair holds the first evaluation's decision, so its
+        outputs alone can't tell a new decision from a held level.  The
         decision counts only when the StrongARM outputs sp and sn have split
         and the set-reset pair agrees with them; the latch is read 2.3 ns after
         the clock edge, and again at 6.8 ns if it has not settled by then.
         """
         self.decisions += 1
-        for stop in (FIRST_READ, LAST_READ):
-            level = settled(*self.read_latch(stop), self.vdd)
+        for read in (FIRST_READ, LAST_READ):
+            level = settled(*self.read_latch(DECISION_EDGE + read), self.vdd)
             if level is not None:
                 return level
             self.late_reads += 1
-        raise SimulationError(f"latch undecided {1e9 * (LAST_READ - CLOCK_DELAY):.1f} ns "
+        raise SimulationError(f"latch undecided {1e9 * LAST_READ:.1f} ns "
                               "after the clock edge")
 
     def decide_at(self, differential):
@@ -160,8 +214,23 @@ class TrimBench:
         self.session.command("destroy all")
         return output
 
+    def decision_output(self, differential):
+        """Differential preamplifier output at the start of the second rising edge."""
+        self.set_input(differential)
+        self.transient(DECISION_EDGE)
+        output = self.session.last("xcmp.pop") - self.session.last("xcmp.pon")
+        self.session.command("destroy all")
+        return output
+
     def null(self, center=0.0):
         return trim.null_and_gain(self.preamp_output, center, NULL_DELTA)
+
+    def at_decision(self, center):
+        return trim.secant(self.decision_output, center, DECISION_DELTA)
+
+
+def falling_edge():
+    return CLOCK_DELAY + EDGE + HIGH
 
 
 def settled(sp, sn, outp, outn, vdd):
@@ -177,7 +246,7 @@ def settled(sp, sn, outp, outn, vdd):
 
 
 def at_condition(bench, share=None, half_width=HALF_WIDTH, resolution=RESOLUTION):
-    """Preamplifier null and gain, threshold and latch share at the present code.
+    """Preamplifier DC null and gain, threshold and DC latch share at the present code.
 
     The bracket is centred on the null plus the latch share where one is
     known, and on zero where share is "zero", the searched code having put
@@ -190,6 +259,17 @@ def at_condition(bench, share=None, half_width=HALF_WIDTH, resolution=RESOLUTION
         center = null + (share or 0.0)
     threshold = trim.bracketed(bench.decide_at, center, half_width, resolution, WIDENINGS)
     return {"null": null, "gain": gain, "threshold": threshold, "share": threshold - null}
+
+
+def at_decision(bench, found):
+    """Gain and null that the preamplifier reaches at the decision, about the threshold.
+
+    The latch share at the decision is the threshold less that null, which is
+    the latch's own offset divided by the gain reached at the decision.
+    """
+    null, gain = bench.at_decision(found["threshold"])
+    return dict(found, decision_null=null, decision_gain=gain,
+                decision_share=found["threshold"] - null)
 
 
 def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1):
@@ -224,22 +304,24 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         notes.append(f"threshold at the trim condition read to {1e6 * COARSE_RESOLUTION:.0f} uV "
                      "for the latch share alone")
 
+    trimmed = at_decision(bench, trimmed)
+
     # same code at the corner's supply and temperature
     if same:
         cornered = trimmed
     else:
         bench.set_condition(corner_vdd, corner_temp)
-        cornered = at_condition(bench, trimmed["share"])
+        cornered = at_decision(bench, at_condition(bench, trimmed["share"]))
     figures["residual_corner_mv"] = 1e3 * abs(cornered["threshold"])
     figures["residual_corner_signed_mv"] = 1e3 * cornered["threshold"]
 
     # split of the threshold between preamplifier and latch
-    figures["gain_trim"] = trimmed["gain"]
-    figures["null_trim_mv"] = 1e3 * trimmed["null"]
-    figures["latch_share_trim_mv"] = 1e3 * trimmed["share"]
-    figures["gain_corner"] = cornered["gain"]
-    figures["null_corner_mv"] = 1e3 * cornered["null"]
-    figures["latch_share_corner_mv"] = 1e3 * cornered["share"]
+    for name, found in (("trim", trimmed), ("corner", cornered)):
+        figures[f"gain_{name}"] = found["gain"]
+        figures[f"decision_gain_{name}"] = found["decision_gain"]
+        figures[f"null_{name}_mv"] = 1e3 * found["null"]
+        figures[f"decision_null_{name}_mv"] = 1e3 * found["decision_null"]
+        figures[f"latch_share_{name}_mv"] = 1e3 * found["decision_share"]
     figures["decisions"] = bench.decisions
     figures["late_reads"] = bench.late_reads
     bench.session.flush()
@@ -258,7 +340,12 @@ def main():
         print(f"trim bench failed: {exc}", file=sys.stderr)
         return 1
     print("trim searched at 1.8 V and 27 C on latch decisions; residuals are magnitudes")
-    print("latch share = threshold less the preamplifier DC null, both input-referred")
+    print("each decision is the evaluation one 16 MHz clock period after a first one "
+          "at the same input")
+    print("decision gain = preamplifier output at the decision edge over the input, "
+          "from a transient with the same timing")
+    print("latch share = threshold less the preamplifier null at the decision, both "
+          "input-referred")
     for note in notes:
         print(note)
     for name, value in figures.items():

@@ -278,3 +278,31 @@ def test_latch_level_outside_the_rails_fails(levels):
 
     with pytest.raises(SimulationError):
         trim_bench.settled(*levels, 1.8)
+
+
+# -----------------------------------------------------------------------------
+# Gain at the decision
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("null, gain", [(0.64e-3, 24.5), (-1.1e-3, 14.2)])
+def test_secant_gives_a_known_gain_and_null(null, gain):
+    found, slope = trim.secant(preamp(null, gain), 0.5e-3, 0.5e-3)
+    assert found == pytest.approx(null, abs=1e-9)
+    assert slope == pytest.approx(gain, rel=1e-9)
+
+
+def test_secant_of_a_half_built_output_gives_half_the_gain():
+    found, slope = trim.secant(preamp(0.2e-3, 0.5 * 24.0), 0.0, 0.5e-3)
+    assert slope == pytest.approx(12.0, rel=1e-9)
+
+
+def test_secant_of_an_inverted_output_fails():
+    with pytest.raises(trim.TrimError):
+        trim.secant(preamp(0.4e-3, -7.5), 0.0, 0.5e-3)
+    with pytest.raises(trim.TrimError):
+        trim.secant(preamp(0.4e-3, 7.5), 0.0, 0.0)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "0.1"])
+def test_secant_with_a_garbled_output_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.secant(lambda v: value, 0.0, 0.5e-3)

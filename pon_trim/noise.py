@@ -124,6 +124,21 @@ def refer_to_input(vn_out, gain):
     return vn_out / abs(gain)
 
 
+def reached_gain(reached, dc_gain, margin=1.05):
+    """Gain reached at the decision, which can't exceed the DC gain by more than margin.
+
+    The preamplifier builds its output from the equalised level over the half
+    cycle before the decision, so it reaches at most its DC gain; a larger
+    figure is a misread transient.
+    """
+    for name, value in (("gain at the decision", reached), ("DC gain", dc_gain)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise NoiseError(f"{name} {value!r} is not a positive number")
+    if reached > margin * dc_gain:
+        raise NoiseError(f"gain at the decision {reached:.4g} exceeds the DC gain {dc_gain:.4g}")
+    return float(reached)
+
+
 # -----------------------------------------------------------------------------
 # Cascade
 # -----------------------------------------------------------------------------

@@ -6,27 +6,38 @@ import os
 import sys
 from pathlib import Path
 
-from pon_trim import noise, spice
+from pon_trim import noise, spice, trim, trim_bench
 
 # Method. ngspice has no periodic noise analysis and its devices are silent in
 # transient, so both shares are estimates from .noise at fixed bias points.
+# Gain: A_dec is the output difference that the preamplifier has built at the
+# decision over its input, from the trim bench's transient with the
+# converter's timing, where the evaluation that counts comes one 16 MHz period
+# after a first one at the same input. It is used in place of the DC gain A
+# for both shares.
 # Preamplifier: differential output noise of the comparator with the latch in
 # reset and the trim at midscale, integrated from F_LOW up to ten times the
-# preamplifier's pole, divided by the gain A squared.
+# preamplifier's pole, divided by A_dec squared. Once the outputs are
+# equalised between decisions, the output noise at the decision is below this
+# steady-state figure, so the share is an upper bound.
 # Latch: .noise on its input pair at the evaluation bias (clock high, input
 # pair drains held at their mean over the integration phase) with the
 # cross-coupled pair held at its trip point, referred to the latch input by
 # ngspice and integrated from F_LOW to 1 / (2 T_int). T_int runs from the clock
 # edge until the latch outputs fall one pfet threshold below vdd, taken from a
 # transient at the same corner, the shorter of the two input signs. The latch
-# share is divided by A. Both shares add by the Friis formula.
+# share is divided by A_dec. Both shares add by the Friis formula.
 
 METHOD = (
     "method: estimate from .noise, ngspice has no periodic noise analysis",
-    "method: preamp output noise to ten times its pole, divided by A squared",
+    "method: A_dec = preamp output at the decision over its input, from a transient "
+    "with the converter's timing (16 MHz latch clock, second evaluation); "
+    "both shares use A_dec, not the DC gain A",
+    "method: preamp output noise to ten times its pole, divided by A_dec squared, "
+    "an upper bound once the outputs are equalised between decisions",
     "method: latch input noise at evaluation bias, cross pair at trip point, "
-    "over 1 / (2 T_int) with T_int from a transient, divided by A",
-    "method: input = sqrt(preamp^2 + (latch / A)^2)",
+    "over 1 / (2 T_int) with T_int from a transient, divided by A_dec",
+    "method: input = sqrt(preamp^2 + (latch / A_dec)^2)",
 )
 
 F_LOW = 1e3
@@ -219,15 +230,31 @@ wrdata latch_noise.txt inoise_spectrum
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def supply_volts():
-    value = os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise spice.SimulationError("SIGNOFF_VDD is not set; run this bench through signoff")
-    return float(value)
+def condition():
+    """Supply and temperature of the corner, as signoff hands them to the bench."""
+    values = []
+    for key in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        text = os.environ.get(key)
+        if not text:
+            raise spice.SimulationError(f"{key} is not set; run this bench through signoff")
+        values.append(float(text))
+    return tuple(values)
+
+
+def decision_gain(header, netlist, folder, root, vdd, temp):
+    """Gain that the preamplifier reaches at the decision, and its DC gain, at code TRIM_CODE."""
+    bench = trim_bench.TrimBench(header, netlist, folder, root)
+    bench.set_code(TRIM_CODE)
+    bench.set_search(False)
+    bench.set_condition(vdd, temp)
+    null, gain = bench.null()
+    _, reached = bench.at_decision(null)
+    bench.session.flush()
+    return noise.reached_gain(reached, gain), gain
 
 
 def run(header, netlist, folder, root):
-    vdd = supply_volts()
+    vdd, temp = condition()
     comparator = root / "spice" / "comparator.spice"
     if not comparator.is_file():
         raise spice.SimulationError(f"missing {comparator}")
@@ -240,7 +267,6 @@ def run(header, netlist, folder, root):
     pole = noise.pole_frequency(freqs, gains)
     freqs, density = noise.read_columns(folder / "preamp_noise.txt")
     preamp_out = noise.band_rms(freqs, density, F_LOW, POLE_SPAN * pole)
-    preamp_in = noise.refer_to_input(preamp_out, gain)
 
     # latch trip point and integration time
     log = spice.batch(trip_deck(header, netlist, root, common_mode), folder, "trip")
@@ -266,8 +292,12 @@ def run(header, netlist, folder, root):
     freqs, density = noise.read_columns(folder / "latch_noise.txt")
     latch_own = noise.band_rms(freqs, density, F_LOW,
                                noise.integration_bandwidth(integration))
-    latch_share = noise.refer_to_input(latch_own, gain)
-    total = noise.cascade(preamp_in, latch_own, gain)
+
+    # both shares through the gain reached at the decision
+    reached, transient_dc = decision_gain(header, netlist, folder / "decision", root, vdd, temp)
+    preamp_in = noise.refer_to_input(preamp_out, reached)
+    latch_share = noise.refer_to_input(latch_own, reached)
+    total = noise.cascade(preamp_in, latch_own, reached)
 
     for line in METHOD:
         print(line)
@@ -275,7 +305,12 @@ def run(header, netlist, folder, root):
         "input_mv_rms": total * 1e3,
         "preamp_mv_rms": preamp_in * 1e3,
         "latch_mv_rms": latch_share * 1e3,
+        "input_dc_gain_mv_rms": noise.cascade(noise.refer_to_input(preamp_out, gain),
+                                              latch_own, gain) * 1e3,
         "gain": gain,
+        "decision_gain": reached,
+        "decision_gain_fraction": reached / gain,
+        "transient_dc_gain": transient_dc,
         "latch_own_mv_rms": latch_own * 1e3,
         "pole_mhz": pole / 1e6,
         "integration_ps": integration * 1e12,
@@ -295,7 +330,8 @@ def main():
         header, netlist, folder = spice.bench_inputs()
         folder.mkdir(parents=True, exist_ok=True)
         run(header, netlist, folder, Path.cwd())
-    except (spice.SimulationError, noise.NoiseError, OSError, ValueError) as exc:
+    except (spice.SimulationError, noise.NoiseError, trim.TrimError, OSError,
+            ValueError) as exc:
         print(f"noise bench failed: {exc}", file=sys.stderr)
         return 1
     return 0

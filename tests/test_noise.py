@@ -222,3 +222,27 @@ def test_latch_noise_deck_steps_every_held_net():
         assert f"let drive_{net}_a = i(v{net})" in deck
         assert f"let drive_{net}_b = i(v{net})" in deck
     assert "@m" not in deck
+
+
+# -----------------------------------------------------------------------------
+# Gain reached at the decision
+# -----------------------------------------------------------------------------
+def test_latch_share_through_the_gain_reached_at_the_decision():
+    # 60% of a DC gain of 20 leaves the latch share 1 / 0.6 times larger
+    reached = noise.reached_gain(12.0, 20.0)
+    dc_share = noise.refer_to_input(1.0e-3, 20.0)
+    assert noise.refer_to_input(1.0e-3, reached) == pytest.approx(dc_share / 0.6, rel=1e-9)
+    assert noise.cascade(0.0, 1.0e-3, reached) == pytest.approx(1.0e-3 / 12.0, rel=1e-9)
+
+
+def test_gain_reached_above_the_dc_gain_fails():
+    assert noise.reached_gain(20.5, 20.0) == 20.5
+    with pytest.raises(noise.NoiseError):
+        noise.reached_gain(40.0, 20.0)
+
+
+@pytest.mark.parametrize("reached, dc_gain", [(None, 20.0), (float("nan"), 20.0), (-12.0, 20.0),
+                                              (0.0, 20.0), (12.0, None), (12.0, "20")])
+def test_garbled_gain_at_the_decision_fails(reached, dc_gain):
+    with pytest.raises(noise.NoiseError):
+        noise.reached_gain(reached, dc_gain)

@@ -7,6 +7,7 @@ module comparator_model #(
     parameter real    OFFSET = 0.0,      // V, threshold at code 0, search low
     parameter real    STEP   = 1.38e-3,  // V a trim code
     parameter real    SIGMA  = 0.0,      // V rms at the input
+    parameter real    MEMORY = 0.0,      // share of the previous residue in the threshold
     parameter integer SEED   = 1,
     parameter real    DELAY  = 1.0       // ns, clock edge to decision
 ) (
@@ -15,6 +16,7 @@ module comparator_model #(
     input  logic        clk,
     input  logic [31:1] line,
     input  logic        search,
+    input  logic        clear,
     output logic        decision
 );
 
@@ -22,25 +24,36 @@ module comparator_model #(
     integer units;
     real    threshold;
     real    noise;
+    real    residue;
 
     initial begin
         seed     = SEED;
         decision = 1'b0;
+        residue  = 0.0;
     end
 
+    // Threshold of comparison k, with r(k-1) = inp - inn at the comparison
+    // before it in the same conversion and r = 0 at the first:
+    //   threshold(k) = OFFSET + STEP * units - STEP / 2 * search + MEMORY * r(k-1)
     // Each trim line sinks one unit from outp and raises the threshold by a
-    // step; the search cell lowers it by half a step.
+    // step; the search cell lowers it by half a step. The memory term is what
+    // the preamplifier outputs keep of the last comparison a clock period later.
     always @(posedge clk) begin
         units = 0;
         for (int i = 1; i <= 31; i++)
             units += line[i];
-        threshold = OFFSET + STEP * units - (search ? 0.5 * STEP : 0.0);
+        threshold = OFFSET + STEP * units - (search ? 0.5 * STEP : 0.0) + MEMORY * residue;
 
         // seeded normal draw in parts per million of sigma
         noise = SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
         // outn of the latch: high when inp - inn is at or below the threshold
         decision <= #(DELAY) (inp - inn + noise <= threshold);
+        residue = inp - inn;
     end
+
+    // tracking starts a conversion with no memory
+    always @(posedge clear)
+        residue = 0.0;
 
 endmodule

@@ -15,7 +15,7 @@ module pon_trim_model (
     output logic       valid
 );
 
-    // Bit weights, offset, step and noise of one corner and sample
+    // Bit weights, offset, step, noise and memory of one corner and sample
     `include "model_params.svh"
 
     logic        top;
@@ -92,6 +92,7 @@ module pon_trim_model (
         .OFFSET (OFFSET),
         .STEP   (STEP),
         .SIGMA  (SIGMA),
+        .MEMORY (MEMORY),
         .SEED   (SEED)
     ) comparator (
         .inp      (top_p),
@@ -99,6 +100,7 @@ module pon_trim_model (
         .clk      (compare),
         .line     (line),
         .search   (trim_search),
+        .clear    (sample),
         .decision (decision)
     );
 

@@ -10,7 +10,8 @@ from pathlib import Path
 from . import noise, noise_bench, trim
 from .model import BITS, PARAMETERS, ModelError
 from .spice import SimulationError, batch, figure
-from .trim_bench import (KNOWN_HALF_WIDTH, TRIM_TEMP, TRIM_VDD, TrimBench, at_condition)
+from .trim_bench import (KNOWN_HALF_WIDTH, STEP_OHMS, TRIM_TEMP, TRIM_VDD, WIDENINGS, TrimBench,
+                         at_condition)
 
 # array run
 FREQUENCY = 1e6
@@ -26,6 +27,8 @@ RESOLUTION = 5e-6
 LOWEST_STEP = 0.2e-3
 HIGHEST_STEP = 5e-3
 
+# first comparisons of the memory run, V differential
+FIRST_INPUTS = (0.6, -0.6)
 
 
 class BlockError(RuntimeError):
@@ -154,13 +157,64 @@ def offset_and_step(code, own, neighbour, other):
     return own - code * step, step
 
 
+def memory_share(reference, shifted):
+    """MEMORY from thresholds after first comparisons at other inputs.
+
+    reference is the threshold after a first comparison at the test input,
+    which is that threshold itself. shifted maps each first input to the
+    threshold one clock period after it. Each share is the threshold's move
+    over the move of the first input; MEMORY is their mean.
+    """
+    if not shifted:
+        raise BlockError("no first inputs")
+    shares = {}
+    for first, found in shifted.items():
+        for value in (first, found, reference):
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BlockError(f"threshold or input {value!r} is not a number")
+        if abs(first - reference) < 0.1:
+            raise BlockError(f"first input {first} V is too close to the threshold")
+        shares[first] = (found - reference) / (first - reference)
+    return sum(shares.values()) / len(shares), shares
+
+
+def comparator_memory(bench, estimate):
+    """Thresholds one clock period after first comparisons at FIRST_INPUTS and at the input.
+
+    All three run with the inputs through STEP_OHMS, so that a first input
+    far off is stepped away within the half cycle as the array's top plates are.
+    """
+    bench.set_search(False)
+    bench.set_source(STEP_OHMS)
+    bench.set_first(None)
+    reference = trim.bracketed(bench.decide_at, estimate, KNOWN_HALF_WIDTH, RESOLUTION, WIDENINGS)
+    shifted = {}
+    center = reference
+    for first in FIRST_INPUTS:
+        bench.set_first(first)
+        shifted[first] = trim.bracketed(bench.decide_at, center, KNOWN_HALF_WIDTH, RESOLUTION,
+                                        WIDENINGS)
+        # the other sign moves the threshold about as far the other way
+        center = 2 * reference - shifted[first]
+    bench.set_first(None)
+    bench.set_source(1e3)
+    memory, shares = memory_share(reference, shifted)
+    figures = {"memory_reference_mv": 1e3 * reference}
+    for first, share in shares.items():
+        sign = "plus" if first > 0 else "minus"
+        figures[f"memory_threshold_{sign}_mv"] = 1e3 * shifted[first]
+        figures[f"memory_share_{sign}"] = share
+    return memory, figures
+
+
 def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
-    """OFFSET and STEP of the comparator model at one supply and temperature.
+    """OFFSET, STEP and MEMORY of the comparator model at one supply and temperature.
 
     With no code, the code is searched first at the trim condition, as the
     trim bench does, on the same mismatch sample. The model's threshold is
     OFFSET + STEP * code with trim_search low, so OFFSET = threshold(code) -
-    code * STEP with STEP from the code and its neighbour.
+    code * STEP with STEP from the code and its neighbour. MEMORY comes from
+    thresholds at the code after first comparisons at FIRST_INPUTS.
     """
     bench = TrimBench(header, netlist, folder, root)
     figures = {}
@@ -183,6 +237,8 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
     bench.set_code(neighbour)
     other = threshold(bench, own["share"])
     offset, step = offset_and_step(code, own["threshold"], neighbour, other["threshold"])
+    bench.set_code(code)
+    memory, measured = comparator_memory(bench, own["threshold"])
     bench.session.flush()
 
     figures.update({
@@ -193,30 +249,34 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
         "gain": own["gain"],
         "decisions": bench.decisions,
     })
-    return {"OFFSET": offset, "STEP": step}, figures
+    figures.update(measured)
+    return {"OFFSET": offset, "STEP": step, "MEMORY": memory}, figures
 
 
 # -----------------------------------------------------------------------------
 # Noise
 # -----------------------------------------------------------------------------
-def comparator_noise(header, netlist, folder, root, vdd):
+def comparator_noise(header, netlist, folder, root, vdd, temp):
     """Input-referred comparator noise by the noise bench's own method, in V rms."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    previous = os.environ.get("SIGNOFF_VDD")
-    os.environ["SIGNOFF_VDD"] = f"{vdd:.9g}"
+    settings = {"SIGNOFF_VDD": f"{vdd:.9g}", "SIGNOFF_TEMP": f"{temp:.9g}"}
+    previous = {key: os.environ.get(key) for key in settings}
+    os.environ.update(settings)
     try:
         with open(folder / "noise_bench.out", "w") as out, contextlib.redirect_stdout(out):
             found = noise_bench.run(Path(header), Path(netlist), folder, Path(root))
     finally:
-        if previous is None:
-            del os.environ["SIGNOFF_VDD"]
-        else:
-            os.environ["SIGNOFF_VDD"] = previous
+        for key, value in previous.items():
+            if value is None:
+                del os.environ[key]
+            else:
+                os.environ[key] = value
     sigma = found["input_mv_rms"] * 1e-3
     if not sigma > 0:
         raise BlockError(f"comparator noise {sigma} V rms is not positive")
-    return sigma, {"sigma_mv": found["input_mv_rms"], "noise_gain": found["gain"]}
+    return sigma, {"sigma_mv": found["input_mv_rms"], "noise_gain": found["gain"],
+                   "noise_decision_gain": found["decision_gain"]}
 
 
 # -----------------------------------------------------------------------------
@@ -268,7 +328,8 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
                                             vdd, temp, code)
     params.update(found)
     figures.update(measured)
-    params["SIGMA"], measured = comparator_noise(header, netlist, folder / "noise", root, vdd)
+    params["SIGMA"], measured = comparator_noise(header, netlist, folder / "noise", root, vdd,
+                                                 temp)
     figures.update(measured)
     params["SEED"] = int(seed)
 
@@ -278,4 +339,31 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
     figures["corner"] = corner
     figures["offset_mv"] = 1e3 * params["OFFSET"]
     figures["step_mv"] = 1e3 * params["STEP"]
+    figures["memory"] = params["MEMORY"]
+    figures["preamp_input_p_ff"] = figures["cpt_comparator_ff"]
+    figures["preamp_input_n_ff"] = figures["cnt_comparator_ff"]
+    for line in report(figures):
+        print(line, flush=True)
     return params, figures
+
+
+# Printed by every bench that makes these block runs, the model and the
+# converter bench both.
+REPORTED = ("preamp_input_p_ff", "preamp_input_n_ff", "memory", "memory_share_plus",
+            "memory_share_minus", "memory_reference_mv", "memory_threshold_plus_mv",
+            "memory_threshold_minus_mv")
+
+
+def report(figures):
+    """Lines of the block runs' own figures, input capacitance and memory."""
+    lines = [
+        "# preamp_input_p_ff, preamp_input_n_ff: comparator input capacitance in the array's "
+        "AC run at 1 MHz, inputs driven differentially, latch in reset",
+        "# memory: threshold move one clock period after a first comparison at "
+        "+0.6 V and -0.6 V over the move of the first input, mean of both signs",
+    ]
+    for name in REPORTED:
+        if name not in figures:
+            raise BlockError(f"block figure {name} was not measured")
+        lines.append(f"{name} = {figures[name]:.6g}")
+    return lines

@@ -17,7 +17,10 @@ SOURCES = (
 IDEAL = ROOT / "model" / "ideal"
 BITS = ("9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "D", "T")
 CAPACITORS = tuple(f"C{side}{bit}" for side in "PN" for bit in BITS)
-PARAMETERS = CAPACITORS + ("OFFSET", "STEP", "SIGMA", "SEED")
+PARAMETERS = CAPACITORS + ("OFFSET", "STEP", "SIGMA", "MEMORY", "SEED")
+
+# a memory share beyond this is no first-order term
+LARGEST_MEMORY = 0.5
 CODES = 1024
 
 
@@ -40,6 +43,8 @@ def write_params(path, params, source):
             raise ModelError(f"capacitor {name} = {params[name]} is not positive")
     if params["STEP"] <= 0 or params["SIGMA"] < 0:
         raise ModelError(f"step {params['STEP']} or sigma {params['SIGMA']} out of range")
+    if not abs(params["MEMORY"]) < LARGEST_MEMORY:
+        raise ModelError(f"memory {params['MEMORY']} is not within {LARGEST_MEMORY} of zero")
     if params["SEED"] != int(params["SEED"]):
         raise ModelError(f"seed {params['SEED']} is not an integer")
 

@@ -86,6 +86,52 @@ def test_step_out_of_range_fails():
 
 
 # -----------------------------------------------------------------------------
+# Memory
+# -----------------------------------------------------------------------------
+def test_memory_share_of_a_known_comparator():
+    # threshold = 0.4 mV - 0.02 * first input
+    reference = 0.4e-3 / 1.02
+
+    def after(first):
+        return 0.4e-3 - 0.02 * first
+
+    memory, shares = blocks.memory_share(reference, {0.6: after(0.6), -0.6: after(-0.6)})
+    assert memory == pytest.approx(-0.02, rel=1e-9)
+    assert shares[0.6] == pytest.approx(-0.02, rel=1e-9)
+    assert shares[-0.6] == pytest.approx(-0.02, rel=1e-9)
+
+
+def test_memory_share_keeps_its_sign():
+    # after a positive first input the threshold falls, a negative share
+    memory, _ = blocks.memory_share(0.0, {0.6: -12e-3, -0.6: 12e-3})
+    assert memory == pytest.approx(-0.02, rel=1e-9)
+    memory, _ = blocks.memory_share(0.0, {0.6: 12e-3, -0.6: -12e-3})
+    assert memory == pytest.approx(0.02, rel=1e-9)
+
+
+def test_memory_share_takes_the_mean_of_both_signs_in_either_order():
+    first, _ = blocks.memory_share(0.0, {0.6: -6e-3, -0.6: 18e-3})
+    second, _ = blocks.memory_share(0.0, {-0.6: 18e-3, 0.6: -6e-3})
+    assert first == pytest.approx(second) == pytest.approx(-0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("shifted", [{}, {0.6: float("nan")}, {0.6: None},
+                                     {0.6: "1e-3"}, {0.01: 0.0}])
+def test_garbled_memory_run_fails(shifted):
+    with pytest.raises(blocks.BlockError):
+        blocks.memory_share(0.0, shifted)
+
+
+def test_block_report_needs_every_figure():
+    figures = {name: 1.0 for name in blocks.REPORTED}
+    lines = blocks.report(figures)
+    assert "memory = 1" in lines
+    del figures["preamp_input_n_ff"]
+    with pytest.raises(blocks.BlockError):
+        blocks.report(figures)
+
+
+# -----------------------------------------------------------------------------
 # Seed
 # -----------------------------------------------------------------------------
 def test_seed_is_the_run_seed():
@@ -125,7 +171,7 @@ def binary_params(bit5_units=32):
             params[f"C{side}{bit}"] = (bit5_units if bit == 5 else 2 ** bit) * unit
         params[f"C{side}D"] = unit
         params[f"C{side}T"] = 0.0
-    params.update(OFFSET=0.0, STEP=STEP, SIGMA=0.0, SEED=1)
+    params.update(OFFSET=0.0, STEP=STEP, SIGMA=0.0, MEMORY=0.0, SEED=1)
     return params
 
 

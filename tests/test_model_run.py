@@ -10,7 +10,7 @@ VREF = 1.2
 LSB = 2 * VREF / 1024
 
 
-def params(offset=0.0, sigma=0.0, seed=1, top=0.0, **weights):
+def params(offset=0.0, sigma=0.0, seed=1, top=0.0, memory=0.0, **weights):
     values = {}
     for side in "PN":
         for bit in range(10):
@@ -18,7 +18,7 @@ def params(offset=0.0, sigma=0.0, seed=1, top=0.0, **weights):
         values[f"C{side}D"] = UNIT
         values[f"C{side}T"] = top
     values.update(weights)
-    values.update(OFFSET=offset, STEP=1.38e-3, SIGMA=sigma, SEED=seed)
+    values.update(OFFSET=offset, STEP=1.38e-3, SIGMA=sigma, MEMORY=memory, SEED=seed)
     return values
 
 
@@ -85,6 +85,69 @@ def test_noise_is_seeded(tmp_path):
     assert first == again
     assert first != other
     assert len(set(first)) > 2
+
+
+# -----------------------------------------------------------------------------
+# Memory term
+# -----------------------------------------------------------------------------
+def predicted_code(vin, memory):
+    """SAR search on threshold(k) = MEMORY * r(k-1), with ideal arrays.
+
+    At each trial the top-plate difference is -(vin - trial level), and r is
+    that difference at the comparison before, zero at the first.
+    """
+    code, previous = 0, 0.0
+    for bit in reversed(range(10)):
+        trial = code | (1 << bit)
+        residue = -(vin - (trial - 512) * LSB)
+        if residue <= memory * previous:
+            code = trial
+        previous = residue
+    return code
+
+
+# Just below the bit-8 transition at +0.6 V, after a first residue of -0.5955 V
+# the threshold of the second comparison sits at 0.5955 * 0.01 V.
+MAJOR = 0.5955
+
+
+def test_memory_moves_a_major_transition_as_the_equation_predicts(tmp_path):
+    assert predicted_code(MAJOR, 0.0) == converter.ideal_code(MAJOR, VREF) == 766
+    assert predicted_code(MAJOR, -0.01) == 768
+    codes = [convert(tmp_path / name, params(memory=memory), [MAJOR, -MAJOR])
+             for name, memory in (("a", -0.01), ("b", -0.005), ("c", 0.0))]
+    assert codes[0] == [predicted_code(MAJOR, -0.01), predicted_code(-MAJOR, -0.01)]
+    # half the memory leaves the transition where it was
+    assert codes[1] == [766, predicted_code(-MAJOR, -0.005)] == [766, 257]
+    assert codes[2] == [766, 257]
+
+
+def test_memory_sign(tmp_path):
+    # A negative share lowers the next threshold after a positive residue, so
+    # a first residue of -0.5955 V raises it and the input below 0.6 V passes.
+    # A positive share moves the threshold the other way and changes nothing.
+    assert convert(tmp_path / "a", params(memory=-0.01), [MAJOR]) == [768]
+    assert convert(tmp_path / "b", params(memory=0.01), [MAJOR]) == [766]
+    assert predicted_code(-MAJOR, -0.01) == 255
+    assert convert(tmp_path / "c", params(memory=-0.01), [-MAJOR]) == [255]
+
+
+def test_memory_starts_each_conversion_from_zero(tmp_path):
+    # the same input twice, after a full-scale conversion, gives the same code
+    values = params(memory=-0.01)
+    codes = convert(tmp_path, values, [1.19, MAJOR, -1.19, MAJOR])
+    assert codes[1] == codes[3] == 768
+
+
+def test_missing_memory_fails(tmp_path):
+    values = params()
+    del values["MEMORY"]
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", values, "test")
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", params(memory=float("nan")), "test")
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", params(memory=0.8), "test")
 
 
 def test_missing_parameter_fails(tmp_path):

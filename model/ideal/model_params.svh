@@ -2,7 +2,7 @@
 // model_params.svh   ideal parameters of the pon-trim model
 // =============================================================================
 // Exact binary weights in units of the nominal 2 x 2 um MIM cell, nothing
-// else on the top plates, no offset and no noise.
+// else on the top plates, no offset, noise or memory.
 localparam real    CU     = 8.8e-15;
 localparam real    CP9    = 512 * CU;
 localparam real    CP8    = 256 * CU;
@@ -31,4 +31,5 @@ localparam real    CNT    = 0.0;
 localparam real    OFFSET = 0.0;
 localparam real    STEP   = 1.38e-3;
 localparam real    SIGMA  = 0.0;
+localparam real    MEMORY = 0.0;
 localparam integer SEED   = 1;

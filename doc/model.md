@@ -1,6 +1,6 @@
 # Real-number model
 
-The model of pon-trim is real-number SystemVerilog around the synthesisable SAR logic and trim decoder. Each capacitor array is a charge model whose top plate follows charge conservation from the sampling instant, and the comparator decides on the differential top-plate voltage against a threshold of OFFSET + STEP * code, half a step lower while trim_search is asserted, with a seeded Gaussian noise draw of SIGMA rms at every decision. Every parameter comes from block simulations of the same corner and mismatch sample, made by pon_trim/blocks.py through the header and netlist that signoff hands the model bench, so nothing is passed between benches or cached.
+The model of pon-trim is real-number SystemVerilog around the synthesisable SAR logic and trim decoder. Each capacitor array is a charge model whose top plate follows charge conservation from the sampling instant, and the comparator decides on the differential top-plate voltage against a threshold of OFFSET + STEP * code, half a step lower while trim_search is asserted, with a seeded Gaussian noise draw of SIGMA rms at every decision. A first-order memory term adds MEMORY times the previous comparison's residue (inp - inn at that comparison) to the threshold, and the residue is cleared while the converter tracks, so the first comparison of a conversion has none. Every parameter comes from block simulations of the same corner and mismatch sample, made by pon_trim/blocks.py through the header and netlist that signoff hands the model bench, so nothing is passed between benches or cached.
 
 Every figure below is from the model with parameters from block runs in which the preamp, latch and trim DAC are extracted from their layouts and the arrays, top switch and booster are schematic. Run times are wall-clock times on a shared machine with two runs at a time.
 
@@ -12,9 +12,13 @@ The table lists the block run behind each parameter.
 |---|---|---|
 | CP9 to CP0, CPD, CN9 to CN0, CND | AC run at 1 MHz of two cdac instances, top plates driven at vref plus and minus 0.5 V, each bottom-plate group held by its own 0 V source | capacitance of each group from its source current, with the kit's per-unit MIM mismatch of the sample |
 | CPT, CNT | the same run, top-plate current less the group currents | array top route (50 fF estimated), comparator input with the latch in reset and the trim at code 15, top switch off |
+| (printed) preamp_input_p_ff, preamp_input_n_ff | the same run, current of the sense sources at the comparator inputs | the preamplifier's small-signal input capacitance on P and on N, part of CPT and CNT |
 | OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then thresholds at the corner at the searched code and its neighbour, bisected to 5 uV | STEP is the difference per code and OFFSET is threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
+| MEMORY | the same session at the same code: thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, and after a first comparison at the input itself, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | each threshold's move over the move of the first input, the mean of both signs |
 | SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner | comparator input-referred noise, an estimate from .noise |
 | SEED | SIGNOFF_SEED of the run | 1 in a run without mismatch |
+
+Every threshold behind OFFSET, STEP and MEMORY is the decision of the evaluation that comes one 16 MHz clock period after a first one, as in the converter, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the share of each sign and the preamplifier's input capacitance in every bench that makes them, the model bench and the converter bench.
 
 The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. It is 121 to 124 fF on the P input and 87 to 89 fF on the N input at tt with the extracted preamp, while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The difference is about 0.4% of an array and changes no figure below.
 

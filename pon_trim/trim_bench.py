@@ -44,13 +44,15 @@ DECISION_EDGE = CLOCK_DELAY + PERIOD
 FIRST_READ = 2.3e-9
 LAST_READ = 6.8e-9
 
-# Gear integration with a 0.5 ns largest step gave thresholds within 10 uV of
-# the trapezoidal rule at 20 ps, at tt and ss_cold, in a twelfth of the time.
-# The step grows back to 0.5 ns within the evaluation after each clock edge's
-# breakpoint, and the trapezoidal rule rang through the regeneration from the
-# balanced reset state at 1 ns, so it is not used with long steps.
+# Steps. Gear integration with a 0.5 ns largest step settles the preamplifier
+# between the evaluations. The step grows back to that within the evaluation
+# after the clock edge's own breakpoint, where Gear integration damped the
+# regeneration and held the latch balanced, so a 0 V source adds a corner every
+# MARK seconds after the second rising edge. Thresholds agreed within 5 uV with
+# the trapezoidal rule at 20 ps throughout, at tt and ss_cold, samples 1 and 2.
 FINE_STEP = 0.02e-9
 SETTLING_STEP = 0.5e-9
+MARK = 50e-12
 
 # first comparison of another input, ended by the falling edge
 STEP_OHMS = 10.0
@@ -60,7 +62,7 @@ BENCH = """\
 {header}
 .include {netlist}
 .include {root}/spice/comparator.spice
-.options method={method}
+.options method={method} noopiter
 
 * supplies; the reference comes through 10 Ohm
 vvdd vdd 0 {vdd}
@@ -80,9 +82,11 @@ rinn inn_source inn 1k
 ctopp inp 0 9.5p
 ctopn inn 0 9.5p
 
-* latch clock, 16 MHz through 50 Ohm with 100 ps edges
+* latch clock, 16 MHz through 50 Ohm with 100 ps edges; vmarks is 0 V and
+* only adds its corners as breakpoints
 vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p {high} {period})
-rclock clock_source clk 50
+vmarks clock_marked clock_source {marks}
+rclock clock_marked clk 50
 
 * thermometer and search lines through 1 kOhm
 {lines_in}
@@ -96,7 +100,8 @@ xcmp inp inn clk {lines} search outp outn vref ibias vdd vss comparator
 
 
 class TrimBench:
-    def __init__(self, header, netlist, folder, root, max_step=SETTLING_STEP, method="gear"):
+    def __init__(self, header, netlist, folder, root, max_step=SETTLING_STEP, method="gear",
+                 mark=MARK):
         self.session = Session(folder, "trim.log")
         self.vdd = TRIM_VDD
         self.temp = TRIM_TEMP
@@ -107,7 +112,8 @@ class TrimBench:
         )
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
-            delay=CLOCK_DELAY, high=HIGH, period=PERIOD, fall=falling_edge(),
+            delay=CLOCK_DELAY, high=HIGH, period=PERIOD, marks=marks(mark),
+            fall=falling_edge(),
             method=method,
             lines_in=lines_in, lines=LINES,
         )
@@ -227,6 +233,18 @@ class TrimBench:
 
     def at_decision(self, center):
         return trim.secant(self.decision_output, center, DECISION_DELTA)
+
+
+def marks(spacing):
+    """A 0 V PWL source with a corner every spacing seconds after the second rising edge.
+
+    The corners run to the last read and hold the step short while the latch
+    regenerates.
+    """
+    start = DECISION_EDGE + EDGE
+    count = int(round(LAST_READ / spacing)) if spacing else 0
+    times = [0.0, DECISION_EDGE] + [start + k * spacing for k in range(count + 1)]
+    return "pwl(" + " ".join(f"{t:.6g} 0" for t in times) + ")"
 
 
 def falling_edge():

@@ -306,3 +306,23 @@ def test_secant_of_an_inverted_output_fails():
 def test_secant_with_a_garbled_output_fails(value):
     with pytest.raises(trim.TrimError):
         trim.secant(lambda v: value, 0.0, 0.5e-3)
+
+
+def test_marks_are_zero_volt_corners_after_the_second_edge():
+    from pon_trim import trim_bench
+
+    text = trim_bench.marks(50e-12)
+    assert text.startswith("pwl(") and text.endswith(")")
+    values = [float(field) for field in text[4:-1].split()]
+    times, levels = values[::2], values[1::2]
+    assert set(levels) == {0.0}
+    assert times == sorted(times) and len(set(times)) == len(times)
+    fine = [t for t in times if t > trim_bench.DECISION_EDGE]
+    gaps = [b - a for a, b in zip(fine, fine[1:])]
+    assert max(gaps) == pytest.approx(50e-12, rel=1e-3)
+    assert min(gaps) == pytest.approx(50e-12, rel=1e-3)
+    assert fine[0] == pytest.approx(trim_bench.DECISION_EDGE + 0.1e-9)
+    assert fine[-1] >= trim_bench.DECISION_EDGE + trim_bench.LAST_READ
+    assert trim_bench.DECISION_EDGE == pytest.approx(0.2e-9 + 62.5e-9)
+    assert trim_bench.marks(0) == f"pwl(0 0 {trim_bench.DECISION_EDGE:.6g} 0 " \
+        f"{trim_bench.DECISION_EDGE + 0.1e-9:.6g} 0)"

@@ -26,28 +26,30 @@ The comparator input in CPT and CNT is its small-signal capacitance, which inclu
 
 The model bench converts a sine of 4013 cycles in 8192 conversions at 1 MS/s (489.87 kHz) at -0.5 dBFS, where full scale is plus or minus vref differential. The SNDR is taken from an FFT of the codes without a window, with DC excluded and the signal bin checked to be the largest. The spectrum of each run is written to spectrum.csv in its run folder. The ideal model gives 61.46 dB on the same record.
 
-The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), 76 to 86 s a run with the ramp. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt -j 2`) gave the same SNDR in each sample and took 29 to 34 s, of which 23 to 29 s were the block runs. The time-out is 10 minutes a run, three times the slowest corner run (62 s) slowed by a further factor of three under full load.
+The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), on the comparator with its equaliser and the model with its memory term, 156 to 185 s a run with the ramp on a busy machine, of which 101 to 128 s were the block runs. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`) gave the same SNDR in samples 1 and 2 and took about 115 s each. The time-out is 10 minutes a run, three times the slowest run with the ramp.
 
-| sample | code | OFFSET (mV) | STEP (mV) | threshold at code (mV) | SIGMA (mV rms) | SNDR (dB) | SFDR (dB) |
-|---|---|---|---|---|---|---|---|
-| 1 | 15 | -20.027 | 1.3676 | +0.487 | 0.0885 | 61.372 | 83.47 |
-| 2 | 13 | -19.027 | 1.4418 | -0.284 | 0.0883 | 61.388 | 85.62 |
-| 3 | 14 | -19.873 | 1.3923 | -0.381 | 0.0883 | 61.363 | 83.75 |
-| 4 | 13 | -19.183 | 1.4644 | -0.145 | 0.0884 | 61.350 | 84.09 |
-| 5 | 15 | -21.228 | 1.3754 | -0.596 | 0.0883 | 61.388 | 83.81 |
-| 6 | 15 | -21.086 | 1.4052 | -0.009 | 0.0888 | 61.369 | 82.42 |
-| 7 | 17 | -23.145 | 1.3747 | +0.225 | 0.0880 | 61.369 | 84.80 |
-| 8 | 15 | -21.521 | 1.4619 | +0.407 | 0.0885 | 61.357 | 83.83 |
-| 9 | 16 | -22.960 | 1.4314 | -0.057 | 0.0884 | 61.371 | 83.77 |
-| 10 | 18 | -26.774 | 1.4629 | -0.442 | 0.0887 | 61.398 | 84.35 |
-| 11 | 14 | -19.725 | 1.4118 | +0.041 | 0.0879 | 61.376 | 83.42 |
-| 12 | 17 | -23.913 | 1.4377 | +0.528 | 0.0884 | 61.379 | 83.65 |
-| 13 | 15 | -19.963 | 1.3734 | +0.638 | 0.0884 | 61.361 | 84.04 |
-| 14 | 16 | -22.965 | 1.4413 | +0.096 | 0.0885 | 61.380 | 83.81 |
-| 15 | 15 | -21.118 | 1.3754 | -0.487 | 0.0880 | 61.381 | 84.10 |
-| 16 | 15 | -21.051 | 1.4449 | +0.622 | 0.0879 | 61.368 | 84.55 |
+| sample | code | OFFSET (mV) | STEP (mV) | threshold at code (mV) | SIGMA (mV rms) | MEMORY | SNDR (dB) | SFDR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 14 | -21.119 | 1.4542 | -0.760 | 0.1492 | -2.1e-06 | 61.217 | 83.66 |
+| 2 | 13 | -19.072 | 1.4418 | -0.329 | 0.1477 | -1.0e-05 | 61.257 | 84.52 |
+| 3 | 15 | -20.418 | 1.3905 | +0.439 | 0.1489 | -6.2e-06 | 61.243 | 83.88 |
+| 4 | 13 | -19.578 | 1.4744 | -0.410 | 0.1489 | -2.1e-06 | 61.222 | 84.47 |
+| 5 | 16 | -21.579 | 1.3528 | +0.066 | 0.1482 | +1.9e-05 | 61.257 | 84.20 |
+| 6 | 15 | -21.691 | 1.4152 | -0.464 | 0.1502 | -6.2e-06 | 61.221 | 84.33 |
+| 7 | 16 | -22.773 | 1.4157 | -0.123 | 0.1470 | -1.0e-05 | 61.217 | 84.01 |
+| 8 | 14 | -20.959 | 1.4729 | -0.338 | 0.1494 | -6.2e-06 | 61.233 | 84.56 |
+| 9 | 16 | -23.230 | 1.4364 | -0.247 | 0.1485 | +2.1e-06 | 61.251 | 85.90 |
+| 10 | 18 | -26.239 | 1.4729 | +0.273 | 0.1489 | -6.3e-06 | 61.252 | 86.29 |
+| 11 | 15 | -21.285 | 1.4390 | +0.300 | 0.1461 | +2.1e-06 | 61.255 | 85.09 |
+| 12 | 17 | -23.983 | 1.4377 | +0.458 | 0.1484 | -2.1e-06 | 61.262 | 84.25 |
+| 13 | 14 | -20.633 | 1.4329 | -0.572 | 0.1491 | -1.0e-05 | 61.220 | 82.90 |
+| 14 | 16 | -22.875 | 1.4463 | +0.266 | 0.1501 | -6.3e-06 | 61.238 | 84.54 |
+| 15 | 15 | -21.378 | 1.3804 | -0.672 | 0.1468 | -2.1e-06 | 61.228 | 85.00 |
+| 16 | 14 | -20.107 | 1.4391 | +0.041 | 0.1461 | -6.3e-06 | 61.212 | 83.78 |
 
-The worst sample gives 61.35 dB against the specification's 57 dB. Noise of 0.09 mV rms and unit mismatch of the kit's MIM model cost about 0.1 dB, so the figure is set by quantisation. doc/records/model_spectrum.csv holds the spectrum of sample 4, the lowest.
+The worst sample gives 61.21 dB against the specification's 57 dB. MEMORY stays within 2e-5 of zero, so the largest residue moves the next threshold by 11 uV at most. SIGMA, which refers both noise shares through the gain reached at the decision, is 0.15 mV rms, and noise and unit mismatch together cost about 0.25 dB against the ideal model. doc/records/model_spectrum.csv holds the spectrum of sample 16, the lowest.
+
+Before the equaliser, the same block runs gave MEMORY of -0.0253 and -0.0260 in samples 1 and 2 and an SNDR of 55.41 and 55.08 dB. The term is linear in the residue and taken at plus and minus 0.6 V, where the preamplifier is clamped. On that comparator a first comparison at +20 mV moved the next threshold by -8.2 mV, a share of -0.42 (tt, sample 1, a trial outside the benches), so a term taken at 0.6 V understates the memory of small residues by an order of magnitude. No run here has measured the memory of small residues with the equaliser.
 
 ## 3 Linearity at the typical corner
 
@@ -55,13 +57,15 @@ The same runs convert a ramp from 4 LSB below to 4 LSB above full scale, 64 conv
 
 | figure | least | greatest |
 |---|---|---|
-| largest DNL magnitude (LSB) | 0.078 | 0.109 |
-| largest INL magnitude (LSB) | 0.070 | 0.127 |
+| largest DNL magnitude (LSB) | 0.094 | 0.141 |
+| largest INL magnitude (LSB) | 0.087 | 0.166 |
 | missing codes | 0 | 0 |
 
-doc/records/model_linearity.csv holds sample 13, the largest INL.
+doc/records/model_linearity.csv holds sample 4, the largest INL.
 
 ## 4 SNDR at the stretch corners
+
+The runs of this section and the next were made before the comparator had its equaliser and the model its memory term, and have not been repeated since.
 
 The model bench was run at the other corners of the stretch rows, with the row's 16 samples (`make model_corners`, that is `signoff sim signoff/pon_trim.toml model --corner ss_hot,ss_cold,ff_cold -j 2`, 31 to 62 s a run). The table gives the results.
 

@@ -20,7 +20,7 @@ The table lists the block run behind each parameter.
 
 Every threshold behind OFFSET, STEP and MEMORY is the decision of the evaluation that comes one 16 MHz clock period after a first one, as in the converter, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the share of each sign and the preamplifier's input capacitance in every bench that makes them, the model bench and the converter bench.
 
-The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. It is 121 to 124 fF on the P input and 87 to 89 fF on the N input at tt with the extracted preamp, while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The difference is about 0.4% of an array and changes no figure below.
+The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. The model bench prints it as preamp_input_p_ff and preamp_input_n_ff, 121.1 to 123.9 fF on the P input and 87.1 to 89.3 fF on the N input in the 16 samples of `make model_typical` (tt, extracted preamp), while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The difference is about 0.4% of an array and changes no figure below.
 
 ## 2 SNDR at the typical corner
 

@@ -65,7 +65,7 @@ doc/records/model_linearity.csv holds sample 4, the largest INL.
 
 ## 4 SNDR at the stretch corners
 
-The runs of this section and the next were made before the comparator had its equaliser and the model its memory term, and have not been repeated since.
+The runs of this section were made before the comparator had its equaliser and the model its memory term, and have not been repeated since.
 
 The model bench was run at the other corners of the stretch rows, with the row's 16 samples (`make model_corners`, that is `signoff sim signoff/pon_trim.toml model --corner ss_hot,ss_cold,ff_cold -j 2`, 31 to 62 s a run). The table gives the results.
 
@@ -79,16 +79,16 @@ At ss_cold, 12 of the 16 runs failed in the noise bench's method, before the mod
 
 ## 5 SNDR at the crossings
 
-The crossing corners of crossings/crossings.toml were run without mismatch (`make model_crossings`, the model bench added to that configuration, `--samples 0 -j 2`, 111 s for the six). The table gives the results.
+The crossing corners of crossings/crossings.toml were run without mismatch (`make model_crossings`, the model bench added to that configuration, `--samples 0 -j 2`, about 6 minutes for the six), on the comparator with its equaliser and the model with its memory term. The table gives the results.
 
-| crossing | process, supply, temperature, passives | SNDR (dB) | code | STEP (mV) | SIGMA (mV rms) | threshold at code (mV) |
-|---|---|---|---|---|---|---|
-| ff_hot | ff, 1.62 V, 85 C, low | 61.374 | 15 | 1.402 | 0.099 | -0.367 |
-| tt_high | tt, 1.80 V, 27 C, high | 61.404 | 15 | 1.412 | 0.085 | -0.368 |
-| tt_low | tt, 1.80 V, 27 C, low | 61.390 | 15 | 1.405 | 0.092 | -0.363 |
-| ss_hot_low | ss, 1.62 V, 85 C, low | 61.371 | 15 | 1.396 | 0.100 | -0.366 |
-| ss_cold_low | ss, 1.62 V, -40 C, low | 61.405 | 15 | 1.372 | 0.082 | -0.351 |
-| ff_cold_high | ff, 1.98 V, -40 C, high | 61.412 | 15 | 1.396 | 0.077 | -0.358 |
+| crossing | process, supply, temperature, passives | SNDR (dB) | code | STEP (mV) | SIGMA (mV rms) | threshold at code (mV) | MEMORY | preamp input P / N (fF) |
+|---|---|---|---|---|---|---|---|---|
+| ff_hot | ff, 1.62 V, 85 C, low | 61.214 | 15 | 1.412 | 0.165 | -0.402 | -6.2e-06 | 110.7 / 82.4 |
+| tt_high | tt, 1.80 V, 27 C, high | 61.265 | 15 | 1.412 | 0.151 | -0.398 | -2.1e-06 | 130.1 / 92.3 |
+| tt_low | tt, 1.80 V, 27 C, low | 61.275 | 15 | 1.415 | 0.145 | -0.403 | -6.2e-06 | 113.9 / 83.6 |
+| ss_hot_low | ss, 1.62 V, 85 C, low | 61.204 | 15 | 1.401 | 0.170 | -0.411 | -2.1e-06 | 105.2 / 78.1 |
+| ss_cold_low | ss, 1.62 V, -40 C, low | 61.319 | 15 | 1.377 | 0.124 | -0.381 | -2.1e-06 | 120.1 / 86.8 |
+| ff_cold_high | ff, 1.98 V, -40 C, high | 61.313 | 15 | 1.396 | 0.129 | -0.368 | -2.1e-06 | 146.5 / 102.5 |
 
 ## 6 Planted array fault
 

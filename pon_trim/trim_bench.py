@@ -113,9 +113,7 @@ class TrimBench:
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
             delay=CLOCK_DELAY, high=HIGH, period=PERIOD, marks=marks(mark),
-            fall=falling_edge(),
-            method=method,
-            lines_in=lines_in, lines=LINES,
+            fall=falling_edge(), method=method, lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
         self.session.command(f"option temp={TRIM_TEMP}")

@@ -65,7 +65,7 @@ doc/records/model_linearity.csv holds sample 4, the largest INL.
 
 ## 4 SNDR at the stretch corners
 
-The runs of this section were made before the comparator had its equaliser and the model its memory term, and have not been repeated since.
+The runs of this section were made before the comparator had its equaliser and the model its memory term. Of them only ss_cold has been repeated since, with both (`signoff sim signoff/pon_trim.toml model --corner ss_cold -j 2`, 16 samples, about 20 minutes). In that run 6 of the 16 samples gave 61.27 to 61.32 dB, with STEP 1.315 to 1.437 mV, SIGMA 0.126 to 0.128 mV rms and MEMORY within 1.1e-5 of zero. The other 10 failed in the noise bench's method as described below. ss_hot and ff_cold have not been repeated.
 
 The model bench was run at the other corners of the stretch rows, with the row's 16 samples (`make model_corners`, that is `signoff sim signoff/pon_trim.toml model --corner ss_hot,ss_cold,ff_cold -j 2`, 31 to 62 s a run). The table gives the results.
 

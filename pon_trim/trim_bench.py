@@ -33,12 +33,17 @@ WIDENINGS = 8
 NULL_DELTA = 0.5e-3
 DECISION_DELTA = 0.5e-3
 
-# latch clock, 16 MHz as compare = clk & window gives it
+# latch clock, low for half a 16 MHz cycle as compare = clk & window gives it
+# The first evaluation is held high for 10 ns, not the converter's 31 ns,
+# because the latch decides and the equaliser settles within a few; the low
+# time, from the reset to the evaluation that counts, is the converter's.
 PERIOD = 62.5e-9
 EDGE = 0.1e-9
 CLOCK_DELAY = 0.2e-9
-HIGH = PERIOD / 2 - EDGE
-DECISION_EDGE = CLOCK_DELAY + PERIOD
+HIGH = 10e-9
+LOW = PERIOD / 2 - EDGE
+CYCLE = HIGH + LOW + 2 * EDGE
+DECISION_EDGE = CLOCK_DELAY + CYCLE
 
 # reads after the edge of the evaluation that counts
 FIRST_READ = 2.3e-9
@@ -112,7 +117,7 @@ class TrimBench:
         )
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
-            delay=CLOCK_DELAY, high=HIGH, period=PERIOD, marks=marks(mark),
+            delay=CLOCK_DELAY, high=HIGH, period=CYCLE, marks=marks(mark),
             fall=falling_edge(), method=method, lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
@@ -173,7 +178,7 @@ class TrimBench:
         self.temp = temp
         self.session.command(f"alter vvdd dc={vdd}")
         self.session.command(
-            f"alter @vclock[pulse] [ 0 {vdd} {CLOCK_DELAY} 100p 100p {HIGH} {PERIOD} ]")
+            f"alter @vclock[pulse] [ 0 {vdd} {CLOCK_DELAY} 100p 100p {HIGH} {CYCLE} ]")
         self.session.command(f"option temp={temp}")
         self.set_code(self.code)
         self.set_search(self.searching)

@@ -57,7 +57,7 @@ xm25 outn rstb nn   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=
 xm26 nn   outp vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * equaliser control, low once the latch has decided, high in reset
 * The NOR is split into two halves with the series order swapped, so bp and
-* bn carry equal loads. Its 2 um pull-ups hold the equaliser on for about 5 ns
+* bn carry equal loads. Its 2 um pull-ups hold the short on for about 5 ns
 * after the reset, while the array settles to the next residue; a release at
 * the reset let the old residue slew the outputs by 70 mV.
 xm27 ep   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,13 +67,26 @@ xm30 en   bn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 p
 xm31 eqb  bp   en   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm32 eqb  bn   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* equaliser, on from the decision until after the reset
-* Both inputs are pulled to vdd and shorted together. At the 0.95 V input
-* common mode of ss_cold a pfet between the inputs alone has no overdrive,
-* but with its source pulled to vdd it has the whole supply. 4/0.15 a side
-* leaves about 10 mV across the outputs with a saturating residue.
+* pull-up control, the same NOR released about 1 ns after the reset
+* Outputs held at vdd leave the pfet sources in triode and recover with the
+* 30 ns load time constant, which cost two thirds of the gain at the next
+* decision, so the pull-ups let go first and the short goes on alone.
+xm39 fp   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm40 eqf  bn   fp   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm41 eqf  bp   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xm42 fn   bn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm43 eqf  bp   fn   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm44 eqf  bn   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* equaliser, pull-ups to vdd and a short between the inputs
+* At the 0.95 V input common mode of ss_cold a pfet between the inputs alone
+* has no overdrive; pulled towards vdd it has most of the supply, and it
+* stays on while the outputs fall back after the pull-ups release.
+* 16/0.15 of short in four fingers, two a side.
 xm33a inp  eqb  inn  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm33b inn  eqb  inp  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm34a inp  eqb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm34b inn  eqb  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm33c inp  eqb  inn  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm33d inn  eqb  inp  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm34a inp  eqf  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm34b inn  eqf  vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

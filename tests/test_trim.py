@@ -323,6 +323,7 @@ def test_marks_are_zero_volt_corners_after_the_second_edge():
     assert min(gaps) == pytest.approx(50e-12, rel=1e-3)
     assert fine[0] == pytest.approx(trim_bench.DECISION_EDGE + 0.1e-9)
     assert fine[-1] >= trim_bench.DECISION_EDGE + trim_bench.LAST_READ
-    assert trim_bench.DECISION_EDGE == pytest.approx(0.2e-9 + 62.5e-9)
+    assert trim_bench.DECISION_EDGE == pytest.approx(0.2e-9 + 10e-9 + 31.25e-9 + 0.1e-9)
+    assert trim_bench.DECISION_EDGE - trim_bench.falling_edge() == pytest.approx(31.25e-9)
     assert trim_bench.marks(0) == f"pwl(0 0 {trim_bench.DECISION_EDGE:.6g} 0 " \
         f"{trim_bench.DECISION_EDGE + 0.1e-9:.6g} 0)"

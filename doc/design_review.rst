@@ -281,14 +281,13 @@ corners and one whole-converter run at tt on inputs chosen for the case.
        corners, and the converter at tt gave 768 for +0.59 V and 255 for
        -0.59 V, where 763 and 260 are ideal.
      - serious
-     - Once the latch has decided, four pfet_01v8 devices in the latch pull
-       the preamplifier outputs to vdd and short them together. Slow
-       pull-ups in the equaliser's NOR hold it on for about 5 ns after the
-       latch resets, while the array settles to the next residue, so every
-       residue starts from equal outputs and the preamplifier has the rest
-       of the cycle. The trim bench decides with the same timing. The shift
-       is 0.04 to 0.10 mV at the five block corners and at most 0.12 mV at
-       the six crossings (doc/failures/comparator_memory.md).
+     - Once the latch has decided, pfet_01v8 devices in the latch pull the
+       preamplifier outputs to vdd and short them together. The pull-ups
+       let go about 1 ns after the latch resets, and the short about 5 ns
+       after it, once the array has settled to the next residue, so every
+       residue starts from equal outputs. The trim bench decides with the
+       same timing. The shift is 0.12 to 0.62 mV at the five block corners
+       (doc/failures/comparator_memory.md).
      - comparator_memory (benches/memory.sp at every corner, extracted),
        the planted equaliser fault, converter_typical and converter_corners
        on the transition inputs, make crossings
@@ -314,5 +313,7 @@ corners and one whole-converter run at tt on inputs chosen for the case.
      - minor
      - The noise bench takes the gain reached at the decision from a
        transient with the converter's timing and divides the latch's share
-       by it, and says so with the figure.
+       by it. It divides the preamplifier's output noise by the same gain,
+       because the equaliser restarts the output every cycle, so the figure
+       is an upper bound, and the bench says so.
      - noise (ss_hot, extracted)

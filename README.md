@@ -108,7 +108,7 @@ own row in its configuration of kind analog. The table gives their sizes.
 | block | size (um) | area (um2) | own row | picture |
 |---|---|---|---|---|
 | preamp | 47.58 x 150.24 | 7,148 | preamp.gain at least 16 | doc/layout/preamp.png |
-| latch | 50.58 x 64.10 | 3,242 | latch.decision_ns at most 5 | doc/layout/latch.png |
+| latch | 59.74 x 66.90 | 3,997 | latch.decision_ns at most 5 | doc/layout/latch.png |
 | trim_dac | 208.86 x 287.32 | 60,010 | trim_dac.monotonic | doc/layout/trim_dac.png |
 
 The input pair and the replica pair are common-centroid with dummies, the

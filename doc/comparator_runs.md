@@ -1,6 +1,6 @@
 # Comparator runs
 
-The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, pfets in the latch pull the preamplifier outputs to vdd and short them together until about 5 ns after the latch resets, so every residue starts from equal outputs.
+The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, pfets in the latch pull the preamplifier outputs to vdd and short them together. The pull-ups let go about 1 ns after the latch resets and the short about 5 ns after it, so every residue starts from equal outputs.
 
 Every figure below comes from schematic netlists with estimated wire loads and no mismatch unless samples are named. Run times are wall-clock times on a shared machine with two ngspice processes at a time.
 
@@ -104,15 +104,15 @@ The first cut met residual_corners only on the fixed seeds: on another draw of 1
 
 ## 10 Threshold after a large residue
 
-The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. Each bisection starts within 1 mV of its centre and widens to 60 mV either side when both ends of the narrow one decide alike. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle. The input comes through 1 kOhm into 1.5 pF a side, so the step settles with a 1.5 ns time constant, slower than the converter's top plates after a bit change. The bisection resolves 16 uV. The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 2b16fc6; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
+The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. Each bisection starts within 1 mV of its centre and widens to 60 mV either side when both ends of the narrow one decide alike. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle. The input comes through 1 kOhm into 1.5 pF a side, so the step settles with a 1.5 ns time constant, slower than the converter's top plates after a bit change. The bisection resolves 16 uV. The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit a755888; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
 
 | corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv |
 |---|---|---|---|---|
-| tt | -0.039 / +0.023 | -0.008 / +0.008 | +0.023 / +0.008 | 0.039 |
-| ss_hot | -0.055 / +0.008 | -0.008 / -0.008 | +0.039 / +0.023 | 0.055 |
-| ss_cold | -0.055 / +0.023 | -0.008 / +0.008 | -0.008 / +0.008 | 0.055 |
-| ff_cold | -0.086 / +0.102 | -0.070 / +0.070 | -0.070 / +0.039 | 0.102 |
-| ff_hot | -0.055 / +0.008 | +0.008 / +0.008 | +0.039 / +0.023 | 0.055 |
+| tt | -0.242 / +0.164 | -0.180 / +0.195 | -0.164 / +0.242 | 0.242 |
+| ss_hot | -0.102 / -0.008 | -0.039 / +0.023 | +0.008 / +0.117 | 0.117 |
+| ss_cold | -0.305 / +0.211 | -0.242 / +0.242 | -0.195 / +0.336 | 0.336 |
+| ff_cold | -0.617 / +0.523 | -0.570 / +0.570 | -0.523 / +0.617 | 0.617 |
+| ff_hot | -0.117 / -0.008 | -0.055 / +0.039 | -0.008 / +0.117 | 0.117 |
 
 The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. Each run takes about 80 transients and 3 to 4 minutes of CPU.
 

@@ -54,9 +54,14 @@ gives the schedule in clock cycles, where x.5 is a falling edge.
 | 4.0 | top switch opens, which is the sampling instant |
 | 4.5 | transmission gates open, then the drivers are enabled in the MSB test state |
 | 5.0 to 14.0 | one bit a cycle, MSB first, the comparator evaluating on the rising edge and the decision registered on the falling edge |
+| x.0 + decision to x.5 + 5 ns | preamplifier outputs equalised by the latch, the pull-ups to vdd released about 1 ns and the short about 5 ns after the falling edge |
 | 15.0 | result registered, valid asserted for one cycle, tracking starts again |
 
-Every comparison, the MSB included, is given 31 ns of array settling. The
+The equaliser is timed by the latch itself: it turns on once the latch has
+decided and lets go after the latch clock falls, so it needs no phase from
+the logic. The preamplifier then amplifies the next residue from equal
+outputs for about 26 ns. Every comparison, the MSB included, is given 31 ns
+of array settling. The
 input must settle by the sampling instant, 312 ns after tracking starts, which
 is 24 time constants of a 1 kOhm source and the switch into 9.5 pF. Note that
 vref must be driven below about 100 Ohm, because the MSB settles in 3 ns.
@@ -272,7 +277,7 @@ arrays and logic are not drawn yet.
 | block | size (um) | area (um2) | picture |
 |---|---|---|---|
 | preamp | 47.58 x 150.24 | 7,148 | doc/layout/preamp.png |
-| latch | 50.58 x 64.10 | 3,242 | doc/layout/latch.png |
+| latch | 59.74 x 66.90 | 3,997 | doc/layout/latch.png |
 | trim_dac | 208.86 x 287.32 | 60,010 | doc/layout/trim_dac.png |
 
 The input pair and the replica pair are common-centroid with dummies, the

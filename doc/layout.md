@@ -14,7 +14,7 @@ it (CELL.area_um2).
 
 | block | script | size (um) | area (um2) | picture |
 |---|---|---|---|---|
-| latch | layout/latch.tcl | 50.58 x 64.10 | 3242.2 | doc/layout/latch.png |
+| latch | layout/latch.tcl | 59.74 x 66.90 | 3996.6 | doc/layout/latch.png |
 | preamp | layout/preamp.tcl | 47.58 x 150.24 | 7148.4 | doc/layout/preamp.png |
 | trim_dac | layout/trim_dac.tcl | 208.86 x 287.32 | 60010 | doc/layout/trim_dac.png |
 
@@ -77,8 +77,8 @@ precharge devices face their mirrors, sp, sn, xp and xn have mirrored columns
 in the spine, and the halves of sp and sn are tied between rails. The
 set-reset pair sits in the bottom rows, away from sp and sn. The equaliser's
 NOR shares those rows, each half beside its own side of the set-reset pair,
-and its four pfets, a pull-up to vdd and a short to the other input on each
-side, form the top row.
+and so does its faster copy for the pull-ups. The six equaliser pfets, a
+pull-up to vdd and two fingers of the short on each side, form the top row.
 
 ## 4 Ports and probes
 
@@ -96,7 +96,7 @@ block, with the figure of its row on the extracted netlist.
 
 | block | drc | lvs | pex | row | figure (extracted, no mismatch) |
 |---|---|---|---|---|---|
-| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.13 (tt), 1.95 (ss_hot), 3.21 (ss_cold), 0.76 (ff_cold), 1.19 (ff_hot), with the equaliser, from `signoff run signoff/latch.toml` at commit f085c61 |
+| latch | pass | pass | pass | latch.decision_ns at most 5 ns | 1.24 (tt), 2.51 (ss_hot), 3.46 (ss_cold), 0.85 (ff_cold), 1.30 (ff_hot), with the equaliser, from `signoff run signoff/latch.toml` at commit a755888 |
 | preamp | pass | pass | pass | preamp.gain at least 16 | 24.7 (tt), 24.3 (ss_hot), 29.3 (ss_cold), 25.0 (ff_cold), 20.1 (ff_hot), from `signoff run signoff/preamp.toml -j 1` at commit 6370ee4 |
 | trim_dac | pass | pass | pass | trim_dac.monotonic | 1 at every corner, steps of 316 (ss_hot) to 416 nA (ff_cold) |
 

@@ -12,23 +12,32 @@ benches/memory.sp gives a first comparison a residue of +0.6 or -0.6 V and bisec
 
 The limit is half an LSB, 1.17 mV. The pon-trim design review (section 5, review of the built converter) found the same fault with a comparator bench and a converter run at tt on the extracted comparator, which converted +0.59 V to 768 and -0.59 V to 255, where 763 and 260 are ideal. The schematic comparator, with 8 fF of estimated wire load, decided those cases correctly.
 
-The latch now equalises the preamplifier outputs itself. A NOR of its buffered outputs bp and bn turns on four 4/0.15 pfet_01v8 devices once it has decided: one from each input to vdd and two between the inputs. It turns them off after the latch resets. With the inputs pulled to vdd the short between them has the whole supply as overdrive, and a saturating residue leaves about 10 mV across the outputs instead of 0.7 V.
+The latch now equalises the preamplifier outputs itself. Once it has decided, a NOR of its buffered outputs bp and bn turns on two 4/0.15 pfet_01v8 pull-ups, one from each input to vdd, and four 4/0.15 pfets between the inputs. A second, faster copy of the NOR releases the pull-ups about 1 ns after the latch resets, and the slow one releases the short about 5 ns after it, once the array has settled to the next residue. The short keeps its overdrive while the outputs fall back from vdd.
 
-The first cut used four low-threshold pfets (pfet_01v8_lvt, 4/0.35) between the inputs alone, because at the 0.95 V output common mode of ss_cold a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm. The converter is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only, so that device was replaced. A standard transmission gate (two 4/0.15 pfets and four 4/0.15 nfets between the inputs) left 4.67 mV at ss_cold (latch schematic, preamp and trim DAC extracted), and the pull-ups to vdd brought it to 0.095 mV on the same netlists.
+The first cut used four low-threshold pfets (pfet_01v8_lvt, 4/0.35) between the inputs alone, because at the 0.95 V output common mode of ss_cold a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm. The converter is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only, so that device was replaced. The table gives the standard-device cuts that were tried on the memory bench with the latch schematic (the second row drawn) and the preamp and trim DAC extracted, and the gain that the preamplifier reached at the decision in the noise bench at ss_hot (DC gain 24.3).
 
-A release at the reset was not enough either. At that moment the next residue had not yet reached the preamplifier, so the old one slewed the outputs back to 70 mV within a nanosecond, and 1.55 mV of threshold shift was left at tt. The bench first stepped its input in 1 ns through 1 kOhm with nothing but the preamplifier's input as load, which made a release 2 to 3 ns after the reset look safe. With 1.5 pF on each input, so that the step settles with a 1.5 ns time constant, the same release left 18.3 mV at tt. In the converter at ss_cold the top plates take about 4 ns after a bit change to come within 2 mV of the next residue (`signoff sim` of one conversion of +0.590625 V with the top plates saved, latch schematic). The NOR's pull-ups are now 0.42/2 pfets, which hold the equaliser on for about 5 ns after the reset, and the bench keeps the 1.5 pF loads.
+| equaliser | shift at tt (mV) | shift at ss_cold (mV) | gain at the decision, ss_hot |
+|---|---|---|---|
+| transmission gate, two 4/0.15 pfets and four 4/0.15 nfets, released about 5 ns after the reset | 8.59 | 11.20 | 13.6 |
+| two pull-ups and two shorts, all released about 5 ns after the reset | 0.05 | 0.05 | 3.8 |
+| pull-ups released at the reset, two shorts about 5 ns after it | 1.14 | 1.22 | 10.2 |
+| pull-ups released about 1 ns after the reset, four shorts about 5 ns after it (as built) | 0.48 | 0.48 | 9.4 |
 
-With the equaliser drawn, the bench on the extracted comparator gives the shifts below (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit 2b16fc6; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The bisection resolves about 16 uV.
+With the outputs held at vdd until the end, the pfet sources sat in triode and the outputs came back with the 30 ns load time constant, so the preamplifier reached only 16% of its DC gain by the next decision. Buffering the slow NOR so that the release was abrupt did not help (6.8 against 6.4 at tt), which showed that the common mode, not the edge, held the gain back.
+
+A release at the reset was not enough either. At that moment the next residue had not yet reached the preamplifier, so the old one slewed the outputs back to 70 mV within a nanosecond, and 1.55 mV of threshold shift was left at tt. The bench first stepped its input in 1 ns through 1 kOhm with nothing but the preamplifier's input as load, which made a release 2 to 3 ns after the reset look safe. With 1.5 pF on each input, so that the step settles with a 1.5 ns time constant, the same release left 18.3 mV at tt. In the converter at ss_cold the top plates take about 4 ns after a bit change to come within 2 mV of the next residue (`signoff sim` of one conversion of +0.590625 V with the top plates saved, latch schematic), so the bench keeps the 1.5 pF loads.
+
+With the equaliser drawn, the bench on the extracted comparator gives the shifts below (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit a755888; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The bisection resolves about 16 uV.
 
 | corner | shift_mv |
 |---|---|
-| tt | 0.039 |
-| ss_hot | 0.055 |
-| ss_cold | 0.055 |
-| ff_cold | 0.102 |
-| ff_hot | 0.055 |
+| tt | 0.242 |
+| ss_hot | 0.117 |
+| ss_cold | 0.336 |
+| ff_cold | 0.617 |
+| ff_hot | 0.117 |
 
-The planted fault tests/faults/latch_equaliser_gate.patch, which takes the equaliser's gates from an inner node of the NOR, gives 28.4 mV at tt on the same bench.
+The planted fault tests/faults/latch_equaliser_gate.patch, which takes the equaliser's gates from an inner node of the NOR, gives 33.3 mV at ss_hot on the same bench.
 
 The converter bench on the thirteen DC inputs at tt, extracted comparator, trim code 15, gave the codes below before the fix (commit e1aaac0's comparator, the bench's own decks run in ngspice) and with the first cut of the equaliser, the low-threshold one released 2 to 3 ns after the reset (`signoff sim signoff/pon_trim.toml converter --corner tt`, commit 70e73af). The ideal code of an input on a threshold is the code above it.
 

@@ -53,9 +53,10 @@ LAST_READ = 6.8e-9
 # between the evaluations. The step grows back to that within the evaluation
 # after the clock edge's own breakpoint, where Gear integration damped the
 # regeneration and held the latch balanced, so a 0 V source adds a corner every
-# MARK seconds after the second rising edge. On the first cut of the equaliser
-# thresholds agreed within 5 uV with the trapezoidal rule at 20 ps throughout,
-# at tt and ss_cold, samples 1 and 2.
+# MARK seconds after the second rising edge. Thresholds agreed within 5 uV
+# with the trapezoidal rule at 20 ps throughout, on the first cut of the
+# equaliser at tt and ss_cold (samples 1 and 2) and on the one built at tt
+# (no mismatch, the same nine decisions).
 FINE_STEP = 0.02e-9
 SETTLING_STEP = 0.5e-9
 MARK = 50e-12

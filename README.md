@@ -10,8 +10,11 @@ The converter samples on the bottom plates of two binary-weighted MIM arrays
 through bootstrapped transmission gates, with the top plates held at vref.
 An nfet preamplifier, whose pair current comes mostly from pfet sources so
 that its res_high_po loads give a gain of 20 or more, drives a StrongARM
-latch. The trim DAC injects at the preamplifier output through steering
-switches whose gates swing to vref, so every unit sink stays saturated.
+latch. Once the latch has decided, it pulls the preamplifier outputs to vdd
+and shorts them together until the array has settled to the next residue, so
+every residue starts from equal outputs. The trim DAC injects at the
+preamplifier output through steering switches whose gates swing to vref, so
+every unit sink stays saturated.
 
 ```
  vinp ─1k─┬─[TG x11]── bottom plates P ─┤cdac P├─ top P ──┬───────────────┐
@@ -24,34 +27,45 @@ switches whose gates swing to vref, so every unit sink stays saturated.
 
 ## 1 Results
 
-The table gives every row of the specification with the run that made its
-figure. The preamplifier, latch and trim DAC are drawn, and every transistor
-row simulates their extracted layouts; the sampling switches, arrays and logic
-stay schematic with estimated wire loads. Every figure comes from the
-clean-clone CI run of commit e6e38f6 unless the table names another run.
-The datasheet, doc/datasheet.md, gives the electrical characteristics with
-their corners and runs, the trim procedure and the main curves.
+The table gives every row of the specification, and the project's own
+comparator_memory row, with the run that made its figure. The preamplifier,
+latch and trim DAC are drawn, and every transistor row simulates their
+extracted layouts; the sampling switches, arrays and logic stay schematic
+with estimated wire loads. Every figure comes from the clean-clone CI run of
+commit a755888 unless the table names another run. The datasheet,
+doc/datasheet.md, gives the electrical characteristics with their corners and
+runs, the trim procedure and the main curves.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.644 mV, worst of 16 samples | trim, tt, extracted, 16 samples |
-| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.644 (tt), 0.695 (ss_hot), 0.740 (ss_cold), 0.824 mV (ff_cold) | trim, every corner, extracted, 16 samples |
+| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.711 mV, worst of 16 samples | trim, tt, extracted, 16 samples |
+| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.711 (tt), 0.718 (ss_hot), 0.938 (ss_cold), 0.803 mV (ff_cold) | trim, every corner, extracted, 16 samples |
 | trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, extracted, 16 samples |
-| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.497 (tt), 1.485 (ss_hot), 1.467 (ss_cold), 1.493 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
-| trim_reach | trim_sweep.reach_mv | at least 18 mV | 21.38 (tt), 21.28 (ss_hot), 20.80 (ss_cold), 21.13 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
-| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.093 mV rms, estimate from .noise | noise, ss_hot, extracted |
-| converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB | converter, tt, extracted comparator, schematic switches, arrays and logic |
+| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.489 (tt), 1.475 (ss_hot), 1.457 (ss_cold), 1.486 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
+| trim_reach | trim_sweep.reach_mv | at least 18 mV | 20.94 (tt), 20.83 (ss_hot), 20.38 (ss_cold), 20.71 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
+| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.264 mV rms, estimate from .noise, both shares divided by the gain reached at the decision (8.0 of 24.3) | noise, ss_hot, extracted |
+| converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB over 13 DC inputs | converter, tt, extracted comparator, schematic switches, arrays and logic |
 | converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, as above |
-| power | converter.power_mw | at most 0.6 mW | 0.298 mW (0.267 at ss_hot, 0.269 at ss_cold, 0.329 at ff_cold) | converter, tt, as above |
-| model_sndr | model.sndr_db | at least 57 dB | 61.35 dB, worst of 16 samples (61.35 to 61.40) | model, tt, parameters from block runs, extracted comparator, 16 samples |
-| model_agreement | converter.model_diff_lsb | at most 1 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, model against the transistor converter with extracted comparator |
+| power | converter.power_mw | at most 0.6 mW | 0.301 mW (0.271 at ss_hot, 0.269 at ss_cold, 0.334 at ff_cold) | converter, tt, as above |
+| model_sndr | model.sndr_db | at least 57 dB | 60.96 dB, worst of 16 samples (60.96 to 61.07) | model, tt, parameters from block runs, extracted comparator, 16 samples |
+| model_agreement | converter.model_diff_lsb | at most 1 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold, 13 inputs | converter, model with its memory term against the transistor converter |
+| comparator_memory (own row) | memory.shift_mv | at most 1.17 mV | 0.242 (tt), 0.117 (ss_hot), 0.336 (ss_cold), 0.617 mV (ff_cold) | memory, every corner, extracted |
 | logic_bench | logic.failures | 0 | 0 of 25 cases | logic, RTL in Icarus around the model with ideal parameters |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 of 36 output bits | logic, RTL in Icarus |
 | flow_routing | flow.route_violations | 0 | 0 | flow, stock OpenROAD flow, sky130hd |
 | flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.330 ns setup, 1.198 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
 | flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.626 ns setup, 0.209 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
-| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.94 mV | trim, tt, extracted, 16 samples |
-| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.824 mV (ff_cold), met | trim, every corner, extracted, 16 samples |
+| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.71 mV | trim, tt, extracted, 16 samples |
+| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.938 mV (ss_cold), met | trim, every corner, extracted, 16 samples |
+
+The converter's thirteen DC inputs are +5 mV, -5 mV, 0, +0.3 V, -1.19 V,
++1.19 V and +0.6 V, and plus and minus (0.6 V - 4 LSB), (0.3 V - 4 LSB) and
+(0.9 V - 4 LSB), which put a residue of 4 LSB right after a large residue of
+the other sign. The memory row holds the comparator's threshold 31 ns after
+a 0.6 V residue of either sign at trim codes 0, 15 and 31; at ff with 1.62 V
+and 85 C it is 0.117 mV (`signoff sim`, commit a755888). The drawn
+preamplifier's input capacitances in the model's array run differ by 0.47%
+(110.98 and 110.46 fF at tt) and by at most 0.80% at the four corners.
 
 The drawn blocks' own rows are judged in their configurations of kind
 analog, on the extracted layouts at tt, ss_hot, ss_cold, ff_cold and ff_hot
@@ -60,24 +74,31 @@ analog, on the extracted layouts at tt, ss_hot, ss_cold, ff_cold and ff_hot
 | configuration | row | limit | result |
 |---|---|---|---|
 | signoff/preamp.toml | preamp.gain | at least 16 | 20.1 (ff_hot) to 29.3 (ss_cold), DRC and LVS clean |
-| signoff/latch.toml | latch.decision_ns | at most 5 ns | 0.61 (ff_cold) to 3.51 ns (ss_cold), DRC and LVS clean |
+| signoff/latch.toml | latch.decision_ns | at most 5 ns | 0.85 (ff_cold) to 3.46 ns (ss_cold), DRC and LVS clean |
 | signoff/trim_dac.toml | trim_dac.monotonic | 1 | 1 at every corner, DRC and LVS clean |
 
-The trim bench prints, for every sample, the preamplifier gain and the
-latch's share of the threshold at the trim condition and at the corner. In
-the same run the gain lay between 21.4 (ff models at 1.8 V and 27 C) and
-29.8, and the latch share between -0.53 and +0.58 mV, over the four corners
-and 16 samples.
+The trim bench decides every bit with the converter's timing: a first
+evaluation, the latch's reset, and the evaluation that counts 31.25 ns
+later. It prints, for every sample, the preamplifier's DC gain, the gain it
+reaches at the decision and the latch's share of the threshold. In the same
+run the DC gain lay between 24.0 and 29.7 and the gain at the decision
+between 7.3 (ss_hot) and 13.1 (ss_cold), and the latch share between -2.02
+and +1.11 mV, over the four corners and 16 samples.
 
-All four planted faults are caught in the same run: the preamp pair finger
-(LVS), the swapped trim unit (trim_dac.monotonic), bit 5 of both arrays built
-from 31 units (model_sndr) and a decision registered into the next bit
-(logic_bench). The one item that signoff/pending still holds, which CI
-prints, is the project's own device-voltage test at ff_cold, whose five
-cases are listed misses on logic held past the rails after its input edges. The comparator's block figures are in
-doc/comparator_runs.md, the crossing corners in doc/crossings.md, the CI time
-bench by bench in doc/ci_time.md, and the review findings with their fixes
-in doc/design_review.rst.
+All five planted faults are caught in the same run: the preamp pair finger
+(LVS), the swapped trim unit (trim_dac.monotonic), bit 5 of both arrays
+built from 31 units (model_sndr, 55.19 to 55.46 dB), a decision registered
+into the next bit (logic_bench) and the equaliser's gates on an inner node
+of its NOR (comparator_memory, 24.3 to 33.3 mV). The one item that
+signoff/pending still holds, which CI prints, is the project's own
+device-voltage test at ff_cold, whose five cases are listed misses on logic
+held past the rails after its input edges. The comparator's block figures
+are in doc/comparator_runs.md, the crossing corners in doc/crossings.md, the
+CI time bench by bench in doc/ci_time.md, and the review findings with their
+fixes in doc/design_review.rst.
+
+The clean-clone CI run took 3,761 s on 8 cores, more than the 30 minutes
+aimed at (doc/ci_time.md, section 8).
 
 ## 2 Trim
 

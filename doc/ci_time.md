@@ -189,3 +189,28 @@ A corner's bench took 16.9 minutes at tt and 24.6 minutes at ss_cold under load,
 ### 7.3 Time-outs
 
 The converter's `minutes` is 75, three times its slowest bench under load (24.6 minutes at ss_cold), and each of its ngspice runs has 40 minutes, three times its slowest run under load (13.3 minutes, run 0 at ss_cold).
+
+## 8 Clean-clone CI with the equaliser and the transition inputs
+
+A clean clone of commit a755888 with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 3,761 s (62.7 minutes) and exited 0, every configuration SIGNOFF PASS. That is more than twice the 30 minutes aimed at, and inside the 120 minutes a CI run may take. The drawn blocks' configurations now run beside the macro's. The table gives the time bench by bench, from the run's log and the run folders' file times.
+
+| step | runs | wall time | when, from the start of the macro's configuration |
+|---|---|---|---|
+| packages, logic synthesis, layouts | 1 | about 10 s before pytest | |
+| pytest | 331 tests | 140 s | before it |
+| signoff/latch.toml, preamp.toml, trim_dac.toml | DRC, LVS, extraction, rows at 5 corners, faults | about 5 min together | beside it |
+| trim | 4 corners x 16 samples, every decision timed as in the converter | 10.8 min | 0 to 10.8 min |
+| trim_sweep | 4 corners x 16 samples | 1.4 min | 10.6 to 12.0 min |
+| converter | 4 corners, 4 runs of 13 inputs a corner, two at once, the model's block runs in the pool | 31.4 min (runs of 666 to 1,170 s) | 11.8 to 43.2 min |
+| model | tt x 16 samples | 16.8 min | 12.0 to 28.8 min |
+| memory | 4 corners | 9.0 min | 27.7 to 36.7 min |
+| noise, logic, flow | one run each | under 4 min each | |
+| faults | equaliser gate (memory, 4 corners), bit 5 of the arrays (model, 16 samples), decision into the next bit (logic) | 1,022 s | 43.2 to 60.2 min |
+
+The spec check took 2,589 s. The converter's four corners, 139 to 160 CPU minutes, set its length, and signoff started them only after the 64 trim runs had held the cores for about 12 minutes. The planted faults follow the spec check and add 17 minutes, most of it the memory bench at four corners under the equaliser fault and the model at 16 samples under the array fault.
+
+The trim bench's timed decisions (a first evaluation, the reset and the evaluation 31.25 ns later) cost about three times the single evaluation of section 6: 64 runs in 10.8 minutes with eight at once, about 80 CPU minutes. Holding the first evaluation 10 ns instead of 31 ns shortens each transient by a third; it moved no decision at tt (`signoff sim`, no mismatch).
+
+During the converter's runs the machine had less than 1 GB of its 24 GB free: eight converter runs of 2.1 GB, four converter processes that each kept about 1 GB of libngspice after the model's block runs, and three model runs of 0.5 GB. The block runs now go to a child process that ends when they do (pon_trim/converter.py), which returns that memory; a converter run at ss_hot was made that way with `signoff sim` after the CI run. No run was lost in this one.
+
+A 2-core machine was not tried. The same work is about 330 CPU minutes under load, so on 2 cores it would take about 2.8 hours, more than the 120 minutes a CI run may take. The largest levers left are in the converter: its 18 us a corner include 5 us of conversions after reset, and 3,966 of its 5,380 MOSFETs are the kit cells of the logic and the trim decoder, which device evaluation dominates.

@@ -87,7 +87,7 @@ were made with the earlier pull-ups.
 
 | run | command | commit | record |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | e6e38f6 | README results table |
+| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | a755888 | README results table |
 | sweep | `signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 33246a9 | doc/records/trim_sweep_corners.csv |
 | sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
@@ -117,33 +117,36 @@ their own configuration.
 |---|---|---|---|---|
 | Resolution | | 10 bits | | design |
 | Conversion rate | | 1 MS/s at 16 MHz | | design |
-| Code error, seven DC inputs from -1.19 to +1.19 V, trim code 15 | tt | 1 LSB | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
+| Code error, thirteen DC inputs from -1.19 to +1.19 V, six of them 4 LSB short of the major transitions, trim code 15 | tt | 1 LSB | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Code error, as above | ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
-| Power, reference and logic included | tt | 0.298 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
-| Power, as above | ss_hot, ss_cold, ff_cold | 0.267, 0.269, 0.329 mW | | CI, converter, as above |
-| Comparator offset before trim, sigma | tt | 1.94 mV (samples from -4.32 to +3.12 mV) | at most 4 mV (stretch) | trim16, extracted |
-| Trim code found | tt | 13 to 18 | | trim16, extracted |
-| Residual offset after trim | tt | 0.644 mV | at most 1.1 mV | trim16, extracted |
-| Residual offset with the code written at 1.8 V, 27 C | tt, ss_hot, ss_cold, ff_cold | 0.644, 0.695, 0.740, 0.824 mV | at most 2.3 mV (1.1 mV stretch) | trim16, extracted |
+| Power, reference and logic included | tt | 0.301 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
+| Power, as above | ss_hot, ss_cold, ff_cold | 0.271, 0.269, 0.334 mW | | CI, converter, as above |
+| Comparator offset before trim, sigma | tt | 1.71 mV | at most 4 mV (stretch) | CI, trim, extracted |
+| Trim code found | tt | 13 to 17 | | CI, trim, extracted |
+| Residual offset after trim | tt | 0.711 mV | at most 1.1 mV | CI, trim, extracted |
+| Residual offset with the code written at 1.8 V, 27 C | tt, ss_hot, ss_cold, ff_cold | 0.711, 0.718, 0.938, 0.803 mV | at most 2.3 mV (1.1 mV stretch) | CI, trim, extracted |
 | Residual offset, another draw of samples | ff_cold | 0.719 mV | at most 2.3 mV | seed7, extracted |
 | Trim monotonic | every corner | 1 in every sample | 1 | sweep16, extracted |
-| Largest trim step | tt, ss_hot, ss_cold, ff_cold | 1.497, 1.485, 1.467, 1.493 mV | at most 1.6 mV | sweep16, extracted |
+| Largest trim step | tt, ss_hot, ss_cold, ff_cold | 1.489, 1.475, 1.457, 1.486 mV | at most 1.6 mV | CI, trim_sweep, extracted |
 | Smallest trim step | tt, ss_hot, ss_cold, ff_cold | 1.346, 1.343, 1.309, 1.326 mV | | sweep16, extracted |
 | Trim step without mismatch | tt, ss_hot, ss_cold, ff_cold | 1.408 to 1.425, 1.402 to 1.415, 1.373 to 1.393, 1.393 to 1.416 mV | | sweep, extracted |
-| Trim reach from midscale, smaller side | tt, ss_hot, ss_cold, ff_cold | 21.38, 21.28, 20.80, 21.13 mV | at least 18 mV | sweep16, extracted |
+| Trim reach from midscale, smaller side | tt, ss_hot, ss_cold, ff_cold | 20.94, 20.83, 20.38, 20.71 mV | at least 18 mV | CI, trim_sweep, extracted |
 | Search cell shift, in steps | every corner | 0.448 to 0.496 | | sweep16, extracted |
-| Latch share of the threshold, input-referred | every corner | -0.53 to +0.58 mV | | trim16, extracted |
-| Comparator input-referred noise | ss_hot | 0.093 mV rms, estimate from .noise | at most 0.45 mV rms | CI, noise, extracted |
+| Latch share of the threshold at the decision, input-referred | every corner | -2.02 to +1.11 mV | | CI, trim, extracted |
+| Comparator input-referred noise | ss_hot | 0.264 mV rms, estimate from .noise with both shares divided by the gain reached at the decision, an upper bound | at most 0.45 mV rms | CI, noise, extracted |
+| Threshold shift 31 ns after a 0.6 V residue, codes 0, 15 and 31 | tt, ss_hot, ss_cold, ff_cold | 0.242, 0.117, 0.336, 0.617 mV | at most 1.17 mV (own row) | CI, memory, extracted |
+| Threshold shift, as above | ff, 1.62 V, 85 C | 0.117 mV | | `signoff sim` memory, commit a755888, extracted |
+| Preamplifier gain reached at the decision | tt, ss_hot, ss_cold, ff_cold | 8.8 to 10.2, 7.3 to 8.3, 11.6 to 13.1, 10.8 to 12.6 over 16 samples | | CI, trim, extracted |
 | Preamplifier gain | tt, ss_hot, ss_cold, ff_cold, ff_hot | 24.70, 24.25, 29.27, 25.04, 20.07 | at least 16 | blocks, preamp, extracted |
-| Latch decision 0.1 mV past threshold | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.02, 2.62, 3.51, 0.61, 1.14 ns | at most 5 ns | blocks, latch, extracted |
+| Latch decision 0.1 mV past threshold, with the equaliser | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.24, 2.51, 3.46, 0.85, 1.30 ns | at most 5 ns | `signoff run signoff/latch.toml`, commit a755888, extracted |
 | Trim DAC monotonic, 32 codes, search cell low and high | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 at each | 1 | blocks, trim_dac, extracted |
 | Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178.4, 158.1, 199.9, 208.1, 162.1 nA | | blocks, trim_dac, extracted |
-| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 61.35 dB, worst of 16 samples (61.35 to 61.40) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
+| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 60.96 dB, worst of 16 samples (60.96 to 61.07) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
 | Model SNDR, as above | ss_hot, ff_cold | 61.34 to 61.38 dB, 61.36 to 61.40 dB over 16 samples | | model16, as above |
 | Model SNDR, as above | six crossing corners | 61.37 to 61.41 dB | | model16, as above, no mismatch |
-| Model against transistors, seven DC inputs, trim code 15 | tt, ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 1 LSB | CI, converter, model against extracted comparator and trim DAC |
-| Largest DNL magnitude, ramp of 64 conversions a code | tt | 0.078 to 0.109 LSB over 16 samples, no missing codes | | model16, model |
-| Largest INL magnitude, end-point | tt | 0.070 to 0.127 LSB over 16 samples | | model16, model |
+| Model against transistors, thirteen DC inputs, trim code 15, memory term included | tt, ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 1 LSB | CI, converter, model against extracted comparator and trim DAC |
+| Largest DNL magnitude, ramp of 64 conversions a code | tt | 0.094 to 0.141 LSB over 16 samples, no missing codes | | `make model_typical`, commit 12ae70d, first cut of the equaliser, memory term |
+| Largest INL magnitude, end-point | tt | 0.087 to 0.166 LSB over 16 samples | | as above |
 | Logic bench failures, 25 cases | | 0 | 0 | CI, logic, RTL and model with ideal parameters |
 | Logic output bits unknown after reset | | 0 of 36 | 0 | CI, logic, RTL |
 | Routing violations of the logic, DRC and antenna | | 0 | 0 | CI, flow, sky130hd |
@@ -154,10 +157,15 @@ The comparator's noise is an estimate, because ngspice has no periodic noise
 analysis. At ss_cold the model's SNDR was measured in 4 of the 16 samples
 only (61.38 to 61.39 dB), because the noise bench's method, which gives the
 model its noise, found no end of the latch's integration time in the other
-12 (doc/model.md, section 4). The trim16, sweep16 and blocks runs repeat the rows of the CI run on
-the same seeds and give the same figures. The preamplifier gain in the trim
-runs, with the extracted trim DAC and latch as its load, lies between 24.1 and
-29.8 at the four corners over the 16 samples.
+12 (doc/model.md, section 4). The trim16, sweep16, seed7, model16 and data9
+runs were made before the latch equalised the preamplifier outputs, and
+their figures that remain in this datasheet (the smallest trim step, the
+step without mismatch, the search cell shift, the seed7 residual, the model's
+long records at ss_hot and ff_cold, the data[9] search) have not been
+repeated on the equalised comparator. The figures marked CI are from the run
+of commit a755888. The preamplifier's DC gain in that run's trim bench, with
+the extracted trim DAC and latch as its load, lay between 24.0 and 29.7 at the
+four corners over the 16 samples.
 
 ## 5 Trim procedure
 

@@ -20,13 +20,13 @@ The table lists the block run behind each parameter.
 
 Every threshold behind OFFSET, STEP and MEMORY is the decision of the evaluation that comes one 16 MHz clock period after a first one, as in the converter, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the share of each sign and the preamplifier's input capacitance in every bench that makes them, the model bench and the converter bench.
 
-The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. The model bench prints it as preamp_input_p_ff and preamp_input_n_ff, 121.1 to 123.9 fF on the P input and 87.1 to 89.3 fF on the N input in the 16 samples of `make model_typical` (tt, extracted preamp), while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The difference is about 0.4% of an array and changes no figure below.
+The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. The model bench prints it as preamp_input_p_ff and preamp_input_n_ff. With the earlier preamp layout they were 121.1 to 123.9 fF on the P input and 87.1 to 89.3 fF on the N input in the 16 samples of `make model_typical` (tt, extracted preamp), while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The preamp layout now routes the pair's inputs symmetrically, and the converter bench's array run in the CI run of commit a755888 gave 110.98 and 110.46 fF at tt, 108.53 and 107.67 fF at ss_hot, 118.19 and 117.40 fF at ss_cold and 114.79 and 114.54 fF at ff_cold, within 0.80% of each other.
 
 ## 2 SNDR at the typical corner
 
 The model bench converts a sine of 4013 cycles in 8192 conversions at 1 MS/s (489.87 kHz) at -0.5 dBFS, where full scale is plus or minus vref differential. The SNDR is taken from an FFT of the codes without a window, with DC excluded and the signal bin checked to be the largest. The spectrum of each run is written to spectrum.csv in its run folder. The ideal model gives 61.46 dB on the same record.
 
-The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), on the comparator with its equaliser and the model with its memory term, 156 to 185 s a run with the ramp on a busy machine, of which 101 to 128 s were the block runs. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`) gave the same SNDR in samples 1 and 2 and took about 115 s each. The time-out is 10 minutes a run, three times the slowest run with the ramp.
+The records of this section were made at commit 12ae70d, on the first cut of the equaliser (low-threshold pfets released 2 to 3 ns after the reset) and the earlier preamp layout; they have not been repeated on the equaliser as built, whose model_sndr in the CI run of commit a755888 was 60.96 to 61.07 dB over the 16 samples. The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), on the comparator with its equaliser and the model with its memory term, 156 to 185 s a run with the ramp on a busy machine, of which 101 to 128 s were the block runs. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`) gave the same SNDR in samples 1 and 2 and took about 115 s each. The time-out is 10 minutes a run, three times the slowest run with the ramp.
 
 | sample | code | OFFSET (mV) | STEP (mV) | threshold at code (mV) | SIGMA (mV rms) | MEMORY | SNDR (dB) | SFDR (dB) |
 |---|---|---|---|---|---|---|---|---|

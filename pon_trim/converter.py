@@ -14,7 +14,8 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks, model
@@ -201,9 +202,14 @@ def main():
             raise ConverterError(f"CONVERTER_JOBS = {jobs} is not a count")
         root = Path.cwd()
 
+        # The block runs go to a child process, because libngspice keeps about
+        # 1 GB after them, and four corners of it beside eight converter runs
+        # left less than 1 GB free in a CI run.
         def side():
-            return model_codes(header, netlist, folder / "model", root, corner, vdd, temp,
-                               vref, vcm)
+            context = multiprocessing.get_context("spawn")
+            with ProcessPoolExecutor(max_workers=1, mp_context=context) as child:
+                return child.submit(model_codes, header, netlist, folder / "model", root,
+                                    corner, vdd, temp, vref, vcm).result()
 
         pairs, power, times, (codes, found) = run(header, netlist, folder, root, jobs, side)
         worst = errors(pairs, vref)

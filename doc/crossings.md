@@ -68,4 +68,4 @@ The bisection resolves 16 uV. In the same run the latch's own threshold lay
 between +0.02 and +1.93 mV (ff_cold_high), which is under 0.2 mV at the
 comparator input at the gain the preamplifier reaches by the decision. The
 preamplifier's input capacitances at 1 MHz, extracted, were equal within
-0.72% at every crossing (100.4 and 101.1 fF at ss_hot_low the widest apart).
+0.71% at every crossing (100.4 and 101.1 fF at ss_hot_low the widest apart).

@@ -12,8 +12,8 @@ from pon_trim import noise, spice, trim, trim_bench
 # transient, so both shares are estimates from .noise at fixed bias points.
 # Gain: A_dec is the output difference that the preamplifier has built at the
 # decision over its input, from the trim bench's transient with the
-# converter's timing, where the evaluation that counts comes one 16 MHz period
-# after a first one at the same input. It is used in place of the DC gain A
+# converter's timing, where the evaluation that counts comes 31.25 ns after a
+# first one at the same input has reset. It is used in place of the DC gain A
 # for both shares.
 # Preamplifier: differential output noise of the comparator with the latch in
 # reset and the trim at midscale, integrated from F_LOW up to ten times the

@@ -196,7 +196,7 @@ class TrimBench:
         return levels
 
     def decide(self):
-        """The decision of the second evaluation, one clock period after the first.
+        """The decision of the second evaluation, 31.25 ns after the first one resets.
 
         The set-reset pair holds the first evaluation's decision, so its
         outputs alone can't tell a new decision from a held level.  The

@@ -1,6 +1,6 @@
 # Comparator runs
 
-The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, pfets in the latch pull the preamplifier outputs to vdd and short them together. The pull-ups let go about 1 ns after the latch resets and the short about 5 ns after it, so every residue starts from equal outputs.
+The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, pfets in the latch pull the preamplifier outputs to vdd and short them together. The pull-ups let go 1 to 2 ns after the latch resets and the short 6 to 9 ns after it, so every residue starts from equal outputs.
 
 Every figure below comes from schematic netlists with estimated wire loads and no mismatch unless samples are named. Run times are wall-clock times on a shared machine with two ngspice processes at a time.
 

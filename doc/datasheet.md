@@ -54,13 +54,13 @@ gives the schedule in clock cycles, where x.5 is a falling edge.
 | 4.0 | top switch opens, which is the sampling instant |
 | 4.5 | transmission gates open, then the drivers are enabled in the MSB test state |
 | 5.0 to 14.0 | one bit a cycle, MSB first, the comparator evaluating on the rising edge and the decision registered on the falling edge |
-| x.0 + decision to x.5 + 5 ns | preamplifier outputs equalised by the latch, the pull-ups to vdd released about 1 ns and the short about 5 ns after the falling edge |
+| x.0 + decision to x.5 + 9 ns | preamplifier outputs equalised by the latch, the pull-ups to vdd released 1 to 2 ns and the short 6 to 9 ns after the falling edge (tt to ss_cold) |
 | 15.0 | result registered, valid asserted for one cycle, tracking starts again |
 
 The equaliser is timed by the latch itself: it turns on once the latch has
 decided and lets go after the latch clock falls, so it needs no phase from
 the logic. The preamplifier then amplifies the next residue from equal
-outputs for about 26 ns. Every comparison, the MSB included, is given 31 ns
+outputs for 22 to 25 ns. Every comparison, the MSB included, is given 31 ns
 of array settling. The
 input must settle by the sampling instant, 312 ns after tracking starts, which
 is 24 time constants of a 1 kOhm source and the switch into 9.5 pF. Note that

@@ -12,16 +12,16 @@ benches/memory.sp gives a first comparison a residue of +0.6 or -0.6 V and bisec
 
 The limit is half an LSB, 1.17 mV. The pon-trim design review (section 5, review of the built converter) found the same fault with a comparator bench and a converter run at tt on the extracted comparator, which converted +0.59 V to 768 and -0.59 V to 255, where 763 and 260 are ideal. The schematic comparator, with 8 fF of estimated wire load, decided those cases correctly.
 
-The latch now equalises the preamplifier outputs itself. Once it has decided, a NOR of its buffered outputs bp and bn turns on two 4/0.15 pfet_01v8 pull-ups, one from each input to vdd, and four 4/0.15 pfets between the inputs. A second, faster copy of the NOR releases the pull-ups about 1 ns after the latch resets, and the slow one releases the short about 5 ns after it, once the array has settled to the next residue. The short keeps its overdrive while the outputs fall back from vdd.
+The latch now equalises the preamplifier outputs itself. Once it has decided, a NOR of its buffered outputs bp and bn turns on two 4/0.15 pfet_01v8 pull-ups, one from each input to vdd, and four 4/0.15 pfets between the inputs. A second, faster copy of the NOR releases the pull-ups 1.1 ns (tt) to 1.7 ns (ss_cold) after the latch clock falls, and the slow one releases the short 6.2 to 8.5 ns after it, once the array has settled to the next residue. These are the times for each gate to rise within 0.6 V of vdd, from a 70 ns transient of the latch schematic with 100 kOhm and 250 fF on its inputs, run with ngspice alone at tt and ss_cold. The short keeps its overdrive while the outputs fall back from vdd.
 
 The first cut used four low-threshold pfets (pfet_01v8_lvt, 4/0.35) between the inputs alone, because at the 0.95 V output common mode of ss_cold a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm. The converter is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only, so that device was replaced. The table gives the standard-device cuts that were tried on the memory bench with the latch schematic (the second row drawn) and the preamp and trim DAC extracted, and the gain that the preamplifier reached at the decision in the noise bench at ss_hot (DC gain 24.3).
 
 | equaliser | shift at tt (mV) | shift at ss_cold (mV) | gain at the decision, ss_hot |
 |---|---|---|---|
-| transmission gate, two 4/0.15 pfets and four 4/0.15 nfets, released about 5 ns after the reset | 8.59 | 11.20 | 13.6 |
-| two pull-ups and two shorts, all released about 5 ns after the reset | 0.05 | 0.05 | 3.8 |
-| pull-ups released at the reset, two shorts about 5 ns after it | 1.14 | 1.22 | 10.2 |
-| pull-ups released about 1 ns after the reset, four shorts about 5 ns after it (as built) | 0.48 | 0.48 | 9.4 |
+| transmission gate, two 4/0.15 pfets and four 4/0.15 nfets, released by the slow NOR | 8.59 | 11.20 | 13.6 |
+| two pull-ups and two shorts, all released by the slow NOR | 0.05 | 0.05 | 3.8 |
+| pull-ups released at the reset, two shorts by the slow NOR | 1.14 | 1.22 | 10.2 |
+| pull-ups released by the fast NOR, four shorts by the slow NOR (as built) | 0.48 | 0.48 | 9.4 |
 
 With the outputs held at vdd until the end, the pfet sources sat in triode and the outputs came back with the 30 ns load time constant, so the preamplifier reached only 16% of its DC gain by the next decision. Buffering the slow NOR so that the release was abrupt did not help (6.8 against 6.4 at tt), which showed that the common mode, not the edge, held the gain back.
 

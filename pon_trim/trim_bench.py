@@ -33,17 +33,29 @@ WIDENINGS = 8
 NULL_DELTA = 0.5e-3
 DECISION_DELTA = 0.5e-3
 
-# latch clock, low for half a 16 MHz cycle as compare = clk & window gives it
-# The first evaluation is held high for 10 ns, not the converter's 31 ns,
-# because the latch decides and the equaliser settles within a few; the low
-# time, from the reset to the evaluation that counts, is the converter's.
+# latch clock, 16 MHz at 50% duty as compare = clk & evaluate gives it
 PERIOD = 62.5e-9
 EDGE = 0.1e-9
 CLOCK_DELAY = 0.2e-9
-HIGH = 10e-9
-LOW = PERIOD / 2 - EDGE
-CYCLE = HIGH + LOW + 2 * EDGE
-DECISION_EDGE = CLOCK_DELAY + CYCLE
+DUTY = 0.5
+
+# Evaluations before the one that counts. The converter's first comparison
+# follows one evaluation, the priming one in cycle 4; a later comparison
+# follows at least two. No evaluation before it is the first comparison's
+# history without the priming evaluation, the state from which it decided
+# before.
+FIRST = 1
+LATER = 2
+HISTORIES = (0, FIRST, LATER)
+
+
+def high_time(duty=DUTY):
+    return duty * PERIOD - EDGE
+
+
+def decision_edge(history=FIRST):
+    return CLOCK_DELAY + history * PERIOD
+
 
 # reads after the edge of the evaluation that counts
 FIRST_READ = 2.3e-9
@@ -68,7 +80,7 @@ BENCH = """\
 * trim bench
 {header}
 .include {netlist}
-.include {root}/spice/comparator.spice
+.include {comparator}
 .options method={method} noopiter
 
 * supplies; the reference comes through 10 Ohm
@@ -79,7 +91,8 @@ rref vref_source vref 10
 iib vdd ibias 10u
 
 * shorted or differential input through 1 kOhm, array top plates as load;
-* vfirst adds the first comparison's own input until the falling edge
+* vfirst adds the earlier evaluations' own input until the falling edge
+* before the evaluation that counts
 vinp inp_dc 0 {{vref}}
 vinn inn_dc 0 {{vref}}
 vfirstp inp_source inp_dc pulse(0 0 {fall} 100p 100p 1u 2u)
@@ -108,18 +121,21 @@ xcmp inp inn clk {lines} search outp outn vref ibias vdd vss comparator
 
 class TrimBench:
     def __init__(self, header, netlist, folder, root, max_step=SETTLING_STEP, method="gear",
-                 mark=MARK):
+                 mark=MARK, comparator=None, marked=(FIRST, LATER)):
         self.session = Session(folder, "trim.log")
         self.vdd = TRIM_VDD
         self.temp = TRIM_TEMP
         self.max_step = max_step
+        self.history = FIRST
+        self.duty = DUTY
         lines_in = "\n".join(
             f"vline{i} line{i}_source 0 0\nrline{i} line{i}_source line{i} 1k"
             for i in range(1, 32)
         )
         deck = BENCH.format(
-            header=Path(header).read_text(), netlist=netlist, root=root, vdd=self.vdd,
-            delay=CLOCK_DELAY, high=HIGH, period=CYCLE, marks=marks(mark),
+            header=Path(header).read_text(), netlist=netlist, vdd=self.vdd,
+            comparator=comparator or Path(root) / "spice" / "comparator.spice",
+            delay=CLOCK_DELAY, high=high_time(), period=PERIOD, marks=marks(mark, marked),
             fall=falling_edge(), method=method, lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
@@ -170,17 +186,36 @@ class TrimBench:
 
     def _first_step(self):
         difference = 0.0 if self.first is None else self.first - self.input
+        fall = falling_edge(self.history, self.duty)
         for name, sign in (("vfirstp", 1), ("vfirstn", -1)):
             level = sign * difference / 2
             self.session.command(
-                f"alter @{name}[pulse] [ {level} 0 {falling_edge()} 100p 100p 1u 2u ]")
+                f"alter @{name}[pulse] [ {level} 0 {fall} 100p 100p 1u 2u ]")
+
+    def set_history(self, history):
+        """Evaluations before the one that counts: 0, FIRST or LATER."""
+        if history not in HISTORIES:
+            raise SimulationError(f"history {history!r} is not one of {HISTORIES}")
+        self.history = history
+        self._first_step()
+
+    def set_duty(self, duty):
+        """High time of the latch clock as a share of its period."""
+        if not 0.3 <= duty <= 0.7:
+            raise SimulationError(f"duty cycle {duty!r} is outside 0.3 to 0.7")
+        self.duty = duty
+        self._clock()
+        self._first_step()
+
+    def _clock(self):
+        self.session.command(f"alter @vclock[pulse] [ 0 {self.vdd} {CLOCK_DELAY} 100p 100p "
+                             f"{high_time(self.duty)} {PERIOD} ]")
 
     def set_condition(self, vdd, temp):
         self.vdd = vdd
         self.temp = temp
         self.session.command(f"alter vvdd dc={vdd}")
-        self.session.command(
-            f"alter @vclock[pulse] [ 0 {vdd} {CLOCK_DELAY} 100p 100p {HIGH} {CYCLE} ]")
+        self._clock()
         self.session.command(f"option temp={temp}")
         self.set_code(self.code)
         self.set_search(self.searching)
@@ -196,9 +231,9 @@ class TrimBench:
         return levels
 
     def decide(self):
-        """The decision of the second evaluation, 31.25 ns after the first one resets.
+        """The decision of the evaluation that follows self.history others.
 
-        The set-reset pair holds the first evaluation's decision, so its
+        The set-reset pair holds the last evaluation's decision, so its
         outputs alone can't tell a new decision from a held level.  The
         decision counts only when the StrongARM outputs sp and sn have split
         and the set-reset pair agrees with them; the latch is read 2.3 ns after
@@ -206,7 +241,7 @@ class TrimBench:
         """
         self.decisions += 1
         for read in (FIRST_READ, LAST_READ):
-            level = settled(*self.read_latch(DECISION_EDGE + read), self.vdd)
+            level = settled(*self.read_latch(decision_edge(self.history) + read), self.vdd)
             if level is not None:
                 return level
             self.late_reads += 1
@@ -226,9 +261,9 @@ class TrimBench:
         return output
 
     def decision_output(self, differential):
-        """Differential preamplifier output at the start of the second rising edge."""
+        """Differential preamplifier output at the rising edge of the evaluation that counts."""
         self.set_input(differential)
-        self.transient(DECISION_EDGE)
+        self.transient(decision_edge(self.history))
         output = self.session.last("xcmp.pop") - self.session.last("xcmp.pon")
         self.session.command("destroy all")
         return output
@@ -240,20 +275,30 @@ class TrimBench:
         return trim.secant(self.decision_output, center, DECISION_DELTA)
 
 
-def marks(spacing):
-    """A 0 V PWL source with a corner every spacing seconds after the second rising edge.
+def marks(spacing, histories=(FIRST, LATER)):
+    """A 0 V PWL source with a corner every spacing seconds after the rising edges named.
 
-    The corners run to the last read and hold the step short while the latch
-    regenerates.
+    The corners run to the last read after each evaluation that counts and
+    hold the step short while the latch regenerates. An earlier evaluation
+    has 31 ns to decide and fire the equaliser, which it did without them
+    (the same thresholds to 1 uV at tt, sample 1, code 16), and they would
+    double the time of each decision.
     """
-    start = DECISION_EDGE + EDGE
     count = int(round(LAST_READ / spacing)) if spacing else 0
-    times = [0.0, DECISION_EDGE] + [start + k * spacing for k in range(count + 1)]
+    times = [0.0]
+    for history in sorted(histories):
+        edge = decision_edge(history)
+        if edge > times[-1]:
+            times.append(edge)
+        times += [edge + EDGE + k * spacing for k in range(count + 1)]
     return "pwl(" + " ".join(f"{t:.6g} 0" for t in times) + ")"
 
 
-def falling_edge():
-    return CLOCK_DELAY + EDGE + HIGH
+def falling_edge(history=FIRST, duty=DUTY):
+    """Falling edge before the evaluation that counts, where the first input steps away."""
+    if history == 0:
+        return 0.0
+    return decision_edge(history - 1) + EDGE + high_time(duty)
 
 
 def settled(sp, sn, outp, outn, vdd):

@@ -53,14 +53,21 @@ module sar_logic (
     // -------------------------------------------------------------------------
     logic track_fall;
     logic window;
+    logic evaluate;
 
+    // The latch also evaluates in cycle 4, as the top switch opens, and that
+    // decision is dropped. Its equaliser then releases on the falling edge
+    // before the first comparison, as it does before every later one, so the
+    // first comparison no longer starts from the preamplifier's DC state.
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) begin
             track_fall <= 1'b0;
             window     <= 1'b0;
+            evaluate   <= 1'b0;
         end else begin
             track_fall <= track_rise;
             window     <= (cycle >= 4'd4) && (cycle <= 4'd13);
+            evaluate   <= (cycle >= 4'd3) && (cycle <= 4'd13);
         end
 
     // Both phase pairs overlap by half a cycle, so these gates cannot glitch.
@@ -68,7 +75,7 @@ module sar_logic (
     assign boost   = track_fall;
     assign sample  = track_rise | track_fall;
     assign enable  = ~sample;
-    assign compare = clk & window;
+    assign compare = clk & evaluate;
 
     // -------------------------------------------------------------------------
     // Successive approximation

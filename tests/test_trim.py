@@ -308,7 +308,7 @@ def test_secant_with_a_garbled_output_fails(value):
         trim.secant(lambda v: value, 0.0, 0.5e-3)
 
 
-def test_marks_are_zero_volt_corners_after_the_second_edge():
+def test_marks_are_zero_volt_corners_after_each_counting_edge():
     from pon_trim import trim_bench
 
     text = trim_bench.marks(50e-12)
@@ -317,13 +317,22 @@ def test_marks_are_zero_volt_corners_after_the_second_edge():
     times, levels = values[::2], values[1::2]
     assert set(levels) == {0.0}
     assert times == sorted(times) and len(set(times)) == len(times)
-    fine = [t for t in times if t > trim_bench.DECISION_EDGE]
-    gaps = [b - a for a, b in zip(fine, fine[1:])]
-    assert max(gaps) == pytest.approx(50e-12, rel=1e-3)
-    assert min(gaps) == pytest.approx(50e-12, rel=1e-3)
-    assert fine[0] == pytest.approx(trim_bench.DECISION_EDGE + 0.1e-9)
-    assert fine[-1] >= trim_bench.DECISION_EDGE + trim_bench.LAST_READ
-    assert trim_bench.DECISION_EDGE == pytest.approx(0.2e-9 + 10e-9 + 31.25e-9 + 0.1e-9)
-    assert trim_bench.DECISION_EDGE - trim_bench.falling_edge() == pytest.approx(31.25e-9)
-    assert trim_bench.marks(0) == f"pwl(0 0 {trim_bench.DECISION_EDGE:.6g} 0 " \
-        f"{trim_bench.DECISION_EDGE + 0.1e-9:.6g} 0)"
+    for history in (trim_bench.FIRST, trim_bench.LATER):
+        edge = trim_bench.decision_edge(history)
+        fine = [t for t in times if edge + 1e-12 < t <= edge + trim_bench.LAST_READ + 0.2e-9]
+        gaps = [b - a for a, b in zip(fine, fine[1:])]
+        assert max(gaps) == pytest.approx(50e-12, rel=1e-3)
+        assert min(gaps) == pytest.approx(50e-12, rel=1e-3)
+        assert fine[0] == pytest.approx(edge + 0.1e-9)
+        assert fine[-1] >= edge + trim_bench.LAST_READ
+    # nothing marked around the priming evaluation unless asked for
+    assert not [t for t in times if 0.0 < t < trim_bench.decision_edge(trim_bench.FIRST)]
+    assert trim_bench.decision_edge(0) == pytest.approx(0.2e-9)
+    assert trim_bench.decision_edge(trim_bench.FIRST) == pytest.approx(0.2e-9 + 62.5e-9)
+    assert trim_bench.decision_edge(trim_bench.LATER) == pytest.approx(0.2e-9 + 125e-9)
+    assert trim_bench.decision_edge() - trim_bench.falling_edge() == pytest.approx(31.25e-9)
+    assert trim_bench.decision_edge(2) - trim_bench.falling_edge(2, 0.55) == \
+        pytest.approx(0.45 * 62.5e-9)
+    assert trim_bench.falling_edge(0) == 0.0
+    edge = trim_bench.decision_edge(trim_bench.FIRST)
+    assert trim_bench.marks(0, (trim_bench.FIRST,)) == f"pwl(0 0 {edge:.6g} 0 {edge + 0.1e-9:.6g} 0)"

@@ -44,7 +44,7 @@ module logic_bench;
     // -------------------------------------------------------------------------
     typedef enum int {
         RESET_TRACKING, TRACKING, TOP_OPENS, GATES_OPEN, DRIVERS_ENABLED,
-        MSB_TEST_STATE, QUIET_HALF_CYCLE, COMPARE_EDGES, BIT_PER_CYCLE,
+        MSB_TEST_STATE, QUIET_HALF_CYCLE, PRIMING_EDGE, COMPARE_EDGES, BIT_PER_CYCLE,
         FALLING_EDGE_DECISION, COMPLEMENT, RESULT, VALID_STROBE,
         FIRST_VALID_SUPPRESSED, BALANCED_MSB, SCHEDULE_CASES
     } schedule_case;
@@ -52,7 +52,7 @@ module logic_bench;
     string case_name [SCHEDULE_CASES] = '{
         "reset_tracking", "tracking_15_to_4", "top_opens_4_0", "gates_open_4_5",
         "drivers_enabled_4_5", "msb_test_state", "no_compare_4_5_to_5_0",
-        "compare_5_0_to_14_0", "one_bit_per_cycle", "decision_on_falling_edge",
+        "priming_compare_4_0", "compare_5_0_to_14_0", "one_bit_per_cycle", "decision_on_falling_edge",
         "drive_n_complement", "result_at_15_0", "valid_one_cycle",
         "first_valid_suppressed", "balanced_msb_shorted"};
     int    case_errors [SCHEDULE_CASES];
@@ -210,11 +210,17 @@ module logic_bench;
             whole = $rtoi(edge_phase[i] + 0.5) % 16;
             if (edge_phase[i] > 4.5 - 1e-4 && edge_phase[i] < 5.0 - 1e-4)
                 miss(QUIET_HALF_CYCLE, $sformatf("compare rose at %0.3f", edge_phase[i]));
-            else if ($abs(edge_phase[i] - $floor(edge_phase[i] + 0.5)) > 1e-4 || whole < 5 || whole > 14)
+            else if ($abs(edge_phase[i] - $floor(edge_phase[i] + 0.5)) > 1e-4 || whole < 4 || whole > 14)
                 miss(COMPARE_EDGES, $sformatf("compare rose at %0.3f", edge_phase[i]));
             else
                 counted[whole]++;
         end
+
+        // The first conversion's edge at 4.0 comes with the anchor, before
+        // edges are recorded, so every later conversion must show one.
+        if (counted[4] != conversions - 1)
+            miss(PRIMING_EDGE, $sformatf("%0d compare edges at 4.0 in %0d conversions after the first",
+                                         counted[4], conversions - 1));
         for (int c = 5; c <= 14; c++)
             if (counted[c] != conversions)
                 miss(COMPARE_EDGES, $sformatf("%0d compare edges at %0d.0 in %0d conversions",

@@ -15,7 +15,7 @@ TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
 .PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line \
-        trim_data9 clean
+        trim_data9 first_comparison clean
 
 all: logic
 
@@ -115,6 +115,14 @@ unit_line: logic layout $(PACKAGES)
 # the tester's trim procedure on the transistor converter, about 20 minutes
 trim_data9: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml trim_data9 --corner tt --out build/trim_data9
+
+# thresholds after 0, 1 and 2 earlier evaluations: samples 1 and 2 at tt, then
+# 18 mV in series with the latch's inp at tt and ss_hot
+first_comparison: logic layout $(PACKAGES)
+	signoff sim signoff/pon_trim.toml first_comparison --corner tt --samples 2 -j 2 \
+	    --out build/first_comparison
+	FIRST_LATCH_OFFSET=18 signoff sim signoff/pon_trim.toml first_comparison \
+	    --corner tt,ss_hot --samples 0 -j 2 --out build/first_comparison_offset
 
 # -----------------------------------------------------------------------------
 # Datasheet records and curves

@@ -172,6 +172,34 @@ def integration_bandwidth(time):
 
 
 # -----------------------------------------------------------------------------
+# Latch input common mode at the decision
+# -----------------------------------------------------------------------------
+COMMON_MODE_SPREAD = 0.01
+
+
+def decision_common_mode(reads, vdd):
+    """Mean of (pop + pon) / 2 over reads of both latch inputs at the decision edge.
+
+    The reads are taken a fraction of a millivolt apart at the input, which
+    leaves the common mode where it was, so reads further apart than
+    COMMON_MODE_SPREAD are a misread transient.
+    """
+    if not isinstance(reads, (tuple, list)) or not reads:
+        raise NoiseError(f"no reads of the latch inputs at the decision: {reads!r}")
+    levels = []
+    for pair in reads:
+        if not isinstance(pair, (tuple, list)) or len(pair) != 2:
+            raise NoiseError(f"read {pair!r} is not a pair of pop and pon")
+        for name, level in zip(("pop", "pon"), pair):
+            between_rails(f"{name} at the decision", level, vdd)
+        levels.append(0.5 * (pair[0] + pair[1]))
+    if max(levels) - min(levels) > COMMON_MODE_SPREAD:
+        raise NoiseError(f"latch input common mode reads {min(levels):.4g} to "
+                         f"{max(levels):.4g} V at the decision")
+    return sum(levels) / len(levels)
+
+
+# -----------------------------------------------------------------------------
 # Inner-net biases
 # -----------------------------------------------------------------------------
 MIN_DRIVE = 1e-9

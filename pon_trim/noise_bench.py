@@ -10,23 +10,25 @@ from pon_trim import noise, spice, trim, trim_bench
 
 # Method. ngspice has no periodic noise analysis and its devices are silent in
 # transient, so both shares are estimates from .noise at fixed bias points.
-# Gain: A_dec is the output difference that the preamplifier has built at the
-# decision over its input, from the trim bench's transient with the
-# converter's timing, where the evaluation that counts comes 31.25 ns after a
-# first one at the same input has reset. It is used in place of the DC gain A
-# for both shares.
+# Decision point: from the trim bench's transient with the converter's timing,
+# the first comparison of a conversion (one evaluation before it, reset on
+# the falling edge between them), read at the rising edge of the evaluation
+# that counts. A_dec is the output difference that the preamplifier has built
+# there over its input, used in place of the DC gain A for both shares. V_dec
+# is the latch's input common mode there, which the pull-ups of the equaliser
+# leave 0.25 to 0.4 V above the DC output common mode.
 # Preamplifier: differential output noise of the comparator with the latch in
 # reset and the trim at midscale, integrated from F_LOW up to ten times the
 # preamplifier's pole, divided by A_dec squared. Once the outputs are
 # equalised between decisions, the output noise at the decision is below this
 # steady-state figure, so the share is an upper bound.
-# Latch: .noise on its input pair at the evaluation bias (clock high, input
-# pair drains held at their mean over the integration phase) with the
-# cross-coupled pair held at its trip point, referred to the latch input by
-# ngspice and integrated from F_LOW to 1 / (2 T_int). T_int runs from the clock
-# edge until the latch outputs fall one pfet threshold below vdd, taken from a
-# transient at the same corner, the shorter of the two input signs. The latch
-# share is divided by A_dec. Both shares add by the Friis formula.
+# Latch: .noise on its input pair with its inputs at V_dec and the clock high,
+# input pair drains held at their mean over the integration phase and the
+# cross-coupled pair at its trip point, referred to the latch input by ngspice
+# and integrated from F_LOW to 1 / (2 T_int). T_int runs from the clock edge
+# until the latch outputs fall one pfet threshold below vdd, taken from a
+# transient at the same corner and V_dec, the shorter of the two input signs.
+# The latch share is divided by A_dec. Both shares add by the Friis formula.
 
 METHOD = (
     "method: estimate from .noise, ngspice has no periodic noise analysis",
@@ -35,7 +37,8 @@ METHOD = (
     "both shares use A_dec, not the DC gain A",
     "method: preamp output noise to ten times its pole, divided by A_dec squared, "
     "an upper bound once the outputs are equalised between decisions",
-    "method: latch input noise at evaluation bias, cross pair at trip point, "
+    "method: latch input noise at evaluation bias with its inputs at the common mode "
+    "of the decision edge (same transient), cross pair at trip point, "
     "over 1 / (2 T_int) with T_int from a transient, divided by A_dec",
     "method: input = sqrt(preamp^2 + (latch / A_dec)^2)",
 )
@@ -241,16 +244,33 @@ def condition():
     return tuple(values)
 
 
-def decision_gain(header, netlist, folder, root, vdd, temp):
-    """Gain that the preamplifier reaches at the decision, and its DC gain, at code TRIM_CODE."""
+def decision_point(header, netlist, folder, root, vdd, temp):
+    """Gain reached at the first comparison's decision, DC gain and latch input common mode.
+
+    The preamplifier outputs are read at the rising edge of the evaluation
+    that counts, twice about the null as the trim bench's secant reads them,
+    at code TRIM_CODE.
+    """
     bench = trim_bench.TrimBench(header, netlist, folder, root)
     bench.set_code(TRIM_CODE)
     bench.set_search(False)
+    bench.set_history(trim_bench.FIRST)
     bench.set_condition(vdd, temp)
     null, gain = bench.null()
-    _, reached = bench.at_decision(null)
+    reads = []
+
+    def output_at(differential):
+        bench.set_input(differential)
+        bench.transient(trim_bench.decision_edge(trim_bench.FIRST))
+        pair = (bench.session.last("xcmp.pop"), bench.session.last("xcmp.pon"))
+        bench.session.command("destroy all")
+        reads.append(pair)
+        return pair[0] - pair[1]
+
+    _, reached = trim.secant(output_at, null, trim_bench.DECISION_DELTA)
     bench.session.flush()
-    return noise.reached_gain(reached, gain), gain
+    common_mode = noise.decision_common_mode(reads, vdd)
+    return noise.reached_gain(reached, gain), gain, common_mode
 
 
 def run(header, netlist, folder, root):
@@ -259,9 +279,14 @@ def run(header, netlist, folder, root):
     if not comparator.is_file():
         raise spice.SimulationError(f"missing {comparator}")
 
+    # gain and latch input common mode at the decision
+    reached, transient_dc, common_mode = decision_point(header, netlist, folder / "decision",
+                                                        root, vdd, temp)
+
     # preamplifier
     log = spice.batch(preamp_deck(header, netlist, root), folder, "preamp")
-    common_mode = noise.between_rails("preamplifier output", spice.figure(log, "out_cm_v"), vdd)
+    dc_common_mode = noise.between_rails("preamplifier output",
+                                         spice.figure(log, "out_cm_v"), vdd)
     freqs, gains = noise.read_columns(folder / "preamp_gain.txt")
     gain = gains[0]
     pole = noise.pole_frequency(freqs, gains)
@@ -294,7 +319,6 @@ def run(header, netlist, folder, root):
                                noise.integration_bandwidth(integration))
 
     # both shares through the gain reached at the decision
-    reached, transient_dc = decision_gain(header, netlist, folder / "decision", root, vdd, temp)
     preamp_in = noise.refer_to_input(preamp_out, reached)
     latch_share = noise.refer_to_input(latch_own, reached)
     total = noise.cascade(preamp_in, latch_own, reached)
@@ -316,7 +340,8 @@ def run(header, netlist, folder, root):
         "integration_ps": integration * 1e12,
         "trip_v": trip,
         "drain_v": drain,
-        "out_cm_v": common_mode,
+        "decision_cm_v": common_mode,
+        "out_cm_v": dc_common_mode,
     }
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -246,3 +246,28 @@ def test_gain_reached_above_the_dc_gain_fails():
 def test_garbled_gain_at_the_decision_fails(reached, dc_gain):
     with pytest.raises(noise.NoiseError):
         noise.reached_gain(reached, dc_gain)
+
+
+# -----------------------------------------------------------------------------
+# Latch input common mode at the decision
+# -----------------------------------------------------------------------------
+def test_decision_common_mode_is_the_mean_of_both_inputs_over_the_reads():
+    reads = [(1.3610, 1.3350), (1.3330, 1.3590)]
+    assert noise.decision_common_mode(reads, 1.62) == pytest.approx(1.3470, abs=1e-9)
+    assert noise.decision_common_mode(reads[::-1], 1.62) == pytest.approx(1.3470, abs=1e-9)
+    assert noise.decision_common_mode([(0.95, 0.97)], 1.62) == pytest.approx(0.96, abs=1e-9)
+
+
+def test_decision_common_mode_reads_that_disagree_fail():
+    with pytest.raises(noise.NoiseError):
+        noise.decision_common_mode([(1.03, 1.03), (1.35, 1.35)], 1.62)
+    with pytest.raises(noise.NoiseError):
+        noise.decision_common_mode([(1.35, 1.35), (1.03, 1.03)], 1.62)
+
+
+@pytest.mark.parametrize("reads", [[], [(None, 1.3)], [(float("nan"), 1.3)], [("1.3", 1.3)],
+                                   [(1.3,)], [1.3], [(1.3, 1.3, 1.3)], [(1.7, 1.3)],
+                                   [(1.3, 0.0)], None])
+def test_garbled_decision_reads_fail(reads):
+    with pytest.raises(noise.NoiseError):
+        noise.decision_common_mode(reads, 1.62)

@@ -15,7 +15,7 @@ module pon_trim_model (
     output logic       valid
 );
 
-    // Bit weights, offset, step, noise and memory of one corner and sample
+    // Bit weights, offsets, step, noise and memory of one corner and sample
     `include "model_params.svh"
 
     logic        top;
@@ -89,11 +89,12 @@ module pon_trim_model (
     // Comparator
     // -------------------------------------------------------------------------
     comparator_model #(
-        .OFFSET (OFFSET),
-        .STEP   (STEP),
-        .SIGMA  (SIGMA),
-        .MEMORY (MEMORY),
-        .SEED   (SEED)
+        .OFFSET       (OFFSET),
+        .FIRST_OFFSET (FIRST_OFFSET),
+        .STEP         (STEP),
+        .SIGMA        (SIGMA),
+        .MEMORY       (MEMORY),
+        .SEED         (SEED)
     ) comparator (
         .inp      (top_p),
         .inn      (top_n),

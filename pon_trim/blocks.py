@@ -10,8 +10,8 @@ from pathlib import Path
 from . import noise, noise_bench, trim
 from .model import BITS, PARAMETERS, ModelError
 from .spice import SimulationError, batch, figure
-from .trim_bench import (KNOWN_HALF_WIDTH, STEP_OHMS, TRIM_TEMP, TRIM_VDD, WIDENINGS, TrimBench,
-                         at_condition)
+from .trim_bench import (FIRST, KNOWN_HALF_WIDTH, LATER, STEP_OHMS, TRIM_TEMP, TRIM_VDD,
+                         WIDENINGS, TrimBench, at_condition)
 
 # array run
 FREQUENCY = 1e6
@@ -26,6 +26,11 @@ NOMINAL_SEED = 1
 RESOLUTION = 5e-6
 LOWEST_STEP = 0.2e-3
 HIGHEST_STEP = 5e-3
+
+# The later comparisons' threshold is bisected from a bracket this wide about
+# the first comparison's own, because each of its decisions simulates one
+# clock period more; the bracket widens if the threshold lies outside.
+LATER_HALF_WIDTH = 20e-6
 
 # first comparisons of the memory run, V differential
 FIRST_INPUTS = (0.6, -0.6)
@@ -207,14 +212,39 @@ def comparator_memory(bench, estimate):
     return memory, figures
 
 
+def first_offset(later, first):
+    """FIRST_OFFSET, the first comparison's threshold less the later comparisons'."""
+    for name, value in (("later", later), ("first", first)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BlockError(f"{name} comparisons' threshold {value!r} is not a number")
+    return first - later
+
+
+def later_threshold(bench, first):
+    """Threshold of a later comparison at the bench's code, from the first comparison's.
+
+    The bench is left deciding as the first comparison does.
+    """
+    bench.set_search(False)
+    bench.set_history(LATER)
+    try:
+        found = trim.bracketed(bench.decide_at, first, LATER_HALF_WIDTH, RESOLUTION, WIDENINGS)
+    finally:
+        bench.set_history(FIRST)
+    return found
+
+
 def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
-    """OFFSET, STEP and MEMORY of the comparator model at one supply and temperature.
+    """Comparator parameters OFFSET, FIRST_OFFSET, STEP and MEMORY at one supply and temperature.
 
     With no code, the code is searched first at the trim condition, as the
-    trim bench does, on the same mismatch sample. The model's threshold is
-    OFFSET + STEP * code with trim_search low, so OFFSET = threshold(code) -
-    code * STEP with STEP from the code and its neighbour. MEMORY comes from
-    thresholds at the code after first comparisons at FIRST_INPUTS.
+    trim bench does, on the same mismatch sample. OFFSET stands for the later
+    comparisons, nine of ten, whose threshold is OFFSET + STEP * code with
+    trim_search low, so OFFSET = threshold(code) - code * STEP. FIRST_OFFSET
+    is the first comparison's threshold at the code less the later one.
+    STEP comes from the first comparison's thresholds at the code and its
+    neighbour, and MEMORY from the first comparison's thresholds at the code
+    after a priming evaluation at each of FIRST_INPUTS.
     """
     bench = TrimBench(header, netlist, folder, root)
     figures = {}
@@ -231,26 +261,35 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
     if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
         bench.set_condition(vdd, temp)
 
+    # first comparison at the code and its neighbour
+    bench.set_history(FIRST)
     bench.set_code(code)
     own = threshold(bench)
     neighbour = neighbour_of(code)
     bench.set_code(neighbour)
     other = threshold(bench, own["share"])
-    offset, step = offset_and_step(code, own["threshold"], neighbour, other["threshold"])
+    step = offset_and_step(code, own["threshold"], neighbour, other["threshold"])[1]
+
+    # later comparisons at the code
     bench.set_code(code)
+    later = later_threshold(bench, own["threshold"])
+    offset = later - code * step
+
     memory, measured = comparator_memory(bench, own["threshold"])
     bench.session.flush()
 
     figures.update({
         "code": code,
         "neighbour": neighbour,
-        "threshold_mv": 1e3 * own["threshold"],
-        "neighbour_threshold_mv": 1e3 * other["threshold"],
+        "threshold_mv": 1e3 * later,
+        "first_threshold_mv": 1e3 * own["threshold"],
+        "first_neighbour_threshold_mv": 1e3 * other["threshold"],
         "gain": own["gain"],
         "decisions": bench.decisions,
     })
     figures.update(measured)
-    return {"OFFSET": offset, "STEP": step, "MEMORY": memory}, figures
+    return {"OFFSET": offset, "FIRST_OFFSET": first_offset(later, own["threshold"]),
+            "STEP": step, "MEMORY": memory}, figures
 
 
 # -----------------------------------------------------------------------------
@@ -338,6 +377,7 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
         raise BlockError(f"parameters not measured: {missing}")
     figures["corner"] = corner
     figures["offset_mv"] = 1e3 * params["OFFSET"]
+    figures["first_offset_mv"] = 1e3 * params["FIRST_OFFSET"]
     figures["step_mv"] = 1e3 * params["STEP"]
     figures["memory"] = params["MEMORY"]
     figures["preamp_input_p_ff"] = figures["cpt_comparator_ff"]
@@ -351,7 +391,7 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
 # converter bench both.
 REPORTED = ("preamp_input_p_ff", "preamp_input_n_ff", "memory", "memory_share_plus",
             "memory_share_minus", "memory_reference_mv", "memory_threshold_plus_mv",
-            "memory_threshold_minus_mv")
+            "memory_threshold_minus_mv", "first_threshold_mv", "first_offset_mv")
 
 
 def report(figures):
@@ -361,6 +401,9 @@ def report(figures):
         "AC run at 1 MHz, inputs driven differentially, latch in reset",
         "# memory: threshold move one clock period after a first comparison at "
         "+0.6 V and -0.6 V over the move of the first input, mean of both signs",
+        "# first_threshold_mv: threshold at the code of the first comparison after tracking "
+        "(the priming evaluation before it); first_offset_mv: that less the threshold of a "
+        "later comparison (two evaluations before it)",
     ]
     for name in REPORTED:
         if name not in figures:

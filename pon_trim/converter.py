@@ -226,7 +226,8 @@ def main():
           "at this corner, with the transistor converter, comparator and trim DAC extracted")
     print(f"# model at trim code {TRIM_CODE}: offset {found['offset_mv']:.4f} mV at code 0, "
           f"step {found['step_mv']:.4f} mV, noise {found['sigma_mv']:.4f} mV rms, "
-          f"threshold at code {TRIM_CODE} {found['threshold_mv']:.4f} mV")
+          f"threshold at code {TRIM_CODE} {found['threshold_mv']:.4f} mV, "
+          f"first comparison {found['first_offset_mv']:+.4f} mV from it")
     for number, (group, seconds) in enumerate(zip(GROUPS, times)):
         shown = "not printed" if seconds is None else f"{seconds:.0f} s"
         print(f"# run {number}: {len(group)} inputs, {len(group) + 1} conversions, {shown}")

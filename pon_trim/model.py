@@ -17,10 +17,12 @@ SOURCES = (
 IDEAL = ROOT / "model" / "ideal"
 BITS = ("9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "D", "T")
 CAPACITORS = tuple(f"C{side}{bit}" for side in "PN" for bit in BITS)
-PARAMETERS = CAPACITORS + ("OFFSET", "STEP", "SIGMA", "MEMORY", "SEED")
+PARAMETERS = CAPACITORS + ("OFFSET", "FIRST_OFFSET", "STEP", "SIGMA", "MEMORY", "SEED")
 
 # a memory share beyond this is no first-order term
 LARGEST_MEMORY = 0.5
+# a first comparison further from the others than the trim reaches is a misread run
+LARGEST_FIRST_OFFSET = 20e-3
 CODES = 1024
 
 
@@ -45,6 +47,9 @@ def write_params(path, params, source):
         raise ModelError(f"step {params['STEP']} or sigma {params['SIGMA']} out of range")
     if not abs(params["MEMORY"]) < LARGEST_MEMORY:
         raise ModelError(f"memory {params['MEMORY']} is not within {LARGEST_MEMORY} of zero")
+    if not abs(params["FIRST_OFFSET"]) < LARGEST_FIRST_OFFSET:
+        raise ModelError(f"first-comparison offset {params['FIRST_OFFSET']} V is not within "
+                         f"{LARGEST_FIRST_OFFSET} V of zero")
     if params["SEED"] != int(params["SEED"]):
         raise ModelError(f"seed {params['SEED']} is not an integer")
 
@@ -57,7 +62,7 @@ def write_params(path, params, source):
     for name in PARAMETERS:
         kind = "integer" if name == "SEED" else "real   "
         value = f"{int(params[name])}" if name == "SEED" else f"{params[name]:.9e}"
-        lines.append(f"localparam {kind} {name:<6} = {value};")
+        lines.append(f"localparam {kind} {name:<12} = {value};")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")

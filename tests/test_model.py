@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from pon_trim import blocks, linearity, model, model_bench, spectrum
+from pon_trim import blocks, linearity, model, model_bench, spectrum, trim
 from pon_trim.spice import SimulationError
+from pon_trim.trim_bench import FIRST, LATER
 
 CASES = Path(__file__).parent / "cases" / "model_blocks"
 FEMTO = 1e-15
@@ -83,6 +84,71 @@ def test_falling_thresholds_fail():
 def test_step_out_of_range_fails():
     with pytest.raises(blocks.BlockError):
         blocks.offset_and_step(15, 0.0, 16, 20 * STEP)
+
+
+# -----------------------------------------------------------------------------
+# First comparison after tracking
+# -----------------------------------------------------------------------------
+class HistoryComparator:
+    """Stand-in bench with one threshold for each history, as the trim bench decides."""
+
+    def __init__(self, later, first, garbled=False):
+        self.thresholds = {LATER: later, FIRST: first}
+        self.history = FIRST
+        self.garbled = garbled
+        self.decisions = 0
+
+    def set_search(self, on):
+        assert on is False
+
+    def set_history(self, history):
+        assert history in self.thresholds
+        self.history = history
+
+    def decide_at(self, differential):
+        self.decisions += 1
+        if self.garbled:
+            return None
+        return 1 if differential > self.thresholds[self.history] else 0
+
+
+@pytest.mark.parametrize("later, first", [(0.2109e-3, 0.2266e-3), (0.2266e-3, 0.2109e-3),
+                                          (-0.4e-3, -0.35e-3), (-0.35e-3, -0.4e-3)])
+def test_later_threshold_of_a_known_comparator_in_either_order(later, first):
+    bench = HistoryComparator(later, first)
+    found = blocks.later_threshold(bench, first)
+    assert found == pytest.approx(later, abs=blocks.RESOLUTION / 2)
+    assert bench.history == FIRST
+    # a narrow bracket: two ends, a widening at most and four halvings
+    assert bench.decisions <= 7
+    offset = blocks.first_offset(found, first)
+    assert offset == pytest.approx(first - later, abs=blocks.RESOLUTION / 2)
+    assert (offset > 0) == (first > later)
+
+
+def test_later_threshold_far_from_the_first_one_is_still_found():
+    bench = HistoryComparator(-1.2e-3, 0.0)
+    assert blocks.later_threshold(bench, 0.0) == pytest.approx(-1.2e-3,
+                                                               abs=blocks.RESOLUTION / 2)
+
+
+def test_garbled_later_comparison_fails_and_leaves_the_first_history():
+    bench = HistoryComparator(0.1e-3, 0.0, garbled=True)
+    with pytest.raises(trim.TrimError):
+        blocks.later_threshold(bench, 0.0)
+    assert bench.history == FIRST
+
+
+def test_first_offset_is_first_less_later():
+    assert blocks.first_offset(0.2109e-3, 0.2266e-3) == pytest.approx(15.7e-6, rel=1e-6)
+    assert blocks.first_offset(0.2266e-3, 0.2109e-3) == pytest.approx(-15.7e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("later, first", [(None, 0.0), (0.0, float("nan")), ("1e-3", 0.0),
+                                          (0.0, float("inf"))])
+def test_garbled_first_offset_inputs_fail(later, first):
+    with pytest.raises(blocks.BlockError):
+        blocks.first_offset(later, first)
 
 
 # -----------------------------------------------------------------------------
@@ -171,7 +237,7 @@ def binary_params(bit5_units=32):
             params[f"C{side}{bit}"] = (bit5_units if bit == 5 else 2 ** bit) * unit
         params[f"C{side}D"] = unit
         params[f"C{side}T"] = 0.0
-    params.update(OFFSET=0.0, STEP=STEP, SIGMA=0.0, MEMORY=0.0, SEED=1)
+    params.update(OFFSET=0.0, FIRST_OFFSET=0.0, STEP=STEP, SIGMA=0.0, MEMORY=0.0, SEED=1)
     return params
 
 

@@ -10,7 +10,7 @@ VREF = 1.2
 LSB = 2 * VREF / 1024
 
 
-def params(offset=0.0, sigma=0.0, seed=1, top=0.0, memory=0.0, **weights):
+def params(offset=0.0, sigma=0.0, seed=1, top=0.0, memory=0.0, first=0.0, **weights):
     values = {}
     for side in "PN":
         for bit in range(10):
@@ -18,7 +18,8 @@ def params(offset=0.0, sigma=0.0, seed=1, top=0.0, memory=0.0, **weights):
         values[f"C{side}D"] = UNIT
         values[f"C{side}T"] = top
     values.update(weights)
-    values.update(OFFSET=offset, STEP=1.38e-3, SIGMA=sigma, MEMORY=memory, SEED=seed)
+    values.update(OFFSET=offset, FIRST_OFFSET=first, STEP=1.38e-3, SIGMA=sigma, MEMORY=memory,
+                  SEED=seed)
     return values
 
 
@@ -148,6 +149,66 @@ def test_missing_memory_fails(tmp_path):
         model.write_params(tmp_path / "model_params.svh", params(memory=float("nan")), "test")
     with pytest.raises(model.ModelError):
         model.write_params(tmp_path / "model_params.svh", params(memory=0.8), "test")
+
+
+# -----------------------------------------------------------------------------
+# First comparison after tracking
+# -----------------------------------------------------------------------------
+def first_predicted_code(vin, first):
+    """SAR search with FIRST_OFFSET on the first comparison alone, ideal arrays."""
+    code = 0
+    for index, bit in enumerate(reversed(range(10))):
+        trial = code | (1 << bit)
+        residue = -(vin - (trial - 512) * LSB)
+        if residue <= (first if index == 0 else 0.0):
+            code = trial
+    return code
+
+
+# Either side of the bit-8 transitions at +/-0.6 V, which a shift on the
+# second comparison would move.
+SECOND = [254.5 * LSB, 257.5 * LSB, -254.5 * LSB, -257.5 * LSB]
+FAR = [0.3001, -0.6123, 1.1987, -1.1999]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_offset_moves_the_first_decision_alone(tmp_path, sign):
+    # The MSB transition moves from 0 to -FIRST_OFFSET, every other stays.
+    near = [-sign * 2.95 * LSB, -sign * 3.05 * LSB, -sign * 0.5 * LSB]
+    codes = convert(tmp_path, params(first=sign * 3 * LSB), near + SECOND + FAR)
+    moved = [512, 508, 512] if sign > 0 else [511, 515, 511]
+    assert codes[:3] == moved
+    assert codes[:3] == [first_predicted_code(vin, sign * 3 * LSB) for vin in near]
+    assert codes[:3] != [converter.ideal_code(vin, VREF) for vin in near]
+    assert codes[3:] == [converter.ideal_code(vin, VREF) for vin in SECOND + FAR]
+
+
+def test_first_offset_is_not_a_common_offset(tmp_path):
+    # OFFSET moves the bit-8 transitions as well, FIRST_OFFSET does not
+    inputs = [-2.95 * LSB, 254.5 * LSB]
+    assert convert(tmp_path / "a", params(first=3 * LSB), inputs) == [512, 766]
+    assert convert(tmp_path / "b", params(offset=3 * LSB), inputs) == [512, 769]
+
+
+def test_first_offset_returns_with_every_conversion(tmp_path):
+    # The evaluations are counted from tracking, so every conversion has its
+    # priming evaluation and then its first comparison.
+    inputs = [-2.95 * LSB, 1.19, -2.95 * LSB, -1.19, -2.95 * LSB]
+    codes = convert(tmp_path, params(first=3 * LSB), inputs)
+    assert codes[0] == codes[2] == codes[4] == 512
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "3e-3", None, 0.2, -0.2])
+def test_garbled_first_offset_fails(tmp_path, value):
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", params(first=value), "test")
+
+
+def test_missing_first_offset_fails(tmp_path):
+    values = params()
+    del values["FIRST_OFFSET"]
+    with pytest.raises(model.ModelError):
+        model.write_params(tmp_path / "model_params.svh", values, "test")
 
 
 def test_missing_parameter_fails(tmp_path):

@@ -21,8 +21,8 @@ def ideal_params(offset_at_midscale):
             params[f"C{side}{bit}"] = (1 << bit) * unit
         params[f"C{side}D"] = unit
         params[f"C{side}T"] = 60e-15
-    params.update(OFFSET=offset_at_midscale - MIDSCALE * STEP, STEP=STEP, SIGMA=0.0, MEMORY=0.0,
-                  SEED=1)
+    params.update(OFFSET=offset_at_midscale - MIDSCALE * STEP, FIRST_OFFSET=0.0, STEP=STEP,
+                  SIGMA=0.0, MEMORY=0.0, SEED=1)
     return params
 
 

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model of pon-trim is real-number SystemVerilog around the synthesisable SAR logic and trim decoder. Each capacitor array is a charge model whose top plate follows charge conservation from the sampling instant, and the comparator decides on the differential top-plate voltage against a threshold of OFFSET + STEP * code, half a step lower while trim_search is asserted, with a seeded Gaussian noise draw of SIGMA rms at every decision. A first-order memory term adds MEMORY times the previous comparison's residue (inp - inn at that comparison) to the threshold, and the residue is cleared while the converter tracks, so the first comparison of a conversion has none. Every parameter comes from block simulations of the same corner and mismatch sample, made by pon_trim/blocks.py through the header and netlist that signoff hands the model bench, so nothing is passed between benches or cached.
+The model of pon-trim is real-number SystemVerilog around the synthesisable SAR logic and trim decoder. Each capacitor array is a charge model whose top plate follows charge conservation from the sampling instant, and the comparator decides on the differential top-plate voltage against a threshold of OFFSET + STEP * code, half a step lower while trim_search is asserted, with a seeded Gaussian noise draw of SIGMA rms at every decision. A first-order memory term adds MEMORY times the previous evaluation's residue (inp - inn at that evaluation) to the threshold. The residue is cleared while the converter tracks, and the priming evaluation of cycle 4, whose decision the logic drops, sets it to the top plates' difference as the top switch opens, which is close to zero. The first comparison after tracking has a threshold of its own, FIRST_OFFSET above that of the nine later ones (section 7). Every parameter comes from block simulations of the same corner and mismatch sample, made by pon_trim/blocks.py through the header and netlist that signoff hands the model bench, so nothing is passed between benches or cached.
 
 Every figure below is from the model with parameters from block runs in which the preamp, latch and trim DAC are extracted from their layouts and the arrays, top switch and booster are schematic. Run times are wall-clock times on a shared machine with two runs at a time.
 
@@ -13,12 +13,13 @@ The table lists the block run behind each parameter.
 | CP9 to CP0, CPD, CN9 to CN0, CND | AC run at 1 MHz of two cdac instances, top plates driven at vref plus and minus 0.5 V, each bottom-plate group held by its own 0 V source | capacitance of each group from its source current, with the kit's per-unit MIM mismatch of the sample |
 | CPT, CNT | the same run, top-plate current less the group currents | array top route (50 fF estimated), comparator input with the latch in reset and the trim at code 15, top switch off |
 | (printed) preamp_input_p_ff, preamp_input_n_ff | the same run, current of the sense sources at the comparator inputs | the preamplifier's small-signal input capacitance on P and on N, part of CPT and CNT |
-| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then thresholds at the corner at the searched code and its neighbour, bisected to 5 uV | STEP is the difference per code and OFFSET is threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
+| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 5 uV | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
+| FIRST_OFFSET | the same session at the same code | the first comparison's threshold less the later comparison's |
 | MEMORY | the same session at the same code: thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, and after a first comparison at the input itself, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | each threshold's move over the move of the first input, the mean of both signs |
 | SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner | comparator input-referred noise, an estimate from .noise |
 | SEED | SIGNOFF_SEED of the run | 1 in a run without mismatch |
 
-Every threshold behind OFFSET, STEP and MEMORY is the decision of the evaluation that comes one 16 MHz clock period after a first one, as in the converter, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the share of each sign and the preamplifier's input capacitance in every bench that makes them, the model bench and the converter bench.
+Every threshold behind these parameters is the decision of an evaluation that follows earlier ones at the converter's 16 MHz clock and 50% duty, one for the first comparison (the priming evaluation) and two for a later comparison, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the share of each sign, the preamplifier's input capacitance, the first comparison's threshold and FIRST_OFFSET in every bench that makes them, the model bench and the converter bench.
 
 The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. The model bench prints it as preamp_input_p_ff and preamp_input_n_ff. With the earlier preamp layout they were 121.1 to 123.9 fF on the P input and 87.1 to 89.3 fF on the N input in the 16 samples of `make model_typical` (tt, extracted preamp), while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The preamp layout now routes the pair's inputs symmetrically, and the converter bench's array run in the CI run of commit a755888 gave 110.98 and 110.46 fF at tt, 108.53 and 107.67 fF at ss_hot, 118.19 and 117.40 fF at ss_cold and 114.79 and 114.54 fF at ff_cold, within 0.80% of each other.
 
@@ -75,7 +76,7 @@ The model bench was run at the other corners of the stretch rows, with the row's
 | ss_cold | 4 of 16 | 61.384 to 61.394 | 15 to 17 | 1.329 to 1.397 | 0.077 | -0.00 to +0.59 |
 | ff_cold | 16 of 16 | 61.356 to 61.403 | 13 to 18 | 1.348 to 1.462 | 0.082 to 0.083 | -0.82 to +0.64 |
 
-At ss_cold, 12 of the 16 runs failed in the noise bench's method, before the model ran. Its integration time ends when the latch's sp and sn common mode falls one pfet threshold (0.90 V) below vdd, and in those samples the latch decided with its common mode still above that level (0.80 V at the lowest in sample 2), so the measurement found no crossing within 4 ns. The SNDR of those samples is therefore not measured. The noise row itself is judged at ss_hot without mismatch, where the method runs.
+At ss_cold, 12 of the 16 runs failed in the noise bench's method, before the model ran. Its integration time ends when the latch's sp and sn common mode falls one pfet threshold (0.90 V) below vdd, and in those samples the latch decided with its common mode still above that level (0.80 V at the lowest in sample 2), so the measurement found no crossing within 4 ns. The SNDR of those samples is therefore not measured. The noise row itself is judged at ss_hot without mismatch, where the method runs. The noise bench now takes the latch's bias at the input common mode of the decision, 0.38 V above the DC one at ss_cold (noise bench, ss_cold, no mismatch, commit 03af38f), and its method ran through in samples 1 and 2 at ss_cold in the runs of section 7. The other 14 samples have not been rerun.
 
 ## 5 SNDR at the crossings
 
@@ -100,3 +101,24 @@ tests/faults/cdac_bit5.patch leaves one unit out of group b5 of spice/cdac.spice
 | `signoff sim signoff/pon_trim.toml model --corner tt -j 2`, patched copy, 279 s | 16 | 55.246 to 55.551 | 65.91 to 66.60 | missed in 16 of 16 |
 
 The ideal model with 31 units in bit 5 gives 55.30 dB (tests/test_model.py).
+
+## 7 First comparison after tracking
+
+The latch evaluates once more in cycle 4, as the top switch opens, and the logic drops that decision, so the equaliser releases before the first comparison as it does before every later one. The first comparison still follows a single evaluation after the reset held through tracking, where a later one follows at least two, and its threshold can differ from theirs. The model carries the difference as FIRST_OFFSET, which is added to the threshold of the first comparison alone. The comparator model counts its evaluations from the rising edge of sample, so the priming evaluation is the first after tracking and the first comparison the second. The priming evaluation's residue enters the first comparison's memory term.
+
+FIRST_OFFSET is taken in the same session as OFFSET and STEP. The first comparison's thresholds at the searched code and its neighbour are bisected as before, which gives STEP. A later comparison's threshold at the code is then bisected to 5 uV from a bracket of plus and minus 20 uV about the first comparison's, widened if needed, because each of its decisions simulates one clock period more. OFFSET is that later threshold less code * STEP, and FIRST_OFFSET is the first comparison's threshold less the later one. MEMORY is still taken on the first comparison.
+
+The table gives the runs of `signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2` and `signoff sim signoff/pon_trim.toml model --corner ss_hot,ss_cold,ff_cold --samples 2 -j 2` at commit 0190664 (extracted preamp, latch and trim DAC, sine record only). The SNDR before the change is from the same tt run at commit 03af38f, where the model had one threshold for all ten comparisons.
+
+| corner | sample | code | first comparison (mV) | later comparison (mV) | FIRST_OFFSET (mV) | SIGMA (mV rms) | SNDR (dB) | SNDR before (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 16 | +0.2242 | +0.2167 | +0.0075 | 0.221 | 61.038 | 61.031 |
+| tt | 2 | 15 | -0.4166 | -0.4191 | +0.0025 | 0.253 | 60.884 | 60.885 |
+| ss_hot | 1 | 16 | -0.2291 | -0.2416 | +0.0125 | 0.281 | 60.740 | |
+| ss_hot | 2 | 15 | -0.5578 | -0.5603 | +0.0025 | 0.322 | 60.515 | |
+| ss_cold | 1 | 16 | +0.6566 | +0.6541 | +0.0025 | 0.173 | 61.137 | |
+| ss_cold | 2 | 15 | -0.2413 | -0.2338 | -0.0075 | 0.198 | 61.063 | |
+| ff_cold | 1 | 16 | +0.6871 | +0.6846 | +0.0025 | 0.167 | 61.157 | |
+| ff_cold | 2 | 15 | -0.2698 | -0.2623 | -0.0075 | 0.191 | 61.102 | |
+
+FIRST_OFFSET lies within 2.5 bisection steps of zero in all eight runs, so with the priming evaluation the first comparison and the later ones share their threshold to about 12.5 uV. The extra bisection raised the CPU time of a tt run from 140 s to 175 s (two runs at a time on a shared machine), and the block runs took 171 s of it against 126 to 132 s before. The converter bench makes the same block runs in its child process.

@@ -121,4 +121,4 @@ The table gives the runs of `signoff sim signoff/pon_trim.toml model --corner tt
 | ff_cold | 1 | 16 | +0.6871 | +0.6846 | +0.0025 | 0.167 | 61.157 | |
 | ff_cold | 2 | 15 | -0.2698 | -0.2623 | -0.0075 | 0.191 | 61.102 | |
 
-FIRST_OFFSET lies within 2.5 bisection steps of zero in all eight runs, so with the priming evaluation the first comparison and the later ones share their threshold to about 12.5 uV. The extra bisection raised the CPU time of a tt run from 140 s to 175 s (two runs at a time on a shared machine), and the block runs took 171 s of it against 126 to 132 s before. The converter bench makes the same block runs in its child process.
+FIRST_OFFSET lies within 2.5 bisection steps of zero in all eight runs, so with the priming evaluation the first comparison and the later ones share their threshold to about 12.5 uV. The extra bisection raised the CPU time of a tt run from 140 s to 175 s (two runs at a time on a shared machine), and the block runs took 171 s of it against 126 to 132 s before. The converter bench makes the same block runs in its child process, beside its converter runs. Its run at tt without mismatch at commit 315b4ab (`CONVERTER_JOBS=1 signoff sim signoff/pon_trim.toml converter --corner tt -j 2`, 33 minutes with one converter run at a time) gave FIRST_OFFSET of +0.0025 mV at code 15, a model_diff_lsb of 1 (at +0.8906 V, 892 in the model against 891) and a max_error_lsb of 1. The other corners of model_agreement have not been rerun.

@@ -15,7 +15,7 @@ TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
 .PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line \
-        trim_data9 clean
+        trim_data9 release clean
 
 all: logic
 
@@ -112,9 +112,28 @@ replica: logic $(PACKAGES)
 unit_line: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml unit_line --corner ss_hot --out build/unit_line
 
-# the tester's trim procedure on the transistor converter, about 20 minutes
+# equaliser gates after the falling edge before the first comparison, extracted
+release: logic layout $(PACKAGES)
+	signoff sim signoff/pon_trim.toml release --corner $(ALL_CORNERS) --samples 0 -j 2 \
+	    --out build/release
+
+# The tester's trim procedure on the transistor converter and its record, 20 to
+# 30 minutes. Mismatch needs DATA9_SAMPLES of 2 or more, because signoff sim
+# runs no single sample; DATA9_OFFSETS=0 is the tester's shorted input.
+DATA9_SAMPLES ?= 0
+DATA9_OFFSETS ?= 8,-8
+DATA9_COMMAND := TRIM_DATA9_OFFSETS=$(DATA9_OFFSETS) signoff sim signoff/pon_trim.toml \
+                 trim_data9 --corner tt --samples $(DATA9_SAMPLES) -j 2 --out build/trim_data9
+
 trim_data9: logic layout $(PACKAGES)
-	signoff sim signoff/pon_trim.toml trim_data9 --corner tt --out build/trim_data9
+	@mkdir -p build
+	@start=$$(date +%s); \
+	$(DATA9_COMMAND) > build/trim_data9.log 2>&1; status=$$?; \
+	cat build/trim_data9.log; test $$status -eq 0 || exit $$status; \
+	$(PYTHON) tools/record_runs.py build/trim_data9 doc/records/trim_data9.csv \
+	    --bench trim_data9 --corners tt --samples $(DATA9_SAMPLES) \
+	    --command "make trim_data9 DATA9_SAMPLES=$(DATA9_SAMPLES) DATA9_OFFSETS=$(DATA9_OFFSETS), that is $(strip $(DATA9_COMMAND))" \
+	    --wall $$(( $$(date +%s) - start ))
 
 # -----------------------------------------------------------------------------
 # Datasheet records and curves

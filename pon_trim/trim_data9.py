@@ -7,8 +7,9 @@ The input is shorted except for a known differential offset, trim_search is
 high, and each bit of the code is decided on data[9] of one conversion, MSB
 first, with pon_trim.trim.search and the data[9] route.  Every decision is one
 ngspice run from reset that converts twice and reads the second, strobed
-conversion, as a tester reads it.  The two offsets are searched at once, one
-thread each.
+conversion, as a tester reads it.  The offsets are searched at once, one
+thread each.  TRIM_DATA9_OFFSETS (mV, comma-separated) replaces the default
+pair; 0 alone is the tester's own case on a mismatch sample.
 """
 import os
 import sys
@@ -19,6 +20,7 @@ from . import converter, trim
 from .spice import SimulationError, batch, bench_inputs
 
 OFFSETS = (8e-3, -8e-3)
+LARGEST_OFFSET = 50e-3
 RUN_SECONDS = 3600
 
 
@@ -55,6 +57,30 @@ def searched(convert, route=trim.DATA9):
     return code, reader.decisions
 
 
+def offsets(text=None):
+    """Offsets in V from a comma-separated list in mV, or the default pair."""
+    if text is None:
+        return OFFSETS
+    found = []
+    for item in text.split(","):
+        try:
+            value = 1e-3 * float(item)
+        except ValueError:
+            raise trim.TrimError(f"offset '{item.strip()}' is not a number of mV") from None
+        if not abs(value) <= LARGEST_OFFSET:
+            raise trim.TrimError(f"offset {item.strip()} mV is beyond {1e3 * LARGEST_OFFSET:g} mV")
+        found.append(value)
+    if len({label(value) for value in found}) != len(found):
+        raise trim.TrimError(f"offsets '{text}' repeat a sign or zero")
+    return tuple(found)
+
+
+def label(offset):
+    if offset == 0:
+        return "zero"
+    return "plus" if offset > 0 else "minus"
+
+
 def transistor_converter(header, netlist, folder, root, offset):
     template = (root / "benches" / "converter.sp").read_text()
     inputs = (offset,)
@@ -76,14 +102,15 @@ def main():
     try:
         header, netlist, folder = bench_inputs()
         root = Path.cwd()
+        chosen = offsets(os.environ.get("TRIM_DATA9_OFFSETS"))
 
         def one(offset):
-            sub = folder / f"offset_{'plus' if offset > 0 else 'minus'}"
+            sub = folder / f"offset_{label(offset)}"
             convert = transistor_converter(header, netlist, sub, root, offset)
             return searched(convert)
 
-        with ThreadPoolExecutor(max_workers=len(OFFSETS)) as pool:
-            results = list(pool.map(one, OFFSETS))
+        with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+            results = list(pool.map(one, chosen))
     except (KeyError, OSError, ValueError, SimulationError, trim.TrimError,
             converter.ConverterError) as exc:
         print(f"trim_data9 bench failed: {exc}", file=sys.stderr)
@@ -91,13 +118,12 @@ def main():
 
     print("trim searched through data[9] on the transistor converter, input shorted "
           "through a known differential offset, trim_search high")
-    for offset, (code, decisions) in zip(OFFSETS, results):
+    for offset, (code, decisions) in zip(chosen, results):
         for trial, search, value, level in decisions:
             print(f"# offset {1e3 * offset:+.1f} mV  trial {trial:2d}  search {int(search)}  "
                   f"code {value:4d}  data9 {level}")
-        label = "plus" if offset > 0 else "minus"
-        print(f"offset_{label}_mv = {1e3 * offset:.6g}")
-        print(f"code_{label} = {code}")
+        print(f"offset_{label(offset)}_mv = {1e3 * offset:.6g}")
+        print(f"code_{label(offset)} = {code}")
     return 0
 
 

@@ -76,3 +76,26 @@ def test_decision_outside_a_code_fails():
     reader = trim_data9.Data9(lambda code, search: -1)
     with pytest.raises(trim.TrimError):
         reader.decide()
+
+
+def test_offsets_default_pair():
+    assert trim_data9.offsets() == trim_data9.OFFSETS == (8e-3, -8e-3)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("0", (0.0,)),
+    ("8,-8", (8e-3, -8e-3)),
+    ("-2.5, 4", (-2.5e-3, 4e-3)),
+])
+def test_offsets_in_millivolts(text, expected):
+    assert trim_data9.offsets(text) == pytest.approx(expected, abs=1e-12)
+
+
+def test_offset_labels():
+    assert [trim_data9.label(value) for value in (8e-3, -8e-3, 0.0)] == ["plus", "minus", "zero"]
+
+
+@pytest.mark.parametrize("text", ["", "eight", "8,,-8", "8,4", "0,-0", "60", "nan"])
+def test_offsets_garbled_fail(text):
+    with pytest.raises(trim.TrimError):
+        trim_data9.offsets(text)

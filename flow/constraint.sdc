@@ -46,7 +46,7 @@ set_output_delay [expr {$period / 2 - $output_budget}] -clock clk -clock_fall -a
 set_output_delay -min 0.0 -clock clk $control
 set_output_delay -min 0.0 -clock clk -clock_fall -add_delay $control
 
-# compare is the clock itself, gated by window, so its path from the clk pin
+# compare is the clock itself, gated by evaluate, so its path from the clk pin
 # is timed as data against the same budget. The latch then starts at most 4 ns
 # after the rising edge and has the rest of the half cycle for its 5 ns.
 

@@ -1,6 +1,6 @@
 # Logic verification
 
-The SAR logic (rtl/sar_logic.sv) runs a conversion in 16 cycles of the 16 MHz clock. A counter and a rising-edge phase register set the top switch, a falling-edge copy of that phase sets the boost and, with it, the gates, and a falling-edge window gates the clock onto compare. Each decision is registered into the trial register on the falling edge that ends its comparison, and the trial register drives both arrays (drive_n is its complement). The thermometer decoder (rtl/trim_decoder.sv) is static. Both are verified in three ways: a reset test in Icarus, a self-checking bench around the real-number model, and the kit's stock OpenROAD flow on sky130hd.
+The SAR logic (rtl/sar_logic.sv) runs a conversion in 16 cycles of the 16 MHz clock. A counter and a rising-edge phase register set the top switch, a falling-edge copy of that phase sets the boost and, with it, the gates, and a falling-edge phase (evaluate) gates the clock onto compare from 4.0 to 14.0. The latch therefore evaluates eleven times a conversion. The evaluation at 4.0, as the top switch opens, primes the latch and its decision is dropped, so the equaliser releases on the falling edge before the first comparison exactly as it does before every later one. Each decision is registered into the trial register on the falling edge that ends its comparison, and the trial register drives both arrays (drive_n is its complement). The thermometer decoder (rtl/trim_decoder.sv) is static. Both are verified in three ways: a reset test in Icarus, a self-checking bench around the real-number model, and the kit's stock OpenROAD flow on sky130hd.
 
 The figures below come from RTL simulation and static timing. None comes from transistors.
 
@@ -8,7 +8,7 @@ The figures below come from RTL simulation and static timing. None comes from tr
 
 The reset test (tests/logic/reset_test.sv) starts sar_logic with its clock, reset and decision unknown, asserts rst_n while the clock and decision are still unknown, then drives the clock and the decision to known values (the decision from a seeded random sequence) and releases reset between clock edges. Every output bit is checked at each change and on a 1 ns grid that misses every clock edge, from 0.1 ns after reset is asserted to the end of six conversions. An output bit that is unknown at any check counts once.
 
-The table gives the result of `signoff sim signoff/pon_trim.toml logic` (tt, no corners, Icarus 13.0), whose whole run took about 0.4 s.
+The table gives the result of `signoff sim signoff/pon_trim.toml logic` (tt, no corners, Icarus 13.0, commit 04fd53e), whose whole run took about 0.7 s.
 
 | figure | value | limit |
 |---|---|---|
@@ -31,7 +31,8 @@ The schedule cases are listed in the table below. Times are in clock cycles from
 | drivers_enabled_4_5 | enable high from 4.5 to 15.0 |
 | msb_test_state | drive_p = 10_0000_0000 and drive_n = 01_1111_1111 once the drivers are enabled |
 | no_compare_4_5_to_5_0 | no rising edge of compare from 4.5 to 5.0 |
-| compare_5_0_to_14_0 | one rising edge of compare at each of 5.0 to 14.0, and none elsewhere |
+| priming_compare_4_0 | one rising edge of compare at 4.0, from the second conversion on |
+| compare_5_0_to_14_0 | one rising edge of compare at each of 5.0 to 14.0, and none elsewhere but 4.0 |
 | one_bit_per_cycle | after the falling edge of cycle c, bit 14 - c holds the decision and the next lower bit is set |
 | decision_on_falling_edge | drive_p does not change on a rising edge |
 | drive_n_complement | drive_n is the complement of drive_p while the drivers are enabled |
@@ -59,14 +60,14 @@ The table gives the result of the same run (`signoff sim signoff/pon_trim.toml l
 
 | figure | value | limit |
 |---|---|---|
-| logic.failures | 0 of 25 cases | at most 0 |
+| logic.failures | 0 of 26 cases | at most 0 |
 | top_p - top_n in the MSB test state, input shorted | 0.000 V | within 1 nV |
 
 ## 3 Planted fault
 
-The fault decision_next_bit (tests/faults/decision_next_bit.patch) makes the bit index of the trial register one short, so each decision is registered into the next lower bit. Its [[fault]] entry fails spec:logic_bench. `signoff run signoff/pon_trim.toml --only faults` first runs a clean copy of every row of the specification, the converter and the trim benches included, so it was stopped. The fault was shown instead with `signoff sim signoff/pon_trim.toml logic` on a copy of the project in /tmp, patched by hand with `patch -p1`.
+The fault decision_next_bit (tests/faults/decision_next_bit.patch) makes the bit index of the trial register one short, so each decision is registered into the next lower bit. Its [[fault]] entry fails spec:logic_bench. `signoff run signoff/pon_trim.toml --only faults` first runs a clean copy of every row of the specification, the converter and the trim benches included, so it was stopped. The fault was shown instead with `signoff sim signoff/pon_trim.toml logic` on a copy of commit 04fd53e in /tmp, patched by hand with `patch -p1`.
 
-The table gives that run (tt, no corners, model with ideal parameters, 1.1 s).
+The table gives that run (tt, no corners, model with ideal parameters, 0.6 s).
 
 | figure | value | row |
 |---|---|---|
@@ -96,19 +97,19 @@ The slow Liberty is the cold one, because the kit's cells are slower at -40 C th
 | ports | constraint | reason |
 |---|---|---|
 | top, sample, boost, enable, compare, drive_p, drive_n, data, valid | settled within 4 ns of the launching edge, against both edges; 50 fF | the array keeps 27 ns, nine time constants, of its half cycle (doc/failures/logic_output_budget.md) |
-| compare | the clock through the window gate, timed as data with the same budget | the latch starts within 4 ns of the rising edge |
+| compare | the clock through the evaluate gate, timed as data with the same budget | the latch starts within 4 ns of the rising edge |
 | decision | 12 ns after the rising edge, taken on the falling edge | compare, 5 ns of latch decision, SR latch and wire |
 | rst_n | false path | released through the reset synchroniser |
 | trim to line | at most 62.5 ns, at least 0 | static pins, written once at test |
 
-The table gives the figures of `signoff sim signoff/pon_trim.toml flow` (tt, no corners). The run took 1.95 minutes of wall time and 1.96 minutes of CPU.
+The table gives the figures of `make flow` (pon_trim/flow_bench.py alone, one thread, the logic of commit 04fd53e with its priming evaluation). The run took 2.34 minutes of wall time and 2.11 minutes of CPU.
 
 | figure | value | limit |
 |---|---|---|
 | flow.route_violations | 0 (0 DRC, 0 antenna) | at most 0 |
 | flow.setup_slack_slow_ns | 0.330 ns | at least 0 |
-| flow.hold_slack_slow_ns | 1.198 ns | at least 0 |
-| flow.setup_slack_fast_ns | 2.626 ns | at least 0 |
-| flow.hold_slack_fast_ns | 0.209 ns | at least 0 |
+| flow.hold_slack_slow_ns | 1.091 ns | at least 0 |
+| flow.setup_slack_fast_ns | 2.648 ns | at least 0 |
+| flow.hold_slack_fast_ns | 0.240 ns | at least 0 |
 
-The worst setup paths at the slow corner end at drive_p[9] and sample, and the worst hold path at the fast corner ends at a falling-edge trial register. The routed logic has 355 cells, tap cells included, in 2,944 um² at 57% of a 5,140 um² core.
+The worst setup paths at the slow corner end at sample and drive_p[9], and the worst hold path at the fast corner ends at bit 2 of the cycle counter, with the falling-edge trial registers 0.02 ns behind it. The routed logic has 357 cells, tap cells included, in 2,974 um² at 57% of a 5,172 um² core.

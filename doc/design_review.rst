@@ -283,8 +283,9 @@ corners and one whole-converter run at tt on inputs chosen for the case.
      - serious
      - Once the latch has decided, pfet_01v8 devices in the latch pull the
        preamplifier outputs to vdd and short them together. The pull-ups
-       let go 1 to 2 ns after the latch resets, and the short 6 to 9 ns
-       after it, once the array has settled to the next residue, so every
+       let go 2.6 to 5.7 ns after the latch resets, and the short 7.0 to
+       14.7 ns after it (extracted latch, four corners), once the array
+       has settled to the next residue, so every
        residue starts from equal outputs. The trim bench decides with the
        same timing. The shift is 0.12 to 0.62 mV at the five block corners
        (doc/failures/comparator_memory.md).

@@ -57,9 +57,10 @@ xm25 outn rstb nn   vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=
 xm26 nn   outp vss  vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * equaliser control, low once the latch has decided, high in reset
 * The NOR is split into two halves with the series order swapped, so bp and
-* bn carry equal loads. Its 2 um pull-ups hold the short on for 6 to 9 ns
-* after the reset, while the array settles to the next residue; a release at
-* the reset let the old residue slew the outputs by 70 mV.
+* bn carry equal loads. Its 2 um pull-ups hold the short on for 7 to 15 ns
+* after the reset (extracted, ff_cold to ss_hot), while the array settles to
+* the next residue; a release at the reset let the old residue slew the
+* outputs by 70 mV.
 xm27 ep   bp   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm28 eqb  bn   ep   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm29 eqb  bp   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -67,7 +68,7 @@ xm30 en   bn   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 p
 xm31 eqb  bp   en   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm32 eqb  bn   vss  vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* pull-up control, the same NOR released 1 to 2 ns after the reset
+* pull-up control, the same NOR released 2.6 to 5.7 ns after the reset
 * Outputs held at vdd leave the pfet sources in triode and recover with the
 * 30 ns load time constant, which cost two thirds of the gain at the next
 * decision, so the pull-ups let go first and the short goes on alone.

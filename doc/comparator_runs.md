@@ -1,6 +1,6 @@
 # Comparator runs
 
-The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, pfets in the latch pull the preamplifier outputs to vdd and short them together. The pull-ups let go 1 to 2 ns after the latch resets and the short 6 to 9 ns after it, so every residue starts from equal outputs.
+The comparator is an nfet pair preamplifier, a StrongARM latch and a 5-bit trim DAC with its gm replica. Eleven 2/2 pfet units a side carry most of the pair current, so the res_high_po loads can be four 0.69 x 64 um segments and the gain is 20 or more. A pair of diode-connected nfets between the preamplifier outputs limits their swing after a saturating comparison. The latch's cross-coupled nfets are the size of its input pair. The trim DAC's steering switches have their gates driven between vss and vref, so the on switch holds its unit sink's drain steady. Once the latch has decided, pfets in the latch pull the preamplifier outputs to vdd and short them together. The pull-ups let go 2.6 to 5.7 ns after the latch resets and the short 7.0 to 14.7 ns after it (section 11), so every residue starts from equal outputs.
 
 Every figure below comes from schematic netlists with estimated wire loads and no mismatch unless samples are named. Run times are wall-clock times on a shared machine with two ngspice processes at a time.
 
@@ -117,3 +117,19 @@ The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the
 The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. Each run takes about 80 transients and 3 to 4 minutes of CPU.
 
 The trim still works on the equalised comparator. `signoff sim signoff/pon_trim.toml trim --corner tt --samples 2 -j 1` (extracted, commit 6370ee4, 1.0 min) gave residuals of 0.112 and 0.340 mV at code 15, with latch shares of -0.73 and +0.09 mV, and `signoff sim signoff/pon_trim.toml trim_sweep --corner ss_cold --samples 2 -j 1` gave monotonic transfers with largest steps of 1.418 and 1.447 mV and reaches of 21.32 and 21.62 mV. The noise bench at ss_hot gives 0.087 mV rms at the input (`signoff sim signoff/pon_trim.toml noise --corner ss_hot`, extracted, commit f5e172d, an estimate from .noise at the DC gain of 24.3).
+
+## 11 Equaliser release on the extracted latch
+
+The release bench (pon_trim/release_bench.py, `make release`) runs the trim bench's deck and latch clock with one evaluation before the one that counts, as the converter's first comparison has since the priming evaluation. It holds code 16 with the input shorted and runs at the corner's supply and temperature without mismatch. A gate counts as released once it is within 0.6 V of vdd, and the time is taken from the falling clock edge before the counting evaluation. The pull-ups' gate is the latch node eqf and the short's gate is eqb.
+
+The table gives the figures of `make release` (`signoff sim signoff/pon_trim.toml release --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2`, preamp, latch and trim DAC extracted, commit 42c8980, about 15 s a run). The last column is the time that the preamplifier has between the short's release and the next rising clock edge, 31.25 ns after the falling one.
+
+| corner | pull-ups released (ns) | short released (ns) | left to amplify (ns) |
+|---|---|---|---|
+| tt | 3.56 | 10.13 | 21.1 |
+| ss_hot | 4.89 | 14.70 | 16.6 |
+| ss_cold | 5.75 | 13.63 | 17.6 |
+| ff_cold | 2.64 | 6.98 | 24.3 |
+
+The latch schematic alone, with 100 kOhm and 250 fF on its inputs, had given 1.1 to 1.7 ns for the pull-ups and 6.2 to 8.5 ns for the short at tt and ss_cold. The extracted latch inside the comparator releases two to three times later, so the short is still on for up to 14.7 ns of the 31.25 ns half cycle. The two runs differ in both the netlist and the load on the latch inputs, and the share of each has not been separated.
+

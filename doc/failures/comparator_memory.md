@@ -12,7 +12,7 @@ benches/memory.sp gives a first comparison a residue of +0.6 or -0.6 V and bisec
 
 The limit is half an LSB, 1.17 mV. The pon-trim design review (section 5, review of the built converter) found the same fault with a comparator bench and a converter run at tt on the extracted comparator, which converted +0.59 V to 768 and -0.59 V to 255, where 763 and 260 are ideal. The schematic comparator, with 8 fF of estimated wire load, decided those cases correctly.
 
-The latch now equalises the preamplifier outputs itself. Once it has decided, a NOR of its buffered outputs bp and bn turns on two 4/0.15 pfet_01v8 pull-ups, one from each input to vdd, and four 4/0.15 pfets between the inputs. A second, faster copy of the NOR releases the pull-ups 1.1 ns (tt) to 1.7 ns (ss_cold) after the latch clock falls, and the slow one releases the short 6.2 to 8.5 ns after it, once the array has settled to the next residue. These are the times for each gate to rise within 0.6 V of vdd, from a 70 ns transient of the latch schematic with 100 kOhm and 250 fF on its inputs, run with ngspice alone at tt and ss_cold. The short keeps its overdrive while the outputs fall back from vdd.
+The latch now equalises the preamplifier outputs itself. Once it has decided, a NOR of its buffered outputs bp and bn turns on two 4/0.15 pfet_01v8 pull-ups, one from each input to vdd, and four 4/0.15 pfets between the inputs. A second, faster copy of the NOR releases the pull-ups 3.6 ns (tt) to 5.7 ns (ss_cold) after the latch clock falls, and the slow one releases the short 10.1 ns (tt) to 14.7 ns (ss_hot) after it, once the array has settled to the next residue. These are the times for each gate to rise within 0.6 V of vdd on the extracted latch inside the comparator, in the trim bench's timing for the first comparison (the release bench, Comparator runs, section 11). The latch schematic alone, with 100 kOhm and 250 fF on its inputs, had given 1.1 to 1.7 ns and 6.2 to 8.5 ns at tt and ss_cold. The short keeps its overdrive while the outputs fall back from vdd.
 
 The first cut used four low-threshold pfets (pfet_01v8_lvt, 4/0.35) between the inputs alone, because at the 0.95 V output common mode of ss_cold a standard nfet has no overdrive and a standard 8/0.15 pfet is 9.2 kOhm. The converter is built from nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only, so that device was replaced. The table gives the standard-device cuts that were tried on the memory bench with the latch schematic (the second row drawn) and the preamp and trim DAC extracted, and the gain that the preamplifier reached at the decision in the noise bench at ss_hot (DC gain 24.3).
 

@@ -133,3 +133,17 @@ The table gives the figures of `make release` (`signoff sim signoff/pon_trim.tom
 
 The latch schematic alone, with 100 kOhm and 250 fF on its inputs, had given 1.1 to 1.7 ns for the pull-ups and 6.2 to 8.5 ns for the short at tt and ss_cold. The extracted latch inside the comparator releases two to three times later, so the short is still on for up to 14.7 ns of the 31.25 ns half cycle. The two runs differ in both the netlist and the load on the latch inputs, and the share of each has not been separated.
 
+
+## 12 Trim through data[9] against the trim bench
+
+The tester's search through data[9] was run on the transistor converter at tt with the input shorted and compared with the trim bench, which searches with the first comparison's timing. The table gives the codes written. The converter runs are `make trim_data9 DATA9_SAMPLES=2 DATA9_OFFSETS=0` (record doc/records/trim_data9.csv, commit bd715b8, 1,224 s) and, without mismatch, `TRIM_DATA9_OFFSETS=0 signoff sim signoff/pon_trim.toml trim_data9 --corner tt --samples 0 -j 1` (commit 7233fcb, about 20 minutes). The trim bench runs are `signoff sim signoff/pon_trim.toml trim --corner tt --samples 16 -j 2` (commit 04fd53e) and the same with `--samples 0` (commit 7233fcb). All have the preamp, latch and trim DAC extracted.
+
+| run | trim bench code | trim bench residual (mV) | trim bench latch share (mV) | code through data[9] |
+|---|---|---|---|---|
+| no mismatch | 15 | -0.482 | -0.077 | 15 |
+| sample 1 | 16 | +0.221 | -1.792 | 16 |
+| sample 2 | 15 | -0.410 | -0.618 | 16 |
+
+Sample 1 has the largest latch share of the 16 samples at tt. signoff sim runs no single sample, so samples 1 and 2 were run together. Without mismatch the two searches agree, so the converter around the comparator moves the search by less than a code.
+
+A sample number does not name the same comparator in both benches. The kit's models draw each device's mismatch from one seeded stream in the order in which the instances are expanded, and the converter's netlist holds the logic, switches and arrays as well as the comparator. A two-instance deck run with ngspice alone on the trim bench's header of sample 1 showed this: the same 1/0.15 nfet at 0.6 V on its gate drew 0.856 uA alone and 0.263 uA with another instance before it. The converter's samples also carry the arrays' mismatch in the MSB test state. The one-code difference of sample 2 is therefore no measure of the trim bench's error, and the latch share of a trim bench sample says nothing about the converter's sample of the same number.

@@ -15,7 +15,7 @@ TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
 .PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line \
-        trim_data9 clean
+        trim_data9 trim_duty clean
 
 all: logic
 
@@ -115,6 +115,20 @@ unit_line: logic layout $(PACKAGES)
 # the tester's trim procedure on the transistor converter, about 20 minutes
 trim_data9: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml trim_data9 --corner tt --out build/trim_data9
+
+# the trim bench's residual at 45% and 55% duty of the latch clock with the
+# code written at 50%, tt and ss_cold, 16 samples: 32 runs of 3 to 5 minutes
+DUTY_JOBS ?= 3
+
+trim_duty: logic layout $(PACKAGES)
+	@rm -rf build/trim_duty && mkdir -p doc/records
+	@start=$$(date +%s); \
+	signoff sim signoff/pon_trim.toml trim_duty --corner tt,ss_cold --samples 16 -j $(DUTY_JOBS) \
+	    --out build/trim_duty > build/trim_duty.log \
+	    || echo "trim_duty: signoff sim exited non-zero, see build/trim_duty.log"; \
+	$(PYTHON) tools/record_runs.py build/trim_duty doc/records/trim_duty.csv \
+	    --bench trim_duty --corners tt,ss_cold --samples 16 --jobs $(DUTY_JOBS) \
+	    --wall $$(( $$(date +%s) - start ))
 
 # -----------------------------------------------------------------------------
 # Datasheet records and curves

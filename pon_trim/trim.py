@@ -188,6 +188,36 @@ def secant(output_at, center, delta):
     return center - 0.5 * (above + below) / gain, gain
 
 
+def thresholds_after(decide_at, set_history, histories, center, half_width, near_width,
+                     resolution, widenings):
+    """Thresholds of the same comparator after two histories, the second found near the first.
+
+    set_history(h) sets the evaluations before the one that counts.  The first
+    threshold is bracketed center +/- half_width, the second
+    first +/- near_width, each widened by itself if needed and halved down to
+    resolution.  The history is left at the first whatever happens.
+    """
+    first_history, second_history = histories
+    set_history(first_history)
+    first = bracketed(decide_at, center, half_width, resolution, widenings)
+    try:
+        set_history(second_history)
+        second = bracketed(decide_at, first, near_width, resolution, widenings)
+    finally:
+        set_history(first_history)
+    return first, second
+
+
+def worse(first, later):
+    """Of two signed thresholds, the one of larger magnitude, and their gap |later - first|."""
+    for value in (first, later):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise TrimError(f"threshold {value!r} is not a number")
+    signed = first if abs(first) >= abs(later) else later
+    return float(signed), float(abs(later - first))
+
+
 def worst(values):
     """Largest magnitude of a set of residuals."""
     values = list(values)

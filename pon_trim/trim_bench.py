@@ -3,15 +3,25 @@
 # =============================================================================
 """Command bench: searches the trim code on the transistor comparator.
 
-The code is searched at 1.8 V and 27 C, then the supply and temperature are
-moved to the corner's and the residual is measured with the same code, in the
-same ngspice session and so on the same mismatch sample.  Each threshold is
+The code is searched at 1.8 V and 27 C on the first comparison's decisions,
+as the tester searches it through data[9]: each decision is the evaluation
+that follows one earlier evaluation at the same input, the priming one of
+cycle 4.  At the written code the threshold is bisected twice, after that one
+earlier evaluation (history FIRST, the first comparison of a conversion) and
+after two (history LATER, every later comparison), at the trim condition
+where the residual row reads it (tt) and at the corner's supply and
+temperature, in the same ngspice session and so on the same mismatch sample.
+A residual is the larger magnitude of the two thresholds, and the comparison
+gap is their difference at the corner's condition.  The FIRST threshold is
 bisected on latch decisions from a bracket placed at the preamplifier's DC
-null.  Every decision follows the converter's timing: a first evaluation on
-the rising edge of a 16 MHz latch clock, reset on its falling edge, and the
-evaluation that counts one period after the first.
+null, the LATER one from a narrow bracket about the FIRST threshold, each
+widened by itself if the decisions at its ends agree.  Every decision follows
+the converter's timing: evaluations on the rising edges of a 16 MHz latch
+clock at 50% duty, each reset on the falling edge, and the evaluation that
+counts one or two periods after the first.
 """
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -30,6 +40,9 @@ SEARCHED_HALF_WIDTH = 0.4e-3
 RESOLUTION = 20e-6
 COARSE_RESOLUTION = 40e-6
 WIDENINGS = 8
+# The LATER threshold lies within about 0.1 mV of the FIRST one, so its
+# bracket is placed about it: four decisions when it is within 0.04 mV.
+NEAR_HALF_WIDTH = 0.04e-3
 NULL_DELTA = 0.5e-3
 DECISION_DELTA = 0.5e-3
 
@@ -143,6 +156,7 @@ class TrimBench:
         self.code = 0
         self.searching = False
         self.decisions = 0
+        self.later_decisions = 0
         self.late_reads = 0
         self.input = 0.0
         self.first = None
@@ -240,6 +254,7 @@ class TrimBench:
         the clock edge, and again at 6.8 ns if it has not settled by then.
         """
         self.decisions += 1
+        self.later_decisions += self.history == LATER
         for read in (FIRST_READ, LAST_READ):
             level = settled(*self.read_latch(decision_edge(self.history) + read), self.vdd)
             if level is not None:
@@ -313,20 +328,39 @@ def settled(sp, sn, outp, outn, vdd):
     return strongarm if strongarm == held else None
 
 
-def at_condition(bench, share=None, half_width=HALF_WIDTH, resolution=RESOLUTION):
+def at_condition(bench, share=None, half_width=HALF_WIDTH, resolution=RESOLUTION, later=False):
     """Preamplifier DC null and gain, threshold and DC latch share at the present code.
 
     The bracket is centred on the null plus the latch share where one is
     known, and on zero where share is "zero", the searched code having put
-    the threshold within half a step of it.
+    the threshold within half a step of it.  The threshold is the first
+    comparison's (history FIRST); with later, the threshold after two earlier
+    evaluations (history LATER) is bisected as well, from a bracket
+    NEAR_HALF_WIDTH either side of the first.
     """
     null, gain = bench.null()
     if share == "zero":
         center = 0.0
     else:
         center = null + (share or 0.0)
-    threshold = trim.bracketed(bench.decide_at, center, half_width, resolution, WIDENINGS)
-    return {"null": null, "gain": gain, "threshold": threshold, "share": threshold - null}
+    if later:
+        threshold, after = trim.thresholds_after(
+            bench.decide_at, bench.set_history, (FIRST, LATER), center, half_width,
+            NEAR_HALF_WIDTH, resolution, WIDENINGS)
+    else:
+        bench.set_history(FIRST)
+        threshold = trim.bracketed(bench.decide_at, center, half_width, resolution, WIDENINGS)
+    found = {"null": null, "gain": gain, "threshold": threshold, "share": threshold - null}
+    if later:
+        found["later"] = after
+    return found
+
+
+def comparisons(found):
+    """Figures of the first and later thresholds: signed worse one, its magnitude, both, gap, in mV."""
+    signed, gap = trim.worse(found["threshold"], found["later"])
+    return {"residual": 1e3 * abs(signed), "signed": 1e3 * signed,
+            "first": 1e3 * found["threshold"], "later": 1e3 * found["later"], "gap": 1e3 * gap}
 
 
 def at_decision(bench, found):
@@ -357,20 +391,28 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         above = at_condition(bench, below["share"], KNOWN_HALF_WIDTH)
         figures["offset_mv"] = 1e3 * 0.5 * (below["threshold"] + above["threshold"])
 
-    # search at shorted input, trim condition
+    # search at shorted input, trim condition, on the first comparison's decisions
+    bench.set_history(FIRST)
     bench.set_input(0.0)
     code = trim.search(bench.decide, bench.set_code, bench.set_search, votes, trim.LATCH)
     figures["code"] = code
 
-    # written code at the trim condition; the residual row reads it at tt only
+    # written code at the trim condition, first and later comparisons; the
+    # residual row reads it at tt only, and elsewhere it gives the latch share
     if typical:
-        trimmed = at_condition(bench, below["share"], KNOWN_HALF_WIDTH)
-        figures["residual_mv"] = 1e3 * abs(trimmed["threshold"])
-        figures["residual_signed_mv"] = 1e3 * trimmed["threshold"]
+        trimmed = at_condition(bench, below["share"], KNOWN_HALF_WIDTH, later=True)
+    elif same:
+        trimmed = at_condition(bench, "zero", SEARCHED_HALF_WIDTH, later=True)
     else:
         trimmed = at_condition(bench, "zero", SEARCHED_HALF_WIDTH, COARSE_RESOLUTION)
-        notes.append(f"threshold at the trim condition read to {1e6 * COARSE_RESOLUTION:.0f} uV "
-                     "for the latch share alone")
+        notes.append(f"first comparison's threshold at the trim condition read to "
+                     f"{1e6 * COARSE_RESOLUTION:.0f} uV for the latch share alone")
+    if typical:
+        judged = comparisons(trimmed)
+        figures["residual_mv"] = judged["residual"]
+        figures["residual_signed_mv"] = judged["signed"]
+        figures["residual_first_mv"] = judged["first"]
+        figures["residual_later_mv"] = judged["later"]
 
     trimmed = at_decision(bench, trimmed)
 
@@ -379,9 +421,13 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         cornered = trimmed
     else:
         bench.set_condition(corner_vdd, corner_temp)
-        cornered = at_decision(bench, at_condition(bench, trimmed["share"]))
-    figures["residual_corner_mv"] = 1e3 * abs(cornered["threshold"])
-    figures["residual_corner_signed_mv"] = 1e3 * cornered["threshold"]
+        cornered = at_decision(bench, at_condition(bench, trimmed["share"], later=True))
+    judged = comparisons(cornered)
+    figures["residual_corner_mv"] = judged["residual"]
+    figures["residual_corner_signed_mv"] = judged["signed"]
+    figures["residual_corner_first_mv"] = judged["first"]
+    figures["residual_corner_later_mv"] = judged["later"]
+    figures["comparison_gap_mv"] = judged["gap"]
 
     # split of the threshold between preamplifier and latch
     for name, found in (("trim", trimmed), ("corner", cornered)):
@@ -391,9 +437,16 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         figures[f"decision_null_{name}_mv"] = 1e3 * found["decision_null"]
         figures[f"latch_share_{name}_mv"] = 1e3 * found["decision_share"]
     figures["decisions"] = bench.decisions
+    figures["later_decisions"] = bench.later_decisions
     figures["late_reads"] = bench.late_reads
     bench.session.flush()
     return figures, notes
+
+
+def cpu_seconds():
+    """CPU time of this process so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -407,17 +460,20 @@ def main():
     except (SimulationError, trim.TrimError, KeyError, ValueError, OSError) as exc:
         print(f"trim bench failed: {exc}", file=sys.stderr)
         return 1
-    print("trim searched at 1.8 V and 27 C on latch decisions; residuals are magnitudes")
-    print("each decision is the evaluation one 16 MHz clock period after a first one "
-          "at the same input")
+    print("trim searched at 1.8 V and 27 C on the first comparison's latch decisions, each "
+          "one 16 MHz clock period after an earlier evaluation at the same input")
+    print("at the written code each threshold is bisected after one earlier evaluation (first) "
+          "and after two (later); a residual is the larger magnitude of the two")
+    print("comparison_gap = |later - first| at the corner's supply and temperature")
     print("decision gain = preamplifier output at the decision edge over the input, "
-          "from a transient with the same timing")
-    print("latch share = threshold less the preamplifier null at the decision, both "
-          "input-referred")
+          "from a transient with the first comparison's timing")
+    print("latch share = first comparison's threshold less the preamplifier null at the "
+          "decision, both input-referred")
     for note in notes:
         print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"run took {cpu_seconds():.1f} s of CPU")
     return 0
 
 

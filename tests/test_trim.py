@@ -336,3 +336,94 @@ def test_marks_are_zero_volt_corners_after_each_counting_edge():
     assert trim_bench.falling_edge(0) == 0.0
     edge = trim_bench.decision_edge(trim_bench.FIRST)
     assert trim_bench.marks(0, (trim_bench.FIRST,)) == f"pwl(0 0 {edge:.6g} 0 {edge + 0.1e-9:.6g} 0)"
+
+
+# -----------------------------------------------------------------------------
+# First and later comparisons
+# -----------------------------------------------------------------------------
+class Histories:
+    """Latch decisions whose threshold depends on the evaluations before the one that counts."""
+
+    def __init__(self, thresholds, garbled=None):
+        self.thresholds = thresholds
+        self.garbled = garbled
+        self.history = None
+        self.calls = {history: 0 for history in thresholds}
+
+    def set_history(self, history):
+        if history not in self.thresholds:
+            raise trim.TrimError(f"history {history}")
+        self.history = history
+
+    def decide_at(self, v):
+        self.calls[self.history] += 1
+        if self.garbled is not None and self.history == self.garbled:
+            return None
+        return 1 if v > self.thresholds[self.history] else 0
+
+
+@pytest.mark.parametrize("first, later", [(0.221e-3, 0.211e-3), (-0.64e-3, -0.58e-3),
+                                          (0.35e-3, 0.52e-3), (0.05e-3, -0.12e-3)])
+def test_thresholds_after_two_histories(first, later):
+    comparator = Histories({1: first, 2: later})
+    found = trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
+                                  0.0, 0.3e-3, 0.04e-3, 20e-6, 8)
+    assert found[0] == pytest.approx(first, abs=10e-6)
+    assert found[1] == pytest.approx(later, abs=10e-6)
+    assert comparator.history == 1
+
+
+def test_later_threshold_near_the_first_takes_four_decisions():
+    comparator = Histories({1: 0.221e-3, 2: 0.211e-3})
+    trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
+                          0.2e-3, 0.08e-3, 0.04e-3, 20e-6, 8)
+    assert comparator.calls[2] == 4
+
+
+def test_garbled_later_decision_fails_and_leaves_the_first_history():
+    comparator = Histories({1: 0.1e-3, 2: 0.1e-3}, garbled=2)
+    with pytest.raises(trim.TrimError):
+        trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
+                              0.0, 0.3e-3, 0.04e-3, 20e-6, 8)
+    assert comparator.history == 1
+
+
+def test_worse_takes_the_larger_magnitude_in_both_orders():
+    assert trim.worse(0.22e-3, -0.41e-3) == pytest.approx((-0.41e-3, 0.63e-3))
+    assert trim.worse(-0.41e-3, 0.22e-3) == pytest.approx((-0.41e-3, 0.63e-3))
+    assert trim.worse(0.52e-3, 0.35e-3) == pytest.approx((0.52e-3, 0.17e-3))
+    assert trim.worse(0.35e-3, 0.52e-3) == pytest.approx((0.52e-3, 0.17e-3))
+    assert trim.worse(-0.3e-3, -0.3e-3) == pytest.approx((-0.3e-3, 0.0))
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "0.1", True])
+def test_worse_of_a_garbled_threshold_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.worse(value, 0.1e-3)
+    with pytest.raises(trim.TrimError):
+        trim.worse(0.1e-3, value)
+
+
+def test_comparisons_give_the_figures_in_mv():
+    from pon_trim import trim_bench
+
+    judged = trim_bench.comparisons({"threshold": 0.2e-3, "later": -0.3e-3})
+    assert judged["residual"] == pytest.approx(0.3)
+    assert judged["signed"] == pytest.approx(-0.3)
+    assert judged["first"] == pytest.approx(0.2)
+    assert judged["later"] == pytest.approx(-0.3)
+    assert judged["gap"] == pytest.approx(0.5)
+    judged = trim_bench.comparisons({"threshold": -0.3e-3, "later": 0.2e-3})
+    assert judged["signed"] == pytest.approx(-0.3) and judged["gap"] == pytest.approx(0.5)
+    with pytest.raises(trim.TrimError):
+        trim_bench.comparisons({"threshold": float("nan"), "later": 0.2e-3})
+
+
+def test_duty_bench_without_its_inputs_fails(monkeypatch, capsys):
+    from pon_trim import trim_duty
+
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert trim_duty.main() == 1
+    assert "trim duty bench failed" in capsys.readouterr().err
+    assert trim_duty.duty_name(0.45) == "45" and trim_duty.duty_name(0.55) == "55"

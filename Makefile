@@ -15,7 +15,7 @@ TRIM_PORTS := $(foreach i,4 3 2 1 0,trim_$(i)) \
               $(foreach i,$(shell seq 31 -1 1),line_$(i))
 
 .PHONY: all packages logic cdac test pytest signoff converter crossings replica unit_line \
-        trim_data9 trim_duty clean
+        trim_data9 trim_sweep_check trim_duty clean
 
 all: logic
 
@@ -115,6 +115,23 @@ unit_line: logic layout $(PACKAGES)
 # the tester's trim procedure on the transistor converter, about 20 minutes
 trim_data9: logic layout $(PACKAGES)
 	signoff sim signoff/pon_trim.toml trim_data9 --corner tt --out build/trim_data9
+
+# The trim sweep's scaled transfer against every code read at the decision,
+# tt and ss_cold, a few samples: runs of about 90 s of CPU
+CHECK_JOBS    ?= 3
+CHECK_SAMPLES ?= 6
+
+trim_sweep_check: logic layout $(PACKAGES)
+	@rm -rf build/trim_sweep_check && mkdir -p doc/records
+	@start=$$(date +%s); \
+	TRIM_SWEEP_CHECK=1 signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_cold \
+	    --samples $(CHECK_SAMPLES) -j $(CHECK_JOBS) --out build/trim_sweep_check \
+	    > build/trim_sweep_check.log \
+	    || echo "trim_sweep_check: signoff sim exited non-zero, see build/trim_sweep_check.log"; \
+	$(PYTHON) tools/record_runs.py build/trim_sweep_check doc/records/trim_sweep_check.csv \
+	    --bench trim_sweep --corners tt,ss_cold --samples $(CHECK_SAMPLES) \
+	    --command "make trim_sweep_check (TRIM_SWEEP_CHECK=1 signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_cold --samples $(CHECK_SAMPLES) -j $(CHECK_JOBS))" \
+	    --wall $$(( $$(date +%s) - start ))
 
 # the trim bench's residual at 45% and 55% duty of the latch clock with the
 # code written at 50%, tt and ss_cold, 16 samples: 32 runs of 3 to 5 minutes

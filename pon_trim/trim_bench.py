@@ -158,6 +158,7 @@ class TrimBench:
         self.decisions = 0
         self.later_decisions = 0
         self.late_reads = 0
+        self.transients = 0
         self.input = 0.0
         self.first = None
 
@@ -235,6 +236,7 @@ class TrimBench:
         self.set_search(self.searching)
 
     def transient(self, stop):
+        self.transients += 1
         self.session.command(f"tran {FINE_STEP} {stop} 0 {self.max_step}")
 
     def read_latch(self, stop):

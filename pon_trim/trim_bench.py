@@ -466,7 +466,7 @@ def main():
           "one 16 MHz clock period after an earlier evaluation at the same input")
     print("at the written code each threshold is bisected after one earlier evaluation (first) "
           "and after two (later); a residual is the larger magnitude of the two")
-    print("comparison_gap = |later - first| at the corner's supply and temperature")
+    print("comparison gap: |later - first| at the corner's supply and temperature")
     print("decision gain = preamplifier output at the decision edge over the input, "
           "from a transient with the first comparison's timing")
     print("latch share = first comparison's threshold less the preamplifier null at the "

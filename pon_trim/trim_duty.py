@@ -82,8 +82,8 @@ def main():
     print("code searched at 1.8 V and 27 C on the first comparison's decisions at 50% duty")
     print("thresholds at the corner's supply and temperature, after one earlier evaluation "
           "(first) and after two (later), at 50%, 45% and 55% high time of the latch clock")
-    print("residual_D = larger magnitude of first and later at D% duty; shift_D = first at D% "
-          "less first at 50%; residual_ends = worse of 45% and 55%")
+    print("residual at D% duty: larger magnitude of first and later; shift: first at D% less "
+          "first at 50%; residual_ends_mv: the worse of 45% and 55%")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"run took {cpu_seconds():.1f} s of CPU")

@@ -49,12 +49,14 @@ CONVERGED = 50e-6
 TRIES = 8
 LARGEST_NULL = 0.5
 
-# The most by which a step scaled from the DC sweep fell short of the step
-# read at the decision, and by which the reach so found exceeded the one read
-# at the decision, in make trim_sweep_check (doc/comparator_runs.md,
-# section 11), rounded up.
-STEP_MARGIN_MV = 0.0
-REACH_MARGIN_MV = 0.0
+# make trim_sweep_check read all 32 codes at the decision on samples 1 to 6
+# at tt and ss_cold (doc/comparator_runs.md, section 11): a scaled step fell
+# short of the one read there by at most 6.9 uV, the largest scaled step
+# short of the largest read by at most 5.2 uV, and the reach so found
+# exceeded the one read there by at most 0.2 uV. The margins, rounded up,
+# are added to max_step_mv and taken from reach_mv.
+STEP_MARGIN_MV = 0.01
+REACH_MARGIN_MV = 0.001
 
 
 def secant_null(output_at, guess, slope, tries=TRIES):
@@ -215,6 +217,7 @@ def run(header, netlist, folder, root, vdd, temp, check=False):
         "reach_scaled_mv": 1e3 * reach_scaled,
         "reach_direct_mv": 1e3 * direct,
         "step_margin_mv": STEP_MARGIN_MV,
+        "reach_margin_mv": REACH_MARGIN_MV,
         "decision_gain_code0": gains[0],
         "decision_gain_code31": gains[1],
         "dc_max_step_mv": 1e3 * dc["max_step"],
@@ -277,11 +280,11 @@ def main():
           "comparison's timing) at codes 0 and 31")
     print("transfer at the decision = DC transfer scaled by the ratio of the two spans from "
           "code 0 to 31; max_step_mv adds step_margin_mv")
-    print("reach_mv = smaller of the scaled reach and the decision nulls' reach from the DC "
-          "midscale; dc_* figures are the DC sweep's own")
+    print("the reach is the smaller of the scaled one and the decision nulls' reach from the "
+          "DC midscale, less reach_margin_mv; dc_* figures are the DC sweep's own")
     if check:
-        print("check_*: every code read at the decision; step_understated = most a scaled step "
-              "fell short of the step read there")
+        print("check figures: every code read at the decision; step_understated is the most "
+              "by which a scaled step fell short of the step read there")
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
     print(f"run took {cpu_seconds():.1f} s of CPU")

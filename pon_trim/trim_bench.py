@@ -41,8 +41,11 @@ RESOLUTION = 20e-6
 COARSE_RESOLUTION = 40e-6
 WIDENINGS = 8
 # The LATER threshold lies within about 0.1 mV of the FIRST one, so its
-# bracket is placed about it: four decisions when it is within 0.04 mV.
-NEAR_HALF_WIDTH = 0.04e-3
+# bracket is the FIRST one's last, one resolution wide, doubled outward only
+# while its ends agree: two decisions when both thresholds share it, four
+# when they are one resolution apart. make trim_duty, with a bracket 0.04 mV
+# either side, found them within 0.02 mV at tt and ss_cold.
+NEAR_HALF_WIDTH = RESOLUTION / 2
 NULL_DELTA = 0.5e-3
 DECISION_DELTA = 0.5e-3
 

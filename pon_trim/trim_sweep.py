@@ -18,13 +18,16 @@ transient per code, so the bench reads
    (the first comparison's timing, history FIRST), from two transients about
    the DC null.
 
-The transfer at the decision is the DC one scaled by the ratio of the two
-spans from code 0 to code 31, so every step is a DC step times that ratio;
-max_step_mv adds STEP_MARGIN_MV, the most by which a scaled step fell short
-of one read at the decision in make trim_sweep_check.  The reach is the
-smaller of the scaled one and the one read directly from the decision nulls
-at codes 0 and 31 against the DC midscale.  Everything runs at the corner's
-supply and temperature in one ngspice session, and so on one mismatch sample.
+The transfer at the decision is the DC one mapped through both nulls read
+at the decision, so every step is a DC step times the ratio of the two spans
+from code 0 to code 31, and offset_codeK_mv is that transfer; the DC sweep's
+own figures are printed as dc_*.  max_step_mv adds STEP_MARGIN_MV, the most
+by which a scaled step fell short of one read at the decision in make
+trim_sweep_check, rounded up.  reach_mv is the smaller of the scaled reach
+and the one read directly from the decision nulls at codes 0 and 31 against
+the DC midscale, less REACH_MARGIN_MV.  The transfer is monotonic when the
+DC one is, the ratio being positive.  Everything runs at the corner's supply
+and temperature in one ngspice session, and so on one mismatch sample.
 
 With TRIM_SWEEP_CHECK=1 every code is also read at the decision, and the
 steps so read are compared with the scaled ones (make trim_sweep_check).

@@ -367,17 +367,28 @@ class Histories:
 def test_thresholds_after_two_histories(first, later):
     comparator = Histories({1: first, 2: later})
     found = trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
-                                  0.0, 0.3e-3, 0.04e-3, 20e-6, 8)
+                                  0.0, 0.3e-3, 10e-6, 20e-6, 8)
     assert found[0] == pytest.approx(first, abs=10e-6)
     assert found[1] == pytest.approx(later, abs=10e-6)
     assert comparator.history == 1
 
 
-def test_later_threshold_near_the_first_takes_four_decisions():
+def test_later_threshold_near_the_first_takes_few_decisions():
+    # the first's last bracket is 0.22 to 0.24 mV
     comparator = Histories({1: 0.221e-3, 2: 0.211e-3})
-    trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
-                          0.2e-3, 0.08e-3, 0.04e-3, 20e-6, 8)
+    first, later = trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
+                                         0.2e-3, 0.08e-3, 10e-6, 20e-6, 8)
     assert comparator.calls[2] == 4
+    assert later - first == pytest.approx(-20e-6)
+    comparator = Histories({1: 0.221e-3, 2: 0.236e-3})
+    first, later = trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
+                                         0.2e-3, 0.08e-3, 10e-6, 20e-6, 8)
+    assert comparator.calls[2] == 2
+    assert later == pytest.approx(first)
+    comparator = Histories({1: 0.221e-3, 2: 0.331e-3})
+    first, later = trim.thresholds_after(comparator.decide_at, comparator.set_history, (1, 2),
+                                         0.2e-3, 0.08e-3, 10e-6, 20e-6, 8)
+    assert later == pytest.approx(0.331e-3, abs=10e-6)
 
 
 def test_garbled_later_decision_fails_and_leaves_the_first_history():

@@ -117,3 +117,27 @@ The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the
 The limit is 1.17 mV at tt, ss_hot, ss_cold and ff_cold. Each run takes about 80 transients and 3 to 4 minutes of CPU.
 
 The trim still works on the equalised comparator. `signoff sim signoff/pon_trim.toml trim --corner tt --samples 2 -j 1` (extracted, commit 6370ee4, 1.0 min) gave residuals of 0.112 and 0.340 mV at code 15, with latch shares of -0.73 and +0.09 mV, and `signoff sim signoff/pon_trim.toml trim_sweep --corner ss_cold --samples 2 -j 1` gave monotonic transfers with largest steps of 1.418 and 1.447 mV and reaches of 21.32 and 21.62 mV. The noise bench at ss_hot gives 0.087 mV rms at the input (`signoff sim signoff/pon_trim.toml noise --corner ss_hot`, extracted, commit f5e172d, an estimate from .noise at the DC gain of 24.3).
+
+## 11 Trim step at the decision
+
+The converter uses the trim step where the latch decides, and there the preamplifier has not settled: the design review's W2 found steps 3.1 to 3.3% larger at the decision than between DC nulls. The trim_sweep bench (pon_trim/trim_sweep.py, a command bench since commit 1d41a1d; benches/trim_sweep.sp is gone) therefore keeps the DC sweep of every code and adds the nulls at the decision at codes 0 and 31: the input at which the preamplifier's differential output is zero at the rising edge of the evaluation that counts, after one earlier evaluation at the same input (the first comparison's timing, history FIRST, 50% duty), from two transients 0.5 mV either side of the DC null. Every step is the DC step times the ratio of the two spans from code 0 to code 31, and the printed transfer (offset_codeK_mv) is the DC one mapped through both nulls at the decision. The reach is the smaller of the scaled reach and the one read directly from the nulls at the decision at codes 0 and 31 against the DC midscale. The DC sweep's own figures are printed as dc_*. All of it runs in one ngspice session at the corner's supply and temperature.
+
+`make trim_sweep_check` (outside CI) runs the same bench with TRIM_SWEEP_CHECK=1, which also reads all 32 codes at the decision, each from two transients about its scaled null, and compares the steps so read with the scaled ones. The record is doc/records/trim_sweep_check.csv (tt and ss_cold, samples 1 to 6, extracted preamp, latch and trim DAC, run with no margin in the bench).
+
+| figure | tt, 6 samples | ss_cold, 6 samples |
+|---|---|---|
+| span ratio, decision over DC | 1.0280 to 1.0343 | 1.0306 to 1.0372 |
+| largest step, DC (mV) | 1.405 to 1.477 | 1.367 to 1.447 |
+| largest step, scaled, no margin (mV) | 1.452 to 1.519 | 1.417 to 1.491 |
+| largest step, every code read at the decision (mV) | 1.453 to 1.517 | 1.423 to 1.488 |
+| most by which a scaled step fell short of the step read | 4.6 to 6.4 uV | 4.9 to 6.9 uV |
+| largest step read less the largest scaled | -5.3 to +4.4 uV (+4.4 in sample 5) | -5.6 to +5.2 uV (+5.2 in sample 5) |
+| reach, bench as in CI (mV) | 21.56 to 22.77 | 21.03 to 22.34 |
+| reach, every code read at the decision, from its own midscale (mV) | 21.56 to 22.88 | 21.04 to 22.43 |
+| most by which the bench's reach exceeded the one read | 0.2 uV (sample 5) | 0.1 uV (sample 5) |
+| null at codes 0 and 31 read again from the scaled centre | within 1.1 uV | within 1.6 uV |
+| monotonic, every code read at the decision | 1 in every sample | 1 in every sample |
+
+The worst difference between a scaled step and the step read at the decision is 6.9 uV (ss_cold, sample 1), and the scaled step can understate the real one: in every sample some step read at the decision is 4.6 to 6.9 uV larger than its scaled value, and in sample 5 at both corners the largest scaled step is 4.4 and 5.2 uV short of the largest step read. The bench therefore adds 0.01 mV to max_step_mv (STEP_MARGIN_MV, printed as step_margin_mv), which covers the worst understatement seen with 3 uV to spare, and takes 0.001 mV from reach_mv (REACH_MARGIN_MV), which covers the 0.2 uV by which the reach can be overstated. The nulls read twice agree within 1.6 uV, so about 2 uV of each difference is the reading itself. The check covers the first comparison's timing at 50% duty only.
+
+Each check run took 88 to 118 s of CPU (about 68 transients). The bench as CI runs it takes 12.8 to 15.9 s of CPU a run at ss_hot (16 samples, `signoff sim signoff/pon_trim.toml trim_sweep --corner ss_hot --samples 16 -j 1`, 240 s wall with up to 8 other processes on the machine): load 1.2 s, 37 to 42 operating points about 8 s, four transients about 4.5 s. Its figures at ss_hot: monotonic in every sample, largest step 1.454 to 1.530 mV (sample 13, 1.475 mV between DC nulls), reach 21.48 (sample 3) to 22.85 mV, span ratio 1.0296 to 1.0338.

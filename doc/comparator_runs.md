@@ -141,3 +141,35 @@ The converter uses the trim step where the latch decides, and there the preampli
 The worst difference between a scaled step and the step read at the decision is 6.9 uV (ss_cold, sample 1), and the scaled step can understate the real one: in every sample some step read at the decision is 4.6 to 6.9 uV larger than its scaled value, and in sample 5 at both corners the largest scaled step is 4.4 and 5.2 uV short of the largest step read. The bench therefore adds 0.01 mV to max_step_mv (STEP_MARGIN_MV, printed as step_margin_mv), which covers the worst understatement seen with 3 uV to spare, and takes 0.001 mV from reach_mv (REACH_MARGIN_MV), which covers the 0.2 uV by which the reach can be overstated. The nulls read twice agree within 1.6 uV, so about 2 uV of each difference is the reading itself. The check covers the first comparison's timing at 50% duty only.
 
 Each check run took 88 to 118 s of CPU (about 68 transients). The bench as CI runs it takes 12.8 to 15.9 s of CPU a run at ss_hot (16 samples, `signoff sim signoff/pon_trim.toml trim_sweep --corner ss_hot --samples 16 -j 1`, 240 s wall with up to 8 other processes on the machine): load 1.2 s, 37 to 42 operating points about 8 s, four transients about 4.5 s. Its figures at ss_hot: monotonic in every sample, largest step 1.454 to 1.530 mV (sample 13, 1.475 mV between DC nulls), reach 21.48 (sample 3) to 22.85 mV, span ratio 1.0296 to 1.0338.
+
+## 12 Residual at 45% and 55% duty of the latch clock
+
+The design review's W4 found that the threshold moves with the latch clock's high time, because the preamplifier has not settled by the decision, while the tester writes the code at one duty cycle. `make trim_duty` (outside CI) runs pon_trim/trim_duty.py, bench trim_duty in signoff/pon_trim.toml, read by no row: the code is searched as the trim bench searches it, at 1.8 V and 27 C on the first comparison's decisions at 50% duty, then at the corner's supply and temperature the threshold is bisected after one earlier evaluation (first comparison) and after two (later comparisons) at 50%, 45% and 55% high time, in the same session and so on the same mismatch sample. The high time moves the falling edge that resets the latch, and with it the equaliser's release and the time the preamplifier has to build the residue before the next rising edge. A residual is the larger magnitude of the two thresholds, as in the trim bench. The record is doc/records/trim_duty.csv (tt and ss_cold, samples 1 to 16, extracted preamp, latch and trim DAC, commit cf0f760, `-j 2`, 2,419 s wall, 120 to 171 s of CPU a run). In that run the later comparison's bracket was 0.04 mV either side of the first comparison's threshold, so each gap reads 0.01 mV when the two thresholds lie within 0.02 mV of each other; every gap read 0.01 mV but one (0.03 mV, ss_cold sample 3 at 45%).
+
+| corner | worst residual, 50% (mV) | worst residual, 45% (mV) | worst residual, 55% (mV) | first comparison's threshold at 45% less at 50% (mV) | at 55% less at 50% (mV) |
+|---|---|---|---|---|---|
+| tt | 0.694 (sample 6) | 0.741 (sample 4) | 0.724 (sample 6) | -0.13 to +0.21 | -0.29 to +0.17 |
+| ss_cold | 0.894 (sample 4) | 0.964 (sample 4) | 0.809 (sample 5) | -0.09 to +0.15 | -0.19 to +0.11 |
+
+The thresholds are read to 20 uV, so each shift is within 0.02 mV. The shift has the sign of the latch's share: a 5-point change of high time moves the threshold by at most 0.29 mV (tt, sample 1, 55%), and the worst residual at either end of 45 to 55% is 0.741 mV at tt and 0.964 mV at ss_cold, within the 1.1 mV of residual_trimmed and the 2.3 mV of residual_corners (and the 1.1 mV stretch). Codes 13 to 17 were written, sample by sample the codes that the trim bench writes at tt and ss_hot (section 13).
+
+## 13 First and later comparisons at the written code
+
+The trim bench searches the code on the first comparison's decisions, as the tester does through data[9]: each decision is the evaluation that follows one earlier evaluation at the same input (history FIRST). At the written code it bisects the threshold after one earlier evaluation and after two (history LATER, every later comparison of a conversion), at the trim condition at tt, where residual_trimmed reads it, and at the corner's supply and temperature. residual_mv and residual_corner_mv are the larger magnitude of the two, the signed thresholds are printed as residual_first_mv, residual_later_mv, residual_corner_first_mv and residual_corner_later_mv, and comparison_gap_mv is |later - first| at the corner's condition, read by the project's own row comparison_gap (at most 0.25 mV, every corner, 16 samples). The later comparison's bracket starts as the first comparison's last one, 20 uV wide, and is doubled outward only while its ends agree, so it takes two more decisions when both thresholds lie in it and four when they are one resolution apart; the gap is therefore read in steps of 20 uV. Away from tt the first comparison's threshold at the trim condition is still read to 40 uV for the latch share alone, and no later one is read there.
+
+The table gives `signoff sim signoff/pon_trim.toml trim --corner C --samples 16 -j 3` at commit d5b349c (extracted preamp, latch and trim DAC).
+
+| figure | tt, 16 samples | ss_hot, 16 samples | limit |
+|---|---|---|---|
+| code written | 13 to 17 | 13 to 17 | |
+| residual_mv, worse of first and later | 0.691 mV (sample 6, both -0.691) | not read away from tt | at most 1.1 mV |
+| residual_corner_mv | 0.691 mV (sample 6) | 0.743 mV (sample 6, both -0.743) | at most 2.3 mV (1.1 stretch) |
+| comparison_gap_mv | 0 in 12 samples, 0.02 in samples 3, 11, 13 and 16 | 0 in 14 samples, 0.02 in samples 4 and 16 | at most 0.25 mV |
+| residual where the later comparison is the worse | sample 3 (-0.561 against -0.541), 11, 13 | sample 16 (+0.035 against +0.015) | |
+| offset sigma before trim | 1.74 mV | | at most 4 mV (stretch) |
+| gain reached at the decision, corner | 7.97 to 9.32 | 6.52 to 7.49 | |
+| latch share at the decision, corner | -1.79 to +1.01 mV | -2.23 to +1.24 mV | |
+| decisions, of them after two earlier evaluations | 24 to 30, 2 to 4 | 21 to 25, 2 to 4 | |
+| CPU a run, three at once | 62 to 102 s, mean 78 s | 58 to 77 s, mean 64 s | |
+
+The same samples on commit 04fd53e's trim bench, three at once beside nothing else of this session's: tt samples 1 to 3 took 66 to 75 s of CPU (24 to 26 decisions) against 78 to 86 s now, and ss_hot samples 1 to 3 took 58 to 59 s against 62 to 64 s now. Each decision after two earlier evaluations costs about 5 s of CPU at tt, against 2 s for one after one, because its transient runs through the first comparison's fine time marks and 62.5 ns more. The wall time was 483 s for the 16 tt runs and 392 s for the 16 ss_hot runs.

@@ -318,3 +318,113 @@ corners and one whole-converter run at tt on inputs chosen for the case.
        because the equaliser restarts the output every cycle, so the figure
        is an upper bound, and the bench says so.
      - noise (ss_hot, extracted)
+
+5 Review of the equalised comparator
+====================================
+
+The comparator with its self-timed equaliser was read as a designer would,
+with short runs of the extracted preamp, latch and trim DAC at tt, ss_hot and
+ff_cold. The first comparison of a conversion was found to decide on another
+threshold than the nine after it. Each finding is given with the change it
+caused and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - The latch was held in reset for about 406 ns while tracking, so the
+       first comparison decided from the preamplifier's DC state and every
+       later one after the equaliser's release. On sample 1 at tt the
+       first comparison saw +1.383 mV at code 16 and -0.031 mV at code 15,
+       so a search through data[9] wrote 15, where the later comparisons
+       see -1.250 mV. The two thresholds lay 0.48 to 1.21 mV apart at tt
+       and 1.24 to 1.30 mV apart at ss_hot with 18 mV in series with the
+       latch input (make first_comparison,
+       doc/failures/first_comparison_threshold.md).
+     - serious
+     - The logic clocks the latch once more in cycle 4, as the top switch
+       opens, and drops that decision, so the equaliser releases before
+       the first comparison as it does before every later one. The trim
+       bench searches on the first comparison's timing and judges the
+       written code on the first and the later comparison alike. The two
+       thresholds now lie within 23 uV in every case of the failure note.
+     - residual_trimmed and residual_corners on the worse of the two,
+       comparison_gap (own row, 0.25 mV, every corner, 16 samples), the
+       logic bench's case priming_compare_4_0
+   * - W2
+     - trim_step and trim_reach were read between DC nulls, but the
+       comparisons see a step 3.1 to 3.3% larger.
+     - moderate
+     - trim_sweep keeps the DC null of every code and scales it by the
+       ratio of the spans read at the decision at codes 0 and 31, plus
+       0.01 mV on the step for the 6.9 uV by which a scaled step fell
+       short of one read at the decision (make trim_sweep_check, tt and
+       ss_cold, six samples, Comparator runs, section 13).
+     - trim_step, trim_reach and trim_monotonic
+   * - W3
+     - The equaliser's release times came from the latch schematic (1.1
+       to 1.7 ns and 6.2 to 8.5 ns).
+     - moderate
+     - Measured on the extracted latch inside the comparator in the first
+       comparison's timing: the pull-ups let go 2.6 to 5.7 ns and the short
+       7.0 to 14.7 ns after the falling edge, at the four corners (make
+       release, Comparator runs, section 11). The records, the latch's
+       comments and the datasheet give these figures.
+     - make release (not in CI)
+   * - W4
+     - The threshold moves with the latch clock's high time, and the
+       datasheet stated no duty-cycle range.
+     - moderate
+     - The datasheet accepts 45 to 55%. With the code written at 50%, the
+       worst residual at the ends is 0.741 mV at tt and 0.964 mV at
+       ss_cold over 16 samples, and five points of duty move a threshold
+       by at most 0.29 mV (make trim_duty, Comparator runs, section 14).
+     - make trim_duty (not in CI)
+   * - W5
+     - The preamplifier reaches a gain of 7 to 13 at the decision against
+       24 to 29 at DC, because each output carries about 190 fF, 131 fF of
+       it the trim DAC's output bus, on 110 to 140 kOhm. The latch's share
+       of the threshold reaches -2.2 to +1.2 mV.
+     - moderate
+     - Open. The fix is a shorter trim DAC output bus when the trim DAC is
+       redrawn with the rest of the macro. The latch share is trimmed out
+       at test and every residual row is met with it.
+     - the gain and latch share printed by the trim bench for every sample
+   * - W6
+     - The noise bench biased the latch at the DC output common mode, 0.27
+       to 0.38 V below the one at the decision.
+     - moderate
+     - The latch's trip point, integration time and .noise are taken at the
+       input common mode that the latch sees at the decision edge, read in
+       the transient that gives the gain there (1.35 V at ss_hot against
+       1.03 V at DC). The noise rose from 0.292 to 0.293 mV rms at ss_hot.
+     - noise (ss_hot, extracted)
+   * - W7
+     - The model had one threshold for all ten comparisons, so model_sndr
+       and model_agreement could not see a first-comparison offset.
+     - moderate
+     - The model's comparator counts its evaluations since tracking and
+       adds FIRST_OFFSET, the first comparison's threshold less a later
+       one's from the block runs at the corner, to the first comparison
+       alone. It measured -7.5 to +12.5 uV at the four corners (Model,
+       section 7).
+     - model_sndr, model_agreement
+   * - W8
+     - The data[9] record and the datasheet's section 5.1 predated the
+       equaliser and claimed that the first conversion's state does not
+       affect the trim.
+     - moderate
+     - make trim_data9 was run on the changed logic with the input shorted,
+       on mismatch samples 1 and 2 and without mismatch. Without mismatch
+       it writes code 15, as the trim bench does. A sample number draws
+       other devices in the converter's netlist than in the trim bench's,
+       so the codes of samples 1 and 2 (16 and 16, against 16 and 15 in
+       the trim bench) are not a like-for-like comparison (Comparator runs,
+       section 12).
+     - make trim_data9 (not in CI)

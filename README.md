@@ -167,7 +167,11 @@ Other targets run what CI does not and whose results are recorded in doc/.
 | make crossings | each block's shortest bench at the crossing corners (doc/crossings.md) |
 | make replica | the gm replica's bias point and unit current, schematic (doc/comparator_runs.md) |
 | make unit_line | the threshold 31 ns after a full-scale comparison at ss_hot (doc/comparator_runs.md) |
-| make trim_data9 | the tester's trim search through data[9] on the transistor converter at tt (doc/datasheet.md, section 5.1) |
+| make trim_data9 | the tester's trim search through data[9] on the transistor converter at tt, with mismatch samples through DATA9_SAMPLES (doc/datasheet.md, section 5.1) |
+| make first_comparison | thresholds after 0, 1 and 2 earlier evaluations, samples 1 and 2 at tt and 18 mV of latch offset at tt and ss_hot (doc/failures/first_comparison_threshold.md) |
+| make release | the equaliser's release times on the extracted latch in the comparator (doc/comparator_runs.md) |
+| make trim_sweep_check | every trim code read at the decision against the scaled DC sweep (doc/comparator_runs.md) |
+| make trim_duty | the residual at 45% and 55% clock duty with the code written at 50% (doc/comparator_runs.md) |
 | make model_records | the model's SNDR, INL and DNL at tt, the stretch corners and the crossing corners (doc/model.md) |
 | make flow, make logic_bench | the OpenROAD flow and the logic's bench and reset test alone (doc/logic.md) |
 | make records, make datasheet-plots | the datasheet's records and curves (doc/records/, doc/datasheet/) |

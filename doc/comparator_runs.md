@@ -72,7 +72,7 @@ The compression is the replica's current difference over gm dV, with gm interpol
 
 ## 6 Trim sweep
 
-The trim sweep was run as it stands on the present comparator, 16 samples at each corner with one process. The table gives the figures of benches/trim_sweep.sp (`signoff sim signoff/pon_trim.toml trim_sweep --corner C -j 1`).
+The trim sweep was run as it stands on the present comparator, 16 samples at each corner with one process. The table gives the figures of the DC deck of that time, benches/trim_sweep.sp, which pon_trim/trim_sweep.py has since replaced (section 13), run as `signoff sim signoff/pon_trim.toml trim_sweep --corner C -j 1`.
 
 | corner | monotonic | largest step (mV) | reach (mV) | offset sigma at midscale (mV) | run time |
 |---|---|---|---|---|---|

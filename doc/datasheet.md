@@ -36,7 +36,7 @@ The macro has the pins listed below. Levels are CMOS at vdd unless stated.
 | vref | input | 1.2 V reference for the bottom-plate levels and the top-plate common mode |
 | ibias | input | 10 uA bias current, sunk into a diode-connected nfet |
 | vinp, vinn | input | differential input, 0.6 V common mode, full scale plus or minus 1.2 V differential |
-| clk | input | 16 MHz conversion clock |
+| clk | input | 16 MHz conversion clock, high for 45 to 55% of each period |
 | rst_n | input | asynchronous reset, released synchronously |
 | trim[4:0] | input | trim code, written once at test, held in operation |
 | trim_search | input | high while the trim code is searched, low in operation |
@@ -51,17 +51,22 @@ gives the schedule in clock cycles, where x.5 is a falling edge.
 | cycle | action |
 |---|---|
 | 15.0 to 4.0 | tracking, with the top plates at vref, the bottom plates on the input through the transmission gates and the bottom-plate drivers disabled |
-| 4.0 | top switch opens, which is the sampling instant |
+| 4.0 | top switch opens, which is the sampling instant, and the latch makes a priming evaluation whose decision is dropped |
 | 4.5 | transmission gates open, then the drivers are enabled in the MSB test state |
 | 5.0 to 14.0 | one bit a cycle, MSB first, the comparator evaluating on the rising edge and the decision registered on the falling edge |
-| x.0 + decision to x.5 + 9 ns | preamplifier outputs equalised by the latch, the pull-ups to vdd released 1 to 2 ns and the short 6 to 9 ns after the falling edge (tt to ss_cold) |
+| x.0 + decision to x.5 + 15 ns | preamplifier outputs equalised by the latch, the pull-ups to vdd released 2.6 to 5.7 ns and the short 7.0 to 14.7 ns after the falling edge (x = 4 to 13) |
 | 15.0 | result registered, valid asserted for one cycle, tracking starts again |
 
 The equaliser is timed by the latch itself: it turns on once the latch has
 decided and lets go after the latch clock falls, so it needs no phase from
 the logic. The preamplifier then amplifies the next residue from equal
-outputs for 22 to 25 ns. Every comparison, the MSB included, is given 31 ns
-of array settling. The
+outputs for 16.6 to 24.3 ns (release times from the extracted latch in the
+comparator, `make release`, four corners). The priming evaluation in cycle 4
+exists for the first comparison: without it the latch would be held in reset
+through tracking and the first comparison would decide from the
+preamplifier's DC state, on a threshold up to 1.3 mV away from the other
+nine (doc/failures/first_comparison_threshold.md). Every comparison, the MSB
+included, is given 31 ns of array settling. The
 input must settle by the sampling instant, 312 ns after tracking starts, which
 is 24 time constants of a 1 kOhm source and the switch into 9.5 pF. Note that
 vref must be driven below about 100 Ohm, because the MSB settles in 3 ns.
@@ -216,29 +221,28 @@ residual, within half a step of zero. The same search with the latch's
 polarity on data[9] ends at the wrong end of the range, more than a step away,
 and the test requires it to.
 
-The search was run once on the transistor converter at tt (`make trim_data9`,
-extracted comparator and trim DAC, no mismatch, commit 19c2d7b), with the
-input shorted through a known differential offset of +8 mV and of -8 mV. Each
-decision is one conversion after the first one from reset, read at valid. The
-table gives the decisions (record doc/records/trim_data9.csv).
+The search was run on the transistor converter at tt with the input shorted,
+as the tester runs it, on mismatch samples 1 and 2 (`make trim_data9
+DATA9_SAMPLES=2 DATA9_OFFSETS=0`, extracted comparator and trim DAC, logic
+with the priming evaluation, commit bd715b8). Each decision is one
+conversion after the first one from reset, read at valid. The table gives the
+decisions (record doc/records/trim_data9.csv).
 
-| offset | trial codes, MSB first | data[9] | code written |
-|---|---|---|---|
-| +8 mV | 16, 8, 12, 10, 11 | 1, 0, 1, 0, 0 | 11 |
-| -8 mV | 16, 24, 20, 18, 19 | 0, 1, 1, 0, 0 | 19 |
+| sample | trial codes, MSB first | conversion codes | data[9] | code written |
+|---|---|---|---|---|
+| 1 | 16, 24, 20, 18, 17 | 511, 517, 514, 513, 512 | 0, 1, 1, 1, 1 | 16 |
+| 2 | 16, 24, 20, 18, 17 | 511, 516, 514, 513, 512 | 0, 1, 1, 1, 1 | 16 |
 
-An offset at the input moves the code the opposite way from a comparator
-offset of the same sign, as expected. The static thresholds of the trim bench
-at tt (threshold -0.36 mV at code 15, step 1.41 mV at the comparator, top
-plates attenuated by 1.9%) put the least residual at codes 10 and 21, so the
-converter's MSB decision moved by fewer codes than the static thresholds
-predict. The cause has not been isolated. The preamplifier's output settles
-with a time constant of 22 to 29 ns against the 31 ns between the gates
-opening and the MSB decision, so part of an input step away from the tracking
-state may be missing at that decision. This does not affect the trim itself,
-because at shorted input without an added offset the MSB test state holds the
-preamplifier's input where it was while tracking. Each run took 190 to 200 s,
-and the search 1,003 s with both offsets at once.
+Without mismatch the same search writes code 15 (commit 7233fcb), as does
+the trim bench, which searches with the first comparison's timing. With
+mismatch the trim bench writes 16 for sample 1 and 15 for sample 2. A sample
+number does not name the same comparator in the two benches, because the
+kit's models draw each device's mismatch in the order in which the instances
+are expanded, and the converter's netlist holds more devices than the
+comparator's. The converter's samples also carry the arrays' mismatch in the
+MSB test state. The comparison is in Comparator runs, section 12. Each
+decision run took 234 to 267 s, and the search 1,224 s with both samples at
+once.
 
 ## 6 Typical performance curves
 

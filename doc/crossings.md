@@ -41,6 +41,11 @@ The switch_ron and msb_driver rows are the first-cut targets of the
 sampling switch and the MSB driver. The others hold the specification's
 limits or the drawn blocks' own rows.
 
+The trim_sweep figures above are steps and reaches between DC nulls, from the
+deck of that run. The trim_sweep bench now reads them at the decision, about
+3% larger (Comparator runs, section 13), and the crossings have not been run
+again with it.
+
 ## 3 Preamplifier settling
 
 The preamplifier bench also prints the output pole with the extracted trim

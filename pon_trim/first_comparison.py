@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from . import trim
-from .spice import SimulationError, bench_inputs
+from .spice import SimulationError, corner_inputs, print_figures
 from .trim_bench import HISTORIES, RESOLUTION, WIDENINGS, TrimBench
 
 HALF_WIDTH = 0.5e-3
@@ -60,9 +60,7 @@ def run(header, netlist, folder, root, corner_vdd, corner_temp, millivolts):
 
 def main():
     try:
-        header, netlist, folder = bench_inputs()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        header, netlist, folder, vdd, temp = corner_inputs()
         millivolts = float(os.environ.get("FIRST_LATCH_OFFSET", "0"))
         figures = run(header, netlist, folder, Path.cwd(), vdd, temp, millivolts)
     except (SimulationError, trim.TrimError, KeyError, ValueError, OSError) as exc:
@@ -71,8 +69,7 @@ def main():
     print("code searched at 1.8 V and 27 C after one earlier evaluation; thresholds at the corner")
     print("threshold_X_H: H earlier evaluations at the same input, 0 being the DC state")
     print(f"latch offset in series with inp: {millivolts:g} mV")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

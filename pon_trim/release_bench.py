@@ -2,11 +2,10 @@
 # release_bench.py   equaliser release times in the trim bench's timing
 # =============================================================================
 import math
-import os
 import sys
 from pathlib import Path
 
-from .spice import SimulationError, bench_inputs
+from .spice import SimulationError, corner_inputs, print_figures
 from .trim_bench import FIRST, TrimBench, decision_edge, falling_edge
 
 CODE = 16
@@ -72,9 +71,7 @@ def run(header, netlist, folder, root, vdd, temp):
 
 def main():
     try:
-        header, netlist, folder = bench_inputs()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        header, netlist, folder, vdd, temp = corner_inputs()
         figures = run(header, netlist, folder, Path.cwd(), vdd, temp)
     except (SimulationError, KeyError, ValueError, OSError) as exc:
         print(f"release bench failed: {exc}", file=sys.stderr)
@@ -82,8 +79,7 @@ def main():
     print(f"equaliser gates after the falling clock edge before the first comparison, "
           f"code {CODE}, input shorted, at the corner's supply and temperature")
     print(f"a gate is released once it is within {MARGIN} V of vdd")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -28,6 +28,18 @@ def bench_inputs():
     return paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], paths["SIGNOFF_DIR"]
 
 
+def corner_inputs():
+    """Header, netlist and folder of a command bench, with the corner's supply and temperature."""
+    header, netlist, folder = bench_inputs()
+    return header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), \
+        float(os.environ["SIGNOFF_TEMP"])
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def write_init(folder):
     """One thread per ngspice run, and the kit's HSPICE compatibility."""
     folder = Path(folder)

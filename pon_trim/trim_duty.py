@@ -13,12 +13,11 @@ magnitude of the two, as in the trim bench.  The high time moves the falling
 edge that resets the latch, and with it the equaliser's release and the time
 the preamplifier has to build the next residue before the rising edge.
 """
-import os
 import sys
 from pathlib import Path
 
 from . import trim
-from .spice import SimulationError, bench_inputs
+from .spice import SimulationError, corner_inputs, print_figures
 from .trim_bench import (FIRST, LATER, NEAR_HALF_WIDTH, RESOLUTION, SEARCHED_HALF_WIDTH,
                          WIDENINGS, TrimBench, cpu_seconds)
 
@@ -72,9 +71,7 @@ def run(header, netlist, folder, root, corner_vdd, corner_temp, duties=DUTIES):
 
 def main():
     try:
-        header, netlist, folder = bench_inputs()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
+        header, netlist, folder, vdd, temp = corner_inputs()
         figures = run(header, netlist, folder, Path.cwd(), vdd, temp)
     except (SimulationError, trim.TrimError, KeyError, ValueError, OSError) as exc:
         print(f"trim duty bench failed: {exc}", file=sys.stderr)
@@ -84,8 +81,7 @@ def main():
           "(first) and after two (later), at 50%, 45% and 55% high time of the latch clock")
     print("residual at D% duty: larger magnitude of first and later; shift: first at D% less "
           "first at 50%; residual_ends_mv: the worse of 45% and 55%")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     print(f"run took {cpu_seconds():.1f} s of CPU")
     return 0
 

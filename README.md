@@ -12,7 +12,10 @@ An nfet preamplifier, whose pair current comes mostly from pfet sources so
 that its res_high_po loads give a gain of 20 or more, drives a StrongARM
 latch. Once the latch has decided, it pulls the preamplifier outputs to vdd
 and shorts them together until the array has settled to the next residue, so
-every residue starts from equal outputs. The trim DAC injects at the
+every residue starts from equal outputs. The logic also clocks the latch once
+as the top switch opens and drops that decision, so the first comparison of a
+conversion follows the same release as the nine after it and sees the
+threshold that the tester trims. The trim DAC injects at the
 preamplifier output through steering switches whose gates swing to vref, so
 every unit sink stays saturated.
 
@@ -28,35 +31,36 @@ every unit sink stays saturated.
 ## 1 Results
 
 The table gives every row of the specification, and the project's own
-comparator_memory row, with the run that made its figure. The preamplifier,
-latch and trim DAC are drawn, and every transistor row simulates their
-extracted layouts; the sampling switches, arrays and logic stay schematic
-with estimated wire loads. Every figure comes from the clean-clone CI run of
-commit a755888 unless the table names another run. The datasheet,
-doc/datasheet.md, gives the electrical characteristics with their corners and
-runs, the trim procedure and the main curves.
+comparator_memory and comparison_gap rows, with the run that made its figure.
+The preamplifier, latch and trim DAC are drawn, and every transistor row
+simulates their extracted layouts; the sampling switches, arrays and logic
+stay schematic with estimated wire loads. Every figure comes from the
+clean-clone CI run of commit 21ccc6b unless the table names another run. The
+datasheet, doc/datasheet.md, gives the electrical characteristics with their
+corners and runs, the trim procedure and the main curves.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.711 mV, worst of 16 samples | trim, tt, extracted, 16 samples |
-| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.711 (tt), 0.718 (ss_hot), 0.938 (ss_cold), 0.803 mV (ff_cold) | trim, every corner, extracted, 16 samples |
+| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.691 mV, worst of 16 samples, the worse of the first and a later comparison | trim, tt, extracted, 16 samples |
+| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.691 (tt), 0.743 (ss_hot), 0.900 (ss_cold), 0.747 mV (ff_cold), as above | trim, every corner, extracted, 16 samples |
+| comparison_gap (own row) | trim.comparison_gap_mv | at most 0.25 mV | 0.02 mV at every corner, one bisection step (0 in most samples) | trim, every corner, extracted, 16 samples |
 | trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, extracted, 16 samples |
-| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.489 (tt), 1.475 (ss_hot), 1.457 (ss_cold), 1.486 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
-| trim_reach | trim_sweep.reach_mv | at least 18 mV | 20.94 (tt), 20.83 (ss_hot), 20.38 (ss_cold), 20.71 mV (ff_cold) | trim_sweep, every corner, extracted, 16 samples |
-| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.264 mV rms, estimate from .noise, both shares divided by the gain reached at the decision (8.0 of 24.3) | noise, ss_hot, extracted |
+| trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.543 (tt), 1.530 (ss_hot), 1.514 (ss_cold), 1.537 mV (ff_cold), at the decision | trim_sweep, every corner, extracted, 16 samples |
+| trim_reach | trim_sweep.reach_mv | at least 18 mV | 21.56 (tt), 21.48 (ss_hot), 21.03 (ss_cold), 21.26 mV (ff_cold), at the decision | trim_sweep, every corner, extracted, 16 samples |
+| noise | noise.input_mv_rms | at most 0.45 mV rms | 0.293 mV rms, estimate from .noise, both shares divided by the gain reached at the decision (7.2 of 24.3), latch biased at the decision's input common mode (1.35 V) | noise, ss_hot, extracted |
 | converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB over 13 DC inputs | converter, tt, extracted comparator, schematic switches, arrays and logic |
 | converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, as above |
-| power | converter.power_mw | at most 0.6 mW | 0.301 mW (0.271 at ss_hot, 0.269 at ss_cold, 0.334 at ff_cold) | converter, tt, as above |
-| model_sndr | model.sndr_db | at least 57 dB | 60.96 dB, worst of 16 samples (60.96 to 61.07) | model, tt, parameters from block runs, extracted comparator, 16 samples |
-| model_agreement | converter.model_diff_lsb | at most 1 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold, 13 inputs | converter, model with its memory term against the transistor converter |
+| power | converter.power_mw | at most 0.6 mW | 0.303 mW (0.272 at ss_hot, 0.271 at ss_cold, 0.336 at ff_cold) | converter, tt, as above |
+| model_sndr | model.sndr_db | at least 57 dB | 60.87 dB, worst of 16 samples (60.87 to 61.04) | model, tt, parameters from block runs, extracted comparator, 16 samples |
+| model_agreement | converter.model_diff_lsb | at most 1 LSB | 1 LSB at tt, ss_hot and ss_cold, 0 at ff_cold, 13 inputs | converter, model with its memory term and first-comparison offset against the transistor converter |
 | comparator_memory (own row) | memory.shift_mv | at most 1.17 mV | 0.242 (tt), 0.117 (ss_hot), 0.336 (ss_cold), 0.617 mV (ff_cold) | memory, every corner, extracted |
-| logic_bench | logic.failures | 0 | 0 of 25 cases | logic, RTL in Icarus around the model with ideal parameters |
+| logic_bench | logic.failures | 0 | 0 of 26 cases | logic, RTL in Icarus around the model with ideal parameters |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 of 36 output bits | logic, RTL in Icarus |
 | flow_routing | flow.route_violations | 0 | 0 | flow, stock OpenROAD flow, sky130hd |
-| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.330 ns setup, 1.198 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
-| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.626 ns setup, 0.209 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
-| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.71 mV | trim, tt, extracted, 16 samples |
-| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.938 mV (ss_cold), met | trim, every corner, extracted, 16 samples |
+| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.330 ns setup, 1.091 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
+| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.648 ns setup, 0.240 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
+| offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.74 mV | trim, tt, extracted, 16 samples |
+| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.900 mV (ss_cold), met | trim, every corner, extracted, 16 samples |
 
 The converter's thirteen DC inputs are +5 mV, -5 mV, 0, +0.3 V, -1.19 V,
 +1.19 V and +0.6 V, and plus and minus (0.6 V - 4 LSB), (0.3 V - 4 LSB) and
@@ -77,13 +81,20 @@ analog, on the extracted layouts at tt, ss_hot, ss_cold, ff_cold and ff_hot
 | signoff/latch.toml | latch.decision_ns | at most 5 ns | 0.85 (ff_cold) to 3.46 ns (ss_cold), DRC and LVS clean |
 | signoff/trim_dac.toml | trim_dac.monotonic | 1 | 1 at every corner, DRC and LVS clean |
 
-The trim bench decides every bit with the converter's timing: a first
-evaluation, the latch's reset, and the evaluation that counts 31.25 ns
-later. It prints, for every sample, the preamplifier's DC gain, the gain it
-reaches at the decision and the latch's share of the threshold. In the same
-run the DC gain lay between 24.0 and 29.7 and the gain at the decision
-between 7.3 (ss_hot) and 13.1 (ss_cold), and the latch share between -2.02
-and +1.11 mV, over the four corners and 16 samples.
+The trim bench searches the code on the first comparison's timing, as the
+tester does through data[9]: a priming evaluation, the latch's reset, and the
+evaluation that counts 31.25 ns later, at the converter's 50% clock duty. At
+the written code it bisects the threshold after that one earlier evaluation
+and after two (a later comparison), and residual_mv and residual_corner_mv
+are the worse of the two. The trim sweep reads every code's DC null and
+scales the steps by the spans read at the decision at codes 0 and 31, where
+they are 2.8 to 3.7% larger, with 0.01 mV added for the most by which a
+scaled step fell short of one read at the decision (doc/comparator_runs.md,
+section 13). In the same run the DC gain lay between 24.0 and 29.7, the gain
+reached at the decision between 6.5 (ss_hot) and 12.3 (ss_cold), and the
+latch share between -2.23 and +1.24 mV, over the four corners and 16
+samples. The first comparison's threshold in the model's block runs lay
+within 12.5 uV of a later one's.
 
 All five planted faults are caught in the same run: the preamp pair finger
 (LVS), the swapped trim unit (trim_dac.monotonic), bit 5 of both arrays

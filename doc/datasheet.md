@@ -19,9 +19,10 @@ transconductance and the code written at test holds over 1.62 to 1.98 V and
 - Comparator of an nfet preamplifier with res_high_po loads (gain 20 to 29)
   and a StrongARM latch with a set-reset output
 - 5-bit thermometer trim DAC of 31 unit sinks plus a half-unit search cell,
-  monotonic by construction, with a step of 1.31 to 1.50 mV input-referred
-- Residual offset after trim within 0.83 mV at every corner over the
-  mismatch set
+  monotonic by construction, with a largest step of 1.51 to 1.54 mV
+  input-referred at the decision
+- Residual offset after trim within 0.90 mV at every corner over the
+  mismatch set, on the first comparison of a conversion and on the later ones
 - Power of 0.30 mW at 1.8 V, 27 C and 1 MS/s, reference and logic included
 - Preamplifier, latch and trim DAC drawn in Magic, common-centroid input and
   replica pairs, DRC and LVS clean
@@ -84,22 +85,27 @@ Every figure in this datasheet comes from one of the runs below. The
 preamplifier, latch and trim DAC are simulated from their extracted layouts in
 every run, except that a block's own configuration extracts that block alone.
 The sampling switches, arrays and logic are schematic with estimated wire
-loads. Mismatch samples use the fixed seeds 1 to 16 unless stated. The
-comparator, trim DAC and logic are the same at every commit listed. Commit
-e6e38f6 also holds new pull-ups of the switch and driver pfet gates
-(doc/failures/plate_turn_off_undershoot.md), so the data9 and model16 runs
-were made with the earlier pull-ups.
+loads. Mismatch samples use the fixed seeds 1 to 16 unless stated. The runs
+marked with an earlier commit than the CI run's were made before the logic's
+priming evaluation or before the trim bench judged the first and later
+comparisons, as the notes below the characteristics say. Commit e6e38f6
+holds new pull-ups of the switch and driver pfet gates
+(doc/failures/plate_turn_off_undershoot.md), so the model16 run was made with
+the earlier pull-ups.
 
 | run | command | commit | record |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | a755888 | README results table |
+| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | 21ccc6b | README results table |
 | sweep | `signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 33246a9 | doc/records/trim_sweep_corners.csv |
 | sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
 | seed7 | `signoff sim signoff/pon_trim.toml trim --corner ff_cold --samples 16 --seed 7` | 4f12693 | doc/comparator_runs.md, section 9 |
 | blocks | `signoff run signoff/NAME.toml -j 2` for preamp, latch and trim_dac, each passing | e2920b1 | doc/records/preamp.csv, latch.csv, trim_dac.csv |
 | model16 | `make model_records` (the model bench at tt with the ramp, at ss_hot, ss_cold and ff_cold with 16 samples, and at the crossing corners) | 5870685 | doc/model.md, doc/records/model_spectrum.csv, model_linearity.csv |
-| data9 | `make trim_data9` | 19c2d7b | doc/records/trim_data9.csv |
+| data9 | `make trim_data9 DATA9_SAMPLES=2 DATA9_OFFSETS=0` | bd715b8 | doc/records/trim_data9.csv |
+| duty | `make trim_duty` (tt and ss_cold, 16 samples) | cf0f760 | doc/records/trim_duty.csv |
+| release | `make release` (four corners, no mismatch) | 42c8980 | doc/comparator_runs.md, section 11 |
+| first | `make first_comparison` | 04fd53e | doc/failures/first_comparison_threshold.md |
 
 The corners are those of the specification.
 
@@ -124,53 +130,66 @@ their own configuration.
 | Conversion rate | | 1 MS/s at 16 MHz | | design |
 | Code error, thirteen DC inputs from -1.19 to +1.19 V, six of them 4 LSB short of the major transitions, trim code 15 | tt | 1 LSB | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Code error, as above | ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
-| Power, reference and logic included | tt | 0.301 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
-| Power, as above | ss_hot, ss_cold, ff_cold | 0.271, 0.269, 0.334 mW | | CI, converter, as above |
-| Comparator offset before trim, sigma | tt | 1.71 mV | at most 4 mV (stretch) | CI, trim, extracted |
-| Trim code found | tt | 13 to 17 | | CI, trim, extracted |
-| Residual offset after trim | tt | 0.711 mV | at most 1.1 mV | CI, trim, extracted |
-| Residual offset with the code written at 1.8 V, 27 C | tt, ss_hot, ss_cold, ff_cold | 0.711, 0.718, 0.938, 0.803 mV | at most 2.3 mV (1.1 mV stretch) | CI, trim, extracted |
+| Power, reference and logic included | tt | 0.303 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
+| Power, as above | ss_hot, ss_cold, ff_cold | 0.272, 0.271, 0.336 mW | | CI, converter, as above |
+| Comparator offset before trim, sigma | tt | 1.74 mV | at most 4 mV (stretch) | CI, trim, extracted |
+| Trim code found, searched on the first comparison | tt | 13 to 17 | | CI, trim, extracted |
+| Residual offset after trim, worse of the first and a later comparison | tt | 0.691 mV | at most 1.1 mV | CI, trim, extracted |
+| Residual offset with the code written at 1.8 V, 27 C, as above | tt, ss_hot, ss_cold, ff_cold | 0.691, 0.743, 0.900, 0.747 mV | at most 2.3 mV (1.1 mV stretch) | CI, trim, extracted |
+| First and later comparisons' thresholds at the written code, difference | tt, ss_hot, ss_cold, ff_cold | 0.02 mV at each, one bisection step | at most 0.25 mV (own row) | CI, trim, extracted |
+| Residual offset at 45% and 55% clock duty, code written at 50% | tt, ss_cold | 0.741 mV (45%), 0.724 mV (55%) at tt; 0.964 mV (45%), 0.809 mV (55%) at ss_cold | | duty, extracted |
 | Residual offset, another draw of samples | ff_cold | 0.719 mV | at most 2.3 mV | seed7, extracted |
-| Trim monotonic | every corner | 1 in every sample | 1 | sweep16, extracted |
-| Largest trim step | tt, ss_hot, ss_cold, ff_cold | 1.489, 1.475, 1.457, 1.486 mV | at most 1.6 mV | CI, trim_sweep, extracted |
-| Smallest trim step | tt, ss_hot, ss_cold, ff_cold | 1.346, 1.343, 1.309, 1.326 mV | | sweep16, extracted |
-| Trim step without mismatch | tt, ss_hot, ss_cold, ff_cold | 1.408 to 1.425, 1.402 to 1.415, 1.373 to 1.393, 1.393 to 1.416 mV | | sweep, extracted |
-| Trim reach from midscale, smaller side | tt, ss_hot, ss_cold, ff_cold | 20.94, 20.83, 20.38, 20.71 mV | at least 18 mV | CI, trim_sweep, extracted |
+| Trim monotonic | every corner | 1 in every sample | 1 | CI, trim_sweep, extracted |
+| Largest trim step at the decision | tt, ss_hot, ss_cold, ff_cold | 1.543, 1.530, 1.514, 1.537 mV | at most 1.6 mV | CI, trim_sweep, extracted |
+| Smallest trim step, between DC nulls | tt, ss_hot, ss_cold, ff_cold | 1.346, 1.343, 1.309, 1.326 mV | | sweep16, extracted |
+| Trim step without mismatch, between DC nulls | tt, ss_hot, ss_cold, ff_cold | 1.408 to 1.425, 1.402 to 1.415, 1.373 to 1.393, 1.393 to 1.416 mV | | sweep, extracted |
+| Trim reach from midscale at the decision, smaller side | tt, ss_hot, ss_cold, ff_cold | 21.56, 21.48, 21.03, 21.26 mV | at least 18 mV | CI, trim_sweep, extracted |
 | Search cell shift, in steps | every corner | 0.448 to 0.496 | | sweep16, extracted |
-| Latch share of the threshold at the decision, input-referred | every corner | -2.02 to +1.11 mV | | CI, trim, extracted |
-| Comparator input-referred noise | ss_hot | 0.264 mV rms, estimate from .noise with both shares divided by the gain reached at the decision, an upper bound | at most 0.45 mV rms | CI, noise, extracted |
+| Latch share of the threshold at the decision, input-referred | every corner | -2.23 to +1.24 mV | | CI, trim, extracted |
+| Comparator input-referred noise | ss_hot | 0.293 mV rms, estimate from .noise with both shares divided by the gain reached at the decision and the latch at the input common mode of the decision (1.35 V), an upper bound | at most 0.45 mV rms | CI, noise, extracted |
 | Threshold shift 31 ns after a 0.6 V residue, codes 0, 15 and 31 | tt, ss_hot, ss_cold, ff_cold | 0.242, 0.117, 0.336, 0.617 mV | at most 1.17 mV (own row) | CI, memory, extracted |
 | Threshold shift, as above | ff, 1.62 V, 85 C | 0.117 mV | | `signoff sim` memory, commit a755888, extracted |
-| Preamplifier gain reached at the decision | tt, ss_hot, ss_cold, ff_cold | 8.8 to 10.2, 7.3 to 8.3, 11.6 to 13.1, 10.8 to 12.6 over 16 samples | | CI, trim, extracted |
+| Preamplifier gain reached at the decision | tt, ss_hot, ss_cold, ff_cold | 8.0 to 9.3, 6.5 to 7.5, 10.7 to 12.3, 10.0 to 11.8 over 16 samples | | CI, trim, extracted |
+| Equaliser release after the falling clock edge, pull-ups and short | tt, ss_hot, ss_cold, ff_cold | 3.56 and 10.13, 4.89 and 14.70, 5.75 and 13.63, 2.64 and 6.98 ns | | release, extracted, no mismatch |
 | Preamplifier gain | tt, ss_hot, ss_cold, ff_cold, ff_hot | 24.70, 24.25, 29.27, 25.04, 20.07 | at least 16 | blocks, preamp, extracted |
 | Latch decision 0.1 mV past threshold, with the equaliser | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.24, 2.51, 3.46, 0.85, 1.30 ns | at most 5 ns | `signoff run signoff/latch.toml`, commit a755888, extracted |
 | Trim DAC monotonic, 32 codes, search cell low and high | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 at each | 1 | blocks, trim_dac, extracted |
 | Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178.4, 158.1, 199.9, 208.1, 162.1 nA | | blocks, trim_dac, extracted |
-| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 60.96 dB, worst of 16 samples (60.96 to 61.07) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
+| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 60.87 dB, worst of 16 samples (60.87 to 61.04) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
+| Model's first-comparison offset, FIRST_OFFSET | tt | -12.5 to +12.5 uV over 16 samples | | CI, model, as above |
 | Model SNDR, as above | ss_hot, ff_cold | 61.34 to 61.38 dB, 61.36 to 61.40 dB over 16 samples | | model16, as above |
 | Model SNDR, as above | six crossing corners | 61.37 to 61.41 dB | | model16, as above, no mismatch |
-| Model against transistors, thirteen DC inputs, trim code 15, memory term included | tt, ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 1 LSB | CI, converter, model against extracted comparator and trim DAC |
+| Model against transistors, thirteen DC inputs, trim code 15, memory term and first-comparison offset included | tt, ss_hot, ss_cold, ff_cold | 1, 1, 1, 0 LSB | at most 1 LSB | CI, converter, model against extracted comparator and trim DAC |
 | Largest DNL magnitude, ramp of 64 conversions a code | tt | 0.094 to 0.141 LSB over 16 samples, no missing codes | | `make model_typical`, commit 12ae70d, first cut of the equaliser, memory term |
 | Largest INL magnitude, end-point | tt | 0.087 to 0.166 LSB over 16 samples | | as above |
-| Logic bench failures, 25 cases | | 0 | 0 | CI, logic, RTL and model with ideal parameters |
+| Logic bench failures, 26 cases | | 0 | 0 | CI, logic, RTL and model with ideal parameters |
 | Logic output bits unknown after reset | | 0 of 36 | 0 | CI, logic, RTL |
 | Routing violations of the logic, DRC and antenna | | 0 | 0 | CI, flow, sky130hd |
-| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.330 ns, 2.626 ns | at least 0 ns | CI, flow, sky130hd |
-| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 1.198 ns, 0.209 ns | at least 0 ns | CI, flow, sky130hd |
+| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.330 ns, 2.648 ns | at least 0 ns | CI, flow, sky130hd |
+| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 1.091 ns, 0.240 ns | at least 0 ns | CI, flow, sky130hd |
 
 The comparator's noise is an estimate, because ngspice has no periodic noise
 analysis. At ss_cold the model's SNDR was measured in 4 of the 16 samples
 only (61.38 to 61.39 dB), because the noise bench's method, which gives the
-model its noise, found no end of the latch's integration time in the other
-12 (doc/model.md, section 4). The trim16, sweep16, seed7, model16 and data9
-runs were made before the latch equalised the preamplifier outputs, and
-their figures that remain in this datasheet (the smallest trim step, the
-step without mismatch, the search cell shift, the seed7 residual, the model's
-long records at ss_hot and ff_cold, the data[9] search) have not been
-repeated on the equalised comparator. The figures marked CI are from the run
-of commit a755888. The preamplifier's DC gain in that run's trim bench, with
-the extracted trim DAC and latch as its load, lay between 24.0 and 29.7 at the
-four corners over the 16 samples.
+model its noise, then found no end of the latch's integration time in the
+other 12 (doc/model.md, section 4). The noise bench now biases the latch at
+the decision's common mode, where samples 1 and 2 at ss_cold ran through, but
+the 16-sample model run at ss_cold has not been repeated. The sweep, sweep16,
+trim16, seed7 and model16 runs were made before the latch equalised the
+preamplifier outputs and before the step was read at the decision, and their
+figures that remain here (the smallest trim step and the step without
+mismatch between DC nulls, the search cell shift, the seed7 residual, the
+model's long records at ss_hot and ff_cold) have not been repeated. The
+figures marked CI are from the run of commit 21ccc6b. The preamplifier's DC
+gain in that run's trim bench, with the extracted trim DAC and latch as its
+load, lay between 24.0 and 29.7 at the four corners over the 16 samples.
+
+The converter accepts a clock high for 45 to 55% of its period. The high time
+moves the falling edge that releases the equaliser and so the time the
+preamplifier has before the next decision. With the code written at 50%, the
+worst residual at either end is 0.741 mV at tt and 0.964 mV at ss_cold over
+16 samples, and five points of duty move a threshold by at most 0.29 mV
+(duty run, Comparator runs, section 14).
 
 ## 5 Trim procedure
 
@@ -204,8 +223,8 @@ search threshold below zero and code k + 1 one at or above zero, so in
 operation code k lies within half a step of zero on either side. The shift of
 the search cell is measured at 0.448 to 0.496 of a step (sweep16), which
 widens the negative side to at most 0.55 of a step. An offset beyond the reach
-leaves the code at 0 or 31. The search at tt left at most 0.644 mV against a
-half step of about 0.7 mV (trim16).
+leaves the code at 0 or 31. The search at tt left at most 0.691 mV against a
+half step of about 0.75 mV at the decision (CI).
 
 On silicon a decision close to the threshold is noisy. The procedure can take
 the majority of an odd number of conversions for each bit (pon_trim/trim.py),

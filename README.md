@@ -98,7 +98,7 @@ within 12.5 uV of a later one's.
 
 All five planted faults are caught in the same run: the preamp pair finger
 (LVS), the swapped trim unit (trim_dac.monotonic), bit 5 of both arrays
-built from 31 units (model_sndr, 55.19 to 55.46 dB), a decision registered
+built from 31 units (model_sndr, 55.18 to 55.44 dB), a decision registered
 into the next bit (logic_bench) and the equaliser's gates on an inner node
 of its NOR (comparator_memory, 24.3 to 33.3 mV). The one item that
 signoff/pending still holds, which CI prints, is the project's own
@@ -108,8 +108,9 @@ are in doc/comparator_runs.md, the crossing corners in doc/crossings.md, the
 CI time bench by bench in doc/ci_time.md, and the review findings with their
 fixes in doc/design_review.rst.
 
-The clean-clone CI run took 3,761 s on 8 cores, more than the 30 minutes
-aimed at (doc/ci_time.md, section 8).
+The clean-clone CI run took 4,717 s on 8 cores, more than the 30 minutes
+aimed at and more than the 70 minutes aimed at for the priming evaluation's
+change (doc/ci_time.md, section 9).
 
 ## 2 Trim
 

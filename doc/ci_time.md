@@ -214,3 +214,29 @@ The trim bench's timed decisions (a first evaluation, the reset and the evaluati
 During the converter's runs the machine had less than 1 GB of its 24 GB free: eight converter runs of 2.1 GB, four converter processes that each kept about 1 GB of libngspice after the model's block runs, and three model runs of 0.5 GB. The block runs now go to a child process that ends when they do (pon_trim/converter.py), which returns that memory; a converter run at ss_hot was made that way with `signoff sim` after the CI run. No run was lost in this one.
 
 A 2-core machine was not tried. The same work is about 330 CPU minutes under load, so on 2 cores it would take about 2.8 hours, more than the 120 minutes a CI run may take. The largest levers left are in the converter: its 18 us a corner include 5 us of conversions after reset, and 3,966 of its 5,380 MOSFETs are the kit cells of the logic and the trim decoder, which device evaluation dominates.
+
+## 9 Clean-clone CI with the priming evaluation and the first and later comparisons
+
+A clean clone of commit 21ccc6b with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 4,717 s (78.6 minutes) and exited 0, every configuration SIGNOFF PASS, pytest 417 passed and 5 listed misses. That is 956 s more than the run of section 8, 8.6 minutes over the 70 minutes aimed at for this change and more than twice the 30 minutes aimed at overall, and inside the 120 minutes a CI run may take. The table gives the time bench by bench, from the run's log and the run folders' file times.
+
+| step | runs | wall time | when, from the start of the macro's configuration |
+|---|---|---|---|
+| packages, logic synthesis, layouts, pytest | 417 tests | about 155 s | before it |
+| signoff/latch.toml, preamp.toml, trim_dac.toml | DRC, LVS, extraction, rows at 5 corners, faults | about 5 min together | beside it |
+| trim | 4 corners x 16 samples, first and later comparisons at the written code | 13.8 min (runs of 65 to 174 s, 72 to 95 s of CPU a run on average by corner) | 0 to 13.8 min |
+| trim_sweep | 4 corners x 16 samples, DC nulls and four transients at the decision | 4.2 min (runs of 13 to 58 s) | 12.5 to 16.8 min |
+| converter | 4 corners, 4 runs of 13 inputs a corner, two at once, the model's block runs in the pool | 35.9 min (runs of 741 to 1,281 s) | 16.0 to 51.9 min |
+| model | tt x 16 samples | 24.0 min (runs of 283 to 404 s) | 16.4 to 40.4 min |
+| memory | 4 corners | 8.8 min | 38.9 to 47.7 min |
+| noise, logic, flow | one run each | 12 s, 1 s and 3.6 min | |
+| faults | equaliser gate (memory, 4 corners, 629 s), bit 5 of the arrays (model, 16 samples, 1,444 s), decision into the next bit (logic, 2 s) | 1,444 s | 51.9 to 76.0 min |
+
+The spec check took 3,114 s against 2,589 s in section 8, and the faults 1,444 s against 1,022 s. Three changes set the difference.
+
+- The trim bench bisects a later comparison's threshold at the written code beside the first comparison's, and every earlier evaluation is held for the converter's 31.25 ns instead of 10 ns. Its 64 runs held the cores for 13.8 minutes against 10.8, so the converter started 4.2 minutes later.
+- The model's block runs bisect a later comparison's threshold for FIRST_OFFSET, which raised a model run from about 140 s to 175 s of CPU (doc/model.md, section 7). The planted array fault reruns the model on 16 samples two at a time, eight waves of about 180 s, and set the end of the run.
+- The converter ran 4.5 minutes longer than in section 8 beside the longer model runs, with the same work.
+
+The converter still sets the spec check's length, and the model under the array fault sets the faults'. The levers named in section 8 remain, and two more follow from this run: the later comparison's threshold in the model's block runs, which FIRST_OFFSET needs only while the first and later thresholds differ by more than 0.05 mV (they differed by at most 0.02 mV at every corner in this run), and the order in which signoff starts the trim runs before the converter. A 2-core machine was not tried. Section 8 estimated 2.8 hours there for less work than this run, so a 2-core CI would not finish within 120 minutes.
+
+After this run the trim bench's time-out was raised from 6 to 9 minutes and the model's from 10 to 20, about three times their slowest runs here (174 s and 404 s). No figure depends on them.

@@ -17,4 +17,4 @@ The logic now clocks the latch once more in cycle 4, as the top switch opens, an
 
 The review also suggested a third input on both equaliser NORs, held by the logic while tracking. It was not built, because the NOR would then release from another node and after another delay than before every later comparison, and the latch layout would have to be redrawn. The priming evaluation gives the first comparison the same latch decision, equaliser and release as the others.
 
-The equalised state still depends on how long the equaliser holds the outputs. With the priming evaluation's clock high 10 ns instead of the converter's 31.25 ns, the H = 1 threshold of sample 1 at code 16 read +1.055 mV against +0.227 mV (a direct TrimBench run at tt). The trim bench's first evaluation had been held 10 ns to save time, so every trim bench now keeps the converter's 50% duty cycle.
+The equalised state still depends on how long the equaliser holds the outputs. With the priming evaluation's clock high 10 ns instead of the converter's 31.25 ns, the H = 1 threshold of sample 1 at code 16 read +1.055 mV against +0.227 mV (TrimBench at tt with its high time set to 10 ns and to 31.25 ns, commit 04fd53e, extracted). The trim bench's first evaluation had been held 10 ns to save time, so every trim bench now keeps the converter's 50% duty cycle.

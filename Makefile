@@ -68,7 +68,15 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl spice/%.spice
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: pytest signoff
+# pytest runs beside the sign-off, because its device-voltage runs would
+# otherwise hold the start of the sign-off by about two minutes. Its log is
+# printed first, so the sign-off's verdicts stay the last lines.
+test: logic layout $(PACKAGES)
+	@mkdir -p build/logs
+	@$(PYTHON) -m pytest > build/logs/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff > build/logs/signoff.log 2>&1 & checks=$$!; \
+	status=0; wait $$tests || status=1; cat build/logs/pytest.log; \
+	wait $$checks || status=1; cat build/logs/signoff.log; exit $$status
 
 pytest: logic $(PACKAGES)
 	$(PYTHON) -m pytest

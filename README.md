@@ -166,8 +166,8 @@ The main job, the whole converter on transistors at the typical corner:
 
     make converter
 
-The tests, which run the pytest tests and then `signoff run` on every
-configuration in signoff/:
+The tests, which run the pytest tests beside `signoff run` on every
+configuration in signoff/ and print the sign-off's verdicts last:
 
     make test
 

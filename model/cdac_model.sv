@@ -26,14 +26,10 @@ module cdac_model #(
     output real        top_plate
 );
 
-    real weight [0:9];
     real total;
     real sampled;
 
     initial begin
-        weight[9] = C9;  weight[8] = C8;  weight[7] = C7;  weight[6] = C6;
-        weight[5] = C5;  weight[4] = C4;  weight[3] = C3;  weight[2] = C2;
-        weight[1] = C1;  weight[0] = C0;
         total = C9 + C8 + C7 + C6 + C5 + C4 + C3 + C2 + C1 + C0 + CD + CT;
         sampled = 0.0;
     end
@@ -46,26 +42,23 @@ module cdac_model #(
     // Charge conservation on the top plate after the sampling instant:
     //   top = vref + sum(C_i * (v_i - vin_sampled)) / C_total
     // with v_i = vref * drive_i once the drivers are enabled, and v_i = vin
-    // while the bottom plates still track the input.
-    function automatic real top_voltage(input real vin_now, input real level,
-                                        input logic [9:0] bits, input logic bits_on,
-                                        input logic dummy_bit, input real held);
-        real charge;
-        real bottom;
-        charge = 0.0;
-        for (int i = 0; i < 10; i++) begin
-            bottom = bits_on ? (bits[i] ? level : 0.0) : vin_now;
-            charge += weight[i] * (bottom - held);
-        end
-        bottom = bits_on ? (dummy_bit ? level : 0.0) : vin_now;
-        charge += CD * (bottom - held);
-        return level + charge / total;
-    endfunction
+    // while the bottom plates still track the input. The sum is written out
+    // term by term because a function or loop here took three quarters of
+    // the model's run time in Icarus; the order of the terms is kept.
+    `define PON_TRIM_BOTTOM(bit) ((enable ? ((bit) ? vref : 0.0) : vin) - sampled)
 
     always @(*)
         if (top)
             top_plate = vref;
         else
-            top_plate = top_voltage(vin, vref, drive, enable, dummy, sampled);
+            top_plate = vref + (0.0
+                + C0 * `PON_TRIM_BOTTOM(drive[0]) + C1 * `PON_TRIM_BOTTOM(drive[1])
+                + C2 * `PON_TRIM_BOTTOM(drive[2]) + C3 * `PON_TRIM_BOTTOM(drive[3])
+                + C4 * `PON_TRIM_BOTTOM(drive[4]) + C5 * `PON_TRIM_BOTTOM(drive[5])
+                + C6 * `PON_TRIM_BOTTOM(drive[6]) + C7 * `PON_TRIM_BOTTOM(drive[7])
+                + C8 * `PON_TRIM_BOTTOM(drive[8]) + C9 * `PON_TRIM_BOTTOM(drive[9])
+                + CD * `PON_TRIM_BOTTOM(dummy)) / total;
+
+    `undef PON_TRIM_BOTTOM
 
 endmodule

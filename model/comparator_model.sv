@@ -50,9 +50,7 @@ module comparator_model #(
     // top switch opens, still enters the first comparison's memory term.
     always @(posedge clk) begin
         evaluations = evaluations + 1;
-        units = 0;
-        for (int i = 1; i <= 31; i++)
-            units += line[i];
+        units = $countones(line);
         threshold = OFFSET + STEP * units - (search ? 0.5 * STEP : 0.0) + MEMORY * residue;
         if (evaluations == FIRST_COMPARISON)
             threshold = threshold + FIRST_OFFSET;

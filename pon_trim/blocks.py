@@ -10,8 +10,7 @@ from pathlib import Path
 from . import noise, noise_bench, trim
 from .model import BITS, PARAMETERS, ModelError
 from .spice import SimulationError, batch, figure
-from .trim_bench import (FIRST, KNOWN_HALF_WIDTH, LATER, STEP_OHMS, TRIM_TEMP, TRIM_VDD,
-                         WIDENINGS, TrimBench, at_condition)
+from .trim_bench import FIRST, LATER, STEP_OHMS, TRIM_TEMP, TRIM_VDD, WIDENINGS, TrimBench
 
 # array run
 FREQUENCY = 1e6
@@ -23,14 +22,18 @@ MIDSCALE = 15
 NOMINAL_SEED = 1
 
 # comparator thresholds
-RESOLUTION = 5e-6
+RESOLUTION = 25e-6
 LOWEST_STEP = 0.2e-3
 HIGHEST_STEP = 5e-3
 
-# The later comparisons' threshold is bisected from a bracket this wide about
-# the first comparison's own, because each of its decisions simulates one
-# clock period more; the bracket widens if the threshold lies outside.
-LATER_HALF_WIDTH = 20e-6
+# The search leaves the threshold at its code within half a step of zero, and
+# the latch share keeps it within about 0.5 mV of the DC null where the code
+# is given, so either bracket is six halvings wide.
+FIRST_HALF_WIDTH = 0.8e-3
+
+# The decisions see the DC null's move between two codes 2.8% to 3.4% larger,
+# so the neighbour's bracket reaches that far beyond the DC move, 7% of a step.
+NEIGHBOUR_WIDTH = 4 * RESOLUTION
 
 # first comparisons of the memory run, V differential
 FIRST_INPUTS = (0.6, -0.6)
@@ -141,10 +144,66 @@ def array_weights(header, netlist, folder, root):
 # -----------------------------------------------------------------------------
 # Comparator
 # -----------------------------------------------------------------------------
-def threshold(bench, share=None, half_width=KNOWN_HALF_WIDTH):
-    """Threshold inp - inn at the bench's code with trim_search low."""
-    bench.set_search(False)
-    return at_condition(bench, share, half_width, RESOLUTION)
+def bisected(decide_at, low, high, resolution=RESOLUTION, widenings=WIDENINGS):
+    """Threshold of a comparator whose decision is 1 above it, and its last bracket.
+
+    The bracket low to high is halved down to resolution first. An end is
+    decided only if no halving moved it, so a bracket one resolution wide
+    costs its two ends and a wider one its halvings alone, unless the
+    threshold lies next to an end. An end that decides the wrong way becomes
+    the near end of a bracket twice as wide beyond it, doubled again until
+    its far end decides the other way, at most widenings times in all.
+    """
+    if not low < high or not resolution > 0:
+        raise BlockError(f"bracket {low} to {high} or resolution {resolution} is empty")
+
+    def level(value):
+        decision = decide_at(value)
+        if isinstance(decision, bool) or decision not in (0, 1):
+            raise BlockError(f"decision {decision!r} at {value:.6g} V is not 0 or 1")
+        return decision
+
+    def widen(end, direction):
+        nonlocal width, widened
+        wanted = 1 if direction > 0 else 0
+        while True:
+            widened += 1
+            if widened > widenings:
+                raise BlockError(f"threshold not found within {widenings} widenings "
+                                 "of the bracket")
+            width *= 2
+            far = end + direction * width
+            if level(far) == wanted:
+                return end, far
+            end = far
+
+    width = high - low
+    widened = 0
+    low_known = high_known = False
+    while True:
+        halvings = 0
+        while high - low > resolution * (1 + 1e-9):
+            middle = 0.5 * (low + high)
+            if level(middle):
+                high, high_known = middle, True
+            else:
+                low, low_known = middle, True
+            halvings += 1
+            if halvings > 60:
+                raise BlockError("bisection did not reach the resolution")
+
+        # ends that no halving moved
+        if not low_known:
+            low_known = True
+            if level(low):
+                high, low = widen(low, -1)
+                continue
+        if not high_known:
+            high_known = True
+            if not level(high):
+                low, high = widen(high, 1)
+                continue
+        return 0.5 * (low + high), (low, high)
 
 
 def neighbour_of(code):
@@ -162,54 +221,64 @@ def offset_and_step(code, own, neighbour, other):
     return own - code * step, step
 
 
-def memory_share(reference, shifted):
-    """MEMORY from thresholds after first comparisons at other inputs.
+def dc_shift(bench, code, neighbour):
+    """Move of the preamplifier's DC null from code to neighbour, from five operating points."""
+    bench.set_code(code)
+    null, gain = bench.null()
+    bench.set_code(neighbour)
+    output = bench.preamp_output(null)
+    bench.set_code(code)
+    shift = -output / gain
+    if not math.isfinite(shift):
+        raise BlockError(f"DC null shift {shift!r} is not a number")
+    return null, shift
 
-    reference is the threshold after a first comparison at the test input,
-    which is that threshold itself. shifted maps each first input to the
-    threshold one clock period after it. Each share is the threshold's move
-    over the move of the first input; MEMORY is their mean.
+
+def memory_slope(shifted):
+    """MEMORY from the thresholds after first comparisons at two inputs of opposite sign.
+
+    shifted maps each first input to the threshold one clock period after
+    it. MEMORY is the threshold's move between them over the move of the
+    first input, which equals the mean share of both signs taken from a
+    reference threshold between them to within the reference over the
+    first input (below 0.1%).
     """
-    if not shifted:
-        raise BlockError("no first inputs")
-    shares = {}
+    if len(shifted) != 2:
+        raise BlockError(f"memory needs two first inputs, not {len(shifted)}")
     for first, found in shifted.items():
-        for value in (first, found, reference):
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
+        for value in (first, found):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
                 raise BlockError(f"threshold or input {value!r} is not a number")
-        if abs(first - reference) < 0.1:
-            raise BlockError(f"first input {first} V is too close to the threshold")
-        shares[first] = (found - reference) / (first - reference)
-    return sum(shares.values()) / len(shares), shares
+    (high, after_high), (low, after_low) = sorted(shifted.items(), reverse=True)
+    if not (high > 0.1 and low < -0.1):
+        raise BlockError(f"first inputs {high} and {low} V are not of opposite sign")
+    return (after_high - after_low) / (high - low)
 
 
-def comparator_memory(bench, estimate):
-    """Thresholds one clock period after first comparisons at FIRST_INPUTS and at the input.
+def comparator_memory(bench, bracket):
+    """Thresholds one clock period after first comparisons at FIRST_INPUTS, and MEMORY.
 
-    All three run with the inputs through STEP_OHMS, so that a first input
-    far off is stepped away within the half cycle as the array's top plates are.
+    Both run with the inputs through STEP_OHMS, so that a first input far
+    off is stepped away within the half cycle as the array's top plates are.
+    Each is bisected from the last bracket found, since the shift is a few
+    microvolts.
     """
     bench.set_search(False)
     bench.set_source(STEP_OHMS)
-    bench.set_first(None)
-    reference = trim.bracketed(bench.decide_at, estimate, KNOWN_HALF_WIDTH, RESOLUTION, WIDENINGS)
     shifted = {}
-    center = reference
-    for first in FIRST_INPUTS:
-        bench.set_first(first)
-        shifted[first] = trim.bracketed(bench.decide_at, center, KNOWN_HALF_WIDTH, RESOLUTION,
-                                        WIDENINGS)
-        # the other sign moves the threshold about as far the other way
-        center = 2 * reference - shifted[first]
-    bench.set_first(None)
-    bench.set_source(1e3)
-    memory, shares = memory_share(reference, shifted)
-    figures = {"memory_reference_mv": 1e3 * reference}
-    for first, share in shares.items():
+    try:
+        for first in FIRST_INPUTS:
+            bench.set_first(first)
+            shifted[first], bracket = bisected(bench.decide_at, *bracket)
+    finally:
+        bench.set_first(None)
+        bench.set_source(1e3)
+    figures = {}
+    for first, found in shifted.items():
         sign = "plus" if first > 0 else "minus"
-        figures[f"memory_threshold_{sign}_mv"] = 1e3 * shifted[first]
-        figures[f"memory_share_{sign}"] = share
-    return memory, figures
+        figures[f"memory_threshold_{sign}_mv"] = 1e3 * found
+    return memory_slope(shifted), figures
 
 
 def first_offset(later, first):
@@ -220,21 +289,24 @@ def first_offset(later, first):
     return first - later
 
 
-def later_threshold(bench, first):
-    """Threshold of a later comparison at the bench's code, from the first comparison's.
+def later_threshold(bench, bracket):
+    """Threshold of a later comparison at the bench's code, from the first comparison's bracket.
 
-    The bench is left deciding as the first comparison does.
+    Each later decision simulates one clock period more than a first one, and
+    the two thresholds were at most 0.02 mV apart, so the first comparison's
+    last bracket is decided at both ends and widened only if needed. The
+    bench is left deciding as the first comparison does.
     """
     bench.set_search(False)
     bench.set_history(LATER)
     try:
-        found = trim.bracketed(bench.decide_at, first, LATER_HALF_WIDTH, RESOLUTION, WIDENINGS)
+        found, _ = bisected(bench.decide_at, *bracket)
     finally:
         bench.set_history(FIRST)
     return found
 
 
-def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
+def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, bench=None):
     """Comparator parameters OFFSET, FIRST_OFFSET, STEP and MEMORY at one supply and temperature.
 
     With no code, the code is searched first at the trim condition, as the
@@ -244,10 +316,12 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
     is the first comparison's threshold at the code less the later one.
     STEP comes from the first comparison's thresholds at the code and its
     neighbour, and MEMORY from the first comparison's thresholds at the code
-    after a priming evaluation at each of FIRST_INPUTS.
+    after a priming evaluation at each of FIRST_INPUTS. Returns the bench
+    as well, for the noise method's decision point.
     """
-    bench = TrimBench(header, netlist, folder, root)
+    bench = bench or TrimBench(header, netlist, folder, root)
     figures = {}
+    bench.set_history(FIRST)
     if code is None:
         bench.set_input(0.0)
         code = trim.search(bench.decide, bench.set_code, bench.set_search, 1, trim.LATCH)
@@ -256,47 +330,57 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None):
         if code != int(code) or not 0 <= code <= trim.LARGEST:
             raise BlockError(f"trim code {code!r} is not 0 to {trim.LARGEST}")
         code = int(code)
-        bench.set_code(code)
         figures["searched"] = 0
     if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
         bench.set_condition(vdd, temp)
+    bench.set_search(False)
 
-    # first comparison at the code and its neighbour
-    bench.set_history(FIRST)
-    bench.set_code(code)
-    own = threshold(bench)
+    # first comparison at the code, about zero after a search or about the DC null
     neighbour = neighbour_of(code)
+    null, shift = dc_shift(bench, code, neighbour)
+    center = 0.0 if figures["searched"] else null
+    own, bracket = bisected(bench.decide_at, center - FIRST_HALF_WIDTH,
+                            center + FIRST_HALF_WIDTH)
+
+    # first comparison at the neighbour, beyond the code's by the DC shift
     bench.set_code(neighbour)
-    other = threshold(bench, own["share"])
-    step = offset_and_step(code, own["threshold"], neighbour, other["threshold"])[1]
+    near = own + shift
+    far = near + math.copysign(NEIGHBOUR_WIDTH, shift)
+    other, _ = bisected(bench.decide_at, min(near, far), max(near, far))
+    step = offset_and_step(code, own, neighbour, other)[1]
 
-    # later comparisons at the code
+    # later comparisons and memory at the code, within the first one's bracket
     bench.set_code(code)
-    later = later_threshold(bench, own["threshold"])
+    later = later_threshold(bench, bracket)
     offset = later - code * step
-
-    memory, measured = comparator_memory(bench, own["threshold"])
+    memory, measured = comparator_memory(bench, bracket)
     bench.session.flush()
 
     figures.update({
         "code": code,
         "neighbour": neighbour,
         "threshold_mv": 1e3 * later,
-        "first_threshold_mv": 1e3 * own["threshold"],
-        "first_neighbour_threshold_mv": 1e3 * other["threshold"],
-        "gain": own["gain"],
+        "first_threshold_mv": 1e3 * own,
+        "first_neighbour_threshold_mv": 1e3 * other,
+        "null_mv": 1e3 * null,
+        "null_shift_mv": 1e3 * shift,
         "decisions": bench.decisions,
+        "later_decisions": bench.later_decisions,
     })
     figures.update(measured)
-    return {"OFFSET": offset, "FIRST_OFFSET": first_offset(later, own["threshold"]),
-            "STEP": step, "MEMORY": memory}, figures
+    return {"OFFSET": offset, "FIRST_OFFSET": first_offset(later, own),
+            "STEP": step, "MEMORY": memory}, figures, bench
 
 
 # -----------------------------------------------------------------------------
 # Noise
 # -----------------------------------------------------------------------------
-def comparator_noise(header, netlist, folder, root, vdd, temp):
-    """Input-referred comparator noise by the noise bench's own method, in V rms."""
+def comparator_noise(header, netlist, folder, root, vdd, temp, bench=None):
+    """Input-referred comparator noise by the noise bench's own method, in V rms.
+
+    A bench already loaded with the same sample serves the method's decision
+    point in place of a second session.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     settings = {"SIGNOFF_VDD": f"{vdd:.9g}", "SIGNOFF_TEMP": f"{temp:.9g}"}
@@ -304,7 +388,8 @@ def comparator_noise(header, netlist, folder, root, vdd, temp):
     os.environ.update(settings)
     try:
         with open(folder / "noise_bench.out", "w") as out, contextlib.redirect_stdout(out):
-            found = noise_bench.run(Path(header), Path(netlist), folder, Path(root))
+            found = noise_bench.run(Path(header), Path(netlist), folder, Path(root),
+                                       bench)
     finally:
         for key, value in previous.items():
             if value is None:
@@ -363,12 +448,12 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
         raise BlockError(f"seed {seed!r} is not an integer")
 
     params, figures = array_weights(header, netlist, folder / "arrays", root)
-    found, measured = comparator_parameters(header, netlist, folder / "comparator", root,
-                                            vdd, temp, code)
+    found, measured, bench = comparator_parameters(header, netlist, folder / "comparator",
+                                                   root, vdd, temp, code)
     params.update(found)
     figures.update(measured)
     params["SIGMA"], measured = comparator_noise(header, netlist, folder / "noise", root, vdd,
-                                                 temp)
+                                                 temp, bench)
     figures.update(measured)
     params["SEED"] = int(seed)
 
@@ -389,9 +474,9 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
 
 # Printed by every bench that makes these block runs, the model and the
 # converter bench both.
-REPORTED = ("preamp_input_p_ff", "preamp_input_n_ff", "memory", "memory_share_plus",
-            "memory_share_minus", "memory_reference_mv", "memory_threshold_plus_mv",
-            "memory_threshold_minus_mv", "first_threshold_mv", "first_offset_mv")
+REPORTED = ("preamp_input_p_ff", "preamp_input_n_ff", "memory", "memory_threshold_plus_mv",
+            "memory_threshold_minus_mv", "first_threshold_mv", "first_offset_mv",
+            "decisions", "later_decisions")
 
 
 def report(figures):
@@ -399,11 +484,13 @@ def report(figures):
     lines = [
         "# preamp_input_p_ff, preamp_input_n_ff: comparator input capacitance in the array's "
         "AC run at 1 MHz, inputs driven differentially, latch in reset",
-        "# memory: threshold move one clock period after a first comparison at "
-        "+0.6 V and -0.6 V over the move of the first input, mean of both signs",
+        "# memory: move of the threshold one clock period after a first comparison, "
+        "from -0.6 V to +0.6 V, over the move of the first input",
         "# first_threshold_mv: threshold at the code of the first comparison after tracking "
         "(the priming evaluation before it); first_offset_mv: that less the threshold of a "
         "later comparison (two evaluations before it)",
+        f"# thresholds bisected to {1e3 * RESOLUTION:g} mV; decisions: comparator decisions "
+        "of the block runs, later_decisions those of a later comparison",
     ]
     for name in REPORTED:
         if name not in figures:

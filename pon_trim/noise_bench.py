@@ -244,14 +244,15 @@ def condition():
     return tuple(values)
 
 
-def decision_point(header, netlist, folder, root, vdd, temp):
+def decision_point(header, netlist, folder, root, vdd, temp, bench=None):
     """Gain reached at the first comparison's decision, DC gain and latch input common mode.
 
     The preamplifier outputs are read at the rising edge of the evaluation
     that counts, twice about the null as the trim bench's secant reads them,
-    at code TRIM_CODE.
+    at code TRIM_CODE. A trim bench already loaded with the same header and
+    netlist can be given, and is left at that code.
     """
-    bench = trim_bench.TrimBench(header, netlist, folder, root)
+    bench = bench or trim_bench.TrimBench(header, netlist, folder, root)
     bench.set_code(TRIM_CODE)
     bench.set_search(False)
     bench.set_history(trim_bench.FIRST)
@@ -273,7 +274,7 @@ def decision_point(header, netlist, folder, root, vdd, temp):
     return noise.reached_gain(reached, gain), gain, common_mode
 
 
-def run(header, netlist, folder, root):
+def run(header, netlist, folder, root, bench=None):
     vdd, temp = condition()
     comparator = root / "spice" / "comparator.spice"
     if not comparator.is_file():
@@ -281,7 +282,7 @@ def run(header, netlist, folder, root):
 
     # gain and latch input common mode at the decision
     reached, transient_dc, common_mode = decision_point(header, netlist, folder / "decision",
-                                                        root, vdd, temp)
+                                                        root, vdd, temp, bench)
 
     # preamplifier
     log = spice.batch(preamp_deck(header, netlist, root), folder, "preamp")

@@ -87,6 +87,71 @@ def test_step_out_of_range_fails():
 
 
 # -----------------------------------------------------------------------------
+# Bisection from a known bracket
+# -----------------------------------------------------------------------------
+class Threshold:
+    """Stand-in decision at a known threshold, counting its calls."""
+
+    def __init__(self, threshold, swapped=False):
+        self.threshold = threshold
+        self.swapped = swapped
+        self.decisions = 0
+
+    def __call__(self, differential):
+        self.decisions += 1
+        above = 1 if differential > self.threshold else 0
+        return 1 - above if self.swapped else above
+
+
+@pytest.mark.parametrize("threshold", [0.3123e-3, -0.6871e-3, 0.0, 0.79e-3])
+def test_bisection_of_a_wide_bracket_finds_a_known_threshold(threshold):
+    decide = Threshold(threshold)
+    found, (low, high) = blocks.bisected(decide, -0.8e-3, 0.8e-3)
+    assert found == pytest.approx(threshold, abs=blocks.RESOLUTION / 2)
+    assert low <= threshold <= high
+    assert high - low <= blocks.RESOLUTION * (1 + 1e-9)
+    # six halvings, and an end only where the threshold lies next to it
+    assert 6 <= decide.decisions <= 7
+
+
+def test_bracket_one_resolution_wide_costs_its_two_ends():
+    decide = Threshold(10e-6)
+    found, bracket = blocks.bisected(decide, 0.0, blocks.RESOLUTION)
+    assert decide.decisions == 2
+    assert found == pytest.approx(0.5 * blocks.RESOLUTION)
+    assert bracket == (0.0, blocks.RESOLUTION)
+
+
+@pytest.mark.parametrize("threshold", [-0.2013e-3, 0.2301e-3, -3.0007e-3, 4.1009e-3])
+def test_threshold_outside_the_bracket_is_found_on_either_side(threshold):
+    decide = Threshold(threshold)
+    found, _ = blocks.bisected(decide, 0.0, blocks.RESOLUTION)
+    assert found == pytest.approx(threshold, abs=blocks.RESOLUTION / 2)
+
+
+def test_threshold_beyond_every_widening_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.bisected(Threshold(1.0), 0.0, blocks.RESOLUTION)
+
+
+def test_swapped_decisions_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.bisected(Threshold(0.1e-3, swapped=True), -0.8e-3, 0.8e-3)
+
+
+@pytest.mark.parametrize("decision", [None, 2, -1, True, "1"])
+def test_garbled_decision_fails(decision):
+    with pytest.raises(blocks.BlockError):
+        blocks.bisected(lambda _: decision, -0.8e-3, 0.8e-3)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 0.0), (1e-3, -1e-3)])
+def test_empty_bracket_fails(low, high):
+    with pytest.raises(blocks.BlockError):
+        blocks.bisected(Threshold(0.0), low, high)
+
+
+# -----------------------------------------------------------------------------
 # First comparison after tracking
 # -----------------------------------------------------------------------------
 class HistoryComparator:
@@ -112,30 +177,45 @@ class HistoryComparator:
         return 1 if differential > self.thresholds[self.history] else 0
 
 
+def first_bracket(bench, first):
+    _, bracket = blocks.bisected(bench.decide_at, first - 0.8e-3, first + 0.8e-3)
+    bench.decisions = 0
+    return bracket
+
+
 @pytest.mark.parametrize("later, first", [(0.2109e-3, 0.2266e-3), (0.2266e-3, 0.2109e-3),
                                           (-0.4e-3, -0.35e-3), (-0.35e-3, -0.4e-3)])
 def test_later_threshold_of_a_known_comparator_in_either_order(later, first):
     bench = HistoryComparator(later, first)
-    found = blocks.later_threshold(bench, first)
+    bracket = first_bracket(bench, first)
+    found = blocks.later_threshold(bench, bracket)
     assert found == pytest.approx(later, abs=blocks.RESOLUTION / 2)
     assert bench.history == FIRST
-    # a narrow bracket: two ends, a widening at most and four halvings
-    assert bench.decisions <= 7
     offset = blocks.first_offset(found, first)
-    assert offset == pytest.approx(first - later, abs=blocks.RESOLUTION / 2)
-    assert (offset > 0) == (first > later)
+    assert offset == pytest.approx(first - later, abs=blocks.RESOLUTION)
+    if abs(first - later) > blocks.RESOLUTION:
+        assert (offset > 0) == (first > later)
+
+
+def test_later_threshold_in_the_first_ones_bracket_costs_two_decisions():
+    bench = HistoryComparator(0.2200e-3, 0.2266e-3)
+    bracket = first_bracket(bench, 0.2266e-3)
+    assert bracket[0] < 0.2200e-3 < bracket[1]
+    blocks.later_threshold(bench, bracket)
+    assert bench.decisions == 2
 
 
 def test_later_threshold_far_from_the_first_one_is_still_found():
     bench = HistoryComparator(-1.2e-3, 0.0)
-    assert blocks.later_threshold(bench, 0.0) == pytest.approx(-1.2e-3,
-                                                               abs=blocks.RESOLUTION / 2)
+    bracket = first_bracket(bench, 0.0)
+    assert blocks.later_threshold(bench, bracket) == pytest.approx(-1.2e-3,
+                                                                   abs=blocks.RESOLUTION / 2)
 
 
 def test_garbled_later_comparison_fails_and_leaves_the_first_history():
     bench = HistoryComparator(0.1e-3, 0.0, garbled=True)
-    with pytest.raises(trim.TrimError):
-        blocks.later_threshold(bench, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.later_threshold(bench, (0.0, blocks.RESOLUTION))
     assert bench.history == FIRST
 
 
@@ -152,40 +232,180 @@ def test_garbled_first_offset_inputs_fail(later, first):
 
 
 # -----------------------------------------------------------------------------
+# DC shift between neighbouring codes
+# -----------------------------------------------------------------------------
+class LinearPreamp:
+    """Stand-in bench whose DC output is gain * (input - null(code))."""
+
+    def __init__(self, gain, null, step):
+        self.gain, self.null0, self.step = gain, null, step
+        self.code = 0
+
+    def set_code(self, code):
+        self.code = code
+
+    def preamp_output(self, differential):
+        return self.gain * (differential - self.null0 - self.step * self.code)
+
+    def null(self):
+        return trim.null_and_gain(self.preamp_output, 0.0, 0.5e-3)
+
+
+@pytest.mark.parametrize("code, neighbour", [(15, 16), (31, 30)])
+def test_dc_shift_of_a_known_preamplifier_either_way(code, neighbour):
+    bench = LinearPreamp(24.6, -21.4e-3, STEP)
+    null, shift = blocks.dc_shift(bench, code, neighbour)
+    assert null == pytest.approx(-21.4e-3 + code * STEP, abs=1e-9)
+    assert shift == pytest.approx((neighbour - code) * STEP, rel=1e-6)
+    assert bench.code == code
+
+
+# -----------------------------------------------------------------------------
 # Memory
 # -----------------------------------------------------------------------------
-def test_memory_share_of_a_known_comparator():
+def test_memory_of_a_known_comparator():
     # threshold = 0.4 mV - 0.02 * first input
-    reference = 0.4e-3 / 1.02
-
     def after(first):
         return 0.4e-3 - 0.02 * first
 
-    memory, shares = blocks.memory_share(reference, {0.6: after(0.6), -0.6: after(-0.6)})
+    memory = blocks.memory_slope({0.6: after(0.6), -0.6: after(-0.6)})
     assert memory == pytest.approx(-0.02, rel=1e-9)
-    assert shares[0.6] == pytest.approx(-0.02, rel=1e-9)
-    assert shares[-0.6] == pytest.approx(-0.02, rel=1e-9)
 
 
-def test_memory_share_keeps_its_sign():
+def test_memory_keeps_its_sign_in_either_order():
     # after a positive first input the threshold falls, a negative share
-    memory, _ = blocks.memory_share(0.0, {0.6: -12e-3, -0.6: 12e-3})
-    assert memory == pytest.approx(-0.02, rel=1e-9)
-    memory, _ = blocks.memory_share(0.0, {0.6: 12e-3, -0.6: -12e-3})
-    assert memory == pytest.approx(0.02, rel=1e-9)
+    assert blocks.memory_slope({0.6: -12e-3, -0.6: 12e-3}) == pytest.approx(-0.02, rel=1e-9)
+    assert blocks.memory_slope({-0.6: 12e-3, 0.6: -12e-3}) == pytest.approx(-0.02, rel=1e-9)
+    assert blocks.memory_slope({0.6: 12e-3, -0.6: -12e-3}) == pytest.approx(0.02, rel=1e-9)
 
 
-def test_memory_share_takes_the_mean_of_both_signs_in_either_order():
-    first, _ = blocks.memory_share(0.0, {0.6: -6e-3, -0.6: 18e-3})
-    second, _ = blocks.memory_share(0.0, {-0.6: 18e-3, 0.6: -6e-3})
-    assert first == pytest.approx(second) == pytest.approx(-0.02, rel=1e-9)
+def test_memory_equals_the_mean_share_of_both_signs():
+    # unequal shares of 0.01 and 0.03 about a reference of 0.3 mV
+    reference = 0.3e-3
+    shifted = {0.6: reference + 0.01 * (0.6 - reference),
+               -0.6: reference + 0.03 * (-0.6 - reference)}
+    assert blocks.memory_slope(shifted) == pytest.approx(0.02, rel=1e-3)
 
 
-@pytest.mark.parametrize("shifted", [{}, {0.6: float("nan")}, {0.6: None},
-                                     {0.6: "1e-3"}, {0.01: 0.0}])
+@pytest.mark.parametrize("shifted", [{}, {0.6: 0.0}, {0.6: float("nan"), -0.6: 0.0},
+                                     {0.6: None, -0.6: 0.0}, {0.6: "1e-3", -0.6: 0.0},
+                                     {0.6: 0.0, 0.3: 0.0}, {0.01: 0.0, -0.01: 0.0},
+                                     {0.6: 0.0, -0.6: 0.0, 0.3: 0.0}])
 def test_garbled_memory_run_fails(shifted):
     with pytest.raises(blocks.BlockError):
-        blocks.memory_share(0.0, shifted)
+        blocks.memory_slope(shifted)
+
+
+# -----------------------------------------------------------------------------
+# Comparator parameters on a stand-in bench
+# -----------------------------------------------------------------------------
+class Session:
+    def flush(self):
+        pass
+
+
+class KnownComparator:
+    """Stand-in trim bench with known parameters, deciding as the trim bench does.
+
+    The first comparison's threshold is OFFSET + FIRST_OFFSET + STEP * code
+    + MEMORY * first input, half a step lower while searching; a later one
+    has no FIRST_OFFSET. The DC null moves 3% less than the threshold a code.
+    """
+
+    def __init__(self, offset, step, first_offset=0.0, memory=0.0, share=0.3e-3):
+        self.offset, self.step, self.first_offset = offset, step, first_offset
+        self.memory, self.share = memory, share
+        self.code, self.searching, self.history = 0, False, FIRST
+        self.input, self.first = 0.0, None
+        self.decisions = self.later_decisions = 0
+        self.session = Session()
+
+    def threshold(self, first=None):
+        value = self.offset + self.step * self.code - 0.5 * self.step * self.searching
+        if self.history == FIRST:
+            value += self.first_offset
+        return value + self.memory * (self.input if first is None else first)
+
+    def set_code(self, code):
+        assert 0 <= code <= trim.LARGEST
+        self.code = code
+
+    def set_search(self, on):
+        self.searching = on
+
+    def set_history(self, history):
+        self.history = history
+
+    def set_input(self, differential):
+        self.input = differential
+
+    def set_first(self, differential):
+        self.first = differential
+
+    def set_source(self, ohms):
+        assert ohms in (1e3, blocks.STEP_OHMS)
+
+    def set_condition(self, vdd, temp):
+        pass
+
+    def decide(self):
+        self.decisions += 1
+        self.later_decisions += self.history == LATER
+        return 1 if self.input > self.threshold(self.first) else 0
+
+    def decide_at(self, differential):
+        self.set_input(differential)
+        return self.decide()
+
+    def preamp_output(self, differential):
+        null = self.offset - self.share + 0.97 * self.step * self.code
+        return 24.6 * (differential - null)
+
+    def null(self):
+        return trim.null_and_gain(self.preamp_output, 0.0, 0.5e-3)
+
+
+@pytest.mark.parametrize("offset, first_offset, memory", [(-21.4e-3, 12e-6, -2e-5),
+                                                          (-23.1e-3, -60e-6, 3e-4),
+                                                          (-20.0e-3, 0.0, 0.0)])
+def test_parameters_of_a_known_comparator_after_a_search(offset, first_offset, memory):
+    bench = KnownComparator(offset, STEP, first_offset, memory)
+    found, figures, same = blocks.comparator_parameters(None, None, None, None, 1.8, 27.0,
+                                                        bench=bench)
+    assert same is bench
+    code = figures["code"]
+    # the search leaves the threshold within half a step of zero
+    assert abs(offset + first_offset + STEP * code) < 0.5 * STEP
+    later = offset + STEP * code
+    assert figures["threshold_mv"] == pytest.approx(1e3 * later, abs=1e3 * blocks.RESOLUTION)
+    assert found["OFFSET"] + code * found["STEP"] == pytest.approx(1e-3 * figures["threshold_mv"])
+    assert found["STEP"] == pytest.approx(STEP, abs=blocks.RESOLUTION)
+    assert found["FIRST_OFFSET"] == pytest.approx(first_offset, abs=blocks.RESOLUTION)
+    assert found["MEMORY"] == pytest.approx(memory, abs=blocks.RESOLUTION / 1.2)
+    # search, first comparison, neighbour and later; memory widens if it is large
+    memory_decisions = 6 if abs(memory) * 0.6 < blocks.RESOLUTION else 20
+    assert figures["decisions"] <= 5 + 7 + 3 + 3 + memory_decisions
+    assert figures["later_decisions"] <= (3 if abs(first_offset) < blocks.RESOLUTION else 6)
+    assert bench.history == FIRST and bench.first is None
+
+
+@pytest.mark.parametrize("code", [15, 31])
+def test_parameters_of_a_known_comparator_at_a_given_code(code):
+    offset = -21.4e-3 - STEP * (code - 15)
+    bench = KnownComparator(offset, STEP, first_offset=5e-6)
+    found, figures, _ = blocks.comparator_parameters(None, None, None, None, 1.62, 85.0,
+                                                     code, bench)
+    assert figures["searched"] == 0 and figures["code"] == code
+    assert found["STEP"] == pytest.approx(STEP, abs=blocks.RESOLUTION)
+    assert figures["threshold_mv"] == pytest.approx(1e3 * (offset + STEP * code),
+                                                    abs=1e3 * blocks.RESOLUTION)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 15.5])
+def test_given_code_out_of_range_fails(code):
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_parameters(None, None, None, None, 1.8, 27.0, code,
+                                     KnownComparator(-21.4e-3, STEP))
 
 
 def test_block_report_needs_every_figure():

@@ -256,27 +256,27 @@ def memory_slope(shifted):
     return (after_high - after_low) / (high - low)
 
 
-def comparator_memory(bench, bracket):
+def comparator_memory(bench, first):
     """Thresholds one clock period after first comparisons at FIRST_INPUTS, and MEMORY.
 
     Both run with the inputs through STEP_OHMS, so that a first input far
     off is stepped away within the half cycle as the array's top plates are.
-    Each is bisected from the last bracket found, since the shift is a few
-    microvolts.
+    Each is bisected near the first comparison's threshold, since the shift
+    was a few microvolts.
     """
     bench.set_search(False)
     bench.set_source(STEP_OHMS)
     shifted = {}
     try:
-        for first in FIRST_INPUTS:
-            bench.set_first(first)
-            shifted[first], bracket = bisected(bench.decide_at, *bracket)
+        for level in FIRST_INPUTS:
+            bench.set_first(level)
+            shifted[level], _ = bisected(bench.decide_at, *near(first))
     finally:
         bench.set_first(None)
         bench.set_source(1e3)
     figures = {}
-    for first, found in shifted.items():
-        sign = "plus" if first > 0 else "minus"
+    for level, found in shifted.items():
+        sign = "plus" if level > 0 else "minus"
         figures[f"memory_threshold_{sign}_mv"] = 1e3 * found
     return memory_slope(shifted), figures
 
@@ -289,18 +289,26 @@ def first_offset(later, first):
     return first - later
 
 
-def later_threshold(bench, bracket):
-    """Threshold of a later comparison at the bench's code, from the first comparison's bracket.
+def near(threshold):
+    """Bracket one resolution either side of a threshold already found.
+
+    A threshold within that distance costs two decisions, one at the
+    threshold and one at the end on its side.
+    """
+    return threshold - RESOLUTION, threshold + RESOLUTION
+
+
+def later_threshold(bench, first):
+    """Threshold of a later comparison at the bench's code, near the first comparison's.
 
     Each later decision simulates one clock period more than a first one, and
-    the two thresholds were at most 0.02 mV apart, so the first comparison's
-    last bracket is decided at both ends and widened only if needed. The
-    bench is left deciding as the first comparison does.
+    the two thresholds were at most 0.02 mV apart at every corner. The bench
+    is left deciding as the first comparison does.
     """
     bench.set_search(False)
     bench.set_history(LATER)
     try:
-        found, _ = bisected(bench.decide_at, *bracket)
+        found, _ = bisected(bench.decide_at, *near(first))
     finally:
         bench.set_history(FIRST)
     return found
@@ -339,8 +347,7 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     neighbour = neighbour_of(code)
     null, shift = dc_shift(bench, code, neighbour)
     center = 0.0 if figures["searched"] else null
-    own, bracket = bisected(bench.decide_at, center - FIRST_HALF_WIDTH,
-                            center + FIRST_HALF_WIDTH)
+    own, _ = bisected(bench.decide_at, center - FIRST_HALF_WIDTH, center + FIRST_HALF_WIDTH)
 
     # first comparison at the neighbour, beyond the code's by the DC shift
     bench.set_code(neighbour)
@@ -349,11 +356,11 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     other, _ = bisected(bench.decide_at, min(near, far), max(near, far))
     step = offset_and_step(code, own, neighbour, other)[1]
 
-    # later comparisons and memory at the code, within the first one's bracket
+    # later comparisons and memory at the code, near the first comparison
     bench.set_code(code)
-    later = later_threshold(bench, bracket)
+    later = later_threshold(bench, own)
     offset = later - code * step
-    memory, measured = comparator_memory(bench, bracket)
+    memory, measured = comparator_memory(bench, own)
     bench.session.flush()
 
     figures.update({

@@ -177,18 +177,11 @@ class HistoryComparator:
         return 1 if differential > self.thresholds[self.history] else 0
 
 
-def first_bracket(bench, first):
-    _, bracket = blocks.bisected(bench.decide_at, first - 0.8e-3, first + 0.8e-3)
-    bench.decisions = 0
-    return bracket
-
-
 @pytest.mark.parametrize("later, first", [(0.2109e-3, 0.2266e-3), (0.2266e-3, 0.2109e-3),
                                           (-0.4e-3, -0.35e-3), (-0.35e-3, -0.4e-3)])
 def test_later_threshold_of_a_known_comparator_in_either_order(later, first):
     bench = HistoryComparator(later, first)
-    bracket = first_bracket(bench, first)
-    found = blocks.later_threshold(bench, bracket)
+    found = blocks.later_threshold(bench, first)
     assert found == pytest.approx(later, abs=blocks.RESOLUTION / 2)
     assert bench.history == FIRST
     offset = blocks.first_offset(found, first)
@@ -197,25 +190,23 @@ def test_later_threshold_of_a_known_comparator_in_either_order(later, first):
         assert (offset > 0) == (first > later)
 
 
-def test_later_threshold_in_the_first_ones_bracket_costs_two_decisions():
-    bench = HistoryComparator(0.2200e-3, 0.2266e-3)
-    bracket = first_bracket(bench, 0.2266e-3)
-    assert bracket[0] < 0.2200e-3 < bracket[1]
-    blocks.later_threshold(bench, bracket)
+@pytest.mark.parametrize("later", [0.2266e-3 - 24e-6, 0.2266e-3 + 24e-6, 0.2266e-3])
+def test_later_threshold_near_the_first_one_costs_two_decisions(later):
+    bench = HistoryComparator(later, 0.2266e-3)
+    blocks.later_threshold(bench, 0.2266e-3)
     assert bench.decisions == 2
 
 
 def test_later_threshold_far_from_the_first_one_is_still_found():
-    bench = HistoryComparator(-1.2e-3, 0.0)
-    bracket = first_bracket(bench, 0.0)
-    assert blocks.later_threshold(bench, bracket) == pytest.approx(-1.2e-3,
-                                                                   abs=blocks.RESOLUTION / 2)
+    bench = HistoryComparator(-1.2011e-3, 0.0)
+    assert blocks.later_threshold(bench, 0.0) == pytest.approx(-1.2011e-3,
+                                                               abs=blocks.RESOLUTION / 2)
 
 
 def test_garbled_later_comparison_fails_and_leaves_the_first_history():
     bench = HistoryComparator(0.1e-3, 0.0, garbled=True)
     with pytest.raises(blocks.BlockError):
-        blocks.later_threshold(bench, (0.0, blocks.RESOLUTION))
+        blocks.later_threshold(bench, 0.0)
     assert bench.history == FIRST
 
 
@@ -383,9 +374,9 @@ def test_parameters_of_a_known_comparator_after_a_search(offset, first_offset, m
     assert found["FIRST_OFFSET"] == pytest.approx(first_offset, abs=blocks.RESOLUTION)
     assert found["MEMORY"] == pytest.approx(memory, abs=blocks.RESOLUTION / 1.2)
     # search, first comparison, neighbour and later; memory widens if it is large
-    memory_decisions = 6 if abs(memory) * 0.6 < blocks.RESOLUTION else 20
-    assert figures["decisions"] <= 5 + 7 + 3 + 3 + memory_decisions
-    assert figures["later_decisions"] <= (3 if abs(first_offset) < blocks.RESOLUTION else 6)
+    memory_decisions = 4 if abs(memory) * 0.6 < blocks.RESOLUTION else 20
+    assert figures["decisions"] <= 5 + 7 + 3 + 2 + memory_decisions
+    assert figures["later_decisions"] <= (2 if abs(first_offset) < blocks.RESOLUTION else 6)
     assert bench.history == FIRST and bench.first is None
 
 

@@ -2,6 +2,7 @@
 # model_bench.py   model SNDR with parameters from block runs
 # =============================================================================
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -45,6 +46,15 @@ def parameters(header, netlist, folder, root):
     figures["vref"] = vref
     figures["title"] = run_title(corner, seed)
     return params, figures
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def sine_record(vref):
@@ -137,6 +147,7 @@ def main(argv=None):
     print_parameters(params, figures)
     print(f"blocks_s = {blocks_seconds:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -13,13 +13,13 @@ The table lists the block run behind each parameter.
 | CP9 to CP0, CPD, CN9 to CN0, CND | AC run at 1 MHz of two cdac instances, top plates driven at vref plus and minus 0.5 V, each bottom-plate group held by its own 0 V source | capacitance of each group from its source current, with the kit's per-unit MIM mismatch of the sample |
 | CPT, CNT | the same run, top-plate current less the group currents | array top route (50 fF estimated), comparator input with the latch in reset and the trim at code 15, top switch off |
 | (printed) preamp_input_p_ff, preamp_input_n_ff | the same run, current of the sense sources at the comparator inputs | the preamplifier's small-signal input capacitance on P and on N, part of CPT and CNT |
-| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 5 uV | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
+| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 25 uV (section 8) | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
 | FIRST_OFFSET | the same session at the same code | the first comparison's threshold less the later comparison's |
-| MEMORY | the same session at the same code: thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, and after a first comparison at the input itself, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | each threshold's move over the move of the first input, the mean of both signs |
-| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner | comparator input-referred noise, an estimate from .noise |
+| MEMORY | the same session at the same code: thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | the threshold's move between the two over the move of the first input (1.2 V) |
+| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner, its decision point in the comparator's session | comparator input-referred noise, an estimate from .noise |
 | SEED | SIGNOFF_SEED of the run | 1 in a run without mismatch |
 
-Every threshold behind these parameters is the decision of an evaluation that follows earlier ones at the converter's 16 MHz clock and 50% duty, one for the first comparison (the priming evaluation) and two for a later comparison, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the share of each sign, the preamplifier's input capacitance, the first comparison's threshold and FIRST_OFFSET in every bench that makes them, the model bench and the converter bench.
+Every threshold behind these parameters is the decision of an evaluation that follows earlier ones at the converter's 16 MHz clock and 50% duty, one for the first comparison (the priming evaluation) and two for a later comparison, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the thresholds after each first input, the preamplifier's input capacitance, the first comparison's threshold, FIRST_OFFSET and the number of comparator decisions in every bench that makes them, the model bench and the converter bench.
 
 The comparator input in CPT and CNT is its small-signal capacitance, which includes the preamplifier's Miller multiplication. The model bench prints it as preamp_input_p_ff and preamp_input_n_ff. With the earlier preamp layout they were 121.1 to 123.9 fF on the P input and 87.1 to 89.3 fF on the N input in the 16 samples of `make model_typical` (tt, extracted preamp), while the schematic gives 99.6 fF on both (tt_high, no mismatch, `--schematic`). The preamp layout now routes the pair's inputs symmetrically, and the converter bench's array run in the CI run of commit a755888 gave 110.98 and 110.46 fF at tt, 108.53 and 107.67 fF at ss_hot, 118.19 and 117.40 fF at ss_cold and 114.79 and 114.54 fF at ff_cold, within 0.80% of each other.
 
@@ -27,7 +27,7 @@ The comparator input in CPT and CNT is its small-signal capacitance, which inclu
 
 The model bench converts a sine of 4013 cycles in 8192 conversions at 1 MS/s (489.87 kHz) at -0.5 dBFS, where full scale is plus or minus vref differential. The SNDR is taken from an FFT of the codes without a window, with DC excluded and the signal bin checked to be the largest. The spectrum of each run is written to spectrum.csv in its run folder. The ideal model gives 61.46 dB on the same record.
 
-The records of this section were made at commit 12ae70d, on the first cut of the equaliser (low-threshold pfets released 2 to 3 ns after the reset) and the earlier preamp layout; they have not been repeated on the equaliser as built, whose model_sndr in the CI run of commit a755888 was 60.96 to 61.07 dB over the 16 samples. The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), on the comparator with its equaliser and the model with its memory term, 156 to 185 s a run with the ramp on a busy machine, of which 101 to 128 s were the block runs. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`) gave the same SNDR in samples 1 and 2 and took about 115 s each. The time-out is 10 minutes a run, three times the slowest run with the ramp.
+The records of this section were made at commit 12ae70d, on the first cut of the equaliser (low-threshold pfets released 2 to 3 ns after the reset) and the earlier preamp layout; they have not been repeated on the equaliser as built, whose model_sndr in the CI run of commit a755888 was 60.96 to 61.07 dB over the 16 samples. The table gives the 16 samples of the model_sndr row from `make model_typical` (`MODEL_RECORDS=sine,ramp signoff sim signoff/pon_trim.toml model --corner tt -j 2`), on the comparator with its equaliser and the model with its memory term, 156 to 185 s a run with the ramp on a busy machine, of which 101 to 128 s were the block runs. A run of the sine alone (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`) gave the same SNDR in samples 1 and 2 and took about 115 s each. Section 8 gives the run time of the present block runs.
 
 | sample | code | OFFSET (mV) | STEP (mV) | threshold at code (mV) | SIGMA (mV rms) | MEMORY | SNDR (dB) | SFDR (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The ideal model with 31 units in bit 5 gives 55.30 dB (tests/test_model.py).
 
 The latch evaluates once more in cycle 4, as the top switch opens, and the logic drops that decision, so the equaliser releases before the first comparison as it does before every later one. The first comparison still follows a single evaluation after the reset held through tracking, where a later one follows at least two, and its threshold can differ from theirs. The model carries the difference as FIRST_OFFSET, which is added to the threshold of the first comparison alone. The comparator model counts its evaluations from the rising edge of sample, so the priming evaluation is the first after tracking and the first comparison the second. The priming evaluation's residue enters the first comparison's memory term.
 
-FIRST_OFFSET is taken in the same session as OFFSET and STEP. The first comparison's thresholds at the searched code and its neighbour are bisected as before, which gives STEP. A later comparison's threshold at the code is then bisected to 5 uV from a bracket of plus and minus 20 uV about the first comparison's, widened if needed, because each of its decisions simulates one clock period more. OFFSET is that later threshold less code * STEP, and FIRST_OFFSET is the first comparison's threshold less the later one. MEMORY is still taken on the first comparison.
+FIRST_OFFSET is taken in the same session as OFFSET and STEP. The first comparison's thresholds at the searched code and its neighbour are bisected as before, which gives STEP. A later comparison's threshold at the code is then bisected near the first comparison's, widened if needed, because each of its decisions simulates one clock period more. The runs of this section bisected every threshold to 5 uV; section 8 gives the resolution and brackets used now. OFFSET is that later threshold less code * STEP, and FIRST_OFFSET is the first comparison's threshold less the later one. MEMORY is still taken on the first comparison.
 
 The table gives the runs of `signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2` and `signoff sim signoff/pon_trim.toml model --corner ss_hot,ss_cold,ff_cold --samples 2 -j 2` at commit 0190664 (extracted preamp, latch and trim DAC, sine record only). The SNDR before the change is from the same tt run at commit 03af38f, where the model had one threshold for all ten comparisons.
 
@@ -122,3 +122,63 @@ The table gives the runs of `signoff sim signoff/pon_trim.toml model --corner tt
 | ff_cold | 2 | 15 | -0.2698 | -0.2623 | -0.0075 | 0.191 | 61.102 | |
 
 FIRST_OFFSET lies within 2.5 bisection steps of zero in all eight runs, so with the priming evaluation the first comparison and the later ones share their threshold to about 12.5 uV. The extra bisection raised the CPU time of a tt run from 140 s to 175 s (two runs at a time on a shared machine), and the block runs took 171 s of it against 126 to 132 s before. The converter bench makes the same block runs in its child process, beside its converter runs. Its run at tt without mismatch at commit 315b4ab (`CONVERTER_JOBS=1 signoff sim signoff/pon_trim.toml converter --corner tt -j 2`, 33 minutes with one converter run at a time) gave FIRST_OFFSET of +0.0025 mV at code 15, a model_diff_lsb of 1 (at +0.8906 V, 892 in the model against 891) and a max_error_lsb of 1. The other corners of model_agreement have not been rerun.
+
+## 8 Block run time
+
+The block runs of one sample make 19 comparator decisions in one ngspice session, 17 of them on the first comparison and 2 on a later one, with nine operating points beside them. The array's AC run and the noise method's four batch runs follow, and then the model converts its sine in Icarus. The decisions take most of a run, so every threshold is bisected from a bracket that the search or a threshold already found gives. The table lists the decisions of a run at tt in which every threshold lies inside its first bracket.
+
+| step | bracket | decisions |
+|---|---|---|
+| trim search at 1.8 V and 27 C | five trial codes at shorted input | 5 |
+| first comparison at the code | 0.8 mV either side of zero after the search, or of the DC null where the code is given | 6 |
+| first comparison at the neighbour | from the first threshold plus the DC null's move between the two codes to 0.1 mV beyond it | 2 |
+| later comparison at the code | 25 uV either side of the first threshold | 2 |
+| first comparison after +0.6 V and after -0.6 V | 25 uV either side of the first threshold, each | 4 |
+
+A bracket is halved down to the resolution first, and an end is decided only where no halving moved it, so a bracket 25 uV either side of a threshold already found costs two decisions. An end that decides the wrong way starts a bracket twice as wide beyond it, doubled until its far end decides the other way (pon_trim/blocks.py, bisected). The search leaves the threshold at its code within half a step of zero, and the latch share keeps the threshold within about 0.5 mV of the DC null (doc/records/trim_*.csv), so the first bracket holds it. The decisions see the DC null's move between two codes 2.8% to 3.4% larger (make trim_sweep_check, span ratio), which sets the neighbour's bracket. The later threshold lay within 0.02 mV of the first one at every corner in the last CI run.
+
+Every threshold is bisected to 25 uV, so it is known to within 12.5 uV. At the comparator an LSB is about 2.31 mV after the top plates' attenuation, so 12.5 uV is 0.005 LSB and a twentieth of SIGMA at tt. The resolution of each parameter follows from it.
+
+| parameter | resolution | effect on the model's codes |
+|---|---|---|
+| threshold at the code, OFFSET + code * STEP | 12.5 uV | moves every transition of the nine later comparisons by at most 0.005 LSB |
+| STEP | 25 uV (1.7%) | none, because the model converts at the measured code |
+| OFFSET | 12.5 uV plus code times 25 uV (0.41 mV at code 16) | none beyond the threshold at the code |
+| FIRST_OFFSET | 25 uV | moves the first comparison's transition by at most 0.011 LSB |
+| MEMORY | 2.1e-5 | moves a threshold by at most 25 uV after the largest residue (1.2 V) |
+
+MEMORY is now the threshold's move from the first input at -0.6 V to the one at +0.6 V over the 1.2 V between them. The earlier method also bisected the threshold after a first comparison at the input itself and took the mean of each sign's share about it. That reference cancels in the mean to within its ratio to 0.6 V, below 0.1%, and in the baseline runs below the two forms agreed within 0.5% in every sample (-2.083e-6 against -2.081e-6 in sample 1), so the reference threshold is no longer bisected.
+
+The noise method's decision point runs in the comparator's session, which has the same deck and seed, in place of a second session. SIGMA was the same to every printed digit in the four samples. In the model, the array's charge sum in model/cdac_model.sv is written out term by term in the same order, and the trim units are counted with $countones. A sine record of 8192 conversions took 6.5 to 6.9 s of Icarus before and takes 1.5 to 1.6 s, with the same 8192 codes (tt, sample 2, and tests/test_model_run.py).
+
+### 8.1 Figures before and after
+
+The table compares the block runs and SNDR of `signoff sim signoff/pon_trim.toml model --corner tt --samples 4 -j 2` at commit 6ea53bd (before, thresholds bisected to 5 uV) and at commit 89b082f (after), both extracted (preamp, latch and trim DAC; arrays, top switch and booster schematic). Each cell gives before / after.
+
+| sample | code | first threshold (mV) | later threshold (mV) | STEP (mV) | OFFSET (mV) | FIRST_OFFSET (mV) | MEMORY | SIGMA (mV rms) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 16 / 16 | 0.2242 / 0.2375 | 0.2167 / 0.2250 | 1.4653 / 1.4501 | -23.228 / -22.976 | +0.0075 / +0.0125 | -2.1e-06 / 0 | 0.2213 / 0.2213 | 61.038 / 61.033 |
+| 2 | 15 / 15 | -0.4166 / -0.4125 | -0.4191 / -0.4250 | 1.4972 / 1.4919 | -22.877 / -22.804 | +0.0025 / +0.0125 | -2.1e-06 / 0 | 0.2532 / 0.2532 | 60.884 / 60.892 |
+| 3 | 16 / 16 | -0.5407 / -0.5375 | -0.5532 / -0.5500 | 1.3851 / 1.3799 | -22.715 / -22.628 | +0.0125 / +0.0125 | +2.1e-06 / 0 | 0.2528 / 0.2528 | 60.870 / 60.870 |
+| 4 | 15 / 15 | -0.6300 / -0.6375 | -0.6275 / -0.6250 | 1.4655 / 1.4803 | -22.610 / -22.830 | -0.0025 / -0.0125 | +2.1e-06 / 0 | 0.2383 / 0.2383 | 60.925 / 60.916 |
+
+Every threshold moved by at most 13.3 uV, within the 12.5 uV of the new bisection plus the 2.5 uV of the old, and every STEP, OFFSET, FIRST_OFFSET and MEMORY within its resolution above. The capacitances and SIGMA come from unchanged runs and did not move. The SNDR moved by 0.009 dB at most, against a spread of 0.17 dB between samples. The model's noise draws are seeded and unchanged, so a code changes only where a comparison's input and noise lie within the few microvolts by which its threshold moved.
+
+### 8.2 Run time
+
+The table gives the run times that the model bench prints (blocks_s and run_s). In the runs with -j 1 no other run of this bench was under way, except that sample 1 at commit 89b082f (73.8 s) overlapped the planted fault's runs and is left out. The machine's load average was 6 to 9 on its 8 cores during every run, most of it other work, so none of them ran on an idle machine.
+
+| commit | run | samples | blocks (s) | run (s) |
+|---|---|---|---|---|
+| 6ea53bd | `--samples 4 -j 2` | 1 to 4 | 156.9 to 192.8 | 164.3 to 200.0 |
+| 89b082f | `--samples 4 -j 2` | 1 to 4 | 60.1 to 66.5 | 61.7 to 68.1 |
+| 6ea53bd | `--samples 2 -j 1` | 1, 2 | 148.2, 137.0 | 154.7, 143.1 |
+| 89b082f | `--samples 2 -j 1` | 2 | 68.1 | 69.8 |
+
+Timed call by call in one process (tt, samples 1 and 3, two at once), a run at commit 6ea53bd spent 110 to 127 s on 44 to 46 first-comparison decisions (2.5 to 2.8 s each), 30 to 32 s on 5 later ones (6.0 to 6.4 s each), 2 s on 12 operating points, 3 s on loading two sessions, 11 s on the noise method and 7 s in Icarus. The later decisions cost more because they simulate one clock period more with the corners that hold the step short at both evaluations. At commit 012838b, one step before the present brackets, the same samples spent 48 to 49 s on 18 first-comparison decisions and 10 to 11 s on 2 later ones, 7.5 to 9 s on the noise method and 1.6 s in Icarus. The decisions therefore hold about 55 s of a 65 s run, and the rest is about 14 s (noise method, array run, operating points, session load and Icarus). A run reaches 30 s only once a first-comparison decision costs about 0.75 s and a later one twice that.
+
+The model's sine record of 8192 conversions is what model_sndr reads, and it now costs 1.6 s, so a shorter record would gain little. The ramp of 64 conversions a code is read by no row and runs only with MODEL_RECORDS=sine,ramp.
+
+### 8.3 Planted array fault
+
+The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit 89b082f, gave 55.434 and 55.242 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2`, 66.8 and 71.0 s a run), so model_sndr is missed in both, as it was at 55.18 to 55.44 dB before.

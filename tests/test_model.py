@@ -251,6 +251,14 @@ def test_dc_shift_of_a_known_preamplifier_either_way(code, neighbour):
     assert bench.code == code
 
 
+def test_dc_shift_with_a_garbled_operating_point_fails():
+    bench = LinearPreamp(24.6, -21.4e-3, STEP)
+    readable = bench.preamp_output
+    bench.preamp_output = lambda v: float("nan") if bench.code == 16 else readable(v)
+    with pytest.raises(blocks.BlockError):
+        blocks.dc_shift(bench, 15, 16)
+
+
 # -----------------------------------------------------------------------------
 # Memory
 # -----------------------------------------------------------------------------

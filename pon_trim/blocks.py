@@ -23,6 +23,11 @@ NOMINAL_SEED = 1
 
 # comparator thresholds
 RESOLUTION = 25e-6
+
+# The later threshold sets nine comparisons of ten, and at an input that lies
+# exactly on a code transition a move of 3 uV changed the model's code (ff_cold,
+# +0.8906 V), so it is halved three times further than the others.
+LATER_RESOLUTION = RESOLUTION / 4
 LOWEST_STEP = 0.2e-3
 HIGHEST_STEP = 5e-3
 
@@ -292,8 +297,8 @@ def first_offset(later, first):
 def near(threshold):
     """Bracket one resolution either side of a threshold already found.
 
-    A threshold within that distance costs two decisions, one at the
-    threshold and one at the end on its side.
+    A threshold within that distance costs two decisions at RESOLUTION, one at
+    the threshold and one at the end on its side.
     """
     return threshold - RESOLUTION, threshold + RESOLUTION
 
@@ -302,13 +307,14 @@ def later_threshold(bench, first):
     """Threshold of a later comparison at the bench's code, near the first comparison's.
 
     Each later decision simulates one clock period more than a first one, and
-    the two thresholds were at most 0.02 mV apart at every corner. The bench
-    is left deciding as the first comparison does.
+    the two thresholds were at most 0.02 mV apart at every corner, so three
+    decisions bring it to LATER_RESOLUTION. The bench is left deciding as the
+    first comparison does.
     """
     bench.set_search(False)
     bench.set_history(LATER)
     try:
-        found, _ = bisected(bench.decide_at, *near(first))
+        found, _ = bisected(bench.decide_at, *near(first), LATER_RESOLUTION)
     finally:
         bench.set_history(FIRST)
     return found
@@ -496,8 +502,9 @@ def report(figures):
         "# first_threshold_mv: threshold at the code of the first comparison after tracking "
         "(the priming evaluation before it); first_offset_mv: that less the threshold of a "
         "later comparison (two evaluations before it)",
-        f"# thresholds bisected to {1e3 * RESOLUTION:g} mV; decisions: comparator decisions "
-        "of the block runs, later_decisions those of a later comparison",
+        f"# thresholds bisected to {1e3 * RESOLUTION:g} mV, the later one to "
+        f"{1e3 * LATER_RESOLUTION:g} mV; decisions: comparator decisions of the block runs, "
+        "later_decisions those of a later comparison",
     ]
     for name in REPORTED:
         if name not in figures:

@@ -178,29 +178,30 @@ class HistoryComparator:
 
 
 @pytest.mark.parametrize("later, first", [(0.2109e-3, 0.2266e-3), (0.2266e-3, 0.2109e-3),
-                                          (-0.4e-3, -0.35e-3), (-0.35e-3, -0.4e-3)])
+                                          (-0.4013e-3, -0.3507e-3), (-0.3507e-3, -0.4013e-3)])
 def test_later_threshold_of_a_known_comparator_in_either_order(later, first):
     bench = HistoryComparator(later, first)
     found = blocks.later_threshold(bench, first)
-    assert found == pytest.approx(later, abs=blocks.RESOLUTION / 2)
+    assert found == pytest.approx(later, abs=blocks.LATER_RESOLUTION / 2)
     assert bench.history == FIRST
     offset = blocks.first_offset(found, first)
-    assert offset == pytest.approx(first - later, abs=blocks.RESOLUTION)
-    if abs(first - later) > blocks.RESOLUTION:
-        assert (offset > 0) == (first > later)
+    assert offset == pytest.approx(first - later, abs=blocks.LATER_RESOLUTION / 2)
+    assert (offset > 0) == (first > later)
 
 
-@pytest.mark.parametrize("later", [0.2266e-3 - 24e-6, 0.2266e-3 + 24e-6, 0.2266e-3])
-def test_later_threshold_near_the_first_one_costs_two_decisions(later):
-    bench = HistoryComparator(later, 0.2266e-3)
-    blocks.later_threshold(bench, 0.2266e-3)
-    assert bench.decisions == 2
+@pytest.mark.parametrize("gap, decisions", [(-15e-6, 3), (15e-6, 3), (-4e-6, 3), (-23e-6, 4),
+                                            (23e-6, 4)])
+def test_later_threshold_near_the_first_one_costs_three_or_four_decisions(gap, decisions):
+    bench = HistoryComparator(0.2266e-3 + gap, 0.2266e-3)
+    found = blocks.later_threshold(bench, 0.2266e-3)
+    assert bench.decisions == decisions
+    assert found == pytest.approx(0.2266e-3 + gap, abs=blocks.LATER_RESOLUTION / 2)
 
 
 def test_later_threshold_far_from_the_first_one_is_still_found():
     bench = HistoryComparator(-1.2011e-3, 0.0)
     assert blocks.later_threshold(bench, 0.0) == pytest.approx(-1.2011e-3,
-                                                               abs=blocks.RESOLUTION / 2)
+                                                               abs=blocks.LATER_RESOLUTION / 2)
 
 
 def test_garbled_later_comparison_fails_and_leaves_the_first_history():
@@ -376,15 +377,16 @@ def test_parameters_of_a_known_comparator_after_a_search(offset, first_offset, m
     # the search leaves the threshold within half a step of zero
     assert abs(offset + first_offset + STEP * code) < 0.5 * STEP
     later = offset + STEP * code
-    assert figures["threshold_mv"] == pytest.approx(1e3 * later, abs=1e3 * blocks.RESOLUTION)
+    assert figures["threshold_mv"] == pytest.approx(1e3 * later,
+                                                    abs=1e3 * blocks.LATER_RESOLUTION / 2)
     assert found["OFFSET"] + code * found["STEP"] == pytest.approx(1e-3 * figures["threshold_mv"])
     assert found["STEP"] == pytest.approx(STEP, abs=blocks.RESOLUTION)
     assert found["FIRST_OFFSET"] == pytest.approx(first_offset, abs=blocks.RESOLUTION)
     assert found["MEMORY"] == pytest.approx(memory, abs=blocks.RESOLUTION / 1.2)
     # search, first comparison, neighbour and later; memory widens if it is large
     memory_decisions = 4 if abs(memory) * 0.6 < blocks.RESOLUTION else 20
-    assert figures["decisions"] <= 5 + 7 + 3 + 2 + memory_decisions
-    assert figures["later_decisions"] <= (2 if abs(first_offset) < blocks.RESOLUTION else 6)
+    assert figures["decisions"] <= 5 + 7 + 3 + 3 + memory_decisions
+    assert figures["later_decisions"] <= (3 if abs(first_offset) < blocks.RESOLUTION else 10)
     assert bench.history == FIRST and bench.first is None
 
 
@@ -397,7 +399,7 @@ def test_parameters_of_a_known_comparator_at_a_given_code(code):
     assert figures["searched"] == 0 and figures["code"] == code
     assert found["STEP"] == pytest.approx(STEP, abs=blocks.RESOLUTION)
     assert figures["threshold_mv"] == pytest.approx(1e3 * (offset + STEP * code),
-                                                    abs=1e3 * blocks.RESOLUTION)
+                                                    abs=1e3 * blocks.LATER_RESOLUTION / 2)
 
 
 @pytest.mark.parametrize("code", [-1, 32, 15.5])

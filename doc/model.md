@@ -13,7 +13,7 @@ The table lists the block run behind each parameter.
 | CP9 to CP0, CPD, CN9 to CN0, CND | AC run at 1 MHz of two cdac instances, top plates driven at vref plus and minus 0.5 V, each bottom-plate group held by its own 0 V source | capacitance of each group from its source current, with the kit's per-unit MIM mismatch of the sample |
 | CPT, CNT | the same run, top-plate current less the group currents | array top route (50 fF estimated), comparator input with the latch in reset and the trim at code 15, top switch off |
 | (printed) preamp_input_p_ff, preamp_input_n_ff | the same run, current of the sense sources at the comparator inputs | the preamplifier's small-signal input capacitance on P and on N, part of CPT and CNT |
-| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 25 uV (section 8) | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
+| OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 25 uV and the later one to 6.25 uV (section 8) | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
 | FIRST_OFFSET | the same session at the same code | the first comparison's threshold less the later comparison's |
 | MEMORY | the same session at the same code: thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | the threshold's move between the two over the move of the first input (1.2 V) |
 | SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner, its decision point in the comparator's session | comparator input-referred noise, an estimate from .noise |
@@ -125,60 +125,73 @@ FIRST_OFFSET lies within 2.5 bisection steps of zero in all eight runs, so with 
 
 ## 8 Block run time
 
-The block runs of one sample make 19 comparator decisions in one ngspice session, 17 of them on the first comparison and 2 on a later one, with nine operating points beside them. The array's AC run and the noise method's four batch runs follow, and then the model converts its sine in Icarus. The decisions take most of a run, so every threshold is bisected from a bracket that the search or a threshold already found gives. The table lists the decisions of a run at tt in which every threshold lies inside its first bracket.
+The block runs of one sample make 20 comparator decisions in one ngspice session, 17 of them on the first comparison and 3 on a later one, with nine operating points beside them. The array's AC run and the noise method's four batch runs follow, and then the model converts its sine in Icarus. The decisions take most of a run, so every threshold is bisected from a bracket that the search or a threshold already found gives. The table lists the decisions of a run at tt in which every threshold lies well inside its first bracket.
 
-| step | bracket | decisions |
-|---|---|---|
-| trim search at 1.8 V and 27 C | five trial codes at shorted input | 5 |
-| first comparison at the code | 0.8 mV either side of zero after the search, or of the DC null where the code is given | 6 |
-| first comparison at the neighbour | from the first threshold plus the DC null's move between the two codes to 0.1 mV beyond it | 2 |
-| later comparison at the code | 25 uV either side of the first threshold | 2 |
-| first comparison after +0.6 V and after -0.6 V | 25 uV either side of the first threshold, each | 4 |
+| step | bracket | resolution | decisions |
+|---|---|---|---|
+| trim search at 1.8 V and 27 C | five trial codes at shorted input | one code | 5 |
+| first comparison at the code | 0.8 mV either side of zero after the search, or of the DC null where the code is given | 25 uV | 6 |
+| first comparison at the neighbour | from the first threshold plus the DC null's move between the two codes to 0.1 mV beyond it | 25 uV | 2 |
+| later comparison at the code | 25 uV either side of the first threshold | 6.25 uV | 3 |
+| first comparison after +0.6 V and after -0.6 V | 25 uV either side of the first threshold, each | 25 uV | 4 |
 
-A bracket is halved down to the resolution first, and an end is decided only where no halving moved it, so a bracket 25 uV either side of a threshold already found costs two decisions. An end that decides the wrong way starts a bracket twice as wide beyond it, doubled until its far end decides the other way (pon_trim/blocks.py, bisected). The search leaves the threshold at its code within half a step of zero, and the latch share keeps the threshold within about 0.5 mV of the DC null (doc/records/trim_*.csv), so the first bracket holds it. The decisions see the DC null's move between two codes 2.8% to 3.4% larger (make trim_sweep_check, span ratio), which sets the neighbour's bracket. The later threshold lay within 0.02 mV of the first one at every corner in the last CI run.
+A bracket is halved down to its resolution first, and an end is decided only where no halving moved it, so a bracket 25 uV either side of a threshold already found costs two decisions at 25 uV. An end that decides the wrong way starts a bracket twice as wide beyond it, doubled until its far end decides the other way (pon_trim/blocks.py, bisected). The search leaves the threshold at its code within half a step of zero, and the latch share keeps the threshold within about 0.5 mV of the DC null (doc/records/trim_*.csv), so the first bracket holds it. The decisions see the DC null's move between two codes 2.8% to 3.4% larger (make trim_sweep_check, span ratio), which sets the neighbour's bracket. The later threshold lay within 0.02 mV of the first one at every corner in the last CI run.
 
-Every threshold is bisected to 25 uV, so it is known to within 12.5 uV. At the comparator an LSB is about 2.31 mV after the top plates' attenuation, so 12.5 uV is 0.005 LSB and a twentieth of SIGMA at tt. The resolution of each parameter follows from it.
+A threshold bisected to 25 uV is known to within 12.5 uV. At the comparator an LSB is about 2.31 mV after the top plates' attenuation, so 12.5 uV is 0.005 LSB and about a twentieth of SIGMA at tt. The later threshold sets nine comparisons of ten, and it is halved to 6.25 uV because the model's code at an input that lies exactly on a code transition moved with 3 uV of it (section 8.3). The resolution of each parameter follows from these.
 
 | parameter | resolution | effect on the model's codes |
 |---|---|---|
-| threshold at the code, OFFSET + code * STEP | 12.5 uV | moves every transition of the nine later comparisons by at most 0.005 LSB |
+| threshold at the code, OFFSET + code * STEP | 3.1 uV | moves every transition of the nine later comparisons by at most 0.0014 LSB |
 | STEP | 25 uV (1.7%) | none, because the model converts at the measured code |
-| OFFSET | 12.5 uV plus code times 25 uV (0.41 mV at code 16) | none beyond the threshold at the code |
-| FIRST_OFFSET | 25 uV | moves the first comparison's transition by at most 0.011 LSB |
+| OFFSET | 3.1 uV plus code times 25 uV (0.4 mV at code 16) | none beyond the threshold at the code |
+| FIRST_OFFSET | 15.6 uV | moves the first comparison's transition by at most 0.007 LSB |
 | MEMORY | 2.1e-5 | moves a threshold by at most 25 uV after the largest residue (1.2 V) |
 
-MEMORY is now the threshold's move from the first input at -0.6 V to the one at +0.6 V over the 1.2 V between them. The earlier method also bisected the threshold after a first comparison at the input itself and took the mean of each sign's share about it. That reference cancels in the mean to within its ratio to 0.6 V, below 0.1%, and in the baseline runs below the two forms agreed within 0.5% in every sample (-2.083e-6 against -2.081e-6 in sample 1), so the reference threshold is no longer bisected.
+MEMORY is now the threshold's move from the first input at -0.6 V to the one at +0.6 V over the 1.2 V between them. The earlier method also bisected the threshold after a first comparison at the input itself and took the mean of each sign's share about it. That reference cancels in the mean to within its ratio to 0.6 V, below 0.1%, and in the runs before the change the two forms agreed within 0.5% in every sample (-2.083e-6 against -2.081e-6 in sample 1), so the reference threshold is no longer bisected.
 
-The noise method's decision point runs in the comparator's session, which has the same deck and seed, in place of a second session. SIGMA was the same to every printed digit in the four samples. In the model, the array's charge sum in model/cdac_model.sv is written out term by term in the same order, and the trim units are counted with $countones. A sine record of 8192 conversions took 6.5 to 6.9 s of Icarus before and takes 1.5 to 1.6 s, with the same 8192 codes (tt, sample 2, and tests/test_model_run.py).
+The noise method's decision point runs in the comparator's session, which has the same deck and seed, in place of a second session. SIGMA was the same to every printed digit in every run below, and the noise row's own bench still gives 0.292756 mV rms (`signoff sim signoff/pon_trim.toml noise --corner ss_hot --samples 0`, commit c539b42). In the model, the array's charge sum in model/cdac_model.sv is written out term by term in the same order, and the trim units are counted with $countones. A sine record of 8192 conversions took 6.5 to 6.9 s of Icarus before and takes 1.5 to 1.6 s, with the same 8192 codes (tt, sample 2, and tests/test_model_run.py).
 
 ### 8.1 Figures before and after
 
-The table compares the block runs and SNDR of `signoff sim signoff/pon_trim.toml model --corner tt --samples 4 -j 2` at commit 6ea53bd (before, thresholds bisected to 5 uV) and at commit 89b082f (after), both extracted (preamp, latch and trim DAC; arrays, top switch and booster schematic). Each cell gives before / after.
+The table compares the block runs and SNDR of `signoff sim signoff/pon_trim.toml model --corner tt --samples 4 -j 2` at commit 6ea53bd (before, every threshold bisected to 5 uV) and at commit db874f5 (after), both extracted (preamp, latch and trim DAC; arrays, top switch and booster schematic). Each cell gives before / after.
 
 | sample | code | first threshold (mV) | later threshold (mV) | STEP (mV) | OFFSET (mV) | FIRST_OFFSET (mV) | MEMORY | SIGMA (mV rms) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 16 / 16 | 0.2242 / 0.2375 | 0.2167 / 0.2250 | 1.4653 / 1.4501 | -23.228 / -22.976 | +0.0075 / +0.0125 | -2.1e-06 / 0 | 0.2213 / 0.2213 | 61.038 / 61.033 |
-| 2 | 15 / 15 | -0.4166 / -0.4125 | -0.4191 / -0.4250 | 1.4972 / 1.4919 | -22.877 / -22.804 | +0.0025 / +0.0125 | -2.1e-06 / 0 | 0.2532 / 0.2532 | 60.884 / 60.892 |
-| 3 | 16 / 16 | -0.5407 / -0.5375 | -0.5532 / -0.5500 | 1.3851 / 1.3799 | -22.715 / -22.628 | +0.0125 / +0.0125 | +2.1e-06 / 0 | 0.2528 / 0.2528 | 60.870 / 60.870 |
-| 4 | 15 / 15 | -0.6300 / -0.6375 | -0.6275 / -0.6250 | 1.4655 / 1.4803 | -22.610 / -22.830 | -0.0025 / -0.0125 | +2.1e-06 / 0 | 0.2383 / 0.2383 | 60.925 / 60.916 |
+| 1 | 16 / 16 | 0.2242 / 0.2375 | 0.2167 / 0.2156 | 1.4653 / 1.4501 | -23.228 / -22.986 | +0.0075 / +0.0219 | -2.1e-06 / 0 | 0.2213 / 0.2213 | 61.038 / 61.038 |
+| 2 | 15 / 15 | -0.4166 / -0.4125 | -0.4191 / -0.4156 | 1.4972 / 1.4919 | -22.877 / -22.795 | +0.0025 / +0.0031 | -2.1e-06 / 0 | 0.2532 / 0.2532 | 60.884 / 60.891 |
+| 3 | 16 / 16 | -0.5407 / -0.5375 | -0.5532 / -0.5531 | 1.3851 / 1.3799 | -22.715 / -22.631 | +0.0125 / +0.0156 | +2.1e-06 / 0 | 0.2528 / 0.2528 | 60.870 / 60.870 |
+| 4 | 15 / 15 | -0.6300 / -0.6375 | -0.6275 / -0.6219 | 1.4655 / 1.4803 | -22.610 / -22.827 | -0.0025 / -0.0156 | +2.1e-06 / 0 | 0.2383 / 0.2383 | 60.925 / 60.904 |
 
-Every threshold moved by at most 13.3 uV, within the 12.5 uV of the new bisection plus the 2.5 uV of the old, and every STEP, OFFSET, FIRST_OFFSET and MEMORY within its resolution above. The capacitances and SIGMA come from unchanged runs and did not move. The SNDR moved by 0.009 dB at most, against a spread of 0.17 dB between samples. The model's noise draws are seeded and unchanged, so a code changes only where a comparison's input and noise lie within the few microvolts by which its threshold moved.
+The first thresholds moved by at most 13.4 uV, within the 12.5 uV of the new bisection plus the 2.5 uV of the old. The later thresholds moved by at most 5.66 uV (sample 4), 0.04 uV more than the two half-resolutions together, so decisions this close to a threshold do not repeat exactly between brackets. STEP, OFFSET, FIRST_OFFSET and MEMORY moved within their resolutions above. The capacitances and SIGMA come from unchanged runs and did not move. The SNDR moved by 0.021 dB at most (sample 4), against a spread of 0.17 dB between samples. The model's noise draws are seeded and unchanged, so a code changes only where a comparison's input and noise lie within the few microvolts by which its threshold moved.
 
 ### 8.2 Run time
 
-The table gives the run times that the model bench prints (blocks_s and run_s). In the runs with -j 1 no other run of this bench was under way, except that sample 1 at commit 89b082f (73.8 s) overlapped the planted fault's runs and is left out. The machine's load average was 6 to 9 on its 8 cores during every run, most of it other work, so none of them ran on an idle machine.
+The table gives the run times that the model bench prints (blocks_s, run_s and, from commit ccfba89, its CPU time cpu_s). In the runs with -j 1 no other run of this bench was under way. The machine's load average was 6 to 9 on its 8 cores during every run, most of it other work, so none of them ran on an idle machine, though each run had a core of its own (cpu_s equals run_s).
 
-| commit | run | samples | blocks (s) | run (s) |
-|---|---|---|---|---|
-| 6ea53bd | `--samples 4 -j 2` | 1 to 4 | 156.9 to 192.8 | 164.3 to 200.0 |
-| 89b082f | `--samples 4 -j 2` | 1 to 4 | 60.1 to 66.5 | 61.7 to 68.1 |
-| 6ea53bd | `--samples 2 -j 1` | 1, 2 | 148.2, 137.0 | 154.7, 143.1 |
-| 89b082f | `--samples 2 -j 1` | 2 | 68.1 | 69.8 |
+| commit | run | samples | blocks (s) | run (s) | CPU (s) |
+|---|---|---|---|---|---|
+| 6ea53bd | `--samples 4 -j 2` | 1 to 4 | 156.9 to 192.8 | 164.3 to 200.0 | not printed |
+| db874f5 | `--samples 4 -j 2` | 1 to 4 | 67.9 to 73.5 | 69.5 to 75.2 | 69.7 to 75.3 |
+| 6ea53bd | `--samples 2 -j 1` | 1, 2 | 148.2, 137.0 | 154.7, 143.1 | not printed |
+| db874f5 | `--samples 2 -j 1` | 1, 2 | 73.8, 74.6 | 75.7, 76.5 | 75.8, 76.7 |
 
-Timed call by call in one process (tt, samples 1 and 3, two at once), a run at commit 6ea53bd spent 110 to 127 s on 44 to 46 first-comparison decisions (2.5 to 2.8 s each), 30 to 32 s on 5 later ones (6.0 to 6.4 s each), 2 s on 12 operating points, 3 s on loading two sessions, 11 s on the noise method and 7 s in Icarus. The later decisions cost more because they simulate one clock period more with the corners that hold the step short at both evaluations. At commit 012838b, one step before the present brackets, the same samples spent 48 to 49 s on 18 first-comparison decisions and 10 to 11 s on 2 later ones, 7.5 to 9 s on the noise method and 1.6 s in Icarus. The decisions therefore hold about 55 s of a 65 s run, and the rest is about 14 s (noise method, array run, operating points, session load and Icarus). A run reaches 30 s only once a first-comparison decision costs about 0.75 s and a later one twice that.
+Timed call by call in one process (tt, samples 1 and 3, two at once), a run at commit 6ea53bd spent 110 to 127 s on 44 to 46 first-comparison decisions (2.5 to 2.8 s each), 30 to 32 s on 5 later ones (6.0 to 6.4 s each), 2 s on 12 operating points, 3 s on loading two sessions, 11 s on the noise method and 7 s in Icarus. The later decisions cost more because they simulate one clock period more with the corners that hold the step short at both evaluations. At commit 012838b the same samples spent 48 to 49 s on 18 first-comparison decisions and 10 to 11 s on 2 later ones, 7.5 to 9 s on the noise method and 1.6 s in Icarus. The decisions therefore hold about 60 s of a 75 s run, and the rest is about 14 s (noise method, array run, operating points, session load and Icarus). A run reaches 30 s only once a first-comparison decision costs about 0.7 s and a later one twice that.
 
 The model's sine record of 8192 conversions is what model_sndr reads, and it now costs 1.6 s, so a shorter record would gain little. The ramp of 64 conversions a code is read by no row and runs only with MODEL_RECORDS=sine,ramp.
 
-### 8.3 Planted array fault
+### 8.3 Model codes of the converter check
 
-The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit 89b082f, gave 55.434 and 55.242 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2`, 66.8 and 71.0 s a run), so model_sndr is missed in both, as it was at 55.18 to 55.44 dB before.
+The converter bench makes the same block runs at trim code 15 without mismatch and converts its thirteen inputs on the model. pon_trim.converter.model_codes was called in one process at each corner, with the header and netlist that `signoff sim signoff/pon_trim.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` handed the model bench, at commit 6ea53bd and at commit db874f5. The converter's transistor runs were not repeated.
+
+| corner | later threshold before / after (mV) | FIRST_OFFSET before / after (mV) | decisions before / after | block runs and model (s) | codes |
+|---|---|---|---|---|---|
+| tt | -0.4904 / -0.4860 | +0.0025 / +0.0031 | 42 / 15 | 154 / 54 | equal |
+| ss_hot | -0.5096 / -0.5090 | -0.0025 / -0.0031 | 42 / 15 | 153 / 54 | equal |
+| ss_cold | -0.4441 / -0.4447 | -0.0025 / +0.0031 | 42 / 15 | 204 / 70 | equal |
+| ff_cold | -0.4456 / -0.4450 | -0.0025 / -0.0031 | 42 / 15 | 138 / 55 | equal |
+
+With the later threshold at 25 uV (commit ccfba89) it was -0.4356 mV at ff_cold, and the model gave 892 in place of 891 at +0.8906 V, an input that lies exactly on a code transition. Sweeping the later threshold in the model with every other parameter held put that change at -0.4425 mV, 3 uV above the value before, which is why the later threshold is now halved to 6.25 uV.
+
+### 8.4 Planted array fault
+
+The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit db874f5, gave 55.440 and 55.237 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2`, 77.4 and 71.7 s a run), so model_sndr is missed in both, as it was at 55.18 to 55.44 dB before.

@@ -136,6 +136,104 @@ def bracketed(decide_at, center, half_width, resolution, widenings):
     return 0.5 * (low + high)
 
 
+def _decision(level):
+    if isinstance(level, bool) or level not in (0, 1):
+        raise TrimError(f"decision {level!r} is not 0 or 1")
+    return level
+
+
+def proven_bracket(decide_at, center, half_width, resolution, widenings):
+    """Bracket at most resolution wide whose low end decides 0 and high end 1.
+
+    The bracket center +/- half_width is halved first, and an end is decided
+    only if the halving never moved it, so a threshold well inside the bracket
+    costs no decisions at its ends.  An end that decides the wrong way becomes
+    the other end of a bracket twice as wide beyond it, at most widenings
+    times.  A comparator whose decision falls with its input never proves a
+    bracket, so it runs out of widenings and raises.
+    """
+    if not half_width > 0 or not resolution > 0:
+        raise TrimError(f"bracket {half_width} and resolution {resolution} must be positive")
+    low, high = center - half_width, center + half_width
+    width = high - low
+    low_proven = high_proven = False
+    moves = 0
+    for _ in range(200):
+        if high - low > resolution * (1 + 1e-9):
+            middle = 0.5 * (low + high)
+            if _decision(decide_at(middle)):
+                high, high_proven = middle, True
+            else:
+                low, low_proven = middle, True
+        elif not low_proven:
+            if _decision(decide_at(low)) == 0:
+                low_proven = True
+            else:
+                if moves == widenings:
+                    raise TrimError(f"threshold is below {low} after {widenings} widenings")
+                moves += 1
+                width *= 2
+                high, high_proven = low, True
+                low = high - width
+        elif not high_proven:
+            if _decision(decide_at(high)) == 1:
+                high_proven = True
+            else:
+                if moves == widenings:
+                    raise TrimError(f"threshold is above {high} after {widenings} widenings")
+                moves += 1
+                width *= 2
+                low, low_proven = high, True
+                high = low + width
+        else:
+            return low, high
+    raise TrimError("bisection did not reach the resolution")
+
+
+def stepped_bracket(decide_at, center, step, resolution, widenings):
+    """Bracket at most resolution wide whose low end decides 0 and high end 1.
+
+    The decision at center tells on which side the threshold lies, and steps
+    of step, doubled after each (at most widenings times), go that way until
+    the decision changes.  The last step's bracket is then halved down to
+    resolution.  A comparator whose decision falls with its input steps away
+    from its threshold, so it runs out of widenings and raises.
+    """
+    if not step > 0 or not resolution > 0:
+        raise TrimError(f"step {step} and resolution {resolution} must be positive")
+    first = _decision(decide_at(center))
+    direction = -1 if first else 1
+    inner = center
+    for _ in range(widenings + 1):
+        outer = inner + direction * step
+        if _decision(decide_at(outer)) != first:
+            break
+        inner = outer
+        step *= 2
+    else:
+        raise TrimError(f"no change of decision within {widenings} widenings of {center}")
+    low, high = sorted((inner, outer))
+
+    # halve down to the resolution
+    while high - low > resolution * (1 + 1e-9):
+        middle = 0.5 * (low + high)
+        if _decision(decide_at(middle)):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def known_decision(bracket, differential):
+    """Decision at an input that a proven bracket already settles, or None inside it."""
+    low, high = bracket
+    if differential >= high:
+        return 1
+    if differential <= low:
+        return 0
+    return None
+
+
 def null_and_gain(output_at, center, delta):
     """Input at which a linear differential output crosses zero, and its slope.
 

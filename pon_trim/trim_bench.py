@@ -38,8 +38,19 @@ HALF_WIDTH = 0.3e-3
 KNOWN_HALF_WIDTH = 0.08e-3
 SEARCHED_HALF_WIDTH = 0.4e-3
 RESOLUTION = 20e-6
-COARSE_RESOLUTION = 40e-6
 WIDENINGS = 8
+
+# First steps from a threshold's estimate: the preamplifier's null with an
+# unknown latch share, or with one known from another code
+WIDE_STEP = 16 * RESOLUTION
+NARROW_STEP = 2 * RESOLUTION
+
+# A search trial is taken from the operating point only when its estimate
+# clears zero by this much. The latch share moves with the code by 3 to 4% of
+# the DC null's move (the trim step at the decision against the DC step), so
+# the slope holds a factor of 2.5 in hand.
+SETTLED_MARGIN = 0.1e-3
+SETTLED_SLOPE = 0.1
 # The LATER threshold lies within about 0.1 mV of the FIRST one, so its
 # bracket is the FIRST one's last, one resolution wide, doubled outward only
 # while its ends agree: two decisions when both thresholds share it, four
@@ -73,9 +84,10 @@ def decision_edge(history=FIRST):
     return CLOCK_DELAY + history * PERIOD
 
 
-# reads after the edge of the evaluation that counts
+# reads after the edge of the evaluation that counts, and checks before them
 FIRST_READ = 2.3e-9
 LAST_READ = 6.8e-9
+SETTLED_CHECKS = (0.6e-9, 1.0e-9, 1.7e-9)
 
 # Steps. Gear integration with a 0.5 ns largest step settles the preamplifier
 # between the evaluations. The step grows back to that within the evaluation
@@ -97,7 +109,9 @@ BENCH = """\
 {header}
 .include {netlist}
 .include {comparator}
-.options method={method} noopiter
+* KLU is faster than the sparse solver here, but it breaks .noise, so no
+* noise analysis may run on this deck
+.options method={method} noopiter klu
 
 * supplies; the reference comes through 10 Ohm
 vvdd vdd 0 {vdd}
@@ -118,11 +132,13 @@ rinn inn_source inn 1k
 ctopp inp 0 9.5p
 ctopn inn 0 9.5p
 
-* latch clock, 16 MHz through 50 Ohm with 100 ps edges; vmarks is 0 V and
-* only adds its corners as breakpoints
+* latch clock, 16 MHz through 50 Ohm with 100 ps edges; vmarks and vreads
+* are 0 V and only add their corners as breakpoints, after the counting edge
+* alone: marks that hold the step short, and the latch's read times
 vclock clock_source 0 pulse(0 {vdd} {delay} 100p 100p {high} {period})
 vmarks clock_marked clock_source {marks}
-rclock clock_marked clk 50
+vreads clock_read clock_marked {reads}
+rclock clock_read clk 50
 
 * thermometer and search lines through 1 kOhm
 {lines_in}
@@ -144,14 +160,19 @@ class TrimBench:
         self.max_step = max_step
         self.history = FIRST
         self.duty = DUTY
+        self.mark = mark
+        self.marked = tuple(marked)
         lines_in = "\n".join(
             f"vline{i} line{i}_source 0 0\nrline{i} line{i}_source line{i} 1k"
             for i in range(1, 32)
         )
+        edge = decision_edge(0)
         deck = BENCH.format(
             header=Path(header).read_text(), netlist=netlist, vdd=self.vdd,
             comparator=comparator or Path(root) / "spice" / "comparator.spice",
-            delay=CLOCK_DELAY, high=high_time(), period=PERIOD, marks=marks(mark, marked),
+            delay=CLOCK_DELAY, high=high_time(), period=PERIOD,
+            marks="pwl(" + marks(mark, (0,)).split(" ", 2)[2] + f" td={self._mark_delay()}",
+            reads=f"pwl({edge + FIRST_READ:.6g} 0 {edge + LAST_READ:.6g} 0) td={FIRST * PERIOD}",
             fall=falling_edge(), method=method, lines_in=lines_in, lines=LINES,
         )
         self.session.load(deck)
@@ -216,6 +237,17 @@ class TrimBench:
             raise SimulationError(f"history {history!r} is not one of {HISTORIES}")
         self.history = history
         self._first_step()
+        self.session.command(f"alter @vmarks[td] = {self._mark_delay()}")
+        self.session.command(f"alter @vreads[td] = {history * PERIOD}")
+
+    def _mark_delay(self):
+        """Delay of the corners, placed after the rising edge of the evaluation that counts.
+
+        They are written once after the first rising edge and moved by the PWL
+        delay, because alter drops the end of a vector that long. A history
+        without marks has them a second late, after any transient's stop.
+        """
+        return self.history * PERIOD if self.history in self.marked else 1.0
 
     def set_duty(self, duty):
         """High time of the latch clock as a share of its period."""
@@ -257,16 +289,68 @@ class TrimBench:
         decision counts only when the StrongARM outputs sp and sn have split
         and the set-reset pair agrees with them; the latch is read 2.3 ns after
         the clock edge, and again at 6.8 ns if it has not settled by then.
+        One transient runs to the last read and is halted at each check and
+        read, so a late read continues it.
         """
         self.decisions += 1
         self.later_decisions += self.history == LATER
+        edge = decision_edge(self.history)
+        self.transients += 1
+        try:
+            level = self._halted_reads(edge)
+        finally:
+            self.session.command("delete all")
+            self.session.command("destroy all")
+            self.session.command(f"alter @vmarks[td] = {self._mark_delay()}")
+        return level
+
+    def _halted_reads(self, edge):
+        marked = True
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {edge + SETTLED_CHECKS[0]:.6g}")
+        self.session.command(f"tran {FINE_STEP} {edge + LAST_READ:.6g} 0 {self.max_step}")
+
+        # Once the latch has settled, Gear steps can no longer hold it
+        # balanced, so the marks still to come are moved away.
+        for later in SETTLED_CHECKS[1:] + (None,):
+            if settled(*self.latch_levels(), self.vdd) is not None:
+                self.session.command("alter @vmarks[td] = 1.0")
+                marked = False
+                break
+            if later is None:
+                break
+            self._resume(edge + later)
+
         for read in (FIRST_READ, LAST_READ):
-            level = settled(*self.read_latch(decision_edge(self.history) + read), self.vdd)
+            if read == FIRST_READ:
+                self._resume(edge + read)
+            else:
+                if not marked:
+                    raise SimulationError("latch settled at a check but not at the read")
+                self._resume(None)
+            level = settled(*self.latch_levels(edge + read), self.vdd)
             if level is not None:
                 return level
             self.late_reads += 1
         raise SimulationError(f"latch undecided {1e9 * LAST_READ:.1f} ns "
                               "after the clock edge")
+
+    def _resume(self, stop):
+        self.session.command("delete all")
+        if stop is not None:
+            self.session.command(f"stop when time > {stop:.6g}")
+        self.session.command("resume")
+
+    def latch_levels(self, at=None):
+        """Latch levels at the last time point, or at the time point at exactly at."""
+        names = ("xcmp.xlat.sp", "xcmp.xlat.sn", "outp", "outn")
+        if at is None:
+            return [self.session.last(name) for name in names]
+        times = self.session.vector("time")
+        index = min(range(len(times)), key=lambda k: abs(times[k] - at))
+        if abs(times[index] - at) > 1e-13:
+            raise SimulationError(f"no time point at {at:.6g} s, nearest {times[index]:.6g} s")
+        return [self.session.vector(name)[index] for name in names]
 
     def decide_at(self, differential):
         self.set_input(differential)
@@ -379,54 +463,124 @@ def at_decision(bench, found):
                 decision_share=found["threshold"] - null)
 
 
+def threshold_near(bench, center, step):
+    """First comparison's threshold at the present code, the middle of a proven bracket."""
+    bench.set_history(FIRST)
+    bracket = trim.stepped_bracket(bench.decide_at, center, step, RESOLUTION, WIDENINGS)
+    return {"bracket": bracket, "threshold": 0.5 * (bracket[0] + bracket[1])}
+
+
+def with_later(bench, found):
+    """Adds the threshold after two earlier evaluations, proven from the first one's bracket."""
+    low, high = found["bracket"]
+    bench.set_history(LATER)
+    try:
+        after = trim.proven_bracket(bench.decide_at, 0.5 * (low + high), 0.5 * (high - low),
+                                    RESOLUTION, WIDENINGS)
+    finally:
+        bench.set_history(FIRST)
+    return dict(found, later=0.5 * (after[0] + after[1]))
+
+
+def with_null(bench, found, null, gain):
+    return dict(found, null=null, gain=gain, share=found["threshold"] - null)
+
+
+def settled_trial(bench, anchor):
+    """Decision of a search trial at shorted input that the operating point settles, or None.
+
+    anchor is a proven bracket at a searching code, with its DC null and the
+    null's move for one unit. Its own code's decision follows from the
+    bracket. Another code's threshold is taken as its DC null plus the
+    anchor's latch share, and trusted only where it clears zero by the margin.
+    """
+    if bench.code == anchor["code"]:
+        return trim.known_decision(anchor["bracket"], 0.0)
+    guess = anchor["null"] + 2 * (bench.code - anchor["code"]) * anchor["unit"]
+    null, _ = bench.null(guess)
+    bench.set_input(0.0)
+    estimate = null + anchor["threshold"] - anchor["null"]
+    margin = SETTLED_MARGIN + SETTLED_SLOPE * abs(null - anchor["null"])
+    if estimate <= -margin:
+        return 1
+    if estimate >= margin:
+        return 0
+    return None
+
+
 def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1):
     bench = TrimBench(header, netlist, folder, root)
     typical = corner == "tt"
     same = corner_vdd == TRIM_VDD and corner_temp == TRIM_TEMP
     figures = {}
     notes = []
+    anchor = None
 
     # offset before trim, at tt only
     if typical:
         bench.set_code(15)
         bench.set_search(False)
-        below = at_condition(bench)
+        null, gain = bench.null()
+        below = with_null(bench, threshold_near(bench, null, WIDE_STEP), null, gain)
         bench.set_code(16)
         bench.set_search(True)
-        above = at_condition(bench, below["share"], KNOWN_HALF_WIDTH)
+        unit = null
+        null, _ = bench.null()
+        above = threshold_near(bench, null + below["share"], NARROW_STEP)
         figures["offset_mv"] = 1e3 * 0.5 * (below["threshold"] + above["threshold"])
+        anchor = dict(above, code=16, null=null, unit=null - unit)
 
     # search at shorted input, trim condition, on the first comparison's decisions
     bench.set_history(FIRST)
     bench.set_input(0.0)
-    code = trim.search(bench.decide, bench.set_code, bench.set_search, votes, trim.LATCH)
+    settled_trials = []
+
+    def decide():
+        if bench.searching and anchor is not None:
+            level = settled_trial(bench, anchor)
+            if level is not None:
+                settled_trials.append(bench.code)
+                return level
+        return bench.decide()
+
+    code = trim.search(decide, bench.set_code, bench.set_search, votes, trim.LATCH)
     figures["code"] = code
 
     # written code at the trim condition, first and later comparisons; the
-    # residual row reads it at tt only, and elsewhere it gives the latch share
+    # residual row reads it at tt only
+    null, gain = bench.null()
     if typical:
-        trimmed = at_condition(bench, below["share"], KNOWN_HALF_WIDTH, later=True)
-    elif same:
-        trimmed = at_condition(bench, "zero", SEARCHED_HALF_WIDTH, later=True)
-    else:
-        trimmed = at_condition(bench, "zero", SEARCHED_HALF_WIDTH, COARSE_RESOLUTION)
-        notes.append(f"first comparison's threshold at the trim condition read to "
-                     f"{1e6 * COARSE_RESOLUTION:.0f} uV for the latch share alone")
-    if typical:
+        if code == 15:
+            trimmed = below
+        else:
+            trimmed = with_null(bench, threshold_near(bench, null + below["share"], NARROW_STEP),
+                                null, gain)
+        trimmed = at_decision(bench, with_later(bench, trimmed))
         judged = comparisons(trimmed)
         figures["residual_mv"] = judged["residual"]
         figures["residual_signed_mv"] = judged["signed"]
         figures["residual_first_mv"] = judged["first"]
         figures["residual_later_mv"] = judged["later"]
-
-    trimmed = at_decision(bench, trimmed)
+    else:
+        trimmed = {"null": null, "gain": gain}
 
     # same code at the corner's supply and temperature
-    if same:
+    if typical:
         cornered = trimmed
     else:
-        bench.set_condition(corner_vdd, corner_temp)
-        cornered = at_decision(bench, at_condition(bench, trimmed["share"], later=True))
+        if not same:
+            bench.set_condition(corner_vdd, corner_temp)
+        corner_null, corner_gain = bench.null()
+
+        # The search left the threshold within half a step of zero at the trim
+        # condition, so the latch's share there is about minus the DC null, and
+        # it is taken as unchanged at the corner.
+        center = corner_null - trimmed["null"]
+        cornered = with_null(bench, threshold_near(bench, center, WIDE_STEP), corner_null,
+                             corner_gain)
+        cornered = at_decision(bench, with_later(bench, cornered))
+        notes.append("the threshold at the trim condition is bisected at tt alone; elsewhere "
+                     "the corner's bracket is centred on its DC null less the trim condition's")
     judged = comparisons(cornered)
     figures["residual_corner_mv"] = judged["residual"]
     figures["residual_corner_signed_mv"] = judged["signed"]
@@ -435,15 +589,21 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
     figures["comparison_gap_mv"] = judged["gap"]
 
     # split of the threshold between preamplifier and latch
-    for name, found in (("trim", trimmed), ("corner", cornered)):
-        figures[f"gain_{name}"] = found["gain"]
-        figures[f"decision_gain_{name}"] = found["decision_gain"]
-        figures[f"null_{name}_mv"] = 1e3 * found["null"]
-        figures[f"decision_null_{name}_mv"] = 1e3 * found["decision_null"]
-        figures[f"latch_share_{name}_mv"] = 1e3 * found["decision_share"]
+    figures["gain_trim"] = trimmed["gain"]
+    figures["null_trim_mv"] = 1e3 * trimmed["null"]
+    if typical:
+        figures["decision_gain_trim"] = trimmed["decision_gain"]
+        figures["decision_null_trim_mv"] = 1e3 * trimmed["decision_null"]
+        figures["latch_share_trim_mv"] = 1e3 * trimmed["decision_share"]
+    figures["gain_corner"] = cornered["gain"]
+    figures["decision_gain_corner"] = cornered["decision_gain"]
+    figures["null_corner_mv"] = 1e3 * cornered["null"]
+    figures["decision_null_corner_mv"] = 1e3 * cornered["decision_null"]
+    figures["latch_share_corner_mv"] = 1e3 * cornered["decision_share"]
     figures["decisions"] = bench.decisions
     figures["later_decisions"] = bench.later_decisions
     figures["late_reads"] = bench.late_reads
+    figures["settled_search_trials"] = len(settled_trials)
     bench.session.flush()
     return figures, notes
 

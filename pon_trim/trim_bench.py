@@ -41,14 +41,18 @@ RESOLUTION = 20e-6
 WIDENINGS = 8
 
 # First steps from a threshold's estimate: the preamplifier's null with an
-# unknown latch share, or with one known from another code
+# unknown latch share, or a threshold known at another code
 WIDE_STEP = 16 * RESOLUTION
-NARROW_STEP = 2 * RESOLUTION
+NARROW_STEP = RESOLUTION
+
+# The trim step at the decision is 3.1 to 3.7% larger than between DC nulls
+# (Comparator runs, section 13), so a threshold at another code is estimated
+# as the known one plus the DC null's move times this.
+DECISION_STEP_RATIO = 1.034
 
 # A search trial is taken from the operating point only when its estimate
-# clears zero by this much. The latch share moves with the code by 3 to 4% of
-# the DC null's move (the trim step at the decision against the DC step), so
-# the slope holds a factor of 2.5 in hand.
+# clears zero by this much, the slope being three times the spread of the
+# ratio above.
 SETTLED_MARGIN = 0.1e-3
 SETTLED_SLOPE = 0.1
 # The LATER threshold lies within about 0.1 mV of the FIRST one, so its
@@ -486,20 +490,26 @@ def with_null(bench, found, null, gain):
     return dict(found, null=null, gain=gain, share=found["threshold"] - null)
 
 
+def estimated(known, null):
+    """Threshold at another code whose DC null is null, from a known threshold and its null."""
+    return known["threshold"] + DECISION_STEP_RATIO * (null - known["null"])
+
+
 def settled_trial(bench, anchor):
     """Decision of a search trial at shorted input that the operating point settles, or None.
 
     anchor is a proven bracket at a searching code, with its DC null and the
     null's move for one unit. Its own code's decision follows from the
     bracket. Another code's threshold is taken as its DC null plus the
-    anchor's latch share, and trusted only where it clears zero by the margin.
+    anchor's threshold moved with the null, and trusted only where it clears
+    zero by the margin.
     """
     if bench.code == anchor["code"]:
         return trim.known_decision(anchor["bracket"], 0.0)
     guess = anchor["null"] + 2 * (bench.code - anchor["code"]) * anchor["unit"]
-    null, _ = bench.null(guess)
+    null, _ = trim.secant(bench.preamp_output, guess, NULL_DELTA)
     bench.set_input(0.0)
-    estimate = null + anchor["threshold"] - anchor["null"]
+    estimate = estimated(anchor, null)
     margin = SETTLED_MARGIN + SETTLED_SLOPE * abs(null - anchor["null"])
     if estimate <= -margin:
         return 1
@@ -524,11 +534,10 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         below = with_null(bench, threshold_near(bench, null, WIDE_STEP), null, gain)
         bench.set_code(16)
         bench.set_search(True)
-        unit = null
         null, _ = bench.null()
-        above = threshold_near(bench, null + below["share"], NARROW_STEP)
+        above = threshold_near(bench, estimated(below, null), NARROW_STEP)
         figures["offset_mv"] = 1e3 * 0.5 * (below["threshold"] + above["threshold"])
-        anchor = dict(above, code=16, null=null, unit=null - unit)
+        anchor = dict(above, code=16, null=null, unit=null - below["null"])
 
     # search at shorted input, trim condition, on the first comparison's decisions
     bench.set_history(FIRST)
@@ -553,7 +562,7 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         if code == 15:
             trimmed = below
         else:
-            trimmed = with_null(bench, threshold_near(bench, null + below["share"], NARROW_STEP),
+            trimmed = with_null(bench, threshold_near(bench, estimated(below, null), NARROW_STEP),
                                 null, gain)
         trimmed = at_decision(bench, with_later(bench, trimmed))
         judged = comparisons(trimmed)

@@ -438,3 +438,93 @@ def test_duty_bench_without_its_inputs_fails(monkeypatch, capsys):
     assert trim_duty.main() == 1
     assert "trim duty bench failed" in capsys.readouterr().err
     assert trim_duty.duty_name(0.45) == "45" and trim_duty.duty_name(0.55) == "55"
+
+
+# -----------------------------------------------------------------------------
+# Proven and stepped brackets
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("threshold", [0.013e-3, -0.027e-3, 0.35e-3, -1.9e-3])
+def test_proven_bracket_holds_a_known_threshold(threshold):
+    decide = Decisions(threshold)
+    low, high = trim.proven_bracket(decide, 0.0, 0.04e-3, 20e-6, 8)
+    assert low <= threshold < high
+    assert high - low == pytest.approx(20e-6)
+
+
+def test_proven_bracket_decides_no_end_that_the_halving_moved():
+    # the threshold lies well inside 0 +/- 40 uV, so both halvings prove an end
+    decide = Decisions(0.005e-3)
+    assert trim.proven_bracket(decide, 0.0, 0.04e-3, 20e-6, 8) == pytest.approx((0.0, 20e-6))
+    assert decide.calls == 2
+
+
+def test_proven_bracket_one_resolution_wide_decides_both_ends():
+    decide = Decisions(0.221e-3)
+    low, high = trim.proven_bracket(decide, 0.23e-3, 10e-6, 20e-6, 8)
+    assert (low, high) == pytest.approx((0.22e-3, 0.24e-3)) and decide.calls == 2
+
+    # below the low end, a bracket twice as wide beyond it is halved once
+    decide = Decisions(0.211e-3)
+    low, high = trim.proven_bracket(decide, 0.23e-3, 10e-6, 20e-6, 8)
+    assert (low, high) == pytest.approx((0.2e-3, 0.22e-3)) and decide.calls == 2
+
+
+def test_proven_bracket_with_a_swapped_sign_fails():
+    with pytest.raises(trim.TrimError):
+        trim.proven_bracket(Decisions(0.1e-3, sign=-1), 0.0, 0.04e-3, 20e-6, 8)
+    with pytest.raises(trim.TrimError):
+        trim.proven_bracket(Decisions(-0.1e-3, sign=-1), 0.0, 0.04e-3, 20e-6, 8)
+
+
+@pytest.mark.parametrize("level", [None, 2, 0.5, "1", True])
+def test_proven_bracket_with_a_garbled_decision_fails(level):
+    with pytest.raises(trim.TrimError):
+        trim.proven_bracket(lambda v: level, 0.0, 0.04e-3, 20e-6, 8)
+
+
+@pytest.mark.parametrize("threshold", [0.41e-3, -0.17e-3, 2.9e-3, -3.6e-3, 0.0])
+def test_stepped_bracket_holds_a_known_threshold(threshold):
+    decide = Decisions(threshold)
+    low, high = trim.stepped_bracket(decide, 0.1e-3, 0.32e-3, 20e-6, 8)
+    assert low <= threshold < high
+    assert high - low == pytest.approx(20e-6)
+
+
+def test_stepped_bracket_steps_either_way_in_equal_decisions():
+    # 0.47 mV above and below the estimate: one step, one doubled, then four halvings
+    for threshold in (0.47e-3, -0.47e-3):
+        decide = Decisions(threshold)
+        low, high = trim.stepped_bracket(decide, 0.0, 0.32e-3, 20e-6, 8)
+        assert low <= threshold < high
+        assert decide.calls == 1 + 2 + 5
+
+
+def test_stepped_bracket_near_its_estimate_takes_three_decisions():
+    decide = Decisions(0.013e-3)
+    trim.stepped_bracket(decide, 0.0, 40e-6, 20e-6, 8)
+    assert decide.calls == 3
+
+
+def test_stepped_bracket_gives_up_after_its_widenings():
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(50e-3), 0.0, 0.32e-3, 20e-6, 4)
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(-50e-3), 0.0, 0.32e-3, 20e-6, 4)
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(0.1e-3, sign=-1), 0.0, 0.32e-3, 20e-6, 8)
+
+
+@pytest.mark.parametrize("level", [None, 2, 0.5, "1", True])
+def test_stepped_bracket_with_a_garbled_decision_fails(level):
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(lambda v: level, 0.0, 0.32e-3, 20e-6, 8)
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(0.0), 0.0, 0.0, 20e-6, 8)
+
+
+def test_known_decision_from_a_proven_bracket():
+    assert trim.known_decision((0.1e-3, 0.12e-3), 0.0) == 0
+    assert trim.known_decision((-0.12e-3, -0.1e-3), 0.0) == 1
+    assert trim.known_decision((-0.01e-3, 0.01e-3), 0.0) is None
+    assert trim.known_decision((0.0, 0.02e-3), 0.0) == 0
+    assert trim.known_decision((-0.02e-3, 0.0), 0.0) == 1

@@ -3,7 +3,8 @@ memory: comparator threshold 31 ns after a 0.6 V residue of either sign
 * memory.sp   threshold shift after a large residue
 * =============================================================================
 .include $ROOT/spice/comparator.spice
-.option method = gear
+* KLU is faster than the sparse solver; the deck runs no .noise
+.option method = gear klu
 
 * -----------------------------------------------------------------------------
 * Supplies and bias
@@ -87,13 +88,16 @@ xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 * -----------------------------------------------------------------------------
 * Reference and shifted thresholds, codes 0, 15 and 31
 * -----------------------------------------------------------------------------
-* Each threshold is bisected on the second decision, first within 1 mV of
-* its centre (7 halvings, 16 uV) and, when the two ends of that bracket decide
-* alike, within 60 mV (13 halvings, 15 uV). The reference has its first
-* comparison at the test value itself and its centre at the DC null of the
-* preamplifier outputs; the shifted thresholds have a first residue of +0.6
-* or -0.6 V and their centre at the reference. A wide bracket end reached, or
-* a decision or null not read, voids the figure.
+* Each threshold is found on the second decision from an estimate: the
+* decision there gives the side, steps that double from the first one go that
+* way until the decision changes, and the last step's bracket is halved to
+* 15.6 uV. Code 0 has no estimate but its DC null (reference) or its
+* reference (shift after +0.6 V), so it starts with 0.25 mV steps; the shift
+* after -0.6 V is estimated as minus the one after +0.6 V, and codes 15 and
+* 31 take code 0's latch share and shifts, with 62.5 uV steps, or a 32nd of
+* the estimated shift where that is larger. The reference has its first
+* comparison at the test value itself. A step beyond
+* 64 mV of the estimate, or a decision or null not read, voids the figure.
 .control
 set store = $curplot
 set timestep = 250p
@@ -101,18 +105,26 @@ let supply = 0
 let first = 0
 let center = 0
 let null = 0
+let null_code0 = 0
 let low = 0
 let high = 0
-let middle = 0
+let probe = 0
+let inner = 0
+let direction = 0
+let size = 0
+let first_above = 0
 let held = 0
-let step = 0
 let reference = 0
+let reference_code0 = 0
+let shift = 0
+let shift_code0_pos = 0
+let shift_code0_neg = 0
 let failures = 0
-let span = 0.06
-let halvings = 13
-let near = 0.001
-let near_halvings = 7
-let wide = 0
+let decisions = 0
+let resolution = 0.002 / 128
+let wide = 16 * resolution
+let narrow = 4 * resolution
+let span = 0.064
 let phase = 0
 let steps = 0
 let above = 0
@@ -157,97 +169,131 @@ foreach code 0 15 31
   * reference, then the two signs of the first residue
   foreach sign 0 1 -1
     let first = 0.6 * $sign
-    let center = null
-    if $sign <> 0
-      let center = reference
+    let size = narrow
+    if $sign = 0
+      let center = null + reference_code0 - null_code0
     end
-    let low = center - near
-    let high = center + near
-    let wide = 0
-    let phase = 0
-    let step = 0
-    let steps = 2 + near_halvings
-    while step < steps
-      if phase = 0
-        let middle = low
-      end
-      if phase = 1
-        let middle = high
-      end
-      if phase = 2
-        let middle = (low + high) / 2
-      end
+    if $sign = 1
+      let center = reference + shift_code0_pos
+    end
+    if $sign = -1
+      let center = reference + shift_code0_neg
+    end
+    if $code = 0
       if $sign = 0
-        let first = middle
+        let center = null
+        let size = wide
       end
-      alter @vtest[pulse] = [ $&first $&middle 33.5n 1n 1n 1u 2u ]
+      if $sign = 1
+        let center = reference
+        let size = wide
+      end
+      if $sign = -1
+        let center = reference - shift_code0_pos
+      end
+    end
+
+    * an estimated shift is trusted to about 3% of itself
+    if $sign <> 0
+      while size < abs(center - reference) / 32
+        let size = 2 * size
+      end
+    end
+    let probe = center
+    let phase = 0
+    let steps = 0
+    while phase < 3
+      if $sign = 0
+        let first = probe
+      end
+      alter @vtest[pulse] = [ $&first $&probe 33.5n 1n 1n 1u 2u ]
       tran $timestep 76n
       let held = -1
       meas tran held find v(outp) at=75n
       let {$store}.held = held
       destroy $curplot
       setplot $store
+      let decisions = decisions + 1
+      let steps = steps + 1
       if held < -0.5
         let failures = failures + 1
+        let phase = 3
       end
       let above = 0
       if held > supply / 2
         let above = 1
       end
 
-      * bisection, then the checks of the near bracket's two ends
+      * halving, stepping outward, or the side from the estimate
       if phase = 2
         if above = 1
-          let high = middle
+          let high = probe
         else
-          let low = middle
+          let low = probe
         end
       end
       if phase = 1
-        if above = 0
-          let wide = 1
-        end
-        let phase = 2
-      end
-      if phase = 0
-        let phase = 1
-        if above = 1
-          let wide = 1
+        if above = first_above
+          let inner = probe
+          let size = 2 * size
+          let probe = inner + direction * size
+          if abs(probe - center) > span
+            let failures = failures + 1
+            let phase = 3
+          end
+        else
+          let low = inner
+          let high = probe
+          if direction < 0
+            let low = probe
+            let high = inner
+          end
           let phase = 2
         end
       end
-      if wide = 1
-        let wide = 2
-        let low = center - span
-        let high = center + span
-        let steps = step + 1 + halvings
+      if phase = 0
+        let first_above = above
+        let direction = 1 - 2 * above
+        let inner = center
+        let probe = center + direction * size
+        let phase = 1
       end
-      let step = step + 1
+      if phase = 2
+        let probe = (low + high) / 2
+        if high - low < 1.001 * resolution
+          let phase = 3
+        end
+      end
+      if steps > 40
+        let failures = failures + 1
+        let phase = 3
+      end
     end
     let middle = (low + high) / 2
-    if abs(middle - center) > span - 2 * span / 2^halvings
-      let failures = failures + 1
-    end
     if $sign = 0
       let reference = middle
       let shift = 0
     else
-      let shift = 1000 * (middle - reference)
-      if abs(shift) > shift_mv
-        let shift_mv = abs(shift)
+      let shift = middle - reference
+      if abs(shift) > shift_mv / 1000
+        let shift_mv = 1000 * abs(shift)
       end
     end
 
     * figures by code and sign
     if $code = 0
       if $sign = 0
+        let reference_code0 = reference
+        let null_code0 = null
         let reference_code0_mv = 1000 * reference
       end
       if $sign = 1
-        let shift_code0_pos_mv = shift
+        let shift_code0_pos = shift
+        let shift_code0_pos_mv = 1000 * shift
       end
       if $sign = -1
-        let shift_code0_neg_mv = shift
+        let shift_code0_neg = shift
+        let shift_code0_neg_mv = 1000 * shift
       end
     end
     if $code = 15
@@ -255,10 +301,10 @@ foreach code 0 15 31
         let reference_code15_mv = 1000 * reference
       end
       if $sign = 1
-        let shift_code15_pos_mv = shift
+        let shift_code15_pos_mv = 1000 * shift
       end
       if $sign = -1
-        let shift_code15_neg_mv = shift
+        let shift_code15_neg_mv = 1000 * shift
       end
     end
     if $code = 31
@@ -266,23 +312,23 @@ foreach code 0 15 31
         let reference_code31_mv = 1000 * reference
       end
       if $sign = 1
-        let shift_code31_pos_mv = shift
+        let shift_code31_pos_mv = 1000 * shift
       end
       if $sign = -1
-        let shift_code31_neg_mv = shift
+        let shift_code31_neg_mv = 1000 * shift
       end
     end
   end
 end
 
 if failures > 0
-  echo "error: $&failures memory measures failed or a threshold reached its bracket end"
+  echo "error: $&failures memory measures failed or a threshold was not bracketed within 64 mV"
 else
   print reference_code0_mv reference_code15_mv reference_code31_mv
   print shift_code0_pos_mv shift_code0_neg_mv
   print shift_code15_pos_mv shift_code15_neg_mv
   print shift_code31_pos_mv shift_code31_neg_mv
-  print shift_mv
+  print shift_mv decisions
 end
 .endc
 .end

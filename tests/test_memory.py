@@ -104,6 +104,22 @@ def test_small_shift_within_the_near_bracket(tmp_path):
     assert found["shift_mv"] == pytest.approx(abs(expected_mv(0.002, 0, RESIDUE)), abs=0.02)
 
 
+def test_small_shifts_take_few_decisions(tmp_path):
+    # nine thresholds, each from an estimate within a few steps
+    found = run(tmp_path, after_positive=0.002, after_negative=0.002)
+    assert found["decisions"] <= 45
+
+
+def test_shift_of_tens_of_mv_is_stepped_out_to(tmp_path):
+    # the expected shift's lag correction holds to about 0.2% here
+    found = run(tmp_path, after_positive=0.114, after_negative=0.114)
+    for code in (0, 15, 31):
+        assert found[f"shift_code{code}_pos_mv"] == pytest.approx(expected_mv(0.114, code, RESIDUE), abs=0.1)
+        assert found[f"shift_code{code}_neg_mv"] == pytest.approx(expected_mv(0.114, code, -RESIDUE), abs=0.1)
+    assert found["shift_mv"] == pytest.approx(expected_mv(0.114, 31, -RESIDUE), abs=0.1)
+    assert 25 < found["shift_mv"] < 35
+
+
 def test_shift_beyond_the_bracket_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         run(tmp_path, after_positive=0.3, after_negative=0.3)

@@ -91,12 +91,14 @@ xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 * Each threshold is found on the second decision from an estimate: the
 * decision there gives the side, steps that double from the first one go that
 * way until the decision changes, and the last step's bracket is halved to
-* 15.6 uV. Code 0 has no estimate but its DC null (reference) or its
-* reference (shift after +0.6 V), so it starts with 0.25 mV steps; the shift
-* after -0.6 V is estimated as minus the one after +0.6 V, and codes 15 and
-* 31 take code 0's latch share and shifts, with 62.5 uV steps, or a 32nd of
-* the estimated shift where that is larger. The reference has its first
-* comparison at the test value itself. A step beyond
+* 15.6 uV. The steps start at 62.5 uV, or at a 32nd of an estimated shift
+* where that is larger. The reference has its first comparison at the test
+* value itself. The trim step at the decision is about 3.4% larger than
+* between DC nulls, so code 0's reference is estimated as its DC null times
+* 1.034, code 15's from code 0's with the same ratio, and code 31's on the
+* line through the two. The shift after +0.6 V at code 0 has no estimate and
+* starts with 0.25 mV steps; the one after -0.6 V is estimated as minus it,
+* code 15 takes code 0's shifts, and code 31 extends the line through both. A step beyond
 * 64 mV of the estimate, or a decision or null not read, voids the figure.
 .control
 set store = $curplot
@@ -116,9 +118,14 @@ let first_above = 0
 let held = 0
 let reference = 0
 let reference_code0 = 0
+let reference_code15 = 0
+let null_code15 = 0
+let ratio = 1.034
 let shift = 0
 let shift_code0_pos = 0
 let shift_code0_neg = 0
+let shift_code15_pos = 0
+let shift_code15_neg = 0
 let failures = 0
 let decisions = 0
 let resolution = 0.002 / 128
@@ -171,7 +178,7 @@ foreach code 0 15 31
     let first = 0.6 * $sign
     let size = narrow
     if $sign = 0
-      let center = null + reference_code0 - null_code0
+      let center = reference_code0 + ratio * (null - null_code0)
     end
     if $sign = 1
       let center = reference + shift_code0_pos
@@ -179,10 +186,20 @@ foreach code 0 15 31
     if $sign = -1
       let center = reference + shift_code0_neg
     end
+    if $code = 31
+      if $sign = 0
+        let center = reference_code15 + (reference_code15 - reference_code0) * (null - null_code15) / (null_code15 - null_code0)
+      end
+      if $sign = 1
+        let center = reference + shift_code15_pos + (shift_code15_pos - shift_code0_pos) * 16 / 15
+      end
+      if $sign = -1
+        let center = reference + shift_code15_neg + (shift_code15_neg - shift_code0_neg) * 16 / 15
+      end
+    end
     if $code = 0
       if $sign = 0
-        let center = null
-        let size = wide
+        let center = ratio * null
       end
       if $sign = 1
         let center = reference
@@ -298,12 +315,16 @@ foreach code 0 15 31
     end
     if $code = 15
       if $sign = 0
+        let reference_code15 = reference
+        let null_code15 = null
         let reference_code15_mv = 1000 * reference
       end
       if $sign = 1
+        let shift_code15_pos = shift
         let shift_code15_pos_mv = 1000 * shift
       end
       if $sign = -1
+        let shift_code15_neg = shift
         let shift_code15_neg_mv = 1000 * shift
       end
     end

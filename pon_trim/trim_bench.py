@@ -8,17 +8,17 @@ as the tester searches it through data[9]: each decision is the evaluation
 that follows one earlier evaluation at the same input, the priming one of
 cycle 4.  At the written code the threshold is bisected twice, after that one
 earlier evaluation (history FIRST, the first comparison of a conversion) and
-after two (history LATER, every later comparison), at the trim condition
-where the residual row reads it (tt) and at the corner's supply and
+after two (history LATER, every later comparison), at the corner's supply and
 temperature, in the same ngspice session and so on the same mismatch sample.
 A residual is the larger magnitude of the two thresholds, and the comparison
-gap is their difference at the corner's condition.  The FIRST threshold is
-bisected on latch decisions from a bracket placed at the preamplifier's DC
-null, the LATER one from a narrow bracket about the FIRST threshold, each
-widened by itself if the decisions at its ends agree.  Every decision follows
-the converter's timing: evaluations on the rising edges of a 16 MHz latch
-clock at 50% duty, each reset on the falling edge, and the evaluation that
-counts one or two periods after the first.
+gap is their difference.  At tt the offset before trim is read first, at
+codes 15 and 16, and a search trial whose threshold the operating point puts
+clearly to one side of zero is taken from it.  Each FIRST threshold is
+stepped out from an estimate until the decision changes and then halved, and
+the LATER one is proven on the FIRST one's last bracket.  Every decision
+follows the converter's timing: evaluations on the rising edges of a 16 MHz
+latch clock at 50% duty, each reset on the falling edge, and the evaluation
+that counts one or two periods after the first.
 """
 import os
 import resource
@@ -40,27 +40,28 @@ SEARCHED_HALF_WIDTH = 0.4e-3
 RESOLUTION = 20e-6
 WIDENINGS = 8
 
-# First steps from a threshold's estimate: the preamplifier's null with an
-# unknown latch share, or a threshold known at another code
+# The LATER threshold lies within about 0.1 mV of the FIRST one, so its
+# bracket is the FIRST one's last, one resolution wide, doubled outward only
+# while its ends agree: two decisions when both thresholds share it. make
+# trim_duty, with a bracket 0.04 mV either side, found them within 0.02 mV at
+# tt and ss_cold.
+NEAR_HALF_WIDTH = RESOLUTION / 2
+
+# first steps from a threshold's estimate, with the latch share unknown or known
 WIDE_STEP = 16 * RESOLUTION
 NARROW_STEP = RESOLUTION
 
 # The trim step at the decision is 3.1 to 3.7% larger than between DC nulls
 # (Comparator runs, section 13), so a threshold at another code is estimated
-# as the known one plus the DC null's move times this.
+# as a known one plus the DC null's move times this ratio.
 DECISION_STEP_RATIO = 1.034
 
 # A search trial is taken from the operating point only when its estimate
-# clears zero by this much, the slope being three times the spread of the
+# clears zero by the margin, whose slope is three times the spread of the
 # ratio above.
 SETTLED_MARGIN = 0.1e-3
 SETTLED_SLOPE = 0.1
-# The LATER threshold lies within about 0.1 mV of the FIRST one, so its
-# bracket is the FIRST one's last, one resolution wide, doubled outward only
-# while its ends agree: two decisions when both thresholds share it, four
-# when they are one resolution apart. make trim_duty, with a bracket 0.04 mV
-# either side, found them within 0.02 mV at tt and ss_cold.
-NEAR_HALF_WIDTH = RESOLUTION / 2
+
 NULL_DELTA = 0.5e-3
 DECISION_DELTA = 0.5e-3
 
@@ -97,10 +98,11 @@ SETTLED_CHECKS = (0.6e-9, 1.0e-9, 1.7e-9)
 # between the evaluations. The step grows back to that within the evaluation
 # after the clock edge's own breakpoint, where Gear integration damped the
 # regeneration and held the latch balanced, so a 0 V source adds a corner every
-# MARK seconds after the second rising edge. Thresholds agreed within 5 uV
-# with the trapezoidal rule at 20 ps throughout, on the first cut of the
-# equaliser at tt and ss_cold (samples 1 and 2) and on the one built at tt
-# (no mismatch, the same nine decisions).
+# MARK seconds after the rising edge of the evaluation that counts. Thresholds
+# agreed within 5 uV with the trapezoidal rule at 20 ps throughout, on the
+# first cut of the equaliser at tt and ss_cold (samples 1 and 2) and on the
+# one built at tt (no mismatch, the same nine decisions). The corners still to
+# come are moved away once the latch has settled at a check.
 FINE_STEP = 0.02e-9
 SETTLING_STEP = 0.5e-9
 MARK = 50e-12
@@ -557,11 +559,13 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
 
     # written code at the trim condition, first and later comparisons; the
     # residual row reads it at tt only
-    null, gain = bench.null()
+    if typical and code == 15:
+        trimmed = below
+    else:
+        null, gain = bench.null()
+        trimmed = {"null": null, "gain": gain}
     if typical:
-        if code == 15:
-            trimmed = below
-        else:
+        if code != 15:
             trimmed = with_null(bench, threshold_near(bench, estimated(below, null), NARROW_STEP),
                                 null, gain)
         trimmed = at_decision(bench, with_later(bench, trimmed))
@@ -570,26 +574,25 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
         figures["residual_signed_mv"] = judged["signed"]
         figures["residual_first_mv"] = judged["first"]
         figures["residual_later_mv"] = judged["later"]
-    else:
-        trimmed = {"null": null, "gain": gain}
 
     # same code at the corner's supply and temperature
-    if typical:
+    if typical and same:
         cornered = trimmed
     else:
         if not same:
             bench.set_condition(corner_vdd, corner_temp)
         corner_null, corner_gain = bench.null()
 
-        # The search left the threshold within half a step of zero at the trim
-        # condition, so the latch's share there is about minus the DC null, and
-        # it is taken as unchanged at the corner.
-        center = corner_null - trimmed["null"]
-        cornered = with_null(bench, threshold_near(bench, center, WIDE_STEP), corner_null,
-                             corner_gain)
+        # Away from tt the search left the threshold within half a step of zero
+        # at the trim condition, so the latch's share there is about minus the
+        # DC null. The share is taken as unchanged at the corner.
+        share = trimmed.get("share", -trimmed["null"])
+        cornered = with_null(bench, threshold_near(bench, corner_null + share, WIDE_STEP),
+                             corner_null, corner_gain)
         cornered = at_decision(bench, with_later(bench, cornered))
+    if not typical:
         notes.append("the threshold at the trim condition is bisected at tt alone; elsewhere "
-                     "the corner's bracket is centred on its DC null less the trim condition's")
+                     "the corner's bracket starts from its DC null less the trim condition's")
     judged = comparisons(cornered)
     figures["residual_corner_mv"] = judged["residual"]
     figures["residual_corner_signed_mv"] = judged["signed"]
@@ -639,6 +642,8 @@ def main():
     print("at the written code each threshold is bisected after one earlier evaluation (first) "
           "and after two (later); a residual is the larger magnitude of the two")
     print("comparison gap: |later - first| at the corner's supply and temperature")
+    print("at tt a search trial is taken from the operating point where code 16's threshold, "
+          "moved with the DC null, clears zero by 0.1 mV plus 10% of the null's move")
     print("decision gain = preamplifier output at the decision edge over the input, "
           "from a transient with the first comparison's timing")
     print("latch share = first comparison's threshold less the preamplifier null at the "

@@ -15,6 +15,7 @@ RESIDUE = 0.6
 TAU = 45e-9
 SETTLE = 41e-9
 INPUT_TAU = 1.5e-9
+DECISION_STEP_RATIO = 1.034
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
@@ -24,7 +25,9 @@ def comparator(after_positive, after_negative, decides=True):
 
     held is the input through a 45 ns low-pass, so the memory is zero for a
     steady input and k E (residue - threshold) when read 41 ns after the step,
-    with E = exp(-41 / 45).
+    with E = exp(-41 / 45). The DC null of pop and pon is the code's offset
+    over DECISION_STEP_RATIO, as the trim step at the decision is larger than
+    between DC nulls.
     """
     ports = " ".join(f"t{index}" for index in range(1, 32))
     lines = " + ".join(f"v(t{index})" for index in range(1, 32))
@@ -38,8 +41,8 @@ chold held vss  1p
 boff  off  vss  v = {STEP}*(({lines})/v(vdd) - 15)
 bmem  mem  vss  v = {after_positive}*(v(held) - v(vd))*u(v(held) - v(vd))
 +                 + {after_negative}*(v(held) - v(vd))*u(v(vd) - v(held))
-bpop  pop  vss  v = 0.9 + 4*(v(vd) - v(off))
-bpon  pon  vss  v = 0.9 - 4*(v(vd) - v(off))
+bpop  pop  vss  v = 0.9 + 4*(v(vd) - v(off)/{DECISION_STEP_RATIO})
+bpon  pon  vss  v = 0.9 - 4*(v(vd) - v(off)/{DECISION_STEP_RATIO})
 boutp outp vss  v = {output}
 boutn outn vss  v = v(vdd) - v(outp)
 rbias ibias vss 10k

@@ -528,3 +528,79 @@ def test_known_decision_from_a_proven_bracket():
     assert trim.known_decision((-0.01e-3, 0.01e-3), 0.0) is None
     assert trim.known_decision((0.0, 0.02e-3), 0.0) == 0
     assert trim.known_decision((-0.02e-3, 0.0), 0.0) == 1
+
+
+# -----------------------------------------------------------------------------
+# Search trials settled from the operating point
+# -----------------------------------------------------------------------------
+class OperatingPoint:
+    """DC preamplifier output of a searching comparator whose null moves 1.4 mV a code."""
+
+    def __init__(self, null16, gain=24.0, garbled=()):
+        self.null16 = null16
+        self.gain = gain
+        self.garbled = garbled
+        self.code = 16
+        self.input = None
+
+    def null(self):
+        return self.null16 + 1.4e-3 * (self.code - 16)
+
+    def preamp_output(self, differential):
+        if self.garbled:
+            return self.garbled[0]
+        return self.gain * (differential - self.null())
+
+    def set_input(self, differential):
+        self.input = differential
+
+
+def anchor(null16, share, bracket=None):
+    threshold = null16 + share
+    return {"code": 16, "null": null16, "unit": 0.7e-3, "threshold": threshold,
+            "bracket": bracket or (threshold - 10e-6, threshold + 10e-6)}
+
+
+def test_estimated_threshold_moves_with_the_null_by_the_step_ratio():
+    from pon_trim import trim_bench
+
+    known = {"threshold": -0.4e-3, "null": 0.2e-3}
+    assert trim_bench.estimated(known, 1.6e-3) == pytest.approx(-0.4e-3 + 1.034 * 1.4e-3)
+    assert trim_bench.estimated(known, -1.2e-3) == pytest.approx(-0.4e-3 - 1.034 * 1.4e-3)
+
+
+def test_far_trials_settle_on_either_side_and_near_ones_are_timed():
+    from pon_trim import trim_bench
+
+    point = OperatingPoint(null16=0.5e-3)
+    reference = anchor(0.5e-3, -0.3e-3)
+    expected = {8: 1, 12: 1, 14: 1, 24: 0, 20: 0, 18: 0, 17: 0}
+    for code, level in expected.items():
+        point.code = code
+        assert trim_bench.settled_trial(point, reference) == level
+        assert point.input == 0.0
+
+    # code 15's estimate, 1.25 mV below zero, clears 0.1 mV plus 10% of the null's move
+    point.code = 15
+    assert trim_bench.settled_trial(point, reference) == 1
+    reference = anchor(0.5e-3, 0.78e-3)
+    assert trim_bench.settled_trial(point, reference) is None
+
+
+def test_anchor_code_settles_from_its_bracket_unless_zero_lies_inside():
+    from pon_trim import trim_bench
+
+    point = OperatingPoint(null16=0.0)
+    assert trim_bench.settled_trial(point, anchor(0.0, 0.2e-3)) == 0
+    assert trim_bench.settled_trial(point, anchor(0.0, -0.2e-3)) == 1
+    assert trim_bench.settled_trial(point, anchor(0.0, 0.0, (-10e-6, 10e-6))) is None
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "0.1"])
+def test_settled_trial_with_a_garbled_output_fails(value):
+    from pon_trim import trim_bench
+
+    point = OperatingPoint(null16=0.5e-3, garbled=(value,))
+    point.code = 8
+    with pytest.raises(trim.TrimError):
+        trim_bench.settled_trial(point, anchor(0.5e-3, -0.3e-3))

@@ -98,8 +98,9 @@ xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 * 1.034, code 15's from code 0's with the same ratio, and code 31's on the
 * line through the two. The shift after +0.6 V at code 0 has no estimate and
 * starts with 0.25 mV steps; the one after -0.6 V is estimated as minus it,
-* code 15 takes code 0's shifts, and code 31 extends the line through both. A step beyond
-* 64 mV of the estimate, or a decision or null not read, voids the figure.
+* code 15 takes code 0's shifts, and code 31 extends the line through both.
+* A step beyond 64 mV of the estimate, or a decision or null not read, voids
+* the figure.
 .control
 set store = $curplot
 set timestep = 250p

@@ -21,6 +21,7 @@ latch clock at 50% duty, each reset on the falling edge, and the evaluation
 that counts one or two periods after the first.
 """
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -280,13 +281,6 @@ class TrimBench:
         self.transients += 1
         self.session.command(f"tran {FINE_STEP} {stop} 0 {self.max_step}")
 
-    def read_latch(self, stop):
-        self.transient(stop)
-        levels = [self.session.last(name) for name in
-                  ("xcmp.xlat.sp", "xcmp.xlat.sn", "outp", "outn")]
-        self.session.command("destroy all")
-        return levels
-
     def decide(self):
         """The decision of the evaluation that follows self.history others.
 
@@ -305,14 +299,14 @@ class TrimBench:
         try:
             level = self._halted_reads(edge)
         finally:
-            self.session.command("delete all")
+            self._clear_stops()
             self.session.command("destroy all")
             self.session.command(f"alter @vmarks[td] = {self._mark_delay()}")
         return level
 
     def _halted_reads(self, edge):
         marked = True
-        self.session.command("delete all")
+        self._clear_stops()
         self.session.command(f"stop when time > {edge + SETTLED_CHECKS[0]:.6g}")
         self.session.command(f"tran {FINE_STEP} {edge + LAST_READ:.6g} 0 {self.max_step}")
 
@@ -342,10 +336,19 @@ class TrimBench:
                               "after the clock edge")
 
     def _resume(self, stop):
-        self.session.command("delete all")
+        self._clear_stops()
         if stop is not None:
             self.session.command(f"stop when time > {stop:.6g}")
         self.session.command("resume")
+
+    def _clear_stops(self):
+        """Deletes the stop conditions alone; delete all would drop the saves as well."""
+        start = len(self.session.lines)
+        self.session.command("status")
+        for line in self.session.lines[start:]:
+            found = re.match(r"(?:stdout\s+)?(\d+)\s+stop\b", line.strip())
+            if found:
+                self.session.command(f"delete {found.group(1)}")
 
     def latch_levels(self, at=None):
         """Latch levels at the last time point, or at the time point at exactly at."""

@@ -104,7 +104,7 @@ The first cut met residual_corners only on the fixed seeds: on another draw of 1
 
 ## 10 Threshold after a large residue
 
-The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. Each bisection starts within 1 mV of its centre and widens to 60 mV either side when both ends of the narrow one decide alike. It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle. The input comes through 1 kOhm into 1.5 pF a side, so the step settles with a 1.5 ns time constant, slower than the converter's top plates after a bit change. The bisection resolves 16 uV. The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit a755888; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
+The memory bench gives a first comparison a residue of +0.6 or -0.6 V, steps the input to the test value when the latch resets, and bisects the threshold of the second decision 31 ns later about a reference whose first comparison is at the test value itself. In the runs of this section each bisection started within 1 mV of its centre and widened to 60 mV either side when both ends of the narrow one decided alike (section 16 gives the present search). It runs the converter's timing, a 16 MHz clock through a kit clock buffer with the latch clock high for half a cycle. The input comes through 1 kOhm into 1.5 pF a side, so the step settles with a 1.5 ns time constant, slower than the converter's top plates after a bit change. The bisection resolves 16 uV. The table gives the figures of benches/memory.sp on the equalised comparator (`signoff sim signoff/pon_trim.toml memory --corner C --samples 0`, preamp, latch and trim DAC extracted, commit a755888; ff_hot is `--corner ff_cold --at vdd=1.62 --at temp=85`). The shifts before the fix are in the failure note "Extracted comparator remembers its last decision".
 
 | corner | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv |
 |---|---|---|---|---|
@@ -185,7 +185,7 @@ The thresholds are read to 20 uV, so each shift is within 0.02 mV. The shift has
 
 ## 15 First and later comparisons at the written code
 
-The trim bench searches the code on the first comparison's decisions, as the tester does through data[9]: each decision is the evaluation that follows one earlier evaluation at the same input (history FIRST). At the written code it bisects the threshold after one earlier evaluation and after two (history LATER, every later comparison of a conversion), at the trim condition at tt, where residual_trimmed reads it, and at the corner's supply and temperature. residual_mv and residual_corner_mv are the larger magnitude of the two, the signed thresholds are printed as residual_first_mv, residual_later_mv, residual_corner_first_mv and residual_corner_later_mv, and comparison_gap_mv is |later - first| at the corner's condition, read by the project's own row comparison_gap (at most 0.25 mV, every corner, 16 samples). The later comparison's bracket starts as the first comparison's last one, 20 uV wide, and is doubled outward only while its ends agree, so it takes two more decisions when both thresholds lie in it and four when they are one resolution apart; the gap is therefore read in steps of 20 uV. Away from tt the first comparison's threshold at the trim condition is still read to 40 uV for the latch share alone, and no later one is read there.
+The trim bench searches the code on the first comparison's decisions, as the tester does through data[9]: each decision is the evaluation that follows one earlier evaluation at the same input (history FIRST). At the written code it bisects the threshold after one earlier evaluation and after two (history LATER, every later comparison of a conversion), at the trim condition at tt, where residual_trimmed reads it, and at the corner's supply and temperature. residual_mv and residual_corner_mv are the larger magnitude of the two, the signed thresholds are printed as residual_first_mv, residual_later_mv, residual_corner_first_mv and residual_corner_later_mv, and comparison_gap_mv is |later - first| at the corner's condition, read by the project's own row comparison_gap (at most 0.25 mV, every corner, 16 samples). The later comparison's bracket starts as the first comparison's last one, 20 uV wide, and is doubled outward only while its ends agree, so it takes two more decisions when both thresholds lie in it and four when they are one resolution apart; the gap is therefore read in steps of 20 uV. In the runs of this section the first comparison's threshold at the trim condition was still read to 40 uV away from tt for the latch share alone. Section 16 gives the present search.
 
 The table gives `signoff sim signoff/pon_trim.toml trim --corner C --samples 16 -j 3` at commit d5b349c (extracted preamp, latch and trim DAC).
 
@@ -203,3 +203,87 @@ The table gives `signoff sim signoff/pon_trim.toml trim --corner C --samples 16 
 | CPU a run, three at once | 62 to 102 s, mean 78 s | 58 to 77 s, mean 64 s | |
 
 The same samples on commit 04fd53e's trim bench, three at once beside nothing else of this session's: tt samples 1 to 3 took 66 to 75 s of CPU (24 to 26 decisions) against 78 to 86 s now, and ss_hot samples 1 to 3 took 58 to 59 s against 62 to 64 s now. Each decision after two earlier evaluations costs about 5 s of CPU at tt, against 2 s for one after one, because its transient runs through the first comparison's fine time marks and 62.5 ns more. The wall time was 483 s for the 16 tt runs and 392 s for the 16 ss_hot runs.
+
+## 16 Trim and memory benches with fewer and shorter simulations
+
+The 64 trim runs start before the converter in CI, and the memory bench and its planted fault run on the same path, so their length sets when CI ends. Both benches now reach the same codes and thresholds with fewer decisions, each of them cheaper. The decision rule and read times of the failure note "Trim decision read from the held level", the clock timing (16 MHz at 50% duty, FIRST = 1, LATER = 2) and the 50 ps marks and 0.5 ns settling step of the trim bench, and the 250 ps step of the memory bench, are unchanged.
+
+### 16.1 Trim decision
+
+A trim decision is one transient, which differs from the earlier one in four ways:
+
+- The deck uses the KLU solver, which took about a third less CPU for the same six decisions within 30 uV of the threshold (tt, sample 2, code 15). No noise analysis runs on the deck, because KLU breaks .noise.
+- The 50 ps marks follow only the rising edge of the evaluation that counts. The earlier evaluations run without them, as the priming one already did, so a decision after two earlier evaluations takes about 580 time points where it took 1,150 (tt, sample 2, codes 15 and 16).
+- The transient runs to the last read, 6.8 ns after the edge, and is halted at checks 0.6, 1.0 and 1.7 ns after it and at the read at 2.3 ns. Once the latch meets the decision rule at a check, the marks still to come are moved past the end of the transient. A latch still undecided at 2.3 ns is resumed to 6.8 ns rather than simulated again from the start. A decision that goes to 0 now takes about 275 time points and one that goes to 1 about 360, against 400 before. Decisions that go to 1 take longer because the set-reset pair, holding the other level, flips 1.2 to 1.6 ns after the edge.
+- The marks are moved between the counting edges by the PWL delay of their source (failure note "Trim bench marks lost to a truncated alter").
+
+On the deck of commit 951e8f7 the halted transient gave the same decision as transients run afresh to each read in each of 24 trials, at tt (sample 2, code 15) and at ss_cold (sample 2, code 15, at the corner), with one and two earlier evaluations and inputs 3 to 30 uV either side of the threshold. At ss_cold 8 of them needed the read at 6.8 ns. The KLU solver gave the same six decisions as the sparse one at tt.
+
+### 16.2 Trim search
+
+Each threshold of the first comparison is stepped out from an estimate. The decision at the estimate gives the side, steps that double from the first one go that way until the decision changes, and the last step's bracket is halved to 20 uV. The later comparison's threshold is proven on the first one's last bracket as before, so comparison_gap_mv is still read in steps of 20 uV. The trim step at the decision is 3.1 to 3.7% larger than between DC nulls (section 13), so a threshold at another code is estimated as a known one plus 1.034 times the DC null's move. The table gives the estimates.
+
+| threshold | corner | estimate | first step |
+|---|---|---|---|
+| code 15, for the offset before trim | tt | DC null | 0.32 mV |
+| code 16 while searching, for the offset before trim | tt | code 15's threshold moved with the DC null | 20 uV |
+| written code at 1.8 V and 27 C | tt | code 15's threshold moved with the DC null, or code 15's own when 15 is written | 20 uV |
+| written code at the corner | ss_hot, ss_cold, ff_cold | the corner's DC null less the DC null at 1.8 V and 27 C | 0.32 mV |
+
+At tt the search's first trial, code 16 while searching, follows from that code's proven bracket. Every other trial is taken from the operating point when code 16's threshold, moved with the DC null, clears zero by 0.1 mV plus 10% of the null's move, and is a timed decision otherwise. In the runs below 4 or 5 of the 5 trials were taken so at tt, and every code equals the fully timed search's. Away from tt there is no known threshold before the search, so every trial is a timed decision.
+
+The offset before trim and the residual at 1.8 V and 27 C are read at tt alone, where their rows read them, so away from tt the threshold at 1.8 V and 27 C is no longer bisected. There the run no longer prints decision_gain_trim, decision_null_trim_mv or latch_share_trim_mv. gain_trim and null_trim_mv are still printed at every corner, as are the gain, nulls, decision gain and latch share at the corner.
+
+### 16.3 Trim bench before and after
+
+The tables give `signoff sim signoff/pon_trim.toml trim --corner C --samples 4 -j 2` before (commit 6ea53bd, in a clean clone; ff_cold with `-j 1`) and after (commit 951e8f7), extracted preamp, latch and trim DAC. Each cell gives before / after. The machine was shared with three other workers at a load average of 6 to 7.5 on 8 cores, so the CPU times are under nearly full load. No run was made on an idle machine, and ss_hot was not run.
+
+At tt, first and later are the thresholds at 1.8 V and 27 C, where the corner's condition is the trim condition.
+
+| sample | code | offset_mv | residual_mv | first (mV) | later (mV) | comparison_gap_mv | decisions | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 16 / 16 | -0.874 / -0.876 | 0.221 / 0.225 | +0.221 / +0.225 | +0.221 / +0.225 | 0.00 / 0.00 | 28 / 16 | 86 / 28 |
+| 2 | 15 / 15 | -0.042 / -0.043 | 0.410 / 0.424 | -0.410 / -0.424 | -0.410 / -0.424 | 0.00 / 0.00 | 26 / 14 | 89 / 23 |
+| 3 | 16 / 16 | -1.589 / -1.588 | 0.561 / 0.537 | -0.541 / -0.537 | -0.561 / -0.537 | 0.02 / 0.00 | 28 / 15 | 90 / 27 |
+| 4 | 15 / 15 | -0.259 / -0.264 | 0.636 / 0.633 | -0.636 / -0.633 | -0.636 / -0.633 | 0.00 / 0.00 | 26 / 14 | 82 / 25 |
+
+At ss_cold, first and later are the thresholds at the corner.
+
+| sample | code | first (mV) | later (mV) | comparison_gap_mv | decisions | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | 16 / 16 | +0.663 / +0.650 | +0.663 / +0.650 | 0.00 / 0.00 | 23 / 15 | 81 / 32 |
+| 2 | 15 / 15 | -0.246 / -0.237 | -0.226 / -0.237 | 0.02 / 0.00 | 25 / 13 | 96 / 29 |
+| 3 | 16 / 16 | -0.254 / -0.263 | -0.254 / -0.263 | 0.00 / 0.00 | 25 / 13 | 90 / 27 |
+| 4 | 15 / 15 | -0.900 / -0.901 | -0.880 / -0.881 | 0.02 / 0.02 | 25 / 16 | 110 / 31 |
+
+At ff_cold, first and later are the thresholds at the corner.
+
+| sample | code | first (mV) | later (mV) | comparison_gap_mv | decisions | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | 16 / 16 | +0.692 / +0.686 | +0.692 / +0.686 | 0.00 / 0.00 | 23 / 15 | 80 / 32 |
+| 2 | 15 / 15 | -0.277 / -0.263 | -0.257 / -0.263 | 0.02 / 0.00 | 23 / 13 | 96 / 25 |
+| 3 | 16 / 16 | -0.566 / -0.550 | -0.566 / -0.570 | 0.00 / 0.02 | 23 / 15 | 81 / 26 |
+| 4 | 15 / 15 | -0.747 / -0.751 | -0.747 / -0.751 | 0.00 / 0.00 | 23 / 15 | 72 / 27 |
+
+Every code is unchanged. The gains and DC nulls are equal, the decision gains are within 0.008 and the latch shares move with their thresholds. Every threshold moved by less than the 20 uV step, except the later one of tt sample 3, which moved from -0.561 to -0.537 mV. Its earlier bracket, -0.571 to -0.551 mV, rested on a decision at -0.5513 mV that went to 1. With the earlier evaluations marked as before, decisions at -0.5525, -0.5513 and -0.5500 mV go to 1 while those at -0.5540 and -0.5490 mV go to 0, so there the later decision is not monotonic in the input over about 4 uV. With the marks after the counting edge alone, every decision from -0.5713 to -0.5466 mV goes to 0, with KLU or the sparse solver alike. The same sample's later threshold is therefore -0.547 to -0.527 mV now, in the first one's bracket, and its residual_mv is the first one's. comparison_gap_mv moved by one 20 uV step in tt sample 3, ss_cold sample 2 and ff_cold samples 2 and 3, where the brackets' grid moved.
+
+A run took 23 to 28 s of CPU at tt, 27 to 33 s at ss_cold and 25 to 33 s at ff_cold, against 82 to 90 s, 81 to 110 s and 72 to 96 s before, and the four samples of a corner took 60 s (tt), 72 s (ss_cold) and 69 s (ff_cold) of wall time two at a time, against 184 s and 222 s at tt and ss_cold before.
+
+### 16.4 Memory bench
+
+Each threshold of the memory bench is stepped out from an estimate in the same way and halved to 15.6 uV, the deck uses the KLU solver, and it prints its count of decisions. The steps start at 62.5 uV, or at a 32nd of an estimated shift where that is larger. Code 0's reference is estimated as its DC null times 1.034 and code 15's from code 0's with the same ratio, and code 31's lies on the line through the two. The shift after +0.6 V at code 0 has no estimate and starts with 0.25 mV steps. The one after -0.6 V is estimated as minus it, code 15 takes code 0's shifts, and code 31 extends the line through both. A step beyond 64 mV of its estimate voids the figure, as the end of the 60 mV bracket did before. The step stays at 250 ps: with a 0.5 ns largest step, with or without 50 ps marks about the second decision, four decisions at 22.740 to 22.764 mV (ss_cold, code 31, after -0.6 V) all went to 1, where the 250 ps step put the threshold between 22.748 and 22.756 mV.
+
+The table gives `signoff sim signoff/pon_trim.toml memory --corner C --samples 0` before (commit 6ea53bd) and after (commit 951e8f7), extracted preamp, latch and trim DAC, no mismatch, under the same load as above. CPU is the user time of the whole command.
+
+| corner | run | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv | transients | CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold | before | -0.305 / +0.211 | -0.242 / +0.242 | -0.195 / +0.336 | 0.336 | 81 | 236 s |
+| ss_cold | after | -0.305 / +0.203 | -0.234 / +0.242 | -0.214 / +0.307 | 0.307 | 46 | 117 s |
+| tt | before | -0.242 / +0.164 | -0.180 / +0.195 | -0.164 / +0.242 | 0.242 | 81 | 189 s |
+| tt | after | -0.242 / +0.156 | -0.203 / +0.180 | -0.169 / +0.244 | 0.244 | 40 | 79 s |
+
+Each of the 18 thresholds lies within one 15.6 uV step of the earlier one (at most 14.7 uV apart), and each shift, the difference of two thresholds, within two. The largest change is ss_cold's shift at code 31 after -0.6 V, 0.336 to 0.307 mV: its reference moved from 22.433 to 22.447 mV and its shifted threshold from 22.769 to 22.754 mV.
+
+### 16.5 Planted equaliser fault
+
+tests/faults/latch_equaliser_gate.patch was applied to a clean clone of commit 88994cf, whose memory deck differs from that of commit 951e8f7 in one comment's wrapping, and the latch was rebuilt with `make build/layout/latch.gds`. `signoff sim signoff/pon_trim.toml memory --corner ss_hot --samples 0` then printed shift_mv = 33.16 mV (code 0 -33.16 / +31.41 mV, code 15 -32.02 / +31.84 mV, code 31 -31.52 / +33.05 mV), and the row comparator_memory missed its 1.17 mV. The run took 87 decisions, 176 s of CPU and 177 s of wall time under the same load. The other corners of the fault were not run.

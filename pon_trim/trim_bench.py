@@ -351,7 +351,7 @@ class TrimBench:
                 self.session.command(f"delete {found.group(1)}")
 
     def latch_levels(self, at=None):
-        """Latch levels at the last time point, or at the time point at exactly at."""
+        """Latch levels at the last time point, or at the time point that lies exactly at at."""
         names = ("xcmp.xlat.sp", "xcmp.xlat.sn", "outp", "outn")
         if at is None:
             return [self.session.last(name) for name in names]

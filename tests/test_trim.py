@@ -604,3 +604,44 @@ def test_settled_trial_with_a_garbled_output_fails(value):
     point.code = 8
     with pytest.raises(trim.TrimError):
         trim_bench.settled_trial(point, anchor(0.5e-3, -0.3e-3))
+
+
+# -----------------------------------------------------------------------------
+# Latch levels read at a halted transient's time point
+# -----------------------------------------------------------------------------
+class Vectors:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        return self.vectors[name]
+
+    def last(self, name):
+        return self.vectors[name][-1]
+
+
+def halted_latch():
+    from types import SimpleNamespace
+
+    times = [62.7e-9, 64.95e-9, 65.0e-9, 65.005e-9]
+    vectors = {"time": times, "xcmp.xlat.sp": [1.8, 0.9, 0.02, 0.01],
+               "xcmp.xlat.sn": [1.8, 1.0, 1.79, 1.8], "outp": [0.0, 0.0, 1.7, 1.8],
+               "outn": [1.8, 1.8, 0.1, 0.0]}
+    return SimpleNamespace(session=Vectors(vectors))
+
+
+def test_latch_levels_at_the_read_and_at_the_last_point():
+    from pon_trim import trim_bench
+
+    latch = halted_latch()
+    assert trim_bench.TrimBench.latch_levels(latch, 65.0e-9) == [0.02, 1.79, 1.7, 0.1]
+    assert trim_bench.TrimBench.latch_levels(latch, 62.7e-9) == [1.8, 1.8, 0.0, 1.8]
+    assert trim_bench.TrimBench.latch_levels(latch) == [0.01, 1.8, 1.8, 0.0]
+
+
+def test_latch_levels_without_a_point_at_the_read_fail():
+    from pon_trim import trim_bench
+    from pon_trim.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        trim_bench.TrimBench.latch_levels(halted_latch(), 65.002e-9)

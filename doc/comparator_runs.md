@@ -236,7 +236,7 @@ The offset before trim and the residual at 1.8 V and 27 C are read at tt alone, 
 
 ### 16.3 Trim bench before and after
 
-The tables give `signoff sim signoff/pon_trim.toml trim --corner C --samples 4 -j 2` before (commit 6ea53bd, in a clean clone; ff_cold with `-j 1`) and after (commit 951e8f7), extracted preamp, latch and trim DAC. Each cell gives before / after. The machine was shared with three other workers at a load average of 6 to 7.5 on 8 cores, so the CPU times are under nearly full load. No run was made on an idle machine, and ss_hot was not run.
+The tables give `signoff sim signoff/pon_trim.toml trim --corner C --samples 4 -j 2` before (commit 6ea53bd, in a clean clone; ff_cold and ss_hot with `-j 1`) and after (commit 951e8f7; ss_hot with `-j 1` at commit 647fb3c, whose bench is the same), extracted preamp, latch and trim DAC. Each cell gives before / after. The machine was shared with three other workers at a load average of 6 to 7.5 on 8 cores, so the CPU times are under nearly full load. No run was made on an idle machine.
 
 At tt, first and later are the thresholds at 1.8 V and 27 C, where the corner's condition is the trim condition.
 
@@ -265,9 +265,18 @@ At ff_cold, first and later are the thresholds at the corner.
 | 3 | 16 / 16 | -0.566 / -0.550 | -0.566 / -0.570 | 0.00 / 0.02 | 23 / 15 | 81 / 26 |
 | 4 | 15 / 15 | -0.747 / -0.751 | -0.747 / -0.751 | 0.00 / 0.00 | 23 / 15 | 72 / 27 |
 
-Every code is unchanged. The gains and DC nulls are equal, the decision gains are within 0.008 and the latch shares move with their thresholds. Every threshold moved by less than the 20 uV step, except the later one of tt sample 3, which moved from -0.561 to -0.537 mV. Its earlier bracket, -0.571 to -0.551 mV, rested on a decision at -0.5513 mV that went to 1. With the earlier evaluations marked as before, decisions at -0.5525, -0.5513 and -0.5500 mV go to 1 while those at -0.5540 and -0.5490 mV go to 0, so there the later decision is not monotonic in the input over about 4 uV. With the marks after the counting edge alone, every decision from -0.5713 to -0.5466 mV goes to 0, with KLU or the sparse solver alike. The same sample's later threshold is therefore -0.547 to -0.527 mV now, in the first one's bracket, and its residual_mv is the first one's. comparison_gap_mv moved by one 20 uV step in tt sample 3, ss_cold sample 2 and ff_cold samples 2 and 3, where the brackets' grid moved.
+At ss_hot, first and later are the thresholds at the corner.
 
-A run took 23 to 28 s of CPU at tt, 27 to 33 s at ss_cold and 25 to 33 s at ff_cold, against 82 to 90 s, 81 to 110 s and 72 to 96 s before, and the four samples of a corner took 60 s (tt), 72 s (ss_cold) and 69 s (ff_cold) of wall time two at a time, against 184 s and 222 s at tt and ss_cold before.
+| sample | code | first (mV) | later (mV) | comparison_gap_mv | decisions | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | 16 / 16 | -0.235 / -0.230 | -0.235 / -0.250 | 0.00 / 0.02 | 23 / 13 | 65 / 24 |
+| 2 | 15 / 15 | -0.563 / -0.554 | -0.563 / -0.554 | 0.00 / 0.00 | 23 / 15 | 62 / 25 |
+| 3 | 16 / 16 | -0.590 / -0.582 | -0.590 / -0.602 | 0.00 / 0.02 | 23 / 15 | 67 / 27 |
+| 4 | 15 / 15 | -0.492 / -0.484 | -0.472 / -0.484 | 0.02 / 0.00 | 25 / 15 | 83 / 25 |
+
+Every code is unchanged. The gains and DC nulls are equal, the decision gains are within 0.008 and the latch shares move with their thresholds. Every threshold moved by less than the 20 uV step, except the later one of tt sample 3, which moved from -0.561 to -0.537 mV. Its earlier bracket, -0.571 to -0.551 mV, rested on a decision at -0.5513 mV that went to 1. With the earlier evaluations marked as before, decisions at -0.5525, -0.5513 and -0.5500 mV go to 1 while those at -0.5540 and -0.5490 mV go to 0, so there the later decision is not monotonic in the input over about 4 uV. With the marks after the counting edge alone, every decision from -0.5713 to -0.5466 mV goes to 0, with KLU or the sparse solver alike. The same sample's later threshold is therefore -0.547 to -0.527 mV now, in the first one's bracket, and its residual_mv is the first one's. comparison_gap_mv moved by one 20 uV step in tt sample 3, ss_cold sample 2, ff_cold samples 2 and 3 and ss_hot samples 1, 3 and 4, where the brackets' grid moved.
+
+A run took 23 to 28 s of CPU at tt, 27 to 33 s at ss_cold, 25 to 33 s at ff_cold and 24 to 27 s at ss_hot, against 82 to 90 s, 81 to 110 s, 72 to 96 s and 62 to 83 s before. The four samples of a corner took 60 s (tt), 72 s (ss_cold) and 69 s (ff_cold) of wall time two at a time, against 184 s and 222 s at tt and ss_cold before, and 111 s at ss_hot one at a time, against 287 s.
 
 ### 16.4 Memory bench
 

@@ -282,7 +282,7 @@ A run took 23 to 28 s of CPU at tt, 27 to 33 s at ss_cold, 25 to 33 s at ff_cold
 
 Each threshold of the memory bench is stepped out from an estimate in the same way and halved to 15.6 uV, the deck uses the KLU solver, and it prints its count of decisions. The steps start at 62.5 uV, or at a 32nd of an estimated shift where that is larger. Code 0's reference is estimated as its DC null times 1.034 and code 15's from code 0's with the same ratio, and code 31's lies on the line through the two. The shift after +0.6 V at code 0 has no estimate and starts with 0.25 mV steps. The one after -0.6 V is estimated as minus it, code 15 takes code 0's shifts, and code 31 extends the line through both. A step beyond 64 mV of its estimate voids the figure, as the end of the 60 mV bracket did before. The step stays at 250 ps: with a 0.5 ns largest step, with or without 50 ps marks about the second decision, four decisions at 22.740 to 22.764 mV (ss_cold, code 31, after -0.6 V) all went to 1, where the 250 ps step put the threshold between 22.748 and 22.756 mV.
 
-The table gives `signoff sim signoff/pon_trim.toml memory --corner C --samples 0` before (commit 6ea53bd) and after (commit 951e8f7), extracted preamp, latch and trim DAC, no mismatch, under the same load as above. CPU is the user time of the whole command.
+The table gives `signoff sim signoff/pon_trim.toml memory --corner C --samples 0` before (commit 6ea53bd) and after (commit 951e8f7 at tt and ss_cold, 418958f with the same deck at ss_hot and ff_cold), extracted preamp, latch and trim DAC, no mismatch, under the same load as above. CPU is the user time of the whole command.
 
 | corner | run | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv | transients | CPU |
 |---|---|---|---|---|---|---|---|
@@ -290,8 +290,12 @@ The table gives `signoff sim signoff/pon_trim.toml memory --corner C --samples 0
 | ss_cold | after | -0.305 / +0.203 | -0.234 / +0.242 | -0.214 / +0.307 | 0.307 | 46 | 117 s |
 | tt | before | -0.242 / +0.164 | -0.180 / +0.195 | -0.164 / +0.242 | 0.242 | 81 | 189 s |
 | tt | after | -0.242 / +0.156 | -0.203 / +0.180 | -0.169 / +0.244 | 0.244 | 40 | 79 s |
+| ss_hot | before | -0.102 / -0.008 | -0.039 / +0.023 | +0.008 / +0.117 | 0.117 | 81 | 189 s |
+| ss_hot | after | -0.117 / -0.016 | -0.047 / +0.039 | +0.005 / +0.121 | 0.121 | 44 | 91 s |
+| ff_cold | before | -0.617 / +0.523 | -0.570 / +0.570 | -0.523 / +0.617 | 0.617 | 81 | 215 s |
+| ff_cold | after | -0.602 / +0.531 | -0.563 / +0.570 | -0.529 / +0.620 | 0.620 | 42 | 91 s |
 
-Each of the 18 thresholds lies within one 15.6 uV step of the earlier one (at most 14.7 uV apart), and each shift, the difference of two thresholds, within two. The largest change is ss_cold's shift at code 31 after -0.6 V, 0.336 to 0.307 mV: its reference moved from 22.433 to 22.447 mV and its shifted threshold from 22.769 to 22.754 mV.
+Each of the 36 thresholds lies within one 15.6 uV step of the earlier one (at most 14.7 uV apart), and each shift, the difference of two thresholds, within two. The largest change is ss_cold's shift at code 31 after -0.6 V, 0.336 to 0.307 mV: its reference moved from 22.433 to 22.447 mV and its shifted threshold from 22.769 to 22.754 mV.
 
 ### 16.5 Planted equaliser fault
 

@@ -52,14 +52,15 @@ NEAR_HALF_WIDTH = RESOLUTION / 2
 WIDE_STEP = 16 * RESOLUTION
 NARROW_STEP = RESOLUTION
 
-# The trim step at the decision is 3.1 to 3.7% larger than between DC nulls
+# The trim step at the decision is 2.8 to 3.7% larger than between DC nulls
 # (Comparator runs, section 13), so a threshold at another code is estimated
 # as a known one plus the DC null's move times this ratio.
 DECISION_STEP_RATIO = 1.034
 
 # A search trial is taken from the operating point only when its estimate
-# clears zero by the margin, whose slope is three times the spread of the
-# ratio above.
+# clears zero by the margin. Its slope, 10% of the null's move, is more than
+# twice the whole excess of the decision's step over the DC one, let alone
+# the error of the ratio above.
 SETTLED_MARGIN = 0.1e-3
 SETTLED_SLOPE = 0.1
 

@@ -221,7 +221,7 @@ On the deck of commit 951e8f7 the halted transient gave the same decision as tra
 
 ### 16.2 Trim search
 
-Each threshold of the first comparison is stepped out from an estimate. The decision at the estimate gives the side, steps that double from the first one go that way until the decision changes, and the last step's bracket is halved to 20 uV. The later comparison's threshold is proven on the first one's last bracket as before, so comparison_gap_mv is still read in steps of 20 uV. The trim step at the decision is 3.1 to 3.7% larger than between DC nulls (section 13), so a threshold at another code is estimated as a known one plus 1.034 times the DC null's move. The table gives the estimates.
+Each threshold of the first comparison is stepped out from an estimate. The decision at the estimate gives the side, steps that double from the first one go that way until the decision changes, and the last step's bracket is halved to 20 uV. The later comparison's threshold is proven on the first one's last bracket as before, so comparison_gap_mv is still read in steps of 20 uV. The trim step at the decision is 2.8 to 3.7% larger than between DC nulls (section 13), so a threshold at another code is estimated as a known one plus 1.034 times the DC null's move. The table gives the estimates.
 
 | threshold | corner | estimate | first step |
 |---|---|---|---|

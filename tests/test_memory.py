@@ -15,6 +15,7 @@ RESIDUE = 0.6
 TAU = 45e-9
 SETTLE = 41e-9
 INPUT_TAU = 1.5e-9
+DECISION_STEP_RATIO = 1.034
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
@@ -24,7 +25,9 @@ def comparator(after_positive, after_negative, decides=True):
 
     held is the input through a 45 ns low-pass, so the memory is zero for a
     steady input and k E (residue - threshold) when read 41 ns after the step,
-    with E = exp(-41 / 45).
+    with E = exp(-41 / 45). The DC null of pop and pon is the code's offset
+    over DECISION_STEP_RATIO, as the trim step at the decision is larger than
+    between DC nulls.
     """
     ports = " ".join(f"t{index}" for index in range(1, 32))
     lines = " + ".join(f"v(t{index})" for index in range(1, 32))
@@ -38,8 +41,8 @@ chold held vss  1p
 boff  off  vss  v = {STEP}*(({lines})/v(vdd) - 15)
 bmem  mem  vss  v = {after_positive}*(v(held) - v(vd))*u(v(held) - v(vd))
 +                 + {after_negative}*(v(held) - v(vd))*u(v(vd) - v(held))
-bpop  pop  vss  v = 0.9 + 4*(v(vd) - v(off))
-bpon  pon  vss  v = 0.9 - 4*(v(vd) - v(off))
+bpop  pop  vss  v = 0.9 + 4*(v(vd) - v(off)/{DECISION_STEP_RATIO})
+bpon  pon  vss  v = 0.9 - 4*(v(vd) - v(off)/{DECISION_STEP_RATIO})
 boutp outp vss  v = {output}
 boutn outn vss  v = v(vdd) - v(outp)
 rbias ibias vss 10k
@@ -102,6 +105,22 @@ def test_small_shift_within_the_near_bracket(tmp_path):
     assert found["shift_code15_pos_mv"] == pytest.approx(expected_mv(0.002, 15, RESIDUE), abs=0.02)
     assert found["shift_code15_neg_mv"] == pytest.approx(expected_mv(0.002, 15, -RESIDUE), abs=0.02)
     assert found["shift_mv"] == pytest.approx(abs(expected_mv(0.002, 0, RESIDUE)), abs=0.02)
+
+
+def test_small_shifts_take_few_decisions(tmp_path):
+    # nine thresholds, each from an estimate within a few steps
+    found = run(tmp_path, after_positive=0.002, after_negative=0.002)
+    assert found["decisions"] <= 45
+
+
+def test_shift_of_tens_of_mv_is_stepped_out_to(tmp_path):
+    # the expected shift's lag correction holds to about 0.2% here
+    found = run(tmp_path, after_positive=0.114, after_negative=0.114)
+    for code in (0, 15, 31):
+        assert found[f"shift_code{code}_pos_mv"] == pytest.approx(expected_mv(0.114, code, RESIDUE), abs=0.1)
+        assert found[f"shift_code{code}_neg_mv"] == pytest.approx(expected_mv(0.114, code, -RESIDUE), abs=0.1)
+    assert found["shift_mv"] == pytest.approx(expected_mv(0.114, 31, -RESIDUE), abs=0.1)
+    assert 25 < found["shift_mv"] < 35
 
 
 def test_shift_beyond_the_bracket_fails(tmp_path):

@@ -438,3 +438,210 @@ def test_duty_bench_without_its_inputs_fails(monkeypatch, capsys):
     assert trim_duty.main() == 1
     assert "trim duty bench failed" in capsys.readouterr().err
     assert trim_duty.duty_name(0.45) == "45" and trim_duty.duty_name(0.55) == "55"
+
+
+# -----------------------------------------------------------------------------
+# Proven and stepped brackets
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("threshold", [0.013e-3, -0.027e-3, 0.35e-3, -1.9e-3])
+def test_proven_bracket_holds_a_known_threshold(threshold):
+    decide = Decisions(threshold)
+    low, high = trim.proven_bracket(decide, 0.0, 0.04e-3, 20e-6, 8)
+    assert low <= threshold < high
+    assert high - low == pytest.approx(20e-6)
+
+
+def test_proven_bracket_decides_no_end_that_the_halving_moved():
+    # the threshold lies well inside 0 +/- 40 uV, so both halvings prove an end
+    decide = Decisions(0.005e-3)
+    assert trim.proven_bracket(decide, 0.0, 0.04e-3, 20e-6, 8) == pytest.approx((0.0, 20e-6))
+    assert decide.calls == 2
+
+
+def test_proven_bracket_one_resolution_wide_decides_both_ends():
+    decide = Decisions(0.221e-3)
+    low, high = trim.proven_bracket(decide, 0.23e-3, 10e-6, 20e-6, 8)
+    assert (low, high) == pytest.approx((0.22e-3, 0.24e-3)) and decide.calls == 2
+
+    # below the low end, a bracket twice as wide beyond it is halved once
+    decide = Decisions(0.211e-3)
+    low, high = trim.proven_bracket(decide, 0.23e-3, 10e-6, 20e-6, 8)
+    assert (low, high) == pytest.approx((0.2e-3, 0.22e-3)) and decide.calls == 2
+
+
+def test_proven_bracket_with_a_swapped_sign_fails():
+    with pytest.raises(trim.TrimError):
+        trim.proven_bracket(Decisions(0.1e-3, sign=-1), 0.0, 0.04e-3, 20e-6, 8)
+    with pytest.raises(trim.TrimError):
+        trim.proven_bracket(Decisions(-0.1e-3, sign=-1), 0.0, 0.04e-3, 20e-6, 8)
+
+
+@pytest.mark.parametrize("level", [None, 2, 0.5, "1", True])
+def test_proven_bracket_with_a_garbled_decision_fails(level):
+    with pytest.raises(trim.TrimError):
+        trim.proven_bracket(lambda v: level, 0.0, 0.04e-3, 20e-6, 8)
+
+
+@pytest.mark.parametrize("threshold", [0.41e-3, -0.17e-3, 2.9e-3, -3.6e-3, 0.0])
+def test_stepped_bracket_holds_a_known_threshold(threshold):
+    decide = Decisions(threshold)
+    low, high = trim.stepped_bracket(decide, 0.1e-3, 0.32e-3, 20e-6, 8)
+    assert low <= threshold < high
+    assert high - low == pytest.approx(20e-6)
+
+
+def test_stepped_bracket_steps_either_way_in_equal_decisions():
+    # 0.47 mV above and below the estimate: one step, one doubled, then four halvings
+    for threshold in (0.47e-3, -0.47e-3):
+        decide = Decisions(threshold)
+        low, high = trim.stepped_bracket(decide, 0.0, 0.32e-3, 20e-6, 8)
+        assert low <= threshold < high
+        assert decide.calls == 1 + 2 + 5
+
+
+def test_stepped_bracket_near_its_estimate_takes_three_decisions():
+    decide = Decisions(0.013e-3)
+    trim.stepped_bracket(decide, 0.0, 40e-6, 20e-6, 8)
+    assert decide.calls == 3
+
+
+def test_stepped_bracket_gives_up_after_its_widenings():
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(50e-3), 0.0, 0.32e-3, 20e-6, 4)
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(-50e-3), 0.0, 0.32e-3, 20e-6, 4)
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(0.1e-3, sign=-1), 0.0, 0.32e-3, 20e-6, 8)
+
+
+@pytest.mark.parametrize("level", [None, 2, 0.5, "1", True])
+def test_stepped_bracket_with_a_garbled_decision_fails(level):
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(lambda v: level, 0.0, 0.32e-3, 20e-6, 8)
+    with pytest.raises(trim.TrimError):
+        trim.stepped_bracket(Decisions(0.0), 0.0, 0.0, 20e-6, 8)
+
+
+def test_known_decision_from_a_proven_bracket():
+    assert trim.known_decision((0.1e-3, 0.12e-3), 0.0) == 0
+    assert trim.known_decision((-0.12e-3, -0.1e-3), 0.0) == 1
+    assert trim.known_decision((-0.01e-3, 0.01e-3), 0.0) is None
+    assert trim.known_decision((0.0, 0.02e-3), 0.0) == 0
+    assert trim.known_decision((-0.02e-3, 0.0), 0.0) == 1
+
+
+# -----------------------------------------------------------------------------
+# Search trials settled from the operating point
+# -----------------------------------------------------------------------------
+class OperatingPoint:
+    """DC preamplifier output of a searching comparator whose null moves 1.4 mV a code."""
+
+    def __init__(self, null16, gain=24.0, garbled=()):
+        self.null16 = null16
+        self.gain = gain
+        self.garbled = garbled
+        self.code = 16
+        self.input = None
+
+    def null(self):
+        return self.null16 + 1.4e-3 * (self.code - 16)
+
+    def preamp_output(self, differential):
+        if self.garbled:
+            return self.garbled[0]
+        return self.gain * (differential - self.null())
+
+    def set_input(self, differential):
+        self.input = differential
+
+
+def anchor(null16, share, bracket=None):
+    threshold = null16 + share
+    return {"code": 16, "null": null16, "unit": 0.7e-3, "threshold": threshold,
+            "bracket": bracket or (threshold - 10e-6, threshold + 10e-6)}
+
+
+def test_estimated_threshold_moves_with_the_null_by_the_step_ratio():
+    from pon_trim import trim_bench
+
+    known = {"threshold": -0.4e-3, "null": 0.2e-3}
+    assert trim_bench.estimated(known, 1.6e-3) == pytest.approx(-0.4e-3 + 1.034 * 1.4e-3)
+    assert trim_bench.estimated(known, -1.2e-3) == pytest.approx(-0.4e-3 - 1.034 * 1.4e-3)
+
+
+def test_far_trials_settle_on_either_side_and_near_ones_are_timed():
+    from pon_trim import trim_bench
+
+    point = OperatingPoint(null16=0.5e-3)
+    reference = anchor(0.5e-3, -0.3e-3)
+    expected = {8: 1, 12: 1, 14: 1, 24: 0, 20: 0, 18: 0, 17: 0}
+    for code, level in expected.items():
+        point.code = code
+        assert trim_bench.settled_trial(point, reference) == level
+        assert point.input == 0.0
+
+    # code 15's estimate, 1.25 mV below zero, clears 0.1 mV plus 10% of the null's move
+    point.code = 15
+    assert trim_bench.settled_trial(point, reference) == 1
+    reference = anchor(0.5e-3, 0.78e-3)
+    assert trim_bench.settled_trial(point, reference) is None
+
+
+def test_anchor_code_settles_from_its_bracket_unless_zero_lies_inside():
+    from pon_trim import trim_bench
+
+    point = OperatingPoint(null16=0.0)
+    assert trim_bench.settled_trial(point, anchor(0.0, 0.2e-3)) == 0
+    assert trim_bench.settled_trial(point, anchor(0.0, -0.2e-3)) == 1
+    assert trim_bench.settled_trial(point, anchor(0.0, 0.0, (-10e-6, 10e-6))) is None
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "0.1"])
+def test_settled_trial_with_a_garbled_output_fails(value):
+    from pon_trim import trim_bench
+
+    point = OperatingPoint(null16=0.5e-3, garbled=(value,))
+    point.code = 8
+    with pytest.raises(trim.TrimError):
+        trim_bench.settled_trial(point, anchor(0.5e-3, -0.3e-3))
+
+
+# -----------------------------------------------------------------------------
+# Latch levels read at a halted transient's time point
+# -----------------------------------------------------------------------------
+class Vectors:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        return self.vectors[name]
+
+    def last(self, name):
+        return self.vectors[name][-1]
+
+
+def halted_latch():
+    from types import SimpleNamespace
+
+    times = [62.7e-9, 64.95e-9, 65.0e-9, 65.005e-9]
+    vectors = {"time": times, "xcmp.xlat.sp": [1.8, 0.9, 0.02, 0.01],
+               "xcmp.xlat.sn": [1.8, 1.0, 1.79, 1.8], "outp": [0.0, 0.0, 1.7, 1.8],
+               "outn": [1.8, 1.8, 0.1, 0.0]}
+    return SimpleNamespace(session=Vectors(vectors))
+
+
+def test_latch_levels_at_the_read_and_at_the_last_point():
+    from pon_trim import trim_bench
+
+    latch = halted_latch()
+    assert trim_bench.TrimBench.latch_levels(latch, 65.0e-9) == [0.02, 1.79, 1.7, 0.1]
+    assert trim_bench.TrimBench.latch_levels(latch, 62.7e-9) == [1.8, 1.8, 0.0, 1.8]
+    assert trim_bench.TrimBench.latch_levels(latch) == [0.01, 1.8, 1.8, 0.0]
+
+
+def test_latch_levels_without_a_point_at_the_read_fail():
+    from pon_trim import trim_bench
+    from pon_trim.spice import SimulationError
+
+    with pytest.raises(SimulationError):
+        trim_bench.TrimBench.latch_levels(halted_latch(), 65.002e-9)

@@ -86,21 +86,22 @@ xloadp    outp    0       0    vdd  vdd  qp   sky130_fd_sc_hd__inv_2
 xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 
 * -----------------------------------------------------------------------------
-* Reference and shifted thresholds, codes 0, 15 and 31
+* Reference and shifted thresholds at one trim code
 * -----------------------------------------------------------------------------
-* Each threshold is found on the second decision from an estimate: the
-* decision there gives the side, steps that double from the first one go that
-* way until the decision changes, and the last step's bracket is halved to
+* pon_trim/memory_bench.py runs the deck once for each of codes 0, 15 and 31
+* and sets trim_code, so a run holds no estimate from another code. Each
+* threshold is found on the second decision from an estimate: the decision
+* there gives the side, steps that double from the first one go that way
+* until the decision changes, and the last step's bracket is halved to
 * 15.6 uV. The steps start at 62.5 uV, or at a 32nd of an estimated shift
 * where that is larger. The reference has its first comparison at the test
 * value itself. The trim step at the decision is about 3.4% larger than
-* between DC nulls, so code 0's reference is estimated as its DC null times
-* 1.034, code 15's from code 0's with the same ratio, and code 31's on the
-* line through the two. The shift after +0.6 V at code 0 has no estimate and
-* starts with 0.25 mV steps; the one after -0.6 V is estimated as minus it,
-* code 15 takes code 0's shifts, and code 31 extends the line through both.
-* A step beyond 64 mV of the estimate, or a decision or null not read, voids
-* the figure.
+* between DC nulls, so the reference is estimated as the DC null times
+* 1.034. The shift after +0.6 V has no estimate and starts with 0.25 mV
+* steps; the one after -0.6 V is estimated as minus it. A step beyond 64 mV
+* of the estimate, or a decision or null not read, voids the figure.
+.csparam code = {trim_code}
+
 .control
 set store = $curplot
 set timestep = 250p
@@ -108,7 +109,6 @@ let supply = 0
 let first = 0
 let center = 0
 let null = 0
-let null_code0 = 0
 let low = 0
 let high = 0
 let probe = 0
@@ -118,15 +118,9 @@ let size = 0
 let first_above = 0
 let held = 0
 let reference = 0
-let reference_code0 = 0
-let reference_code15 = 0
-let null_code15 = 0
 let ratio = 1.034
 let shift = 0
-let shift_code0_pos = 0
-let shift_code0_neg = 0
-let shift_code15_pos = 0
-let shift_code15_neg = 0
+let shift_pos = 0
 let failures = 0
 let decisions = 0
 let resolution = 0.002 / 128
@@ -136,220 +130,156 @@ let span = 0.064
 let phase = 0
 let steps = 0
 let above = 0
+let middle = 0
 let shift_mv = 0
-let shift_code0_pos_mv = 0
-let shift_code0_neg_mv = 0
-let shift_code15_pos_mv = 0
-let shift_code15_neg_mv = 0
-let shift_code31_pos_mv = 0
-let shift_code31_neg_mv = 0
-let reference_code0_mv = 0
-let reference_code15_mv = 0
-let reference_code31_mv = 0
+let shift_pos_mv = 0
+let shift_neg_mv = 0
+let reference_mv = 0
 
 op
 let {$store}.supply = v(vdd)
 destroy $curplot
 setplot $store
 
-foreach code 0 15 31
-  alter vlow dc = 0
-  alter vhigh dc = 0
-  if $code > 0
-    alter vlow dc = $&supply
+* trim lines
+alter vlow dc = 0
+alter vhigh dc = 0
+if code > 0
+  alter vlow dc = $&supply
+end
+if code = 31
+  alter vhigh dc = $&supply
+end
+
+* DC null with the latch in reset
+alter @vtest[pulse] = [ 0 0 33.5n 1n 1n 1u 2u ]
+dc vnull -0.04 0.04 0.002
+let null = 1
+meas dc null when v(xcmp.pop)=v(xcmp.pon)
+let {$store}.null = null
+destroy $curplot
+setplot $store
+if abs(null) > 0.04
+  let failures = failures + 1
+end
+
+* reference, then the two signs of the first residue
+foreach sign 0 1 -1
+  let first = 0.6 * $sign
+  let size = narrow
+  if $sign = 0
+    let center = ratio * null
   end
-  if $code = 31
-    alter vhigh dc = $&supply
+  if $sign = 1
+    let center = reference
+    let size = wide
+  end
+  if $sign = -1
+    let center = reference - shift_pos
   end
 
-  * DC null with the latch in reset
-  alter @vtest[pulse] = [ 0 0 33.5n 1n 1n 1u 2u ]
-  dc vnull -0.04 0.04 0.002
-  let null = 1
-  meas dc null when v(xcmp.pop)=v(xcmp.pon)
-  let {$store}.null = null
-  destroy $curplot
-  setplot $store
-  if abs(null) > 0.04
-    let failures = failures + 1
+  * an estimated shift is trusted to about 3% of itself
+  if $sign = -1
+    while size < abs(center - reference) / 32
+      let size = 2 * size
+    end
   end
-
-  * reference, then the two signs of the first residue
-  foreach sign 0 1 -1
-    let first = 0.6 * $sign
-    let size = narrow
+  let probe = center
+  let phase = 0
+  let steps = 0
+  while phase < 3
     if $sign = 0
-      let center = reference_code0 + ratio * (null - null_code0)
+      let first = probe
     end
-    if $sign = 1
-      let center = reference + shift_code0_pos
+    alter @vtest[pulse] = [ $&first $&probe 33.5n 1n 1n 1u 2u ]
+    tran $timestep 76n
+    let held = -1
+    meas tran held find v(outp) at=75n
+    let {$store}.held = held
+    destroy $curplot
+    setplot $store
+    let decisions = decisions + 1
+    let steps = steps + 1
+    if held < -0.5
+      let failures = failures + 1
+      let phase = 3
     end
-    if $sign = -1
-      let center = reference + shift_code0_neg
-    end
-    if $code = 31
-      if $sign = 0
-        let center = reference_code15 + (reference_code15 - reference_code0) * (null - null_code15) / (null_code15 - null_code0)
-      end
-      if $sign = 1
-        let center = reference + shift_code15_pos + (shift_code15_pos - shift_code0_pos) * 16 / 15
-      end
-      if $sign = -1
-        let center = reference + shift_code15_neg + (shift_code15_neg - shift_code0_neg) * 16 / 15
-      end
-    end
-    if $code = 0
-      if $sign = 0
-        let center = ratio * null
-      end
-      if $sign = 1
-        let center = reference
-        let size = wide
-      end
-      if $sign = -1
-        let center = reference - shift_code0_pos
-      end
+    let above = 0
+    if held > supply / 2
+      let above = 1
     end
 
-    * an estimated shift is trusted to about 3% of itself
-    if $sign <> 0
-      while size < abs(center - reference) / 32
+    * halving, stepping outward, or the side from the estimate
+    if phase = 2
+      if above = 1
+        let high = probe
+      else
+        let low = probe
+      end
+    end
+    if phase = 1
+      if above = first_above
+        let inner = probe
         let size = 2 * size
-      end
-    end
-    let probe = center
-    let phase = 0
-    let steps = 0
-    while phase < 3
-      if $sign = 0
-        let first = probe
-      end
-      alter @vtest[pulse] = [ $&first $&probe 33.5n 1n 1n 1u 2u ]
-      tran $timestep 76n
-      let held = -1
-      meas tran held find v(outp) at=75n
-      let {$store}.held = held
-      destroy $curplot
-      setplot $store
-      let decisions = decisions + 1
-      let steps = steps + 1
-      if held < -0.5
-        let failures = failures + 1
-        let phase = 3
-      end
-      let above = 0
-      if held > supply / 2
-        let above = 1
-      end
-
-      * halving, stepping outward, or the side from the estimate
-      if phase = 2
-        if above = 1
-          let high = probe
-        else
-          let low = probe
-        end
-      end
-      if phase = 1
-        if above = first_above
-          let inner = probe
-          let size = 2 * size
-          let probe = inner + direction * size
-          if abs(probe - center) > span
-            let failures = failures + 1
-            let phase = 3
-          end
-        else
-          let low = inner
-          let high = probe
-          if direction < 0
-            let low = probe
-            let high = inner
-          end
-          let phase = 2
-        end
-      end
-      if phase = 0
-        let first_above = above
-        let direction = 1 - 2 * above
-        let inner = center
-        let probe = center + direction * size
-        let phase = 1
-      end
-      if phase = 2
-        let probe = (low + high) / 2
-        if high - low < 1.001 * resolution
+        let probe = inner + direction * size
+        if abs(probe - center) > span
+          let failures = failures + 1
           let phase = 3
         end
+      else
+        let low = inner
+        let high = probe
+        if direction < 0
+          let low = probe
+          let high = inner
+        end
+        let phase = 2
       end
-      if steps > 40
-        let failures = failures + 1
+    end
+    if phase = 0
+      let first_above = above
+      let direction = 1 - 2 * above
+      let inner = center
+      let probe = center + direction * size
+      let phase = 1
+    end
+    if phase = 2
+      let probe = (low + high) / 2
+      if high - low < 1.001 * resolution
         let phase = 3
       end
     end
-    let middle = (low + high) / 2
-    if $sign = 0
-      let reference = middle
-      let shift = 0
-    else
-      let shift = middle - reference
-      if abs(shift) > shift_mv / 1000
-        let shift_mv = 1000 * abs(shift)
-      end
+    if steps > 40
+      let failures = failures + 1
+      let phase = 3
     end
+  end
+  let middle = (low + high) / 2
 
-    * figures by code and sign
-    if $code = 0
-      if $sign = 0
-        let reference_code0 = reference
-        let null_code0 = null
-        let reference_code0_mv = 1000 * reference
-      end
-      if $sign = 1
-        let shift_code0_pos = shift
-        let shift_code0_pos_mv = 1000 * shift
-      end
-      if $sign = -1
-        let shift_code0_neg = shift
-        let shift_code0_neg_mv = 1000 * shift
-      end
+  * figures by sign
+  if $sign = 0
+    let reference = middle
+    let reference_mv = 1000 * reference
+  else
+    let shift = middle - reference
+    if abs(shift) > shift_mv / 1000
+      let shift_mv = 1000 * abs(shift)
     end
-    if $code = 15
-      if $sign = 0
-        let reference_code15 = reference
-        let null_code15 = null
-        let reference_code15_mv = 1000 * reference
-      end
-      if $sign = 1
-        let shift_code15_pos = shift
-        let shift_code15_pos_mv = 1000 * shift
-      end
-      if $sign = -1
-        let shift_code15_neg = shift
-        let shift_code15_neg_mv = 1000 * shift
-      end
-    end
-    if $code = 31
-      if $sign = 0
-        let reference_code31_mv = 1000 * reference
-      end
-      if $sign = 1
-        let shift_code31_pos_mv = 1000 * shift
-      end
-      if $sign = -1
-        let shift_code31_neg_mv = 1000 * shift
-      end
-    end
+  end
+  if $sign = 1
+    let shift_pos = shift
+    let shift_pos_mv = 1000 * shift
+  end
+  if $sign = -1
+    let shift_neg_mv = 1000 * shift
   end
 end
 
 if failures > 0
   echo "error: $&failures memory measures failed or a threshold was not bracketed within 64 mV"
 else
-  print reference_code0_mv reference_code15_mv reference_code31_mv
-  print shift_code0_pos_mv shift_code0_neg_mv
-  print shift_code15_pos_mv shift_code15_neg_mv
-  print shift_code31_pos_mv shift_code31_neg_mv
+  print code
+  print reference_mv shift_pos_mv shift_neg_mv
   print shift_mv decisions
 end
 .endc

@@ -98,8 +98,8 @@ xloadn    outn    0       0    vdd  vdd  qn   sky130_fd_sc_hd__inv_2
 * value itself. The trim step at the decision is about 3.4% larger than
 * between DC nulls, so the reference is estimated as the DC null times
 * 1.034. The shift after +0.6 V has no estimate and starts with 0.25 mV
-* steps; the one after -0.6 V is estimated as minus it. A step beyond 64 mV
-* of the estimate, or a decision or null not read, voids the figure.
+* steps, and the one after -0.6 V is estimated as minus it. A step beyond
+* 64 mV of the estimate, or a decision or null not read, voids the figure.
 .csparam code = {trim_code}
 
 .control
@@ -177,6 +177,10 @@ foreach sign 0 1 -1
   if $sign = -1
     let center = reference - shift_pos
   end
+
+  * Snap the estimate to the 15.6 uV grid, so that every probe and bracket
+  * end lies on it and a threshold does not move with its estimate.
+  let center = resolution * floor(center / resolution + 0.5)
 
   * an estimated shift is trusted to about 3% of itself
   if $sign = -1

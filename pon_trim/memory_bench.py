@@ -21,9 +21,10 @@ from .spice import SimulationError, batch, bench_inputs, figures
 CODES = (0, 15, 31)
 PARTS = ("reference_mv", "shift_pos_mv", "shift_neg_mv")
 
-# three times the slowest code measured under full load, the planted
-# equaliser fault at ss_hot
-RUN_SECONDS = 600
+# Four times the slowest code, 99 s under the planted equaliser fault at
+# ss_hot, and within the bench's 8 minutes, so that a stuck run fails here
+# with its code named.
+RUN_SECONDS = 420
 
 
 class MemoryBenchError(RuntimeError):
@@ -63,7 +64,7 @@ def code_figures(log, code):
     largest = max(abs(read["shift_pos_mv"]), abs(read["shift_neg_mv"]))
     if abs(read["shift_mv"] - largest) > 1e-4 * max(largest, 1e-3):
         raise MemoryBenchError(f"code {code}: shift_mv {read['shift_mv']:g} is not the larger "
-                          f"of its shifts {read['shift_pos_mv']:g} and {read['shift_neg_mv']:g}")
+                               f"of its shifts {read['shift_pos_mv']:g} and {read['shift_neg_mv']:g}")
     return read
 
 

@@ -21,8 +21,8 @@ from .spice import SimulationError, batch, bench_inputs, figures
 CODES = (0, 15, 31)
 PARTS = ("reference_mv", "shift_pos_mv", "shift_neg_mv")
 
-# Four times the slowest code, 99 s under the planted equaliser fault at
-# ss_hot, and within the bench's 8 minutes, so that a stuck run fails here
+# Four times the slowest code, 105 s under the planted equaliser fault at
+# ff_cold, and within the bench's 8 minutes, so that a stuck run fails here
 # with its code named.
 RUN_SECONDS = 420
 

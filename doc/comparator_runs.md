@@ -300,3 +300,61 @@ Each of the 36 thresholds lies within one 15.6 uV step of the earlier one (at mo
 ### 16.5 Planted equaliser fault
 
 tests/faults/latch_equaliser_gate.patch was applied to a clean clone of commit 88994cf, whose memory deck differs from that of commit 951e8f7 in one comment's wrapping, and the latch was rebuilt with `make build/layout/latch.gds`. `signoff sim signoff/pon_trim.toml memory --corner ss_hot --samples 0` then printed shift_mv = 33.16 mV (code 0 -33.16 / +31.41 mV, code 15 -32.02 / +31.84 mV, code 31 -31.52 / +33.05 mV), and the row comparator_memory missed its 1.17 mV. The run took 87 decisions, 176 s of CPU and 177 s of wall time under the same load. The other corners of the fault were not run.
+
+## 17 Memory bench as three runs at once
+
+The memory bench is now a command bench, pon_trim/memory_bench.py, that runs benches/memory.sp once for each of codes 0, 15 and 31 at the same time, one ngspice process of one thread each, so a corner takes about as long as its slowest code. Each run sets its trim lines from trim_code, finds its DC null, and then finds its reference threshold and its thresholds after a +0.6 V and a -0.6 V first residue, stepped out from an estimate and halved to 15.6 uV as in section 16.4. shift_mv is the largest shift of either sign at any of the three codes, and decisions is the sum of the three runs' counts. A run that fails, a threshold not bracketed within 64 mV of its estimate, or a figure missing from any of the three logs fails the bench with no figure.
+
+No run takes an estimate from another code. The table gives the estimates that changed.
+
+| threshold | section 16.4 | now |
+|---|---|---|
+| reference, code 15 | code 0's reference moved by 1.034 times the DC null's move | the code's own DC null times 1.034 |
+| reference, code 31 | on the line through codes 0 and 15 | the code's own DC null times 1.034 |
+| after +0.6 V, codes 15 and 31 | code 0's shift, or the line through codes 0 and 15 | the reference, with 0.25 mV steps |
+| after -0.6 V, codes 15 and 31 | code 0's shift, or the line through codes 0 and 15 | minus the code's own shift after +0.6 V |
+
+Every estimate is rounded to the 15.6 uV grid before the first decision, so every probe and bracket end lies on that grid and a threshold is found in the same bracket whatever its estimate (failure note "Memory shift moved with its threshold estimates"). A shift is therefore a whole number of 15.6 uV steps.
+
+### 17.1 Figures before and after
+
+The table gives `signoff sim signoff/pon_trim.toml memory --corner C --samples 0` before (commit f9662a6, the deck of section 16.4) and after (commit 3a9aa9d), extracted preamp, latch and trim DAC, no mismatch. Each cell gives before / after.
+
+| corner | code | reference (mV) | shift after +0.6 V (mV) | shift after -0.6 V (mV) |
+|---|---|---|---|---|
+| tt | 0 | -22.3666 / -22.3672 | -0.2422 / -0.2344 | +0.1563 / +0.1563 |
+| tt | 15 | -0.4611 / -0.4609 | -0.2031 / -0.2031 | +0.1797 / +0.1875 |
+| tt | 31 | +22.8997 / +22.8984 | -0.1693 / -0.1563 | +0.2438 / +0.2500 |
+| ss_cold | 0 | -21.8493 / -21.8516 | -0.3047 / -0.3125 | +0.2031 / +0.2031 |
+| ss_cold | 15 | -0.4286 / -0.4297 | -0.2344 / -0.2344 | +0.2422 / +0.2500 |
+| ss_cold | 31 | +22.4468 / +22.4453 | -0.2141 / -0.2188 | +0.3073 / +0.3125 |
+
+shift_mv went from 0.2438 to 0.2500 mV at tt and from 0.3073 to 0.3125 mV at ss_cold, 6.3 and 5.2 uV apart. Each of the 18 thresholds (the references and the references plus their shifts) lies within one 15.6 uV step of the earlier one, at most 11.8 uV apart (tt, code 31, after +0.6 V). The runs took 50 and 52 decisions against 40 and 46, because codes 15 and 31 now find their shifts from a plain first step. ss_hot and ff_cold were not run on the clean design.
+
+### 17.2 Planted equaliser fault
+
+tests/faults/latch_equaliser_gate.patch was applied to a git worktree of commit 3a9aa9d and the latch rebuilt with `make build/layout/latch.gds`. The table gives `signoff sim signoff/pon_trim.toml memory --corner C --samples 0` there, extracted, against the run of section 16.5.
+
+| corner | run | code 0, +0.6 / -0.6 V (mV) | code 15 (mV) | code 31 (mV) | shift_mv | decisions |
+|---|---|---|---|---|---|---|
+| ss_hot | section 16.5 | -33.16 / +31.41 | -32.02 / +31.84 | -31.52 / +33.05 | 33.16 | 87 |
+| ss_hot | commit 3a9aa9d | -33.17 / +31.41 | -32.02 / +31.81 | -31.53 / +33.05 | 33.17 | 112 |
+| ff_cold | commit 3a9aa9d | -24.11 / +23.33 | -23.28 / +23.27 | -22.89 / +24.45 | 24.45 | 106 |
+
+The row comparator_memory missed its 1.17 mV at both corners, and tt and ss_cold were not run under the fault. Under the fault code 15's reference at ss_hot depends on where the search starts: it was -0.317 mV when the estimate was not rounded (commit 01c58b4) and -0.477 mV when it was, and both of its shifts moved by up to 0.16 mV with it.
+
+### 17.3 Run times
+
+Times are those of one corner alone with `signoff sim`, beside the other workers' runs at a load average of 4 to 7 on 8 cores, so they are under partial load. No run was made on an idle machine. The wall time of the whole command is from `/usr/bin/time`, each code's from the bench's own print, and the CPU time is the user and system time of the three ngspice runs as the bench prints it.
+
+| run | corner | wall time | slowest code | CPU | decisions |
+|---|---|---|---|---|---|
+| before, commit f9662a6 | tt | 76 s | one run | not printed | 40 |
+| before, commit f9662a6 | ss_cold | 116 s | one run | not printed | 46 |
+| after, commit 3a9aa9d | tt | 52 s | 44 s | 127 s | 50 |
+| after, commit 3a9aa9d | ss_cold | 64 s | 56 s | 146 s | 52 |
+| fault, section 16.5 | ss_hot | 177 s | one run | 176 s | 87 |
+| fault, commit 3a9aa9d | ss_hot | 107 s | 99 s | 269 s | 112 |
+| fault, commit 3a9aa9d | ff_cold | 113 s | 105 s | 284 s | 106 |
+
+The earlier runs' wall times are those of the ngspice run alone, from its deck's and its log's file times, and leave out the 8 to 10 s that signoff takes before it. Under the fault a code takes 35 to 39 decisions, most of them stepping out from 0.25 mV to a shift of about 32 mV and halving the last 32 mV bracket.

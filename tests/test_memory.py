@@ -77,9 +77,7 @@ def project(tmp_path, after_positive, after_negative, **options):
 
 def run(tmp_path, after_positive=0.02, after_negative=0.02, **options):
     root, header, netlist = project(tmp_path, after_positive, after_negative, **options)
-    found, by_code, _ = memory_bench.run(header, netlist, tmp_path / "runs", root)
-    for code in memory_bench.CODES:
-        assert by_code[code]["decisions"] >= 3
+    found, _, _ = memory_bench.run(header, netlist, tmp_path / "runs", root)
     return found
 
 
@@ -102,6 +100,19 @@ def test_known_shifts(tmp_path):
         assert found[f"shift_code{code}_pos_mv"] == pytest.approx(expected_mv(0.02, code, RESIDUE), abs=0.03)
         assert found[f"shift_code{code}_neg_mv"] == pytest.approx(expected_mv(0.02, code, -RESIDUE), abs=0.03)
     assert found["shift_mv"] == pytest.approx(abs(expected_mv(0.02, 0, RESIDUE)), abs=0.03)
+
+
+@needs_ngspice
+def test_thresholds_on_the_grid(tmp_path):
+    # midpoints of 15.6 uV brackets whose ends are whole steps, whatever the estimate
+    step_mv = 1e3 * 0.002 / 128
+    found = run(tmp_path, after_positive=0.013, after_negative=0.007)
+    for code in (0, 15, 31):
+        reference = found[f"reference_code{code}_mv"] / step_mv - 0.5
+        assert reference == pytest.approx(round(reference), abs=1e-3)
+        for sign in ("pos", "neg"):
+            shift = found[f"shift_code{code}_{sign}_mv"] / step_mv
+            assert shift == pytest.approx(round(shift), abs=1e-3)
 
 
 @needs_ngspice

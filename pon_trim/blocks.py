@@ -1,10 +1,14 @@
 # =============================================================================
 # blocks.py   model parameters from block runs at one corner
 # =============================================================================
-import contextlib
 import math
+import multiprocessing
 import os
 import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import noise, noise_bench, trim
@@ -320,7 +324,8 @@ def later_threshold(bench, first):
     return found
 
 
-def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, bench=None):
+def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, bench=None,
+                          helper=None):
     """Comparator parameters OFFSET, FIRST_OFFSET, STEP and MEMORY at one supply and temperature.
 
     With no code, the code is searched first at the trim condition, as the
@@ -330,8 +335,10 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     is the first comparison's threshold at the code less the later one.
     STEP comes from the first comparison's thresholds at the code and its
     neighbour, and MEMORY from the first comparison's thresholds at the code
-    after a priming evaluation at each of FIRST_INPUTS. Returns the bench
-    as well, for the noise method's decision point.
+    after a priming evaluation at each of FIRST_INPUTS. A helper, a copy of
+    the same session in another process, takes the memory run once the first
+    threshold is known, beside the neighbour and the later comparisons here.
+    Returns the bench as well.
     """
     bench = bench or TrimBench(header, netlist, folder, root)
     figures = {}
@@ -355,6 +362,10 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     center = 0.0 if figures["searched"] else null
     own, _ = bisected(bench.decide_at, center - FIRST_HALF_WIDTH, center + FIRST_HALF_WIDTH)
 
+    # memory run in the helper session, beside the rest
+    if helper is not None:
+        helper.start_memory(code, own)
+
     # first comparison at the neighbour, beyond the code's by the DC shift
     bench.set_code(neighbour)
     near = own + shift
@@ -366,8 +377,13 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     bench.set_code(code)
     later = later_threshold(bench, own)
     offset = later - code * step
-    memory, measured = comparator_memory(bench, own)
     bench.session.flush()
+    if helper is None:
+        memory, measured = comparator_memory(bench, own)
+        bench.session.flush()
+        memory_decisions = 0
+    else:
+        memory, measured, memory_decisions = helper.memory()
 
     figures.update({
         "code": code,
@@ -377,7 +393,7 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
         "first_neighbour_threshold_mv": 1e3 * other,
         "null_mv": 1e3 * null,
         "null_shift_mv": 1e3 * shift,
-        "decisions": bench.decisions,
+        "decisions": bench.decisions + memory_decisions,
         "later_decisions": bench.later_decisions,
     })
     figures.update(measured)
@@ -386,29 +402,172 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
 
 
 # -----------------------------------------------------------------------------
-# Noise
+# Helper session
 # -----------------------------------------------------------------------------
-def comparator_noise(header, netlist, folder, root, vdd, temp, bench=None):
-    """Input-referred comparator noise by the noise bench's own method, in V rms.
+class Helper:
+    """A forked copy of a loaded comparator session, for work beside the main one.
 
-    A bench already loaded with the same sample serves the method's decision
-    point in place of a second session.
+    The copy holds the same circuit and mismatch draw without loading the
+    deck again. It takes the noise method's decision point at once, then
+    waits for the code and first threshold and makes the memory run. It
+    must be forked before any other thread starts, because a thread's locks
+    would be copied held.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    settings = {"SIGNOFF_VDD": f"{vdd:.9g}", "SIGNOFF_TEMP": f"{temp:.9g}"}
-    previous = {key: os.environ.get(key) for key in settings}
-    os.environ.update(settings)
+
+    def __init__(self, bench, header, netlist, folder, root, vdd, temp):
+        # the child would write anything still buffered a second time
+        sys.stdout.flush()
+        sys.stderr.flush()
+        context = multiprocessing.get_context("fork")
+        self._points, points = context.Pipe(duplex=False)
+        requests, self._requests = context.Pipe(duplex=False)
+        self._results, results = context.Pipe(duplex=False)
+        self.process = context.Process(
+            target=_helper_session,
+            args=(bench, Path(header), Path(netlist), Path(folder), Path(root), vdd, temp,
+                  points, requests, results),
+            daemon=True)
+        self.process.start()
+
+        # The parent keeps no copy of the child's ends, so a child that ends
+        # early is read as the end of its pipe and not waited on for ever.
+        for end in (points, requests, results):
+            end.close()
+        self._point = None
+        self._lock = threading.Lock()
+
+    def point(self):
+        """Decision point (gain reached, DC gain, latch input common mode), read once."""
+        with self._lock:
+            if self._point is None:
+                self._point = _received(self._points, "decision point", 3)
+            return self._point
+
+    def start_memory(self, code, first):
+        self._requests.send((int(code), float(first)))
+
+    def memory(self):
+        """MEMORY, its figures and the decisions it took."""
+        memory, figures, decisions = _received(self._results, "memory run", 3)
+        if not isinstance(figures, dict) or isinstance(decisions, bool) \
+                or not isinstance(decisions, int):
+            raise BlockError(f"memory run returned {figures!r} and {decisions!r}")
+        return memory, figures, decisions
+
+    def close(self):
+        if self.process.is_alive():
+            self.process.terminate()
+        self.process.join()
+        for end in (self._points, self._requests, self._results):
+            end.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+def _received(end, what, length):
+    """A message of the helper, ("ok", values) or ("failed", text); anything else raises."""
     try:
-        with open(folder / "noise_bench.out", "w") as out, contextlib.redirect_stdout(out):
-            found = noise_bench.run(Path(header), Path(netlist), folder, Path(root),
-                                       bench)
-    finally:
-        for key, value in previous.items():
-            if value is None:
-                del os.environ[key]
-            else:
-                os.environ[key] = value
+        message = end.recv()
+    except (EOFError, OSError) as exc:
+        raise BlockError(f"helper session ended before its {what}") from exc
+    if not (isinstance(message, tuple) and len(message) == 2):
+        raise BlockError(f"helper sent {message!r} for its {what}")
+    status, values = message
+    if status == "failed":
+        raise BlockError(f"helper session, {what}: {values}")
+    if status != "ok" or not isinstance(values, tuple) or len(values) != length:
+        raise BlockError(f"helper sent {message!r} for its {what}")
+    return values
+
+
+def _helper_session(bench, header, netlist, folder, root, vdd, temp, points, requests,
+                    results):
+    """Body of the forked session; every failure is sent back as text."""
+    pending = points
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        bench.session.lines = []
+        bench.session.log_path = folder / "helper.log"
+        point = noise_bench.decision_point(header, netlist, folder, root, vdd, temp, bench)
+        points.send(("ok", tuple(point)))
+
+        pending = results
+        request = requests.recv()
+        code, first = request
+        bench.set_code(code)
+        bench.set_search(False)
+        bench.set_history(FIRST)
+        before = bench.decisions
+        memory, figures = comparator_memory(bench, first)
+        bench.session.flush()
+        results.send(("ok", (memory, figures, bench.decisions - before)))
+    except EOFError:
+        pass
+    except Exception as exc:
+        pending.send(("failed", f"{type(exc).__name__}: {exc}"))
+        bench.session.flush()
+
+
+# -----------------------------------------------------------------------------
+# Batch runs
+# -----------------------------------------------------------------------------
+# Batch decks run one at a time beside the two sessions, so that a sample
+# keeps to three processes.
+BATCH_THREADS = 1
+
+
+class Batches:
+    """Batch runs in threads beside the comparator session, in the order started."""
+
+    def __init__(self, threads=BATCH_THREADS):
+        if isinstance(threads, bool) or not isinstance(threads, int) or threads < 1:
+            raise BlockError(f"batch threads {threads!r} is not a positive count")
+        self.pool = ThreadPoolExecutor(max_workers=threads)
+        self.futures = {}
+        self.seconds = {}
+
+    def start(self, name, function, *args):
+        if name in self.futures:
+            raise BlockError(f"batch run {name} started twice")
+
+        def timed():
+            started = time.monotonic()
+            try:
+                return function(*args)
+            finally:
+                self.seconds[name] = time.monotonic() - started
+
+        self.futures[name] = self.pool.submit(timed)
+
+    def results(self):
+        """Every run's result by name, once all have ended; the first failure raises."""
+        failure = None
+        found = {}
+        for name, future in self.futures.items():
+            try:
+                found[name] = future.result()
+            except Exception as exc:
+                failure = failure or exc
+        if failure is not None:
+            raise failure
+        return found
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, *_):
+        self.pool.shutdown(wait=True, cancel_futures=kind is not None)
+
+
+def comparator_noise(point, preamp, latch, folder):
+    """Input-referred comparator noise by the noise bench's own method, in V rms."""
+    found = noise_bench.combined(point, preamp, latch)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "noise_bench.out").write_text("\n".join(noise_bench.report(found)) + "\n")
     sigma = found["input_mv_rms"] * 1e-3
     if not sigma > 0:
         raise BlockError(f"comparator noise {sigma} V rms is not positive")
@@ -460,15 +619,37 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
     if seed != int(seed):
         raise BlockError(f"seed {seed!r} is not an integer")
 
-    params, figures = array_weights(header, netlist, folder / "arrays", root)
-    found, measured, bench = comparator_parameters(header, netlist, folder / "comparator",
-                                                   root, vdd, temp, code)
+    comparator = root / "spice" / "comparator.spice"
+    if not comparator.is_file():
+        raise BlockError(f"missing {comparator}")
+    noise_folder = folder / "noise"
+    noise_folder.mkdir(parents=True, exist_ok=True)
+
+    # the helper is forked from the loaded session before any thread starts
+    started = time.monotonic()
+    bench = TrimBench(header, netlist, folder / "comparator", root)
+    with Batches() as batches, \
+            Helper(bench, header, netlist, noise_folder / "decision", root, vdd, temp) as helper:
+        batches.start("arrays", array_weights, header, netlist, folder / "arrays", root)
+        batches.start("preamp", noise_bench.preamp_share, header, netlist, noise_folder, root,
+                      vdd)
+        batches.start("latch", lambda: noise_bench.latch_share(
+            header, netlist, noise_folder, root, vdd, helper.point()[2]))
+        found, measured, _ = comparator_parameters(header, netlist, folder / "comparator",
+                                                   root, vdd, temp, code, bench, helper)
+        session_seconds = time.monotonic() - started
+        runs = batches.results()
+        point = helper.point()
+
+    params, figures = runs["arrays"]
     params.update(found)
     figures.update(measured)
-    params["SIGMA"], measured = comparator_noise(header, netlist, folder / "noise", root, vdd,
-                                                 temp, bench)
+    params["SIGMA"], measured = comparator_noise(point, runs["preamp"], runs["latch"],
+                                                 noise_folder)
     figures.update(measured)
     params["SEED"] = int(seed)
+    figures["session_s"] = session_seconds
+    figures["batch_s"] = sum(batches.seconds.values())
 
     missing = [name for name in PARAMETERS if name not in params]
     if missing:

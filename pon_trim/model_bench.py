@@ -5,6 +5,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks, linearity, model, spectrum
@@ -119,6 +120,24 @@ def ramp_run(folder, binary, figures):
 RUNS = {"sine": sine_run, "ramp": ramp_run}
 
 
+def model_runs(folder, binary, figures, kinds):
+    """Result lines of each record, the records converted in Icarus beside each other."""
+    if not kinds or any(kind not in RUNS for kind in kinds) or len(set(kinds)) != len(kinds):
+        raise model.ModelError(f"records {kinds!r} are not distinct names of {sorted(RUNS)}")
+    with ThreadPoolExecutor(max_workers=len(kinds)) as pool:
+        futures = [pool.submit(RUNS[kind], folder, binary, figures) for kind in kinds]
+        done = []
+        failure = None
+        for future in futures:
+            try:
+                done.append(future.result())
+            except Exception as exc:
+                failure = failure or exc
+    if failure is not None:
+        raise failure
+    return [line for lines in done for line in lines]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     kinds = argv or os.environ.get("MODEL_RECORDS", "sine").split(",")
@@ -133,9 +152,7 @@ def main(argv=None):
         params, figures = parameters(header, netlist, folder, Path.cwd())
         blocks_seconds = time.monotonic() - started
         binary = model.compile_model(folder, folder / "model")
-        lines = []
-        for kind in kinds:
-            lines += RUNS[kind](folder, binary, figures)
+        lines = model_runs(folder, binary, figures, kinds)
     except blocks.FAILURES as exc:
         print(f"model bench failed: {exc}", file=sys.stderr)
         return 1
@@ -145,6 +162,10 @@ def main(argv=None):
     for line in lines:
         print(line)
     print_parameters(params, figures)
+    print("# session_s: comparator session from its load to its last decision; batch_s: "
+          "batch decks run beside it, one at a time")
+    print(f"session_s = {figures['session_s']:.1f}")
+    print(f"batch_s = {figures['batch_s']:.1f}")
     print(f"blocks_s = {blocks_seconds:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

@@ -274,27 +274,23 @@ def decision_point(header, netlist, folder, root, vdd, temp, bench=None):
     return noise.reached_gain(reached, gain), gain, common_mode
 
 
-def run(header, netlist, folder, root, bench=None):
-    vdd, temp = condition()
-    comparator = root / "spice" / "comparator.spice"
-    if not comparator.is_file():
-        raise spice.SimulationError(f"missing {comparator}")
-
-    # gain and latch input common mode at the decision
-    reached, transient_dc, common_mode = decision_point(header, netlist, folder / "decision",
-                                                        root, vdd, temp, bench)
-
-    # preamplifier
+def preamp_share(header, netlist, folder, root, vdd):
+    """Preamplifier DC gain, pole and output noise to ten times the pole, in V rms."""
     log = spice.batch(preamp_deck(header, netlist, root), folder, "preamp")
     dc_common_mode = noise.between_rails("preamplifier output",
                                          spice.figure(log, "out_cm_v"), vdd)
-    freqs, gains = noise.read_columns(folder / "preamp_gain.txt")
+    freqs, gains = noise.read_columns(Path(folder) / "preamp_gain.txt")
     gain = gains[0]
     pole = noise.pole_frequency(freqs, gains)
-    freqs, density = noise.read_columns(folder / "preamp_noise.txt")
-    preamp_out = noise.band_rms(freqs, density, F_LOW, POLE_SPAN * pole)
+    freqs, density = noise.read_columns(Path(folder) / "preamp_noise.txt")
+    return {"gain": gain, "pole": pole, "out_cm_v": dc_common_mode,
+            "output": noise.band_rms(freqs, density, F_LOW, POLE_SPAN * pole)}
 
-    # latch trip point and integration time
+
+def latch_share(header, netlist, folder, root, vdd, common_mode):
+    """Latch trip point, integration time and own input noise at the decision's common mode."""
+
+    # trip point and integration time
     log = spice.batch(trip_deck(header, netlist, root, common_mode), folder, "trip")
     trip = noise.driven("sp and sn tied", spice.figure(log, "trip_v"), vdd,
                         spice.figure(log, "short_a"), spice.figure(log, "short_b"))
@@ -308,46 +304,64 @@ def run(header, netlist, folder, root, bench=None):
     side = "a" if times["a"] == integration else "b"
     drain = noise.between_rails("xp and xn", spice.figure(log, f"{side}_drain_v"), vdd)
 
-    # latch noise, after each held net is seen to be in the circuit
+    # noise, after each held net is seen to be in the circuit
     log = spice.batch(latch_noise_deck(header, netlist, root, common_mode, trip, drain),
                       folder, "latch")
     for net in HELD:
         level = trip if net.startswith("s") else drain
         noise.driven(net, level, vdd, spice.figure(log, f"drive_{net}_a"),
                      spice.figure(log, f"drive_{net}_b"))
-    freqs, density = noise.read_columns(folder / "latch_noise.txt")
-    latch_own = noise.band_rms(freqs, density, F_LOW,
-                               noise.integration_bandwidth(integration))
+    freqs, density = noise.read_columns(Path(folder) / "latch_noise.txt")
+    own = noise.band_rms(freqs, density, F_LOW, noise.integration_bandwidth(integration))
+    return {"trip": trip, "drain": drain, "integration": integration, "own": own}
 
-    # both shares through the gain reached at the decision
-    preamp_in = noise.refer_to_input(preamp_out, reached)
-    latch_share = noise.refer_to_input(latch_own, reached)
-    total = noise.cascade(preamp_in, latch_own, reached)
 
-    for line in METHOD:
-        print(line)
+def combined(point, preamp, latch):
+    """Input-referred noise and its parts from the decision point and both shares."""
+    reached, transient_dc, common_mode = point
+    preamp_in = noise.refer_to_input(preamp["output"], reached)
+    latch_in = noise.refer_to_input(latch["own"], reached)
+    total = noise.cascade(preamp_in, latch["own"], reached)
+    gain = preamp["gain"]
     figures = {
         "input_mv_rms": total * 1e3,
         "preamp_mv_rms": preamp_in * 1e3,
-        "latch_mv_rms": latch_share * 1e3,
-        "input_dc_gain_mv_rms": noise.cascade(noise.refer_to_input(preamp_out, gain),
-                                              latch_own, gain) * 1e3,
+        "latch_mv_rms": latch_in * 1e3,
+        "input_dc_gain_mv_rms": noise.cascade(noise.refer_to_input(preamp["output"], gain),
+                                              latch["own"], gain) * 1e3,
         "gain": gain,
         "decision_gain": reached,
         "decision_gain_fraction": reached / gain,
         "transient_dc_gain": transient_dc,
-        "latch_own_mv_rms": latch_own * 1e3,
-        "pole_mhz": pole / 1e6,
-        "integration_ps": integration * 1e12,
-        "trip_v": trip,
-        "drain_v": drain,
+        "latch_own_mv_rms": latch["own"] * 1e3,
+        "pole_mhz": preamp["pole"] / 1e6,
+        "integration_ps": latch["integration"] * 1e12,
+        "trip_v": latch["trip"],
+        "drain_v": latch["drain"],
         "decision_cm_v": common_mode,
-        "out_cm_v": dc_common_mode,
+        "out_cm_v": preamp["out_cm_v"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):
             raise noise.NoiseError(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    return figures
+
+
+def report(figures):
+    return list(METHOD) + [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+def run(header, netlist, folder, root, bench=None):
+    vdd, temp = condition()
+    comparator = root / "spice" / "comparator.spice"
+    if not comparator.is_file():
+        raise spice.SimulationError(f"missing {comparator}")
+    point = decision_point(header, netlist, folder / "decision", root, vdd, temp, bench)
+    preamp = preamp_share(header, netlist, folder, root, vdd)
+    latch = latch_share(header, netlist, folder, root, vdd, point[2])
+    figures = combined(point, preamp, latch)
+    for line in report(figures):
+        print(line)
     return figures
 
 

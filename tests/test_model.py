@@ -1,12 +1,17 @@
 # =============================================================================
 # test_model.py   block-run parameters and the model bench's sine
 # =============================================================================
+import math
+import os
 import shutil
+import signal
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from pon_trim import blocks, linearity, model, model_bench, spectrum, trim
+from pon_trim import blocks, linearity, model, model_bench, noise, noise_bench, spectrum, trim
 from pon_trim.spice import SimulationError
 from pon_trim.trim_bench import FIRST, LATER
 
@@ -419,6 +424,166 @@ def test_block_report_needs_every_figure():
 
 
 # -----------------------------------------------------------------------------
+# Helper session
+# -----------------------------------------------------------------------------
+POINT = (7.21, 24.26, 1.348)
+
+
+@pytest.fixture
+def known_point(monkeypatch):
+    """The decision point of a stand-in bench, which has no transient of its own."""
+    def point(header, netlist, folder, root, vdd, temp, bench):
+        assert (vdd, temp) == (1.62, 85.0) and bench is not None
+        return POINT
+
+    monkeypatch.setattr(noise_bench, "decision_point", point)
+
+
+def helper_of(bench, tmp_path):
+    return blocks.Helper(bench, "h.spice", "n.spice", tmp_path, tmp_path, 1.62, 85.0)
+
+
+@pytest.mark.parametrize("memory", [-2e-5, 3e-4])
+def test_memory_in_the_helper_equals_memory_in_the_session(known_point, tmp_path, memory):
+    alone = KnownComparator(-21.4e-3, STEP, 12e-6, memory)
+    found, figures, _ = blocks.comparator_parameters(None, None, None, None, 1.62, 85.0, 15,
+                                                     alone)
+    bench = KnownComparator(-21.4e-3, STEP, 12e-6, memory)
+    with helper_of(bench, tmp_path) as helper:
+        assert helper.point() == POINT
+        beside, beside_figures, _ = blocks.comparator_parameters(None, None, None, None, 1.62,
+                                                                 85.0, 15, bench, helper)
+    assert beside == found
+    for name in ("memory_threshold_plus_mv", "memory_threshold_minus_mv", "decisions"):
+        assert beside_figures[name] == figures[name]
+    # the memory run's decisions were made in the copy
+    assert bench.decisions < figures["decisions"]
+
+
+def test_failed_decision_point_fails_the_helper(monkeypatch, tmp_path):
+    def point(*_):
+        raise noise.NoiseError("garbled operating point")
+
+    monkeypatch.setattr(noise_bench, "decision_point", point)
+    with helper_of(KnownComparator(-21.4e-3, STEP), tmp_path) as helper:
+        with pytest.raises(blocks.BlockError, match="garbled operating point"):
+            helper.point()
+
+
+def test_garbled_memory_run_fails_the_helper(known_point, tmp_path):
+    bench = KnownComparator(-21.4e-3, STEP)
+    bench.decide = lambda: None
+    with helper_of(bench, tmp_path) as helper:
+        helper.point()
+        helper.start_memory(15, -0.5e-3)
+        with pytest.raises(blocks.BlockError, match="memory run"):
+            helper.memory()
+
+
+def test_helper_that_dies_fails(known_point, tmp_path):
+    with helper_of(KnownComparator(-21.4e-3, STEP), tmp_path) as helper:
+        helper.point()
+        os.kill(helper.process.pid, signal.SIGKILL)
+        helper.process.join()
+        with pytest.raises(blocks.BlockError, match="ended"):
+            helper.start_memory(15, 0.0)
+            helper.memory()
+
+
+# -----------------------------------------------------------------------------
+# Batch runs beside the session
+# -----------------------------------------------------------------------------
+def test_batch_runs_return_each_result_by_name():
+    with blocks.Batches(2) as batches:
+        batches.start("arrays", lambda a, b: a + b, 2, 3)
+        batches.start("preamp", lambda: "gain")
+        found = batches.results()
+    assert found == {"arrays": 5, "preamp": "gain"}
+    assert set(batches.seconds) == {"arrays", "preamp"}
+
+
+def test_batch_runs_keep_to_their_thread_count():
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def run():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+
+    with blocks.Batches(2) as batches:
+        for name in "abcde":
+            batches.start(name, run)
+        batches.results()
+    assert most[0] == 2
+
+
+def fails(text):
+    def run():
+        raise SimulationError(text)
+    return run
+
+
+@pytest.mark.parametrize("order", [("arrays", "latch"), ("latch", "arrays")])
+def test_one_failed_batch_run_fails_the_whole_in_either_order(order):
+    finished = []
+    with blocks.Batches(2) as batches:
+        for name in order:
+            batches.start(name, fails(name) if name == "latch" else lambda: finished.append(1))
+        with pytest.raises(SimulationError, match="latch"):
+            batches.results()
+    assert finished == [1]
+
+
+@pytest.mark.parametrize("order", [("trip", "latch"), ("latch", "trip")])
+def test_first_started_failure_is_the_one_raised(order):
+    with blocks.Batches(2) as batches:
+        for name in order:
+            batches.start(name, fails(name))
+        with pytest.raises(SimulationError, match=order[0]):
+            batches.results()
+
+
+@pytest.mark.parametrize("threads", [0, -1, True, "2", 1.5])
+def test_garbled_thread_count_fails(threads):
+    with pytest.raises(blocks.BlockError):
+        blocks.Batches(threads)
+
+
+def test_batch_run_started_twice_fails():
+    with blocks.Batches() as batches:
+        batches.start("arrays", lambda: 1)
+        with pytest.raises(blocks.BlockError):
+            batches.start("arrays", lambda: 2)
+
+
+# -----------------------------------------------------------------------------
+# Noise from its parts
+# -----------------------------------------------------------------------------
+def noise_parts(output=1e-3, own=0.5e-3):
+    preamp = {"gain": 24.0, "pole": 4.3e6, "out_cm_v": 1.03, "output": output}
+    latch = {"trip": 0.75, "drain": 0.92, "integration": 160e-12, "own": own}
+    return (10.0, 24.0, 1.35), preamp, latch
+
+
+def test_noise_of_known_parts(tmp_path):
+    sigma, figures = blocks.comparator_noise(*noise_parts(), tmp_path)
+    # 1 mV and 0.5 mV through a gain of 10 at the decision
+    assert sigma == pytest.approx(math.hypot(0.1e-3, 0.05e-3), rel=1e-9)
+    assert figures["noise_decision_gain"] == 10.0
+    assert "input_mv_rms = " in (tmp_path / "noise_bench.out").read_text()
+
+
+@pytest.mark.parametrize("output, own", [(float("nan"), 0.5e-3), (1e-3, float("inf"))])
+def test_garbled_noise_part_fails(tmp_path, output, own):
+    with pytest.raises(noise.NoiseError):
+        blocks.comparator_noise(*noise_parts(output, own), tmp_path)
+
+
+# -----------------------------------------------------------------------------
 # Seed
 # -----------------------------------------------------------------------------
 def test_seed_is_the_run_seed():
@@ -519,3 +684,42 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 
 def test_bench_with_an_unknown_record_fails():
     assert model_bench.main(["square"]) == 2
+
+
+# -----------------------------------------------------------------------------
+# Records beside each other
+# -----------------------------------------------------------------------------
+@pytest.fixture
+def known_records(monkeypatch):
+    def record(text):
+        def run(folder, binary, figures):
+            time.sleep(0.02)
+            return [f"{text} = 1"]
+        return run
+
+    monkeypatch.setattr(model_bench, "RUNS", {"sine": record("sndr_db"),
+                                              "ramp": record("dnl_max_lsb")})
+
+
+@pytest.mark.parametrize("kinds", [["sine", "ramp"], ["ramp", "sine"], ["sine"]])
+def test_records_keep_their_order(known_records, kinds):
+    lines = model_bench.model_runs(None, None, None, kinds)
+    names = {"sine": "sndr_db = 1", "ramp": "dnl_max_lsb = 1"}
+    assert lines == [names[kind] for kind in kinds]
+
+
+@pytest.mark.parametrize("kinds", [[], ["square"], ["sine", "sine"]])
+def test_garbled_records_fail(known_records, kinds):
+    with pytest.raises(model.ModelError):
+        model_bench.model_runs(None, None, None, kinds)
+
+
+@pytest.mark.parametrize("kinds", [["sine", "ramp"], ["ramp", "sine"]])
+def test_one_failed_record_fails_the_bench(monkeypatch, kinds):
+    def failed(*_):
+        raise model.ModelError("model run exited 1")
+
+    monkeypatch.setattr(model_bench, "RUNS", {"sine": lambda *_: ["sndr_db = 1"],
+                                              "ramp": failed})
+    with pytest.raises(model.ModelError, match="exited"):
+        model_bench.model_runs(None, None, None, kinds)

@@ -324,6 +324,28 @@ def later_threshold(bench, first):
     return found
 
 
+def neighbour_and_memory(bench, code, own, null=None, shift=None):
+    """First threshold at the neighbour, MEMORY, and the DC null and its shift, at the code.
+
+    The DC null and its shift are taken here unless given. The bench is left
+    at the neighbour's code.
+    """
+    neighbour = neighbour_of(code)
+    if shift is None:
+        null, shift = dc_shift(bench, code, neighbour)
+    bench.set_code(code)
+    bench.set_search(False)
+    bench.set_history(FIRST)
+    memory, measured = comparator_memory(bench, own)
+
+    # first comparison at the neighbour, beyond the code's by the DC shift
+    bench.set_code(neighbour)
+    near = own + shift
+    far = near + math.copysign(NEIGHBOUR_WIDTH, shift)
+    other, _ = bisected(bench.decide_at, min(near, far), max(near, far))
+    return other, null, shift, memory, measured
+
+
 def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, bench=None,
                           helper=None):
     """Comparator parameters OFFSET, FIRST_OFFSET, STEP and MEMORY at one supply and temperature.
@@ -336,9 +358,9 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     STEP comes from the first comparison's thresholds at the code and its
     neighbour, and MEMORY from the first comparison's thresholds at the code
     after a priming evaluation at each of FIRST_INPUTS. A helper, a copy of
-    the same session in another process, takes the memory run once the first
-    threshold is known, beside the neighbour and the later comparisons here.
-    Returns the bench as well.
+    the same session in another process, takes the neighbour and the memory
+    run once the first threshold is known, while the later comparisons run
+    here. Returns the bench as well.
     """
     bench = bench or TrimBench(header, netlist, folder, root)
     figures = {}
@@ -356,34 +378,33 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
         bench.set_condition(vdd, temp)
     bench.set_search(False)
 
-    # first comparison at the code, about zero after a search or about the DC null
-    neighbour = neighbour_of(code)
-    null, shift = dc_shift(bench, code, neighbour)
-    center = 0.0 if figures["searched"] else null
+    # first comparison at the code, about zero after a search or about the DC
+    # null, which the helper takes otherwise
+    null = shift = None
+    if figures["searched"]:
+        center = 0.0
+    else:
+        null, shift = dc_shift(bench, code, neighbour_of(code))
+        center = null
     own, _ = bisected(bench.decide_at, center - FIRST_HALF_WIDTH, center + FIRST_HALF_WIDTH)
 
-    # memory run in the helper session, beside the rest
-    if helper is not None:
-        helper.start_memory(code, own)
+    # neighbour and memory, in the helper where there is one
+    if helper is None:
+        other, null, shift, memory, measured = neighbour_and_memory(bench, code, own, null,
+                                                                    shift)
+        helper_decisions = 0
+    else:
+        helper.start(code, own, null, shift)
 
-    # first comparison at the neighbour, beyond the code's by the DC shift
-    bench.set_code(neighbour)
-    near = own + shift
-    far = near + math.copysign(NEIGHBOUR_WIDTH, shift)
-    other, _ = bisected(bench.decide_at, min(near, far), max(near, far))
-    step = offset_and_step(code, own, neighbour, other)[1]
-
-    # later comparisons and memory at the code, near the first comparison
+    # later comparisons at the code, near the first comparison
     bench.set_code(code)
     later = later_threshold(bench, own)
-    offset = later - code * step
     bench.session.flush()
-    if helper is None:
-        memory, measured = comparator_memory(bench, own)
-        bench.session.flush()
-        memory_decisions = 0
-    else:
-        memory, measured, memory_decisions = helper.memory()
+    if helper is not None:
+        other, null, shift, memory, measured, helper_decisions = helper.results()
+    neighbour = neighbour_of(code)
+    step = offset_and_step(code, own, neighbour, other)[1]
+    offset = later - code * step
 
     figures.update({
         "code": code,
@@ -393,7 +414,7 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
         "first_neighbour_threshold_mv": 1e3 * other,
         "null_mv": 1e3 * null,
         "null_shift_mv": 1e3 * shift,
-        "decisions": bench.decisions + memory_decisions,
+        "decisions": bench.decisions + helper_decisions,
         "later_decisions": bench.later_decisions,
     })
     figures.update(measured)
@@ -409,7 +430,8 @@ class Helper:
 
     The copy holds the same circuit and mismatch draw without loading the
     deck again. It takes the noise method's decision point at once, then
-    waits for the code and first threshold and makes the memory run. It
+    waits for the code and first threshold and makes the neighbour and
+    memory runs. It
     must be forked before any other thread starts, because a thread's locks
     would be copied held.
     """
@@ -443,16 +465,26 @@ class Helper:
                 self._point = _received(self._points, "decision point", 3)
             return self._point
 
-    def start_memory(self, code, first):
-        self._requests.send((int(code), float(first)))
+    def start(self, code, first, null=None, shift=None):
+        """Starts the neighbour and memory runs at code, near the first threshold."""
+        try:
+            self._requests.send((int(code), float(first), null, shift))
+        except OSError as exc:
+            raise BlockError("helper session ended before its neighbour and memory runs") \
+                from exc
 
-    def memory(self):
-        """MEMORY, its figures and the decisions it took."""
-        memory, figures, decisions = _received(self._results, "memory run", 3)
+    def results(self):
+        """Neighbour's threshold, DC null and shift, MEMORY, its figures and the decisions."""
+        found = _received(self._results, "neighbour and memory runs", 6)
+        other, null, shift, memory, figures, decisions = found
+        for value in (other, null, shift, memory):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise BlockError(f"helper's neighbour and memory runs gave {value!r}")
         if not isinstance(figures, dict) or isinstance(decisions, bool) \
                 or not isinstance(decisions, int):
-            raise BlockError(f"memory run returned {figures!r} and {decisions!r}")
-        return memory, figures, decisions
+            raise BlockError(f"helper's memory run gave {figures!r} and {decisions!r}")
+        return found
 
     def close(self):
         if self.process.is_alive():
@@ -496,15 +528,11 @@ def _helper_session(bench, header, netlist, folder, root, vdd, temp, points, req
         points.send(("ok", tuple(point)))
 
         pending = results
-        request = requests.recv()
-        code, first = request
-        bench.set_code(code)
-        bench.set_search(False)
-        bench.set_history(FIRST)
+        code, first, null, shift = requests.recv()
         before = bench.decisions
-        memory, figures = comparator_memory(bench, first)
+        found = neighbour_and_memory(bench, code, first, null, shift)
         bench.session.flush()
-        results.send(("ok", (memory, figures, bench.decisions - before)))
+        results.send(("ok", found + (bench.decisions - before,)))
     except EOFError:
         pass
     except Exception as exc:

@@ -2,6 +2,7 @@
 # test_model.py   block-run parameters and the model bench's sine
 # =============================================================================
 import math
+import multiprocessing
 import os
 import shutil
 import signal
@@ -443,20 +444,22 @@ def helper_of(bench, tmp_path):
     return blocks.Helper(bench, "h.spice", "n.spice", tmp_path, tmp_path, 1.62, 85.0)
 
 
+@pytest.mark.parametrize("code", [15, None])
 @pytest.mark.parametrize("memory", [-2e-5, 3e-4])
-def test_memory_in_the_helper_equals_memory_in_the_session(known_point, tmp_path, memory):
+def test_helper_runs_equal_the_same_runs_in_the_session(known_point, tmp_path, memory, code):
     alone = KnownComparator(-21.4e-3, STEP, 12e-6, memory)
-    found, figures, _ = blocks.comparator_parameters(None, None, None, None, 1.62, 85.0, 15,
+    found, figures, _ = blocks.comparator_parameters(None, None, None, None, 1.62, 85.0, code,
                                                      alone)
     bench = KnownComparator(-21.4e-3, STEP, 12e-6, memory)
     with helper_of(bench, tmp_path) as helper:
         assert helper.point() == POINT
         beside, beside_figures, _ = blocks.comparator_parameters(None, None, None, None, 1.62,
-                                                                 85.0, 15, bench, helper)
+                                                                 85.0, code, bench, helper)
     assert beside == found
-    for name in ("memory_threshold_plus_mv", "memory_threshold_minus_mv", "decisions"):
+    for name in ("code", "memory_threshold_plus_mv", "memory_threshold_minus_mv",
+                 "first_neighbour_threshold_mv", "null_shift_mv", "decisions"):
         assert beside_figures[name] == figures[name]
-    # the memory run's decisions were made in the copy
+    # the neighbour and memory runs were decided in the copy
     assert bench.decisions < figures["decisions"]
 
 
@@ -470,14 +473,23 @@ def test_failed_decision_point_fails_the_helper(monkeypatch, tmp_path):
             helper.point()
 
 
-def test_garbled_memory_run_fails_the_helper(known_point, tmp_path):
+def test_garbled_decision_fails_the_helper(known_point, tmp_path):
     bench = KnownComparator(-21.4e-3, STEP)
     bench.decide = lambda: None
     with helper_of(bench, tmp_path) as helper:
         helper.point()
-        helper.start_memory(15, -0.5e-3)
-        with pytest.raises(blocks.BlockError, match="memory run"):
-            helper.memory()
+        helper.start(15, -0.5e-3)
+        with pytest.raises(blocks.BlockError, match="memory runs"):
+            helper.results()
+
+
+@pytest.mark.parametrize("message", ["junk", ("ok", (1.0, 2.0)), ("done", (1.0, 2.0, 3.0)),
+                                     ("failed", "latch undecided")])
+def test_garbled_or_failed_helper_message_fails(message):
+    reader, writer = multiprocessing.Pipe(duplex=False)
+    writer.send(message)
+    with pytest.raises(blocks.BlockError):
+        blocks._received(reader, "decision point", 3)
 
 
 def test_helper_that_dies_fails(known_point, tmp_path):
@@ -486,8 +498,8 @@ def test_helper_that_dies_fails(known_point, tmp_path):
         os.kill(helper.process.pid, signal.SIGKILL)
         helper.process.join()
         with pytest.raises(blocks.BlockError, match="ended"):
-            helper.start_memory(15, 0.0)
-            helper.memory()
+            helper.start(15, 0.0)
+            helper.results()
 
 
 # -----------------------------------------------------------------------------

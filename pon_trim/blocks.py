@@ -633,29 +633,13 @@ def noise_seed(environ=os.environ):
 # -----------------------------------------------------------------------------
 # All parameters
 # -----------------------------------------------------------------------------
-def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, code=None):
-    """Every parameter of the model at one corner and mismatch sample.
-
-    The header and netlist are those that signoff hands a command bench, so
-    vdd and temp must be the header's. Each block runs in its own folder.
-    """
-    folder, root = Path(folder), Path(root)
-    header, netlist = Path(header), Path(netlist)
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BlockError(f"missing {path}")
-    if seed != int(seed):
-        raise BlockError(f"seed {seed!r} is not an integer")
-
-    comparator = root / "spice" / "comparator.spice"
-    if not comparator.is_file():
-        raise BlockError(f"missing {comparator}")
+def runs_beside(header, netlist, folder, root, vdd, temp, code):
+    """Block runs with the helper session and the batch decks beside the comparator session."""
     noise_folder = folder / "noise"
-    noise_folder.mkdir(parents=True, exist_ok=True)
-
-    # the helper is forked from the loaded session before any thread starts
     started = time.monotonic()
     bench = TrimBench(header, netlist, folder / "comparator", root)
+
+    # the helper is forked from the loaded session before any thread starts
     with Batches() as batches, \
             Helper(bench, header, netlist, noise_folder / "decision", root, vdd, temp) as helper:
         batches.start("arrays", array_weights, header, netlist, folder / "arrays", root)
@@ -665,19 +649,67 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
             header, netlist, noise_folder, root, vdd, helper.point()[2]))
         found, measured, _ = comparator_parameters(header, netlist, folder / "comparator",
                                                    root, vdd, temp, code, bench, helper)
-        session_seconds = time.monotonic() - started
+        measured["session_s"] = time.monotonic() - started
         runs = batches.results()
-        point = helper.point()
+        runs["point"] = helper.point()
+    measured["batch_s"] = sum(batches.seconds.values())
+    return runs, found, measured
 
+
+def runs_in_turn(header, netlist, folder, root, vdd, temp, code):
+    """The same block runs one after another in one process."""
+    noise_folder = folder / "noise"
+    runs = {}
+    started = time.monotonic()
+    runs["arrays"] = array_weights(header, netlist, folder / "arrays", root)
+    batch_seconds = time.monotonic() - started
+
+    started = time.monotonic()
+    found, measured, bench = comparator_parameters(header, netlist, folder / "comparator",
+                                                   root, vdd, temp, code)
+    runs["point"] = noise_bench.decision_point(header, netlist, noise_folder / "decision",
+                                               root, vdd, temp, bench)
+    measured["session_s"] = time.monotonic() - started
+
+    started = time.monotonic()
+    runs["preamp"] = noise_bench.preamp_share(header, netlist, noise_folder, root, vdd)
+    runs["latch"] = noise_bench.latch_share(header, netlist, noise_folder, root, vdd,
+                                            runs["point"][2])
+    measured["batch_s"] = batch_seconds + time.monotonic() - started
+    return runs, found, measured
+
+
+def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, code=None,
+                     beside=False):
+    """Every parameter of the model at one corner and mismatch sample.
+
+    The header and netlist are those that signoff hands a command bench, so
+    vdd and temp must be the header's. Each block runs in its own folder.
+    With beside, a helper session and the batch decks run beside the
+    comparator session, three processes at most; otherwise every run is made
+    in turn in this process.
+    """
+    folder, root = Path(folder), Path(root)
+    header, netlist = Path(header), Path(netlist)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BlockError(f"missing {path}")
+    if seed != int(seed):
+        raise BlockError(f"seed {seed!r} is not an integer")
+    comparator = root / "spice" / "comparator.spice"
+    if not comparator.is_file():
+        raise BlockError(f"missing {comparator}")
+    (folder / "noise").mkdir(parents=True, exist_ok=True)
+
+    made = runs_beside if beside else runs_in_turn
+    runs, found, measured = made(header, netlist, folder, root, vdd, temp, code)
     params, figures = runs["arrays"]
     params.update(found)
     figures.update(measured)
-    params["SIGMA"], measured = comparator_noise(point, runs["preamp"], runs["latch"],
-                                                 noise_folder)
+    params["SIGMA"], measured = comparator_noise(runs["point"], runs["preamp"], runs["latch"],
+                                                 folder / "noise")
     figures.update(measured)
     params["SEED"] = int(seed)
-    figures["session_s"] = session_seconds
-    figures["batch_s"] = sum(batches.seconds.values())
 
     missing = [name for name in PARAMETERS if name not in params]
     if missing:

@@ -41,7 +41,7 @@ def parameters(header, netlist, folder, root):
     corner, vdd, temp, vref = corner_inputs()
     seed = blocks.noise_seed()
     params, figures = blocks.model_parameters(header, netlist, folder, root, corner, vdd,
-                                              temp, seed)
+                                              temp, seed, beside=True)
     model.write_params(folder / "model_params.svh", params,
                        f"pon_trim/blocks.py from block runs ({run_title(corner, seed)})")
     figures["vref"] = vref

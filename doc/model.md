@@ -15,8 +15,8 @@ The table lists the block run behind each parameter.
 | (printed) preamp_input_p_ff, preamp_input_n_ff | the same run, current of the sense sources at the comparator inputs | the preamplifier's small-signal input capacitance on P and on N, part of CPT and CNT |
 | OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 25 uV and the later one to 6.25 uV (section 8) | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
 | FIRST_OFFSET | the same session at the same code | the first comparison's threshold less the later comparison's |
-| MEMORY | the same session at the same code: thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | the threshold's move between the two over the move of the first input (1.2 V) |
-| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner, its decision point in the comparator's session | comparator input-referred noise, an estimate from .noise |
+| MEMORY | a copy of the same session at the same code (section 8.5): thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | the threshold's move between the two over the move of the first input (1.2 V) |
+| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner, its decision point in a copy of the comparator's session | comparator input-referred noise, an estimate from .noise |
 | SEED | SIGNOFF_SEED of the run | 1 in a run without mismatch |
 
 Every threshold behind these parameters is the decision of an evaluation that follows earlier ones at the converter's 16 MHz clock and 50% duty, one for the first comparison (the priming evaluation) and two for a later comparison, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the thresholds after each first input, the preamplifier's input capacitance, the first comparison's threshold, FIRST_OFFSET and the number of comparator decisions in every bench that makes them, the model bench and the converter bench.
@@ -125,7 +125,7 @@ FIRST_OFFSET lies within 2.5 bisection steps of zero in all eight runs, so with 
 
 ## 8 Block run time
 
-The block runs of one sample make 20 comparator decisions in one ngspice session, 17 of them on the first comparison and 3 on a later one, with nine operating points beside them. The array's AC run and the noise method's four batch runs follow, and then the model converts its sine in Icarus. The decisions take most of a run, so every threshold is bisected from a bracket that the search or a threshold already found gives. The table lists the decisions of a run at tt in which every threshold lies well inside its first bracket.
+The block runs of one sample make 20 comparator decisions on one loaded comparator deck, 17 of them on the first comparison and 3 on a later one, with nine operating points beside them. In the model bench the session is forked once it is loaded, and the copy and the array's AC run and the noise method's four batch runs proceed beside the main session (section 8.5). The model then converts its sine in Icarus. The decisions take most of a run, so every threshold is bisected from a bracket that the search or a threshold already found gives. The table lists the decisions of a run at tt in which every threshold lies well inside its first bracket.
 
 | step | bracket | resolution | decisions |
 |---|---|---|---|
@@ -149,7 +149,7 @@ A threshold bisected to 25 uV is known to within 12.5 uV. At the comparator an L
 
 MEMORY is now the threshold's move from the first input at -0.6 V to the one at +0.6 V over the 1.2 V between them. The earlier method also bisected the threshold after a first comparison at the input itself and took the mean of each sign's share about it. That reference cancels in the mean to within its ratio to 0.6 V, below 0.1%, and in the runs before the change the two forms agreed within 0.5% in every sample (-2.083e-6 against -2.081e-6 in sample 1), so the reference threshold is no longer bisected.
 
-The noise method's decision point runs in the comparator's session, which has the same deck and seed, in place of a second session. SIGMA was the same to every printed digit in every run below, and the noise row's own bench still gives 0.292756 mV rms (`signoff sim signoff/pon_trim.toml noise --corner ss_hot --samples 0`, commit c539b42). In the model, the array's charge sum in model/cdac_model.sv is written out term by term in the same order, and the trim units are counted with $countones. A sine record of 8192 conversions took 6.5 to 6.9 s of Icarus before and takes 1.5 to 1.6 s, with the same 8192 codes (tt, sample 2, and tests/test_model_run.py).
+The noise method's decision point runs on the comparator's loaded deck, which has the same seed, in place of a second session. SIGMA was the same to every printed digit in every run below, and the noise row's own bench still gives 0.292756 mV rms (`signoff sim signoff/pon_trim.toml noise --corner ss_hot --samples 0`, commit c539b42). In the model, the array's charge sum in model/cdac_model.sv is written out term by term in the same order, and the trim units are counted with $countones. A sine record of 8192 conversions took 6.5 to 6.9 s of Icarus before and takes 1.5 to 1.6 s, with the same 8192 codes (tt, sample 2, and tests/test_model_run.py).
 
 ### 8.1 Figures before and after
 
@@ -195,3 +195,58 @@ With the later threshold at 25 uV (commit ccfba89) it was -0.4356 mV at ff_cold,
 ### 8.4 Planted array fault
 
 The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit db874f5, gave 55.440 and 55.237 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 2`, 77.4 and 71.7 s a run), so model_sndr is missed in both, as it was at 55.18 to 55.44 dB before.
+
+### 8.5 Runs beside each other
+
+The model bench loads the comparator deck once and then forks the process, so a helper session holds the same circuit and mismatch draw without loading the deck again. The helper takes the noise method's decision point at once. The main session searches the code and bisects the first threshold at the code, then hands both to the helper, which takes the DC null and its shift to the neighbour, the memory run and the neighbour's threshold, while the main session bisects the later threshold. A later decision simulates one clock period more and took about twice as long as a first one (2.4 to 3.1 s against 1.1 to 1.5 s, tt, sample 1, commit 1ab2691), so the three or four later decisions balance the helper's six. One thread runs the batch decks one at a time: the array's AC run and the preamplifier's noise deck first, then, once the helper has the latch's input common mode at the decision, the trip point, integration time and latch noise decks. A sample therefore holds three processes at most. A failure in the helper or in any batch run fails the whole block run, and a helper that ends early is read as the end of its pipe.
+
+The sine and ramp records run beside each other in Icarus when both are asked for (MODEL_RECORDS=sine,ramp). model_sndr reads the sine alone, so a CI run makes one Icarus run. The converter bench calls the same block runs without the helper and threads, one after another in its own process, so its count of ngspice processes at a corner is unchanged.
+
+The decisions were not cut further. Each threshold is already bisected from the narrowest bracket that its sources give, so a trial taken from an operating point as in the trim bench would need a proven threshold at a searching code first. The latch share at code 16 was -1.81 mV in sample 1 at tt, far beyond the 0.8 mV half-width about the DC null, so that threshold alone would cost more decisions than the five timed search trials. The search line's own move also read 1.074 times its DC null's move in sample 4 at tt (code 16, both lines of the search bisected to 25 uV at commit f9662a6), more than the 3.4% that the trim bench's estimate allows between codes.
+
+The table gives where the time of one sample went before the change, timed call by call in one process (tt, sample 1, commit f9662a6, load average 4 to 5 on 8 cores from other work).
+
+| step | runs | wall time (s) |
+|---|---|---|
+| loading the comparator deck | 1 | 1.3 |
+| comparator decisions | 21 (5 search, 6 first, 2 neighbour, 4 later, 4 memory) | 35.3 |
+| operating points | 9 | 0.9 |
+| noise decision point | 2 transients, 4 operating points | 2.3 |
+| array AC run | 1 batch deck | 2.2 |
+| noise batch decks | preamplifier 1.9, trip point 0.4, integration 2.6, latch noise 0.5 | 5.4 |
+| Icarus | compile, sine of 8192 conversions | 1.6 |
+
+With the runs beside each other, a sample's wall time is the main session's load, 11 decisions, the longer of the later comparisons and the helper's work, and the sine in Icarus.
+
+### 8.6 Figures and times before and after
+
+The table compares `signoff sim signoff/pon_trim.toml model --corner tt --samples 4` at commit f9662a6 (before, `-j 2`) and at commit 028e4b6 (after, `-j 1`, because a sample now holds three processes), both extracted (preamp, latch and trim DAC; arrays, top switch and booster schematic). Every figure is the same in both runs.
+
+| sample | code | first threshold (mV) | later threshold (mV) | STEP (mV) | OFFSET (mV) | FIRST_OFFSET (mV) | MEMORY | SIGMA (mV rms) | decisions | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 16 | 0.2375 | 0.21562 | 1.45009 | -22.98586 | +0.021875 | 0 | 0.22128 | 21 | 61.0384 |
+| 2 | 15 | -0.4125 | -0.41562 | 1.49194 | -22.79467 | +0.003125 | 0 | 0.25322 | 20 | 60.8908 |
+| 3 | 16 | -0.5375 | -0.54687 | 1.37989 | -22.62505 | +0.009375 | 0 | 0.25278 | 20 | 60.8648 |
+| 4 | 15 | -0.6375 | -0.62813 | 1.48031 | -22.83277 | -0.009375 | 0 | 0.23834 | 20 | 60.9217 |
+
+At ss_cold and ff_cold, `signoff sim signoff/pon_trim.toml model --corner C --samples 0` at the same two commits gave the same figures before and after, listed below. The same block runs in turn, as the converter bench calls them at code 15, gave the same parameters at ff_cold before and after as well (pon_trim.blocks.model_parameters with the header and netlist of that run, later threshold -0.4450 mV, FIRST_OFFSET -0.0031 mV, SIGMA 0.17261 mV rms).
+
+| corner | code | first threshold (mV) | later threshold (mV) | STEP (mV) | OFFSET (mV) | FIRST_OFFSET (mV) | MEMORY | SIGMA (mV rms) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 15 | -0.4375 | -0.44063 | 1.41013 | -21.59250 | +0.003125 | 0 | 0.17988 | 61.1446 |
+| ff_cold | 15 | -0.4375 | -0.44688 | 1.43021 | -21.90001 | +0.009375 | 0 | 0.17261 | 61.1614 |
+
+The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit 98a87de, whose block runs for the model bench are those of commit 028e4b6, gave 55.4395 and 55.2374 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`, 45.4 and 30.9 s a run), so model_sndr is still missed, with the same figures as before.
+
+The table gives the times that the model bench prints (run_s and cpu_s, the latter with its children's time). The machine's load average was 4 to 7 on its 8 cores from other work during every run, so none of them ran on an idle machine. The runs of each pair were made one after the other.
+
+| commit | run | samples | run (s) | CPU (s) |
+|---|---|---|---|---|
+| f9662a6 | tt `--samples 2 -j 1` | 1, 2 | 55.0, 43.9 | 55.2, 44.2 |
+| 028e4b6 | tt `--samples 2 -j 1` | 1, 2 | 30.5, 26.8 | 48.2, 42.8 |
+| f9662a6 | tt `--samples 4 -j 2` | 1 to 4 | 40.5 to 45.2 | 40.7 to 45.4 |
+| 028e4b6 | tt `--samples 4 -j 1` | 1 to 4 | 25.2 to 31.7 | 40.1 to 53.3 |
+| f9662a6 | ss_cold and ff_cold `--samples 0`, both at once | 0 | 52.0, 45.2 | 51.7, 44.0 |
+| 028e4b6 | ss_cold and ff_cold `--samples 0`, one at a time | 0 | 33.0, 28.4 | 51.1, 44.1 |
+
+A run now takes 25 to 33 s, against 40 to 55 s. The runs make the same decisions, operating points and batch decks as before, and the CPU time is the same within the spread of this shared machine, where a decision took 1.1 to 3.4 s of CPU depending on how many runs shared it. The model bench's time-out is unchanged, since no run of it has been measured under full load since the change.

@@ -15,8 +15,8 @@ The table lists the block run behind each parameter.
 | (printed) preamp_input_p_ff, preamp_input_n_ff | the same run, current of the sense sources at the comparator inputs | the preamplifier's small-signal input capacitance on P and on N, part of CPT and CNT |
 | OFFSET, STEP | trim search as the trim bench does it (pon_trim.trim.search on latch decisions at 1.8 V and 27 C), then the first comparison's thresholds at the corner at the searched code and its neighbour, and a later comparison's threshold at the code, bisected to 25 uV and the later one to 6.25 uV (section 8) | STEP is the first comparison's difference per code and OFFSET is the later threshold(code) - code * STEP, both differential at the comparator inputs with trim_search low |
 | FIRST_OFFSET | the same session at the same code | the first comparison's threshold less the later comparison's |
-| MEMORY | a copy of the same session at the same code (section 8.5): thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | the threshold's move between the two over the move of the first input (1.2 V) |
-| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner, its decision point in a copy of the comparator's session | comparator input-referred noise, an estimate from .noise |
+| MEMORY | the same session at the same code, or its copy in the model bench (section 8.5): thresholds one 16 MHz clock period after a first comparison at +0.6 V and at -0.6 V, with the inputs through 10 Ohm so that the first input is stepped away by the falling clock edge | the threshold's move between the two over the move of the first input (1.2 V) |
+| SIGMA | the noise bench's method (pon_trim/noise_bench.py) at the corner, its decision point in the comparator's session or its copy | comparator input-referred noise, an estimate from .noise |
 | SEED | SIGNOFF_SEED of the run | 1 in a run without mismatch |
 
 Every threshold behind these parameters is the decision of an evaluation that follows earlier ones at the converter's 16 MHz clock and 50% duty, one for the first comparison (the priming evaluation) and two for a later comparison, so it includes the latch's own offset divided by the gain that the preamplifier reaches at the decision. The block runs print MEMORY, the thresholds after each first input, the preamplifier's input capacitance, the first comparison's threshold, FIRST_OFFSET and the number of comparator decisions in every bench that makes them, the model bench and the converter bench.
@@ -202,7 +202,7 @@ The model bench loads the comparator deck once and then forks the process, so a 
 
 The sine and ramp records run beside each other in Icarus when both are asked for (MODEL_RECORDS=sine,ramp). model_sndr reads the sine alone, so a CI run makes one Icarus run. The converter bench calls the same block runs without the helper and threads, one after another in its own process, so its count of ngspice processes at a corner is unchanged.
 
-The decisions were not cut further. Each threshold is already bisected from the narrowest bracket that its sources give, so a trial taken from an operating point as in the trim bench would need a proven threshold at a searching code first. The latch share at code 16 was -1.81 mV in sample 1 at tt, far beyond the 0.8 mV half-width about the DC null, so that threshold alone would cost more decisions than the five timed search trials. The search line's own move also read 1.074 times its DC null's move in sample 4 at tt (code 16, both lines of the search bisected to 25 uV at commit f9662a6), more than the 3.4% that the trim bench's estimate allows between codes.
+The decisions were not cut further. Each threshold is already bisected from the narrowest bracket that its sources give, so a trial taken from an operating point as in the trim bench would need a proven threshold at a searching code first. The latch share at code 16 was -1.81 mV in sample 1 at tt, far beyond the 0.8 mV half-width about the DC null, so that threshold alone would cost more decisions than the five timed search trials. Asserting trim_search also moved the threshold by 0.725 mV against 0.675 mV of DC null in sample 4 at tt (code 16, both thresholds bisected to 25 uV at commit f9662a6), a ratio of 1.07 and at least 1.04 within the resolution, more than the 3.4% that the trim bench's estimate allows between codes.
 
 The table gives where the time of one sample went before the change, timed call by call in one process (tt, sample 1, commit f9662a6, load average 4 to 5 on 8 cores from other work).
 
@@ -220,7 +220,7 @@ With the runs beside each other, a sample's wall time is the main session's load
 
 ### 8.6 Figures and times before and after
 
-The table compares `signoff sim signoff/pon_trim.toml model --corner tt --samples 4` at commit f9662a6 (before, `-j 2`) and at commit 028e4b6 (after, `-j 1`, because a sample now holds three processes), both extracted (preamp, latch and trim DAC; arrays, top switch and booster schematic). Every figure is the same in both runs.
+The table compares `signoff sim signoff/pon_trim.toml model --corner tt --samples 4` at commit f9662a6 (before, `-j 2`) and at commit 028e4b6 (after, `-j 1`, because a sample now holds three processes), both extracted (preamp, latch and trim DAC; arrays, top switch and booster schematic). Every figure listed is the same in both runs.
 
 | sample | code | first threshold (mV) | later threshold (mV) | STEP (mV) | OFFSET (mV) | FIRST_OFFSET (mV) | MEMORY | SIGMA (mV rms) | decisions | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -431,9 +431,8 @@ class Helper:
     The copy holds the same circuit and mismatch draw without loading the
     deck again. It takes the noise method's decision point at once, then
     waits for the code and first threshold and makes the neighbour and
-    memory runs. It
-    must be forked before any other thread starts, because a thread's locks
-    would be copied held.
+    memory runs. It must be forked before any other thread starts, because
+    a thread's locks would be copied held.
     """
 
     def __init__(self, bench, header, netlist, folder, root, vdd, temp):

@@ -236,17 +236,19 @@ At ss_cold and ff_cold, `signoff sim signoff/pon_trim.toml model --corner C --sa
 | ss_cold | 15 | -0.4375 | -0.44063 | 1.41013 | -21.59250 | +0.003125 | 0 | 0.17988 | 61.1446 |
 | ff_cold | 15 | -0.4375 | -0.44688 | 1.43021 | -21.90001 | +0.009375 | 0 | 0.17261 | 61.1614 |
 
-The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit 98a87de, whose block runs for the model bench are those of commit 028e4b6, gave 55.4395 and 55.2374 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`, 45.4 and 30.9 s a run), so model_sndr is still missed, with the same figures as before.
+The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit b099ed0, gave 55.4395 and 55.2374 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`, 24.3 and 24.0 s a run at a load average of 2 to 3), so model_sndr is still missed, with the same figures as at commit f9662a6.
 
-The table gives the times that the model bench prints (run_s and cpu_s, the latter with its children's time). The machine's load average was 4 to 7 on its 8 cores from other work during every run, so none of them ran on an idle machine. The runs of each pair were made one after the other.
+The table gives the times that the model bench prints (run_s and cpu_s, the latter with its children's time). The machine's load average from other work on its 8 cores is given for each run, and none of them ran on an idle machine. The runs of each pair were made one after the other.
 
-| commit | run | samples | run (s) | CPU (s) |
-|---|---|---|---|---|
-| f9662a6 | tt `--samples 2 -j 1` | 1, 2 | 55.0, 43.9 | 55.2, 44.2 |
-| 028e4b6 | tt `--samples 2 -j 1` | 1, 2 | 30.5, 26.8 | 48.2, 42.8 |
-| f9662a6 | tt `--samples 4 -j 2` | 1 to 4 | 40.5 to 45.2 | 40.7 to 45.4 |
-| 028e4b6 | tt `--samples 4 -j 1` | 1 to 4 | 25.2 to 31.7 | 40.1 to 53.3 |
-| f9662a6 | ss_cold and ff_cold `--samples 0`, both at once | 0 | 52.0, 45.2 | 51.7, 44.0 |
-| 028e4b6 | ss_cold and ff_cold `--samples 0`, one at a time | 0 | 33.0, 28.4 | 51.1, 44.1 |
+| commit | run | samples | load average | run (s) | CPU (s) |
+|---|---|---|---|---|---|
+| f9662a6 | tt `--samples 2 -j 1` | 1, 2 | 2.0 to 2.2 | 42.3, 38.6 | 42.5, 38.9 |
+| b099ed0 | tt `--samples 2 -j 1` | 1, 2 | 2.0 to 2.4 | 27.3, 25.3 | 45.0, 40.4 |
+| f9662a6 | tt `--samples 2 -j 1` | 1, 2 | 5.4 to 6.2 | 55.0, 43.9 | 55.2, 44.2 |
+| 028e4b6 | tt `--samples 2 -j 1` | 1, 2 | 4.8 to 5.4 | 30.5, 26.8 | 48.2, 42.8 |
+| f9662a6 | tt `--samples 4 -j 2` | 1 to 4 | 4.1 to 4.4 | 40.5 to 45.2 | 40.7 to 45.4 |
+| 028e4b6 | tt `--samples 4 -j 1` | 1 to 4 | 4 to 6 | 25.2 to 31.7 | 40.1 to 53.3 |
+| f9662a6 | ss_cold and ff_cold `--samples 0`, both at once | 0 | 4.5 to 5 | 52.0, 45.2 | 51.7, 44.0 |
+| 028e4b6 | ss_cold and ff_cold `--samples 0`, one at a time | 0 | 4.5 to 5 | 33.0, 28.4 | 51.1, 44.1 |
 
-A run now takes 25 to 33 s, against 40 to 55 s. The runs make the same decisions, operating points and batch decks as before, and the CPU time is the same within the spread of this shared machine, where a decision took 1.1 to 3.4 s of CPU depending on how many runs shared it. The model bench's time-out is unchanged, since no run of it has been measured under full load since the change.
+A run now takes 25 to 32 s, against 39 to 55 s. The runs make the same decisions, operating points and batch decks as before. In the quieter pair they took 1.5 to 2.5 s more CPU than before (4 to 6%), and in the busier pair 1.4 to 7 s less, so the three processes of a run cost about as much CPU as one, within the spread of this shared machine, where a decision took 1.1 to 3.4 s of CPU depending on how many runs shared it. The model bench's time-out is unchanged, since no run of it has been measured under full load since the change.

@@ -246,9 +246,9 @@ The table gives the times that the model bench prints (run_s and cpu_s, the latt
 | b099ed0 | tt `--samples 2 -j 1` | 1, 2 | 2.0 to 2.4 | 27.3, 25.3 | 45.0, 40.4 |
 | f9662a6 | tt `--samples 2 -j 1` | 1, 2 | 5.4 to 6.2 | 55.0, 43.9 | 55.2, 44.2 |
 | 028e4b6 | tt `--samples 2 -j 1` | 1, 2 | 4.8 to 5.4 | 30.5, 26.8 | 48.2, 42.8 |
-| f9662a6 | tt `--samples 4 -j 2` | 1 to 4 | 4.1 to 4.4 | 40.5 to 45.2 | 40.7 to 45.4 |
-| 028e4b6 | tt `--samples 4 -j 1` | 1 to 4 | 4 to 6 | 25.2 to 31.7 | 40.1 to 53.3 |
-| f9662a6 | ss_cold and ff_cold `--samples 0`, both at once | 0 | 4.5 to 5 | 52.0, 45.2 | 51.7, 44.0 |
-| 028e4b6 | ss_cold and ff_cold `--samples 0`, one at a time | 0 | 4.5 to 5 | 33.0, 28.4 | 51.1, 44.1 |
+| f9662a6 | tt `--samples 4 -j 2` | 1 to 4 | 3.2 to 4.1 | 40.5 to 45.2 | 40.7 to 45.4 |
+| 028e4b6 | tt `--samples 4 -j 1` | 1 to 4 | about 4.5 | 25.2 to 31.7 | 40.1 to 53.3 |
+| f9662a6 | ss_cold and ff_cold `--samples 0`, both at once | 0 | about 4.5 | 52.0, 45.2 | 51.7, 44.0 |
+| 028e4b6 | ss_cold and ff_cold `--samples 0`, one at a time | 0 | about 4.5 | 33.0, 28.4 | 51.1, 44.1 |
 
-A run now takes 25 to 32 s, against 39 to 55 s. The runs make the same decisions, operating points and batch decks as before. In the quieter pair they took 1.5 to 2.5 s more CPU than before (4 to 6%), and in the busier pair 1.4 to 7 s less, so the three processes of a run cost about as much CPU as one, within the spread of this shared machine, where a decision took 1.1 to 3.4 s of CPU depending on how many runs shared it. The model bench's time-out is unchanged, since no run of it has been measured under full load since the change.
+A run now takes 24 to 33 s, against 39 to 55 s. The runs make the same decisions, operating points and batch decks as before. In the quieter pair they took 1.5 to 2.5 s more CPU than before (4 to 6%), and in the busier pair 1.4 to 7 s less, so the three processes of a run cost about as much CPU as one, within the spread of this shared machine, where a decision took 1.1 to 3.4 s of CPU depending on how many runs shared it. The model bench's time-out is unchanged, since no run of it has been measured under full load since the change.

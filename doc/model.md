@@ -238,7 +238,7 @@ At ss_cold and ff_cold, `signoff sim signoff/pon_trim.toml model --corner C --sa
 
 The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project at commit b099ed0, gave 55.4395 and 55.2374 dB in samples 1 and 2 (`signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1`, 24.3 and 24.0 s a run at a load average of 2 to 3), so model_sndr is still missed, with the same figures as at commit f9662a6.
 
-The table gives the times that the model bench prints (run_s and cpu_s, the latter with its children's time). The machine's load average from other work on its 8 cores is given for each run, and none of them ran on an idle machine. The runs of each pair were made one after the other.
+The table gives the times that the model bench prints (run_s and cpu_s, the latter with its children's time). The machine's load average on its 8 cores, other workers' runs included, is given for each run as read before and after it, and none of them ran on an idle machine. The runs of each pair were made one after the other.
 
 | commit | run | samples | load average | run (s) | CPU (s) |
 |---|---|---|---|---|---|

@@ -198,13 +198,13 @@ The planted fault tests/faults/cdac_bit5.patch, applied to a copy of the project
 
 ### 8.5 Runs beside each other
 
-The model bench loads the comparator deck once and then forks the process, so a helper session holds the same circuit and mismatch draw without loading the deck again. The helper takes the noise method's decision point at once. The main session searches the code and bisects the first threshold at the code, then hands both to the helper, which takes the DC null and its shift to the neighbour, the memory run and the neighbour's threshold, while the main session bisects the later threshold. A later decision simulates one clock period more and took about twice as long as a first one (2.4 to 3.1 s against 1.1 to 1.5 s, tt, sample 1, commit 1ab2691), so the three or four later decisions balance the helper's six. One thread runs the batch decks one at a time: the array's AC run and the preamplifier's noise deck first, then, once the helper has the latch's input common mode at the decision, the trip point, integration time and latch noise decks. A sample therefore holds three processes at most. A failure in the helper or in any batch run fails the whole block run, and a helper that ends early is read as the end of its pipe.
+The model bench loads the comparator deck once and then forks the process, so a helper session holds the same circuit and mismatch draw without loading the deck again. The helper takes the noise method's decision point at once. The main session searches the code and bisects the first threshold at the code, then hands both to the helper, which takes the DC null and its shift to the neighbour, the memory run and the neighbour's threshold, while the main session bisects the later threshold. A later decision simulates one clock period more and took about twice as long as a first one (2.4 to 3.1 s against 1.1 to 1.5 s, tt, sample 1, extracted, commit 1ab2691, timed by the same kind of script), so the three or four later decisions balance the helper's six. One thread runs the batch decks one at a time: the array's AC run and the preamplifier's noise deck first, then, once the helper has the latch's input common mode at the decision, the trip point, integration time and latch noise decks. A sample therefore holds three processes at most. A failure in the helper or in any batch run fails the whole block run, and a helper that ends early is read as the end of its pipe.
 
 The sine and ramp records run beside each other in Icarus when both are asked for (MODEL_RECORDS=sine,ramp). model_sndr reads the sine alone, so a CI run makes one Icarus run. The converter bench calls the same block runs without the helper and threads, one after another in its own process, so its count of ngspice processes at a corner is unchanged.
 
-The decisions were not cut further. Each threshold is already bisected from the narrowest bracket that its sources give, so a trial taken from an operating point as in the trim bench would need a proven threshold at a searching code first. The latch share at code 16 was -1.81 mV in sample 1 at tt, far beyond the 0.8 mV half-width about the DC null, so that threshold alone would cost more decisions than the five timed search trials. Asserting trim_search also moved the threshold by 0.725 mV against 0.675 mV of DC null in sample 4 at tt (code 16, both thresholds bisected to 25 uV at commit f9662a6), a ratio of 1.07 and at least 1.04 within the resolution, more than the 3.4% that the trim bench's estimate allows between codes.
+The decisions were not cut further. Each threshold is already bisected from the narrowest bracket that its sources give, so a trial taken from an operating point as in the trim bench would need a proven threshold at a searching code first. The latch share at code 16 was about -1.8 mV in sample 1 at tt, with trim_search low or high, far beyond the 0.8 mV half-width about the DC null, so that threshold alone would cost more decisions than the five timed search trials. Asserting trim_search also moved the threshold by 0.725 mV against 0.675 mV of DC null in sample 4 at tt (code 16, both thresholds bisected to 25 uV with pon_trim.blocks.bisected at commit f9662a6 by a one-off script, not kept, on the header and netlist of the model bench's run, extracted preamp, latch and trim DAC), a ratio of 1.07 and at least 1.04 within the resolution, more than the 3.4% that the trim bench's estimate allows between codes.
 
-The table gives where the time of one sample went before the change, timed call by call in one process (tt, sample 1, commit f9662a6, load average 4 to 5 on 8 cores from other work).
+The table gives where the time of one sample went before the change, timed call by call by a one-off script, not kept, that wrapped the block runs' calls in one process (tt, sample 1, extracted, commit f9662a6, load average 4 to 5 on 8 cores); the batch decks' times are from their files' times in the run `signoff sim signoff/pon_trim.toml model --corner tt --samples 4 -j 2` of the same commit.
 
 | step | runs | wall time (s) |
 |---|---|---|

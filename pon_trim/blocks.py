@@ -1,10 +1,14 @@
 # =============================================================================
 # blocks.py   model parameters from block runs at one corner
 # =============================================================================
-import contextlib
 import math
+import multiprocessing
 import os
 import re
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import noise, noise_bench, trim
@@ -320,7 +324,30 @@ def later_threshold(bench, first):
     return found
 
 
-def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, bench=None):
+def neighbour_and_memory(bench, code, own, null=None, shift=None):
+    """First threshold at the neighbour, MEMORY, and the DC null and its shift, at the code.
+
+    The DC null and its shift are taken here unless given. The bench is left
+    at the neighbour's code.
+    """
+    neighbour = neighbour_of(code)
+    if shift is None:
+        null, shift = dc_shift(bench, code, neighbour)
+    bench.set_code(code)
+    bench.set_search(False)
+    bench.set_history(FIRST)
+    memory, measured = comparator_memory(bench, own)
+
+    # first comparison at the neighbour, beyond the code's by the DC shift
+    bench.set_code(neighbour)
+    near = own + shift
+    far = near + math.copysign(NEIGHBOUR_WIDTH, shift)
+    other, _ = bisected(bench.decide_at, min(near, far), max(near, far))
+    return other, null, shift, memory, measured
+
+
+def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, bench=None,
+                          helper=None):
     """Comparator parameters OFFSET, FIRST_OFFSET, STEP and MEMORY at one supply and temperature.
 
     With no code, the code is searched first at the trim condition, as the
@@ -330,8 +357,10 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
     is the first comparison's threshold at the code less the later one.
     STEP comes from the first comparison's thresholds at the code and its
     neighbour, and MEMORY from the first comparison's thresholds at the code
-    after a priming evaluation at each of FIRST_INPUTS. Returns the bench
-    as well, for the noise method's decision point.
+    after a priming evaluation at each of FIRST_INPUTS. A helper, a copy of
+    the same session in another process, takes the neighbour and the memory
+    run once the first threshold is known, while the later comparisons run
+    here. Returns the bench as well.
     """
     bench = bench or TrimBench(header, netlist, folder, root)
     figures = {}
@@ -349,25 +378,33 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
         bench.set_condition(vdd, temp)
     bench.set_search(False)
 
-    # first comparison at the code, about zero after a search or about the DC null
-    neighbour = neighbour_of(code)
-    null, shift = dc_shift(bench, code, neighbour)
-    center = 0.0 if figures["searched"] else null
+    # first comparison at the code, about zero after a search or about the DC
+    # null, which the helper takes otherwise
+    null = shift = None
+    if figures["searched"]:
+        center = 0.0
+    else:
+        null, shift = dc_shift(bench, code, neighbour_of(code))
+        center = null
     own, _ = bisected(bench.decide_at, center - FIRST_HALF_WIDTH, center + FIRST_HALF_WIDTH)
 
-    # first comparison at the neighbour, beyond the code's by the DC shift
-    bench.set_code(neighbour)
-    near = own + shift
-    far = near + math.copysign(NEIGHBOUR_WIDTH, shift)
-    other, _ = bisected(bench.decide_at, min(near, far), max(near, far))
-    step = offset_and_step(code, own, neighbour, other)[1]
+    # neighbour and memory, in the helper where there is one
+    if helper is None:
+        other, null, shift, memory, measured = neighbour_and_memory(bench, code, own, null,
+                                                                    shift)
+        helper_decisions = 0
+    else:
+        helper.start(code, own, null, shift)
 
-    # later comparisons and memory at the code, near the first comparison
+    # later comparisons at the code, near the first comparison
     bench.set_code(code)
     later = later_threshold(bench, own)
-    offset = later - code * step
-    memory, measured = comparator_memory(bench, own)
     bench.session.flush()
+    if helper is not None:
+        other, null, shift, memory, measured, helper_decisions = helper.results()
+    neighbour = neighbour_of(code)
+    step = offset_and_step(code, own, neighbour, other)[1]
+    offset = later - code * step
 
     figures.update({
         "code": code,
@@ -377,7 +414,7 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
         "first_neighbour_threshold_mv": 1e3 * other,
         "null_mv": 1e3 * null,
         "null_shift_mv": 1e3 * shift,
-        "decisions": bench.decisions,
+        "decisions": bench.decisions + helper_decisions,
         "later_decisions": bench.later_decisions,
     })
     figures.update(measured)
@@ -386,29 +423,178 @@ def comparator_parameters(header, netlist, folder, root, vdd, temp, code=None, b
 
 
 # -----------------------------------------------------------------------------
-# Noise
+# Helper session
 # -----------------------------------------------------------------------------
-def comparator_noise(header, netlist, folder, root, vdd, temp, bench=None):
-    """Input-referred comparator noise by the noise bench's own method, in V rms.
+class Helper:
+    """A forked copy of a loaded comparator session, for work beside the main one.
 
-    A bench already loaded with the same sample serves the method's decision
-    point in place of a second session.
+    The copy holds the same circuit and mismatch draw without loading the
+    deck again. It takes the noise method's decision point at once, then
+    waits for the code and first threshold and makes the neighbour and
+    memory runs. It must be forked before any other thread starts, because
+    a thread's locks would be copied held.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    settings = {"SIGNOFF_VDD": f"{vdd:.9g}", "SIGNOFF_TEMP": f"{temp:.9g}"}
-    previous = {key: os.environ.get(key) for key in settings}
-    os.environ.update(settings)
+
+    def __init__(self, bench, header, netlist, folder, root, vdd, temp):
+        # the child would write anything still buffered a second time
+        sys.stdout.flush()
+        sys.stderr.flush()
+        context = multiprocessing.get_context("fork")
+        self._points, points = context.Pipe(duplex=False)
+        requests, self._requests = context.Pipe(duplex=False)
+        self._results, results = context.Pipe(duplex=False)
+        self.process = context.Process(
+            target=_helper_session,
+            args=(bench, Path(header), Path(netlist), Path(folder), Path(root), vdd, temp,
+                  points, requests, results),
+            daemon=True)
+        self.process.start()
+
+        # The parent keeps no copy of the child's ends, so a child that ends
+        # early is read as the end of its pipe and not waited on for ever.
+        for end in (points, requests, results):
+            end.close()
+        self._point = None
+        self._lock = threading.Lock()
+
+    def point(self):
+        """Decision point (gain reached, DC gain, latch input common mode), read once."""
+        with self._lock:
+            if self._point is None:
+                self._point = _received(self._points, "decision point", 3)
+            return self._point
+
+    def start(self, code, first, null=None, shift=None):
+        """Starts the neighbour and memory runs at code, near the first threshold."""
+        try:
+            self._requests.send((int(code), float(first), null, shift))
+        except OSError as exc:
+            raise BlockError("helper session ended before its neighbour and memory runs") \
+                from exc
+
+    def results(self):
+        """Neighbour's threshold, DC null and shift, MEMORY, its figures and the decisions."""
+        found = _received(self._results, "neighbour and memory runs", 6)
+        other, null, shift, memory, figures, decisions = found
+        for value in (other, null, shift, memory):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise BlockError(f"helper's neighbour and memory runs gave {value!r}")
+        if not isinstance(figures, dict) or isinstance(decisions, bool) \
+                or not isinstance(decisions, int):
+            raise BlockError(f"helper's memory run gave {figures!r} and {decisions!r}")
+        return found
+
+    def close(self):
+        if self.process.is_alive():
+            self.process.terminate()
+        self.process.join()
+        for end in (self._points, self._requests, self._results):
+            end.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
+def _received(end, what, length):
+    """A message of the helper, ("ok", values) or ("failed", text); anything else raises."""
     try:
-        with open(folder / "noise_bench.out", "w") as out, contextlib.redirect_stdout(out):
-            found = noise_bench.run(Path(header), Path(netlist), folder, Path(root),
-                                       bench)
-    finally:
-        for key, value in previous.items():
-            if value is None:
-                del os.environ[key]
-            else:
-                os.environ[key] = value
+        message = end.recv()
+    except (EOFError, OSError) as exc:
+        raise BlockError(f"helper session ended before its {what}") from exc
+    if not (isinstance(message, tuple) and len(message) == 2):
+        raise BlockError(f"helper sent {message!r} for its {what}")
+    status, values = message
+    if status == "failed":
+        raise BlockError(f"helper session, {what}: {values}")
+    if status != "ok" or not isinstance(values, tuple) or len(values) != length:
+        raise BlockError(f"helper sent {message!r} for its {what}")
+    return values
+
+
+def _helper_session(bench, header, netlist, folder, root, vdd, temp, points, requests,
+                    results):
+    """Body of the forked session; every failure is sent back as text."""
+    pending = points
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        bench.session.lines = []
+        bench.session.log_path = folder / "helper.log"
+        point = noise_bench.decision_point(header, netlist, folder, root, vdd, temp, bench)
+        points.send(("ok", tuple(point)))
+
+        pending = results
+        code, first, null, shift = requests.recv()
+        before = bench.decisions
+        found = neighbour_and_memory(bench, code, first, null, shift)
+        bench.session.flush()
+        results.send(("ok", found + (bench.decisions - before,)))
+    except EOFError:
+        pass
+    except Exception as exc:
+        pending.send(("failed", f"{type(exc).__name__}: {exc}"))
+        bench.session.flush()
+
+
+# -----------------------------------------------------------------------------
+# Batch runs
+# -----------------------------------------------------------------------------
+# Batch decks run one at a time beside the two sessions, so that a sample
+# keeps to three processes.
+BATCH_THREADS = 1
+
+
+class Batches:
+    """Batch runs in threads beside the comparator session, in the order started."""
+
+    def __init__(self, threads=BATCH_THREADS):
+        if isinstance(threads, bool) or not isinstance(threads, int) or threads < 1:
+            raise BlockError(f"batch threads {threads!r} is not a positive count")
+        self.pool = ThreadPoolExecutor(max_workers=threads)
+        self.futures = {}
+        self.seconds = {}
+
+    def start(self, name, function, *args):
+        if name in self.futures:
+            raise BlockError(f"batch run {name} started twice")
+
+        def timed():
+            started = time.monotonic()
+            try:
+                return function(*args)
+            finally:
+                self.seconds[name] = time.monotonic() - started
+
+        self.futures[name] = self.pool.submit(timed)
+
+    def results(self):
+        """Every run's result by name, once all have ended; the first failure raises."""
+        failure = None
+        found = {}
+        for name, future in self.futures.items():
+            try:
+                found[name] = future.result()
+            except Exception as exc:
+                failure = failure or exc
+        if failure is not None:
+            raise failure
+        return found
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, *_):
+        self.pool.shutdown(wait=True, cancel_futures=kind is not None)
+
+
+def comparator_noise(point, preamp, latch, folder):
+    """Input-referred comparator noise by the noise bench's own method, in V rms."""
+    found = noise_bench.combined(point, preamp, latch)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "noise_bench.out").write_text("\n".join(noise_bench.report(found)) + "\n")
     sigma = found["input_mv_rms"] * 1e-3
     if not sigma > 0:
         raise BlockError(f"comparator noise {sigma} V rms is not positive")
@@ -446,11 +632,61 @@ def noise_seed(environ=os.environ):
 # -----------------------------------------------------------------------------
 # All parameters
 # -----------------------------------------------------------------------------
-def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, code=None):
+def runs_beside(header, netlist, folder, root, vdd, temp, code):
+    """Block runs with the helper session and the batch decks beside the comparator session."""
+    noise_folder = folder / "noise"
+    started = time.monotonic()
+    bench = TrimBench(header, netlist, folder / "comparator", root)
+
+    # the helper is forked from the loaded session before any thread starts
+    with Batches() as batches, \
+            Helper(bench, header, netlist, noise_folder / "decision", root, vdd, temp) as helper:
+        batches.start("arrays", array_weights, header, netlist, folder / "arrays", root)
+        batches.start("preamp", noise_bench.preamp_share, header, netlist, noise_folder, root,
+                      vdd)
+        batches.start("latch", lambda: noise_bench.latch_share(
+            header, netlist, noise_folder, root, vdd, helper.point()[2]))
+        found, measured, _ = comparator_parameters(header, netlist, folder / "comparator",
+                                                   root, vdd, temp, code, bench, helper)
+        measured["session_s"] = time.monotonic() - started
+        runs = batches.results()
+        runs["point"] = helper.point()
+    measured["batch_s"] = sum(batches.seconds.values())
+    return runs, found, measured
+
+
+def runs_in_turn(header, netlist, folder, root, vdd, temp, code):
+    """The same block runs one after another in one process."""
+    noise_folder = folder / "noise"
+    runs = {}
+    started = time.monotonic()
+    runs["arrays"] = array_weights(header, netlist, folder / "arrays", root)
+    batch_seconds = time.monotonic() - started
+
+    started = time.monotonic()
+    found, measured, bench = comparator_parameters(header, netlist, folder / "comparator",
+                                                   root, vdd, temp, code)
+    runs["point"] = noise_bench.decision_point(header, netlist, noise_folder / "decision",
+                                               root, vdd, temp, bench)
+    measured["session_s"] = time.monotonic() - started
+
+    started = time.monotonic()
+    runs["preamp"] = noise_bench.preamp_share(header, netlist, noise_folder, root, vdd)
+    runs["latch"] = noise_bench.latch_share(header, netlist, noise_folder, root, vdd,
+                                            runs["point"][2])
+    measured["batch_s"] = batch_seconds + time.monotonic() - started
+    return runs, found, measured
+
+
+def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, code=None,
+                     beside=False):
     """Every parameter of the model at one corner and mismatch sample.
 
     The header and netlist are those that signoff hands a command bench, so
     vdd and temp must be the header's. Each block runs in its own folder.
+    With beside, a helper session and the batch decks run beside the
+    comparator session, three processes at most; otherwise every run is made
+    in turn in this process.
     """
     folder, root = Path(folder), Path(root)
     header, netlist = Path(header), Path(netlist)
@@ -459,14 +695,18 @@ def model_parameters(header, netlist, folder, root, corner, vdd, temp, seed, cod
             raise BlockError(f"missing {path}")
     if seed != int(seed):
         raise BlockError(f"seed {seed!r} is not an integer")
+    comparator = root / "spice" / "comparator.spice"
+    if not comparator.is_file():
+        raise BlockError(f"missing {comparator}")
+    (folder / "noise").mkdir(parents=True, exist_ok=True)
 
-    params, figures = array_weights(header, netlist, folder / "arrays", root)
-    found, measured, bench = comparator_parameters(header, netlist, folder / "comparator",
-                                                   root, vdd, temp, code)
+    made = runs_beside if beside else runs_in_turn
+    runs, found, measured = made(header, netlist, folder, root, vdd, temp, code)
+    params, figures = runs["arrays"]
     params.update(found)
     figures.update(measured)
-    params["SIGMA"], measured = comparator_noise(header, netlist, folder / "noise", root, vdd,
-                                                 temp, bench)
+    params["SIGMA"], measured = comparator_noise(runs["point"], runs["preamp"], runs["latch"],
+                                                 folder / "noise")
     figures.update(measured)
     params["SEED"] = int(seed)
 

@@ -10,13 +10,12 @@ as long as its slowest code.  shift_mv is the largest shift of either sign at
 any of the three codes.
 """
 import math
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .spice import SimulationError, batch, bench_inputs, figures
+from .spice import SimulationError, batch, bench_inputs, cpu_line, figures
 
 CODES = (0, 15, 31)
 PARTS = ("reference_mv", "shift_pos_mv", "shift_neg_mv")
@@ -102,11 +101,6 @@ def run(header, netlist, folder, root, timeout=RUN_SECONDS):
     return combined(by_code), by_code, seconds
 
 
-def children_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     try:
         header, netlist, folder = bench_inputs()
@@ -119,7 +113,7 @@ def main():
               f"{seconds[code]:.0f} s of wall time")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print(f"run took {children_seconds():.1f} s of CPU")
+    print(cpu_line())
     return 0
 
 

@@ -2,14 +2,13 @@
 # model_bench.py   model SNDR with parameters from block runs
 # =============================================================================
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks, linearity, model, spectrum
-from .spice import bench_inputs
+from .spice import bench_inputs, cpu_line
 
 RATE = 1e6
 RECORD = 8192
@@ -48,14 +47,6 @@ def parameters(header, netlist, folder, root):
     figures["title"] = run_title(corner, seed)
     return params, figures
 
-
-def cpu_seconds():
-    """CPU time of this process and its finished children, user and system."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def sine_record(vref):
@@ -168,7 +159,7 @@ def main(argv=None):
     print(f"batch_s = {figures['batch_s']:.1f}")
     print(f"blocks_s = {blocks_seconds:.1f}")
     print(f"run_s = {time.monotonic() - started:.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(cpu_line())
     return 0
 
 

@@ -3,6 +3,7 @@
 # =============================================================================
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -33,6 +34,20 @@ def corner_inputs():
     header, netlist, folder = bench_inputs()
     return header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), \
         float(os.environ["SIGNOFF_TEMP"])
+
+
+def cpu_seconds():
+    """CPU time of this process and of its children that have ended, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def cpu_line():
+    """The line that tools/run_times.py reads from a command bench's log."""
+    return f"run took {cpu_seconds():.1f} s of CPU"
 
 
 def print_figures(figures):

@@ -22,13 +22,12 @@ that counts one or two periods after the first.
 """
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
 from . import trim
 from .shared import Session
-from .spice import SimulationError, bench_inputs
+from .spice import SimulationError, bench_inputs, cpu_line
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
@@ -624,12 +623,6 @@ def run(header, netlist, folder, root, corner, corner_vdd, corner_temp, votes=1)
     return figures, notes
 
 
-def cpu_seconds():
-    """CPU time of this process so far, user and system."""
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     try:
         header, netlist, folder = bench_inputs()
@@ -656,7 +649,7 @@ def main():
         print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"run took {cpu_seconds():.1f} s of CPU")
+    print(cpu_line())
     return 0
 
 

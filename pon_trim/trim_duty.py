@@ -17,9 +17,9 @@ import sys
 from pathlib import Path
 
 from . import trim
-from .spice import SimulationError, corner_inputs, print_figures
+from .spice import SimulationError, corner_inputs, cpu_line, print_figures
 from .trim_bench import (FIRST, LATER, NEAR_HALF_WIDTH, RESOLUTION, SEARCHED_HALF_WIDTH,
-                         WIDENINGS, TrimBench, cpu_seconds)
+                         WIDENINGS, TrimBench)
 
 # 50% first: the written code's own duty, and the centre of the others' brackets
 DUTIES = (0.50, 0.45, 0.55)
@@ -82,7 +82,7 @@ def main():
     print("residual at D% duty: larger magnitude of first and later; shift: first at D% less "
           "first at 50%; residual_ends_mv: the worse of 45% and 55%")
     print_figures(figures)
-    print(f"run took {cpu_seconds():.1f} s of CPU")
+    print(cpu_line())
     return 0
 
 

@@ -38,8 +38,8 @@ import sys
 from pathlib import Path
 
 from . import trim
-from .spice import SimulationError, bench_inputs
-from .trim_bench import TrimBench, cpu_seconds
+from .spice import SimulationError, bench_inputs, cpu_line
+from .trim_bench import TrimBench
 
 CODES = trim.LARGEST + 1
 MIDSCALE = (15, 16)
@@ -290,7 +290,7 @@ def main():
               "by which a scaled step fell short of the step read there")
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
-    print(f"run took {cpu_seconds():.1f} s of CPU")
+    print(cpu_line())
     return 0
 
 

@@ -105,3 +105,9 @@ def test_prints_a_table(tmp_path, capsys):
     make_run(tmp_path, "spec/trim/tt_sample_1", 1000, 1060, cpu=30)
     assert run_times.main([str(tmp_path)]) == 0
     assert "| spec/trim | 1 | 0.0 | 1.0 | 60 | 60 | 1.0 | 0.5 |" in capsys.readouterr().out
+
+
+def test_reads_the_line_that_benches_print():
+    from pon_trim import spice
+    (found,) = run_times.CPU.findall(spice.cpu_line() + "\n")
+    assert float(found) >= 0

@@ -34,7 +34,6 @@ module sar_logic (
     logic [3:0] cycle;
     logic [3:0] cycle_next;
     logic       track_rise;
-    logic       first;
 
     assign cycle_next = cycle + 4'd1;
 
@@ -71,7 +70,11 @@ module sar_logic (
         end
 
     // Both phase pairs overlap by half a cycle, so these gates cannot glitch.
-    assign top     = track_rise;
+    // Top is held low until the synchronised release, because the top
+    // switch's booster takes boost with on and charges its capacitor only
+    // while top is low. It then rises on the edge that stands for 15.0, so
+    // the first conversion tracks for as long as every later one.
+    assign top     = track_rise & reset_n;
     assign boost   = track_fall;
     assign sample  = track_rise | track_fall;
     assign enable  = ~sample;
@@ -105,17 +108,17 @@ module sar_logic (
     // -------------------------------------------------------------------------
     // Result and strobe
     // -------------------------------------------------------------------------
+    // The first conversion after reset is strobed like every later one,
+    // because reset holds top and boost low, which charges every bootstrap
+    // capacitor.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             data  <= 10'd0;
             valid <= 1'b0;
-            first <= 1'b1;
-        end else if (cycle_next == 4'd15) begin
-            data  <= trial;
-            valid <= ~first;
-            first <= 1'b0;
         end else begin
-            valid <= 1'b0;
+            if (cycle_next == 4'd15)
+                data <= trial;
+            valid <= (cycle_next == 4'd15);
         end
 
 endmodule

@@ -46,7 +46,7 @@ module logic_bench;
         RESET_TRACKING, TRACKING, TOP_OPENS, GATES_OPEN, DRIVERS_ENABLED,
         MSB_TEST_STATE, QUIET_HALF_CYCLE, PRIMING_EDGE, COMPARE_EDGES, BIT_PER_CYCLE,
         FALLING_EDGE_DECISION, COMPLEMENT, RESULT, VALID_STROBE,
-        FIRST_VALID_SUPPRESSED, BALANCED_MSB, SCHEDULE_CASES
+        FIRST_VALID_STROBED, BALANCED_MSB, SCHEDULE_CASES
     } schedule_case;
 
     string case_name [SCHEDULE_CASES] = '{
@@ -54,7 +54,7 @@ module logic_bench;
         "drivers_enabled_4_5", "msb_test_state", "no_compare_4_5_to_5_0",
         "priming_compare_4_0", "compare_5_0_to_14_0", "one_bit_per_cycle", "decision_on_falling_edge",
         "drive_n_complement", "result_at_15_0", "valid_one_cycle",
-        "first_valid_suppressed", "balanced_msb_shorted"};
+        "first_valid_strobed", "balanced_msb_shorted"};
     int    case_errors [SCHEDULE_CASES];
     string case_note   [SCHEDULE_CASES];
 
@@ -193,10 +193,10 @@ module logic_bench;
 
         for (p = 0; p < POINTS; p++) begin
             logic expected;
-            expected = n > 0 && (p == point(15, 0) || p == point(15, 1));
-            if (n == 0 && valid_at[p] !== 1'b0)
-                miss(FIRST_VALID_SUPPRESSED, $sformatf("valid %b at point %0d of the first conversion",
-                                                       valid_at[p], p));
+            expected = p == point(15, 0) || p == point(15, 1);
+            if (n == 0 && valid_at[p] !== expected)
+                miss(FIRST_VALID_STROBED, $sformatf("valid %b at point %0d of the first conversion",
+                                                    valid_at[p], p));
             else if (n > 0 && valid_at[p] !== expected)
                 miss(VALID_STROBE, $sformatf("conversion %0d: valid %b at point %0d", n, valid_at[p], p));
         end
@@ -255,22 +255,43 @@ module logic_bench;
 
         // reset over two cycles, released between edges
         #(2 * PERIOD + PERIOD / 4);
-        if (dut.control.top !== 1'b1 || dut.control.sample !== 1'b1 || dut.control.enable !== 1'b0
-            || dut.control.compare !== 1'b0 || valid !== 1'b0)
-            miss(RESET_TRACKING, "not tracking in reset");
+        if (dut.control.top !== 1'b0 || dut.control.sample !== 1'b1 || dut.control.boost !== 1'b0
+            || dut.control.enable !== 1'b0 || dut.control.compare !== 1'b0 || valid !== 1'b0)
+            miss(RESET_TRACKING, "top or boost high, or not tracking, in reset");
         rst_n = 1'b1;
 
-        // The sampling instant of the first conversion anchors the schedule.
+        // Top rises on the second rising edge after the release, once the
+        // synchroniser has passed it.
         found = 0;
         for (int i = 0; i < 16 && !found; i++) begin
             @(posedge clk);
             #10.0;
-            if (dut.control.top === 1'b0) begin
-                anchor   = $realtime - 10.0;
-                anchored = 1'b1;
-                found    = 1;
-            end else if (dut.control.top !== 1'b1 || dut.control.enable !== 1'b0 || valid !== 1'b0) begin
-                miss(RESET_TRACKING, $sformatf("left tracking at cycle %0d after the release", i + 1));
+            if (dut.control.top === 1'b1) begin
+                found = 1;
+                if (i != 1)
+                    miss(RESET_TRACKING, $sformatf("top rose at edge %0d after the release, not 2", i + 1));
+            end else if (dut.control.top !== 1'b0 || dut.control.sample !== 1'b1
+                         || dut.control.enable !== 1'b0 || valid !== 1'b0) begin
+                miss(RESET_TRACKING, $sformatf("left reset tracking at edge %0d after the release", i + 1));
+            end
+        end
+
+        // The sampling instant of the first conversion anchors the schedule.
+        if (found) begin
+            found = 0;
+            for (int i = 0; i < 16 && !found; i++) begin
+                @(posedge clk);
+                #10.0;
+                if (dut.control.top === 1'b0) begin
+                    anchor   = $realtime - 10.0;
+                    anchored = 1'b1;
+                    found    = 1;
+                    if (i != 4)
+                        miss(RESET_TRACKING, $sformatf("top opened %0d cycles after it rose, not 5", i + 1));
+                end else if (dut.control.top !== 1'b1 || dut.control.enable !== 1'b0
+                             || valid !== 1'b0) begin
+                    miss(RESET_TRACKING, $sformatf("left tracking at cycle %0d after top rose", i + 1));
+                end
             end
         end
 

@@ -1,10 +1,11 @@
 * pon-trim whole converter at 1 MS/s, DC inputs, transistors and kit-cell logic
 * =============================================================================
-* converter.sp   whole converter from reset, up to five DC inputs a run
+* converter.sp   whole converter from reset, up to seven DC inputs a run
 * =============================================================================
 * The converter bench (pon_trim/converter.py) runs this deck once for each
-* group of DC inputs, after its own lines that set d0 to d4, conversions,
-* power, trim_code and trim_search.
+* group of DC inputs, after its own lines that set d0 to d6, conversions,
+* power, trim_code and trim_search, and the bootstrap capacitors' initial
+* state where a run starts them empty.
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/pon_trim_adc.spice
 
@@ -42,22 +43,25 @@ rsrch  search_s trim_search 1k
 * -----------------------------------------------------------------------------
 * Differential input through 1 kOhm
 * -----------------------------------------------------------------------------
-* Conversion n samples at 500 + 1000 n ns. The first one after reset has no
-* valid strobe and is not read; conversion k + 1 holds input k, which arrives
-* at 600 + 1000 k ns, after the gates of conversion k have opened, with 1 ns
-* edges.
+* Conversion k samples input k at 500 + 1000 k ns, the first one included.
+* Input k + 1 arrives at 600 + 1000 k ns, after the gates of conversion k
+* have opened, with 1 ns edges.
 vinp inp_source 0 pwl(
 + 0 {vcm + d0 / 2}
-+ 1600n {vcm + d0 / 2} 1601n {vcm + d1 / 2}
-+ 2600n {vcm + d1 / 2} 2601n {vcm + d2 / 2}
-+ 3600n {vcm + d2 / 2} 3601n {vcm + d3 / 2}
-+ 4600n {vcm + d3 / 2} 4601n {vcm + d4 / 2} )
++ 600n {vcm + d0 / 2} 601n {vcm + d1 / 2}
++ 1600n {vcm + d1 / 2} 1601n {vcm + d2 / 2}
++ 2600n {vcm + d2 / 2} 2601n {vcm + d3 / 2}
++ 3600n {vcm + d3 / 2} 3601n {vcm + d4 / 2}
++ 4600n {vcm + d4 / 2} 4601n {vcm + d5 / 2}
++ 5600n {vcm + d5 / 2} 5601n {vcm + d6 / 2} )
 vinn inn_source 0 pwl(
 + 0 {vcm - d0 / 2}
-+ 1600n {vcm - d0 / 2} 1601n {vcm - d1 / 2}
-+ 2600n {vcm - d1 / 2} 2601n {vcm - d2 / 2}
-+ 3600n {vcm - d2 / 2} 3601n {vcm - d3 / 2}
-+ 4600n {vcm - d3 / 2} 4601n {vcm - d4 / 2} )
++ 600n {vcm - d0 / 2} 601n {vcm - d1 / 2}
++ 1600n {vcm - d1 / 2} 1601n {vcm - d2 / 2}
++ 2600n {vcm - d2 / 2} 2601n {vcm - d3 / 2}
++ 3600n {vcm - d3 / 2} 3601n {vcm - d4 / 2}
++ 4600n {vcm - d4 / 2} 4601n {vcm - d5 / 2}
++ 5600n {vcm - d5 / 2} 5601n {vcm - d6 / 2} )
 rinp inp_source vinp 1k
 rinn inn_source vinn 1k
 
@@ -83,6 +87,9 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 * gigabytes and slow every later step.
 .save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2)
 +     v(data1) v(data0) v(valid) i(vvdd) i(vvref)
++     v(xadc.xswp.xboost.ctop) v(xadc.xswp.xboost.cbot)
++     v(xadc.xswn.xboost.ctop) v(xadc.xswn.xboost.cbot)
++     v(xadc.xtop.xboost.ctop) v(xadc.xtop.xboost.cbot)
 
 * Gear integration, because with the trapezoidal rule and 1 ns steps the
 * latch regenerated the wrong way in a trial at tt (doc/failures). KLU halves
@@ -98,6 +105,8 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 .csparam in2 = {d2}
 .csparam in3 = {d3}
 .csparam in4 = {d4}
+.csparam in5 = {d5}
+.csparam in6 = {d6}
 .csparam count = {conversions}
 .csparam power_window = {power}
 
@@ -105,8 +114,39 @@ xlv valid vss vss vdd vdd lv sky130_fd_sc_hd__inv_1
 set num_threads=1
 
 * record up to the read-out of the last conversion
-let stop = 1250e-9 + count * 1e-6
+let stop = 250e-9 + count * 1e-6
 tran 1n $&stop
+
+* bootstrap capacitors at the start, as the sample and top boosters first
+* turn on after reset, and as they turn on for the last conversion
+let boost_first = 218.75e-9
+let boost_last = boost_first + (count - 1) * 1e-6
+let top_first = 187.5e-9
+let top_last = top_first + (count - 1) * 1e-6
+let booster_p = v(xadc.xswp.xboost.ctop) - v(xadc.xswp.xboost.cbot)
+let booster_n = v(xadc.xswn.xboost.ctop) - v(xadc.xswn.xboost.cbot)
+let booster_t = v(xadc.xtop.xboost.ctop) - v(xadc.xtop.xboost.cbot)
+meas tran booster_p_start find booster_p at=0
+meas tran booster_n_start find booster_n at=0
+meas tran booster_t_start find booster_t at=0
+meas tran booster_p_first find booster_p at=$&boost_first
+meas tran booster_n_first find booster_n at=$&boost_first
+meas tran booster_t_first find booster_t at=$&top_first
+meas tran booster_p_last find booster_p at=$&boost_last
+meas tran booster_n_last find booster_n at=$&boost_last
+meas tran booster_t_last find booster_t at=$&top_last
+
+* charge time to 99% of the supply, where the capacitors start empty
+let charged = 0.99 * supply
+if booster_p_start lt supply / 2
+  meas tran booster_p_charged when booster_p=$&charged rise=1
+end
+if booster_n_start lt supply / 2
+  meas tran booster_n_charged when booster_n=$&charged rise=1
+end
+if booster_t_start lt supply / 2
+  meas tran booster_t_charged when booster_t=$&charged rise=1
+end
 
 * power over the last two conversions, vdd and vref together
 if power_window > 0
@@ -118,16 +158,18 @@ if power_window > 0
   print power_mw
 end
 
-* conversion k + 1 holds input k; its data is read 30 ns after valid rises
-let inputs = vector(5)
+* conversion k holds input k; its data is read 30 ns after valid rises
+let inputs = vector(7)
 let inputs[0] = in0
 let inputs[1] = in1
 let inputs[2] = in2
 let inputs[3] = in3
 let inputs[4] = in4
+let inputs[5] = in5
+let inputs[6] = in6
 let k = 0
 while k lt count
-  let read = 1187.5e-9 + (k + 1) * 1e-6 + 30e-9
+  let read = 1187.5e-9 + k * 1e-6 + 30e-9
   let code = 0
   let weight = 512
   foreach bit 9 8 7 6 5 4 3 2 1 0

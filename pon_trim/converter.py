@@ -5,7 +5,11 @@
 
 Each group of inputs is converted by one ngspice batch run of
 benches/converter.sp from reset, one thread each, JOBS at a time beside the
-block runs for the model.
+block runs for the model.  Every conversion is read, the first one after
+reset included.
+With CONVERTER_FIRST=empty the bench converts each of FIRST_INPUTS alone as
+the first conversion after reset, from empty bootstrap capacitors, and runs no
+model. CONVERTER_FIRST=solved does the same from the operating point.
 The ideal code is floor(vin / LSB) + 512, clamped to 0 and 1023, with
 LSB = 2 vref / 1024.  An input within 1e-9 LSB of a threshold counts as above
 it, so that a threshold typed as a decimal lands on its own code.
@@ -40,14 +44,28 @@ TRANSITIONS = tuple(round(sign * (level - 4 * LSB), 9)
 
 INPUTS = TYPICAL + TRANSITIONS
 
-# The first conversion of every run, which has no valid strobe, is not read.
-# The longest group goes first. The last one measures power over its last two
-# conversions, inputs 5 and 6.
-GROUPS = ((0, 1, 2, 7), (3, 4, 8), (9, 10, 11), (12, 5, 6))
-POWER_GROUP = 3
+# The longest group goes first, and the block runs and the other two follow
+# each other in the second pool place, so both places end together. Each
+# input follows the same input as in the earlier four runs of 4, 3, 3 and 3,
+# whose first conversion was dropped, but for +0.3 V, which now follows
+# +0.590625 V. The last group measures power over its last two conversions,
+# inputs 5 and 6.
+GROUPS = ((0, 1, 2, 7, 3, 4, 8), (9, 10, 11), (12, 5, 6))
+POWER_GROUP = 2
 
 # inputs that benches/converter.sp holds in one run
-SLOTS = 5
+SLOTS = 7
+
+# first conversions from empty bootstrap capacitors: both ends of the range
+# and 4 LSB short of the major transitions at +-0.6 V
+FIRST_INPUTS = (0.590625, -0.590625, 1.19, -1.19)
+
+# CONVERTER_FIRST values
+FIRST_MODES = ("0", "empty", "solved")
+
+# boosters of the two sample switches and of the top switch, as the deck
+# names their capacitor voltages
+BOOSTERS = {"p": "xadc.xswp.xboost", "n": "xadc.xswn.xboost", "t": "xadc.xtop.xboost"}
 
 # Typical trim code, found by the trim bench at tt, schematic, without
 # mismatch (signoff sim trim --corner tt --samples 0)
@@ -57,8 +75,9 @@ TRIM_CODE = 15
 # of them with the four corners at once ran out of 24 GB.
 JOBS = 2
 
-# three times the slowest run under full load, the first one at ss_cold
-RUN_SECONDS = 2400
+# Three times the slowest run under full load. Run 0 at ss_cold took 13.3
+# minutes for 5.25 us under load, so its 7.25 us now take about 18.4.
+RUN_SECONDS = 3300
 
 
 class ConverterError(RuntimeError):
@@ -103,8 +122,11 @@ def errors(pairs, vref):
 
 
 def group_deck(template, header, netlist, root, group, power, code=TRIM_CODE, search=False,
-               inputs=INPUTS):
-    """The converter deck for one group of inputs, after its title line."""
+               inputs=INPUTS, empty=False):
+    """The converter deck for one group of inputs, after its title line.
+
+    With empty set, the bootstrap capacitors start at 0 V on both plates.
+    """
     if not 1 <= len(group) <= SLOTS:
         raise ConverterError(f"{len(group)} inputs in one run, 1 to {SLOTS} fit the deck")
     if not 0 <= code <= 31 or code != int(code):
@@ -113,15 +135,20 @@ def group_deck(template, header, netlist, root, group, power, code=TRIM_CODE, se
     values = [inputs[index] for index in group]
     values += [values[-1]] * (SLOTS - len(values))
     params = " ".join(f"d{slot} = {value:.9g}" for slot, value in enumerate(values))
-    return "\n".join([
+    lines = [
         title,
         f".include {header}",
         f".include {netlist}",
         f".param {params}",
         f".param conversions = {len(group)} power = {1 if power else 0}",
         f".param trim_code = {int(code)} trim_search = {1 if search else 0}",
-        body.replace("$ROOT", str(root)),
-    ])
+    ]
+    if empty:
+        plates = " ".join(f"v({booster}.{plate})=0" for booster in BOOSTERS.values()
+                          for plate in ("ctop", "cbot"))
+        lines.append(f".ic {plates}")
+    lines.append(body.replace("$ROOT", str(root)))
+    return "\n".join(lines)
 
 
 def group_pairs(log, group, inputs=INPUTS):
@@ -146,6 +173,24 @@ def in_input_order(group_results, groups=GROUPS, count=len(INPUTS)):
     if sorted(found) != list(range(count)):
         raise ConverterError(f"inputs {sorted(found)} read, 0 to {count - 1} expected")
     return [found[index] for index in range(count)]
+
+
+def booster_levels(log, points=("first", "last")):
+    """Bootstrap capacitor figures of a run: volts at a point, or seconds to charge."""
+    values = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1).lower().startswith("booster_"):
+            values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    found = {}
+    for side in BOOSTERS:
+        for point in points:
+            name = f"booster_{side}_{point}"
+            if len(values.get(name, [])) != 1:
+                raise ConverterError(f"{len(values.get(name, []))} lines '{name} = V' in the log, "
+                                     "one expected")
+            found[name] = values[name][0]
+    return found
 
 
 def elapsed(log):
@@ -179,6 +224,56 @@ def run(header, netlist, folder, root, jobs, side):
     return pairs, figure(logs[POWER_GROUP], "power_mw"), times, side_result
 
 
+def first_conversions(header, netlist, folder, root, jobs, vref, empty=True):
+    """Each of FIRST_INPUTS as the only conversion of a run from reset."""
+    template = (root / "benches" / "converter.sp").read_text()
+
+    def simulate(index):
+        deck = group_deck(template, header, netlist, root, (index,), False,
+                          inputs=FIRST_INPUTS, empty=empty)
+        return batch(deck, folder / f"first{index}", "run", RUN_SECONDS)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        logs = list(pool.map(simulate, range(len(FIRST_INPUTS))))
+    results = []
+    for index, log in enumerate(logs):
+        (vin, code), = group_pairs(log, (index,), FIRST_INPUTS)
+        points = ("start", "first", "last", "charged") if empty else ("start", "first", "last")
+        levels = booster_levels(log, points)
+        results.append((vin, code, abs(code - ideal_code(vin, vref)), levels, elapsed(log)))
+    return results
+
+
+def first_main(header, netlist, folder, root, jobs, vref, empty):
+    results = first_conversions(header, netlist, folder, root, jobs, vref, empty)
+    start = "bootstrap capacitors empty at 0 s" if empty else "operating point"
+    print(f"# first conversion after reset from the {start}, rst_n released at 100 ns, "
+          "data read at 1,217.5 ns; boosters p, n and top")
+    for vin, code, error, levels, seconds in results:
+        shown = "time not printed" if seconds is None else f"{seconds:.0f} s"
+
+        def each(point, scale=1.0, digits=3):
+            return ", ".join(f"{scale * levels[f'booster_{side}_{point}']:.{digits}f}"
+                             for side in BOOSTERS)
+
+        notes = [f"{each('start')} V at 0 s"]
+        if empty:
+            notes.append(f"{each('charged', 1e9, 1)} ns to 99%")
+        notes.append(f"{each('first')} V as each first turns on")
+        print(f"# vin {vin:+.6f} V  code {code:4d}  ideal {ideal_code(vin, vref):4d}  "
+              f"error {error}  boosters {'; '.join(notes)}  {shown}")
+
+    def over_runs(point):
+        return [found[f"booster_{side}_{point}"] for *_, found, _ in results for side in BOOSTERS]
+
+    print(f"first_max_error_lsb = {max(error for _, _, error, _, _ in results)}")
+    print(f"first_booster_start_v = {max(over_runs('start')):.6g}")
+    if empty:
+        print(f"first_booster_charge_ns = {1e9 * max(over_runs('charged')):.6g}")
+    print(f"first_booster_v = {min(over_runs('first')):.6g}")
+    return 0
+
+
 def model_codes(header, netlist, folder, root, corner, vdd, temp, vref, vcm):
     """The model's codes for the same inputs and trim code, parameters from block runs."""
     params, found = blocks.model_parameters(header, netlist, folder, root, corner, vdd, temp,
@@ -201,6 +296,11 @@ def main():
         if jobs < 1:
             raise ConverterError(f"CONVERTER_JOBS = {jobs} is not a count")
         root = Path.cwd()
+        first = os.environ.get("CONVERTER_FIRST", "0")
+        if first not in FIRST_MODES:
+            raise ConverterError(f"CONVERTER_FIRST = {first} is not one of {', '.join(FIRST_MODES)}")
+        if first != "0":
+            return first_main(header, netlist, folder, root, jobs, vref, first == "empty")
 
         # The block runs go to a child process, because libngspice keeps about
         # 1 GB after them, and four corners of it beside eight converter runs
@@ -230,7 +330,7 @@ def main():
           f"first comparison {found['first_offset_mv']:+.4f} mV from it")
     for number, (group, seconds) in enumerate(zip(GROUPS, times)):
         shown = "not printed" if seconds is None else f"{seconds:.0f} s"
-        print(f"# run {number}: {len(group)} inputs, {len(group) + 1} conversions, {shown}")
+        print(f"# run {number}: {len(group)} inputs and conversions, {shown}")
     print(f"max_error_lsb = {max(worst)}")
     print(f"power_mw = {power:.6g}")
     print(f"model_diff_lsb = {max(differences)}")

@@ -75,9 +75,21 @@ def test_group_deck_sets_its_inputs(tmp_path):
     deck = converter.group_deck(template, "h.spice", "n.spice", tmp_path, (3, 4), True)
     lines = deck.splitlines()
     assert lines[0] == "* title"
-    assert ".param d0 = 0.3 d1 = -1.19 d2 = -1.19 d3 = -1.19 d4 = -1.19" in lines
+    assert (".param d0 = 0.3 d1 = -1.19 d2 = -1.19 d3 = -1.19 d4 = -1.19 d5 = -1.19 d6 = -1.19"
+            in lines)
     assert ".param conversions = 2 power = 1" in lines
     assert f".include {tmp_path}/spice/comparator.spice" in lines
+    assert not any(line.startswith(".ic") for line in lines)
+
+
+def test_group_deck_empties_both_boosters(tmp_path):
+    deck = converter.group_deck("* title\n.end\n", "h.spice", "n.spice", tmp_path, (0,), False,
+                                inputs=converter.FIRST_INPUTS, empty=True)
+    line, = [line for line in deck.splitlines() if line.startswith(".ic")]
+    for side in ("xswp", "xswn", "xtop"):
+        for plate in ("ctop", "cbot"):
+            assert f"v(xadc.{side}.xboost.{plate})=0" in line
+    assert ".param d0 = 0.590625" in deck
 
 
 def test_group_deck_holds_the_transition_inputs_exactly(tmp_path):
@@ -85,10 +97,62 @@ def test_group_deck_holds_the_transition_inputs_exactly(tmp_path):
     assert ".param d0 = 0.590625 d1 = -0.590625" in deck
 
 
-@pytest.mark.parametrize("group", [(), (0, 1, 2, 3, 4, 5)])
+@pytest.mark.parametrize("group", [(), (0, 1, 2, 3, 4, 5, 6, 7)])
 def test_group_deck_refuses_a_group_that_does_not_fit(tmp_path, group):
     with pytest.raises(converter.ConverterError):
         converter.group_deck("* title\n.end\n", "h.spice", "n.spice", tmp_path, group, False)
+
+
+def test_first_inputs_lie_at_the_ends_and_near_major_transitions():
+    codes = [converter.ideal_code(vin, VREF) for vin in converter.FIRST_INPUTS]
+    assert codes == [764, 260, 1019, 4]
+
+
+def test_pool_places_end_together():
+    # microseconds simulated in each place, the block runs left out
+    first = len(converter.GROUPS[0]) + 0.25
+    second = sum(len(group) + 0.25 for group in converter.GROUPS[1:])
+    assert 0 < first - second <= 1.0
+
+
+BOOSTER_LOG = """booster_p_first     =  1.610000e+00
+booster_n_first     =  1.590000e+00
+booster_t_first     =  1.580000e+00
+booster_p_last      =  1.620000e+00
+booster_n_last      =  1.600000e+00
+booster_t_last      =  1.570000e+00
+"""
+
+
+def test_booster_levels_are_read_by_name():
+    levels = converter.booster_levels(BOOSTER_LOG)
+    assert levels == {"booster_p_first": 1.61, "booster_n_first": 1.59, "booster_t_first": 1.58,
+                      "booster_p_last": 1.62, "booster_n_last": 1.6, "booster_t_last": 1.57}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    BOOSTER_LOG.replace("booster_n_last", "booster_n_late"),
+    BOOSTER_LOG + "booster_p_first = 1.5\n",
+    BOOSTER_LOG.replace("1.600000e+00", "failed"),
+])
+def test_booster_levels_missing_or_garbled_fail(log):
+    with pytest.raises(converter.ConverterError):
+        converter.booster_levels(log)
+
+
+def test_first_conversion_mode_takes_only_0_or_1(monkeypatch, tmp_path, capsys):
+    for name in ("h.spice", "n.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for name, value in (("SIGNOFF_VREF", "1.2"), ("SIGNOFF_VCM", "0.6"), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("CONVERTER_FIRST", "yes")
+    assert converter.main() == 1
+    assert "CONVERTER_FIRST" in capsys.readouterr().err
 
 
 def test_group_pairs_match_their_inputs():

@@ -1,6 +1,10 @@
 # Logic verification
 
-The SAR logic (rtl/sar_logic.sv) runs a conversion in 16 cycles of the 16 MHz clock. A counter and a rising-edge phase register set the top switch, a falling-edge copy of that phase sets the boost and, with it, the gates, and a falling-edge phase (evaluate) gates the clock onto compare from 4.0 to 14.0. The latch therefore evaluates eleven times a conversion. The evaluation at 4.0, as the top switch opens, primes the latch and its decision is dropped, so the equaliser releases on the falling edge before the first comparison exactly as it does before every later one. Each decision is registered into the trial register on the falling edge that ends its comparison, and the trial register drives both arrays (drive_n is its complement). The thermometer decoder (rtl/trim_decoder.sv) is static. Both are verified in three ways: a reset test in Icarus, a self-checking bench around the real-number model, and the kit's stock OpenROAD flow on sky130hd.
+The SAR logic (rtl/sar_logic.sv) runs a conversion in 16 cycles of the 16 MHz clock. A counter and a rising-edge phase register set the top switch, a falling-edge copy of that phase sets the boost and, with it, the gates, and a falling-edge phase (evaluate) gates the clock onto compare from 4.0 to 14.0. The latch therefore evaluates eleven times a conversion. The evaluation at 4.0, as the top switch opens, primes the latch and its decision is dropped, so the equaliser releases on the falling edge before the first comparison exactly as it does before every later one. Each decision is registered into the trial register on the falling edge that ends its comparison, and the trial register drives both arrays (drive_n is its complement). Every conversion's result is registered at 15.0 with one cycle of valid, the first one after reset included.
+
+In reset the logic holds top and boost low and sample high, with the drivers disabled. Boost low lets each sample switch's booster charge its capacitor to vdd, and top low does the same for the top switch's booster, which takes boost with on and so charges only while top is low. Reset is released through a two-flop synchroniser, and top rises on the second rising clock edge after the release, which stands for 15.0 of the first conversion, so the first conversion tracks for as long as every later one. Top was high in reset before, which left the top switch's booster empty after power-up (doc/failures/top_booster_reset.md). The first conversion after reset on the transistor converter, from empty bootstrap capacitors, is in the datasheet, section 3.1.
+
+The thermometer decoder (rtl/trim_decoder.sv) is static. Both are verified in three ways: a reset test in Icarus, a self-checking bench around the real-number model, and the kit's stock OpenROAD flow on sky130hd.
 
 The figures below come from RTL simulation and static timing. None comes from transistors.
 
@@ -8,7 +12,7 @@ The figures below come from RTL simulation and static timing. None comes from tr
 
 The reset test (tests/logic/reset_test.sv) starts sar_logic with its clock, reset and decision unknown, asserts rst_n while the clock and decision are still unknown, then drives the clock and the decision to known values (the decision from a seeded random sequence) and releases reset between clock edges. Every output bit is checked at each change and on a 1 ns grid that misses every clock edge, from 0.1 ns after reset is asserted to the end of six conversions. An output bit that is unknown at any check counts once.
 
-The table gives the result of `signoff sim signoff/pon_trim.toml logic` (tt, no corners, Icarus 13.0, commit 04fd53e), whose whole run took about 0.7 s.
+The table gives the result of `signoff sim signoff/pon_trim.toml logic` (tt, no corners, Icarus 13.0, commit d3456be, which holds top low in reset), whose whole run took about 0.8 s.
 
 | figure | value | limit |
 |---|---|---|
@@ -24,7 +28,7 @@ The schedule cases are listed in the table below. Times are in clock cycles from
 
 | case | check, in every conversion |
 |---|---|
-| reset_tracking | top and sample high and enable, compare and valid low in reset, then top high and enable and valid low until the top switch opens |
+| reset_tracking | sample high and top, boost, enable, compare and valid low in reset, top rising on the second rising edge after the release and opening five cycles later, with enable and valid low until then |
 | tracking_15_to_4 | top and sample high and enable low from 15.0 to 4.0 |
 | top_opens_4_0 | top low from 4.0 to 15.0 |
 | gates_open_4_5 | sample still high and enable still low at 4.0, sample low from 4.5 to 15.0 |
@@ -38,7 +42,7 @@ The schedule cases are listed in the table below. Times are in clock cycles from
 | drive_n_complement | drive_n is the complement of drive_p while the drivers are enabled |
 | result_at_15_0 | data at 15.0 equals the final trial value and holds until the next 4.0 |
 | valid_one_cycle | valid high from 15.0 to 16.0 and low elsewhere, from the second conversion on |
-| first_valid_suppressed | valid low throughout the first conversion after reset |
+| first_valid_strobed | valid high from 15.0 to 16.0 in the first conversion after reset, as in every later one |
 | balanced_msb_shorted | with the input shorted, the two top plates equal within 1 nV in the MSB test state |
 
 The DC conversions use inputs in the middle of a code, so each has exactly one ideal code, floor(vin / LSB) + 512 with an LSB of 2.34375 mV at vref = 1.2 V. The table gives them with the codes of the same run.
@@ -65,9 +69,9 @@ The table gives the result of the same run (`signoff sim signoff/pon_trim.toml l
 
 ## 3 Planted fault
 
-The fault decision_next_bit (tests/faults/decision_next_bit.patch) makes the bit index of the trial register one short, so each decision is registered into the next lower bit. Its [[fault]] entry fails spec:logic_bench. `signoff run signoff/pon_trim.toml --only faults` first runs a clean copy of every row of the specification, the converter and the trim benches included, so it was stopped. The fault was shown instead with `signoff sim signoff/pon_trim.toml logic` on a copy of commit 04fd53e in /tmp, patched by hand with `patch -p1`.
+The fault decision_next_bit (tests/faults/decision_next_bit.patch) makes the bit index of the trial register one short, so each decision is registered into the next lower bit. Its [[fault]] entry fails spec:logic_bench. `signoff run signoff/pon_trim.toml --only faults` first runs a clean copy of every row of the specification, the converter and the trim benches included, so it was stopped. The fault was shown instead with `signoff sim signoff/pon_trim.toml logic` on a copy of commit 0790cde in /tmp, patched by hand with `patch -p1`, which applied without offset.
 
-The table gives that run (tt, no corners, model with ideal parameters, 0.6 s).
+The table gives that run (tt, no corners, model with ideal parameters, 0.4 s).
 
 | figure | value | row |
 |---|---|---|
@@ -102,14 +106,14 @@ The slow Liberty is the cold one, because the kit's cells are slower at -40 C th
 | rst_n | false path | released through the reset synchroniser |
 | trim to line | at most 62.5 ns, at least 0 | static pins, written once at test |
 
-The table gives the figures of `make flow` (pon_trim/flow_bench.py alone, one thread, the logic of commit 04fd53e with its priming evaluation). The run took 2.34 minutes of wall time and 2.11 minutes of CPU.
+The table gives the figures of `signoff sim signoff/pon_trim.toml flow` (pon_trim/flow_bench.py alone, one thread, the logic of commit d3456be, which strobes the first conversion and holds top low in reset). The run took 2.29 minutes of wall time and 2.10 minutes of CPU beside other work on the machine.
 
 | figure | value | limit |
 |---|---|---|
 | flow.route_violations | 0 (0 DRC, 0 antenna) | at most 0 |
-| flow.setup_slack_slow_ns | 0.330 ns | at least 0 |
-| flow.hold_slack_slow_ns | 1.091 ns | at least 0 |
-| flow.setup_slack_fast_ns | 2.648 ns | at least 0 |
-| flow.hold_slack_fast_ns | 0.240 ns | at least 0 |
+| flow.setup_slack_slow_ns | 0.289 ns | at least 0 |
+| flow.hold_slack_slow_ns | 1.144 ns | at least 0 |
+| flow.setup_slack_fast_ns | 2.631 ns | at least 0 |
+| flow.hold_slack_fast_ns | 0.212 ns | at least 0 |
 
-The worst setup paths at the slow corner end at sample and drive_p[9], and the worst hold path at the fast corner ends at bit 2 of the cycle counter, with the falling-edge trial registers 0.02 ns behind it. The routed logic has 357 cells, tap cells included, in 2,974 um² at 57% of a 5,172 um² core.
+The worst setup path at the slow corner ends at sample, launched by the boost register, and the worst hold path at both corners ends at the track_rise register, launched by bit 3 of the cycle counter. The routed logic has 362 cells, tap cells included, in 3,035 um² at 59% of a 5,172 um² core. Before the change (commit 6ea53bd) the four slacks were 0.330, 1.091, 2.648 and 0.240 ns.

@@ -45,11 +45,11 @@ TRANSITIONS = tuple(round(sign * (level - 4 * LSB), 9)
 INPUTS = TYPICAL + TRANSITIONS
 
 # The longest group goes first, and the block runs and the other two follow
-# each other in the second pool place, so both places end together. Each
-# input follows the same input as in the earlier four runs of 4, 3, 3 and 3,
-# whose first conversion was dropped, but for +0.3 V, which now follows
-# +0.590625 V. The last group measures power over its last two conversions,
-# inputs 5 and 6.
+# each other in the second pool place, so both places end together. Every
+# input but the first of a run follows the same input as in the earlier four
+# runs of 4, 3, 3 and 3, whose first conversion was dropped, but for +0.3 V,
+# which now follows +0.590625 V. The last group measures power over its last
+# two conversions, inputs 5 and 6.
 GROUPS = ((0, 1, 2, 7, 3, 4, 8), (9, 10, 11), (12, 5, 6))
 POWER_GROUP = 2
 
@@ -75,8 +75,8 @@ TRIM_CODE = 15
 # of them with the four corners at once ran out of 24 GB.
 JOBS = 2
 
-# Three times the slowest run under full load. Run 0 at ss_cold took 13.3
-# minutes for 5.25 us under load, so its 7.25 us now take about 18.4.
+# three times the slowest run under load, run 0 at ff_cold (1,052 s for
+# 7.25 us beside another converter corner), rounded up
 RUN_SECONDS = 3300
 
 

@@ -38,7 +38,7 @@ The macro has the pins listed below. Levels are CMOS at vdd unless stated.
 | ibias | input | 10 uA bias current, sunk into a diode-connected nfet |
 | vinp, vinn | input | differential input, 0.6 V common mode, full scale plus or minus 1.2 V differential |
 | clk | input | 16 MHz conversion clock, high for 45 to 55% of each period |
-| rst_n | input | asynchronous reset, released synchronously |
+| rst_n | input | asynchronous reset, low for at least 100 ns, released synchronously |
 | trim[4:0] | input | trim code, written once at test, held in operation |
 | trim_search | input | high while the trim code is searched, low in operation |
 | data[9:0] | output | conversion result in offset binary, 512 at zero input |
@@ -73,9 +73,48 @@ is 24 time constants of a 1 kOhm source and the switch into 9.5 pF. Note that
 vref must be driven below about 100 Ohm, because the MSB settles in 3 ns.
 
 The ideal code is floor(vin / LSB) + 512, clamped to 0 and 1023, since the
-thresholds lie at (D - 512) LSB. After reset the logic tracks with the
-bootstrap capacitors charging, and the first conversion gives no valid
-strobe.
+thresholds lie at (D - 512) LSB.
+
+### 3.1 Reset
+
+rst_n resets the logic asynchronously. While it is low, top and boost are
+held low and sample high with the drivers disabled, which is the state in
+which the charge pfet of every booster, the top switch's included, holds its
+capacitor at vdd. The release passes a two-flop synchroniser. Top rises on
+the second rising clock edge after it, which stands for 15.0 of the first
+conversion, so the first conversion tracks and samples with the same phases
+as every later one. It samples on the seventh rising edge after the release and
+is strobed by valid on the eighteenth, and every conversion after it follows
+16 cycles apart. rst_n must be held low for at least 100 ns with the clock
+running.
+
+The least reset length was shown at every corner on the transistor
+converter with the bootstrap capacitors of both sample switches and of the
+top switch empty (0 V on both plates) at the start, rst_n low for the first
+100 ns and the clock running (reset run). The table gives the first
+conversion after that reset, read at valid, and the time in which the last
+of the three capacitors reached 99% of vdd. The inputs lie at both ends of
+the range, where the bootstrapped gates matter most, and 4 LSB short of the
+transitions at plus and minus 0.6 V, which lie exactly on a threshold, so a
+code 1 LSB below is as near as the code itself.
+
+| corner | +0.590625 V (ideal 764) | -0.590625 V (ideal 260) | +1.19 V (ideal 1019) | -1.19 V (ideal 4) | charge to 99% of vdd |
+|---|---|---|---|---|---|
+| tt | 763 | 259 | 1019 | 4 | 4.8 ns |
+| ss_hot | 763 | 259 | 1019 | 4 | 7.3 ns |
+| ss_cold | 763 | 259 | 1019 | 4 | 7.7 ns |
+| ff_cold | 763 | 259 | 1019 | 4 | 3.3 ns |
+
+Every first conversion gave the code of the same input in a later
+conversion of the conv run. The conv run starts each of its three runs from
+the operating point, so its first conversions of +5 mV, +0.290625 V and
+-0.890625 V (513, 635 and 131 at every corner) are first conversions too,
+and they equal the codes that the same inputs gave as the second conversion
+of a run at commit 6ea53bd.
+
+Before the top switch's booster was charged in reset, the first conversion
+from empty capacitors was 27 LSB off at plus and minus 0.590625 V
+(doc/failures/top_booster_reset.md).
 
 ## 4 Electrical characteristics
 
@@ -106,6 +145,8 @@ the earlier pull-ups.
 | duty | `make trim_duty` (tt and ss_cold, 16 samples) | cf0f760 | doc/records/trim_duty.csv |
 | release | `make release` (four corners, no mismatch) | 42c8980 | doc/comparator_runs.md, section 11 |
 | first | `make first_comparison` | 04fd53e | doc/failures/first_comparison_threshold.md |
+| reset | `CONVERTER_FIRST=empty signoff sim signoff/pon_trim.toml converter --corner C`, once for each corner | 0790cde | section 3.1 |
+| conv | `signoff sim signoff/pon_trim.toml converter --corner C`, once for each corner, every conversion read | 0790cde | section 4.2 |
 
 The corners are those of the specification.
 
@@ -132,6 +173,8 @@ their own configuration.
 | Code error, as above | ss_hot, ss_cold, ff_cold | 1 LSB at each | at most 2 LSB | CI, converter, extracted comparator, no mismatch |
 | Power, reference and logic included | tt | 0.303 mW | at most 0.6 mW | CI, converter, extracted comparator, no mismatch |
 | Power, as above | ss_hot, ss_cold, ff_cold | 0.272, 0.271, 0.336 mW | | CI, converter, as above |
+| Code error, as above, every conversion read, the first after reset included | tt, ss_hot, ss_cold, ff_cold | 1 LSB at each, every code as in the same bench at commit 6ea53bd | at most 2 LSB | conv, extracted comparator, no mismatch |
+| Power, as above | tt, ss_hot, ss_cold, ff_cold | 0.303, 0.272, 0.270, 0.335 mW | at most 0.6 mW at tt | conv, as above |
 | Comparator offset before trim, sigma | tt | 1.74 mV | at most 4 mV (stretch) | CI, trim, extracted |
 | Trim code found, searched on the first comparison | tt | 13 to 17 | | CI, trim, extracted |
 | Residual offset after trim, worse of the first and a later comparison | tt | 0.691 mV | at most 1.1 mV | CI, trim, extracted |
@@ -180,8 +223,12 @@ preamplifier outputs and before the step was read at the decision, and their
 figures that remain here (the smallest trim step and the step without
 mismatch between DC nulls, the search cell shift, the seed7 residual, the
 model's long records at ss_hot and ff_cold) have not been repeated. The
-figures marked CI are from the run of commit 21ccc6b. The preamplifier's DC
-gain in that run's trim bench, with the extracted trim DAC and latch as its
+figures marked CI are from the run of commit 21ccc6b. The conv run's power,
+over the conversions of +1.19 V and +0.6 V as in CI, lies 0.1 to 0.2% below
+that of the same bench at commit 6ea53bd (0.30346, 0.27225, 0.27082 and
+0.33597 mW at tt, ss_hot, ss_cold and ff_cold), whose window covered the same
+two conversions 1 us further from reset. The cause of that difference was not
+separated. The preamplifier's DC gain in that run's trim bench, with the extracted trim DAC and latch as its
 load, lay between 24.0 and 29.7 at the four corners over the 16 samples.
 
 The converter accepts a clock high for 45 to 55% of its period. The high time
@@ -196,9 +243,9 @@ worst residual at either end is 0.741 mV at tt and 0.964 mV at ss_cold over
 The trim is searched once at test, at 1.8 V and 27 C, with the converter
 running and its input shorted. The tester proceeds as follows.
 
-1. Short vinp to vinn at the 0.6 V common mode, release rst_n and let one
-   conversion pass, since the first conversion after reset gives no valid
-   strobe.
+1. Short vinp to vinn at the 0.6 V common mode, hold rst_n low for at
+   least 100 ns and release it. Every conversion is strobed, the first one
+   after reset included.
 2. Assert trim_search and start from code 0.
 3. For each bit of the code, MSB first, set that bit on top of the bits kept
    so far, run one conversion and read data[9] at valid. A 0 on data[9]
@@ -243,9 +290,11 @@ and the test requires it to.
 The search was run on the transistor converter at tt with the input shorted,
 as the tester runs it, on mismatch samples 1 and 2 (`make trim_data9
 DATA9_SAMPLES=2 DATA9_OFFSETS=0`, extracted comparator and trim DAC, logic
-with the priming evaluation, commit bd715b8). Each decision is one
+with the priming evaluation, commit bd715b8). Each decision was one
 conversion after the first one from reset, read at valid. The table gives the
-decisions (record doc/records/trim_data9.csv).
+decisions (record doc/records/trim_data9.csv). The bench now reads the first
+conversion of each run instead, since it is strobed (commit 0790cde), and
+the search has not been rerun that way.
 
 | sample | trial codes, MSB first | conversion codes | data[9] | code written |
 |---|---|---|---|---|

@@ -115,12 +115,12 @@ module model_tb;
         $fatal(1, "model_tb: %0d of %0d codes after %0d conversions", written, count, count + 3);
     end
 
-    // Conversion k + 1 holds input k: the next input is applied once the
-    // gates of a conversion have opened, so it is sampled by the next one.
+    // Conversion k holds input k: the next input is applied once the gates
+    // of a conversion have opened, so it is sampled by the next one.
     always @(posedge dut.enable) begin
-        if (applied > 0 && applied < count)
-            apply(applied);
         applied = applied + 1;
+        if (applied < count)
+            apply(applied);
     end
 
     // -------------------------------------------------------------------------

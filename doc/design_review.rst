@@ -107,10 +107,12 @@ it. Findings P1 to P3 came up while the plan was written.
    * - R12
      - The bootstrap capacitors start empty after power-up.
      - minor
-     - Reset is a tracking state with the boosters charging, and the first
-       valid is suppressed.
-     - converter bench, which starts from reset; Icarus reset test not
-       built yet
+     - Reset holds top and boost low, so all three boosters charge, and the
+       first conversion is strobed like every later one (least reset length
+       100 ns, datasheet section 3.1).
+     - converter bench with CONVERTER_FIRST=empty at four corners
+       (doc/failures/top_booster_reset.md); logic bench case
+       first_valid_strobed
    * - R13
      - Decisions near the threshold are noisy on silicon.
      - minor

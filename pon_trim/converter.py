@@ -23,7 +23,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import blocks, model
-from .spice import FIGURE, SimulationError, batch, bench_inputs, figure
+from .spice import FIGURE, SimulationError, batch, bench_inputs, cpu_line, figure
 
 CODES = 1024
 TOLERANCE = 1e-9
@@ -334,6 +334,7 @@ def main():
     print(f"max_error_lsb = {max(worst)}")
     print(f"power_mw = {power:.6g}")
     print(f"model_diff_lsb = {max(differences)}")
+    print(cpu_line())
     return 0
 
 

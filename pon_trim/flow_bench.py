@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from .spice import cpu_line
+
 CONFIG = "flow/config.mk"
 TIMING = "flow/timing.tcl"
 DESIGN = "pon_trim_logic"
@@ -203,6 +205,7 @@ def main():
         print(f"{corner}: {Path(liberty).name}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(cpu_line())
     return 0
 
 

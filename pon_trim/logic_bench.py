@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+from .spice import cpu_line
+
 RTL = ("rtl/sar_logic.sv", "rtl/trim_decoder.sv")
 MODEL = ("model/pon_trim_model.sv", "model/cdac_model.sv", "model/comparator_model.sv")
 IDEAL = "model/ideal"
@@ -125,6 +127,7 @@ def main():
     print(f"cases = {len(lines)}")
     print(f"reset_unknown_outputs = {reset}")
     print(f"run_seconds = {time.monotonic() - start:.2f}")
+    print(cpu_line())
     return 0
 
 

@@ -374,6 +374,7 @@ def main():
             ValueError) as exc:
         print(f"noise bench failed: {exc}", file=sys.stderr)
         return 1
+    print(spice.cpu_line())
     return 0
 
 

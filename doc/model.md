@@ -252,3 +252,7 @@ The table gives the times that the model bench prints (run_s and cpu_s, the latt
 | 028e4b6 | ss_cold and ff_cold `--samples 0`, one at a time | 0 | about 4.5 | 33.0, 28.4 | 51.1, 44.1 |
 
 A run now takes 24 to 33 s, against 39 to 55 s. The runs make the same decisions, operating points and batch decks as before. In the quieter pair they took 1.5 to 2.5 s more CPU than before (4 to 6%), and in the busier pair 1.4 to 7 s less, so the three processes of a run cost about as much CPU as one, within the spread of this shared machine, where a decision took 1.1 to 3.4 s of CPU depending on how many runs shared it. The model bench's time-out is unchanged, since no run of it has been measured under full load since the change.
+
+### 8.7 First conversion after reset
+
+The logic now strobes the first conversion after reset (doc/logic.md), so the model harness applies input k to conversion k instead of conversion k + 1. Every parameter is unchanged, and only the start of the record moves. `signoff sim signoff/pon_trim.toml model --corner tt --samples 2 -j 1` at commit 1015aee (extracted, merged with the logic change) gave 61.0337 and 60.8323 dB in samples 1 and 2, against 61.0384 and 60.8908 dB in section 8.6. The difference is the first conversion's own history, which now follows reset instead of a dropped conversion of the same input, and it is within the spread of the 16 samples.

@@ -35,14 +35,14 @@ comparator_memory and comparison_gap rows, with the run that made its figure.
 The preamplifier, latch and trim DAC are drawn, and every transistor row
 simulates their extracted layouts; the sampling switches, arrays and logic
 stay schematic with estimated wire loads. Every figure comes from the
-clean-clone CI run of commit 21ccc6b unless the table names another run. The
+clean-clone CI run of commit 89cf8b8 unless the table names another run. The
 datasheet, doc/datasheet.md, gives the electrical characteristics with their
 corners and runs, the trim procedure and the main curves.
 
 | row | figure | limit | result | run |
 |---|---|---|---|---|
-| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.691 mV, worst of 16 samples, the worse of the first and a later comparison | trim, tt, extracted, 16 samples |
-| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.691 (tt), 0.743 (ss_hot), 0.900 (ss_cold), 0.747 mV (ff_cold), as above | trim, every corner, extracted, 16 samples |
+| residual_trimmed | trim.residual_mv | at most 1.1 mV | 0.688 mV, worst of 16 samples, the worse of the first and a later comparison | trim, tt, extracted, 16 samples |
+| residual_corners | trim.residual_corner_mv | at most 2.3 mV | 0.688 (tt), 0.733 (ss_hot), 0.901 (ss_cold), 0.751 mV (ff_cold), as above | trim, every corner, extracted, 16 samples |
 | comparison_gap (own row) | trim.comparison_gap_mv | at most 0.25 mV | 0.02 mV at every corner, one bisection step (0 in most samples) | trim, every corner, extracted, 16 samples |
 | trim_monotonic | trim_sweep.monotonic | 1 | 1 in every sample | trim_sweep, every corner, extracted, 16 samples |
 | trim_step | trim_sweep.max_step_mv | at most 1.6 mV | 1.543 (tt), 1.530 (ss_hot), 1.514 (ss_cold), 1.537 mV (ff_cold), at the decision | trim_sweep, every corner, extracted, 16 samples |
@@ -50,17 +50,17 @@ corners and runs, the trim procedure and the main curves.
 | noise | noise.input_mv_rms | at most 0.45 mV rms | 0.293 mV rms, estimate from .noise, both shares divided by the gain reached at the decision (7.2 of 24.3), latch biased at the decision's input common mode (1.35 V) | noise, ss_hot, extracted |
 | converter_typical | converter.max_error_lsb | at most 2 LSB | 1 LSB over 13 DC inputs | converter, tt, extracted comparator, schematic switches, arrays and logic |
 | converter_corners | converter.max_error_lsb | at most 2 LSB | 1 LSB at each of tt, ss_hot, ss_cold and ff_cold | converter, every corner, as above |
-| power | converter.power_mw | at most 0.6 mW | 0.303 mW (0.272 at ss_hot, 0.271 at ss_cold, 0.336 at ff_cold) | converter, tt, as above |
-| model_sndr | model.sndr_db | at least 57 dB | 60.87 dB, worst of 16 samples (60.87 to 61.04) | model, tt, parameters from block runs, extracted comparator, 16 samples |
+| power | converter.power_mw | at most 0.6 mW | 0.303 mW (0.272 at ss_hot, 0.270 at ss_cold, 0.335 at ff_cold) | converter, tt, as above |
+| model_sndr | model.sndr_db | at least 57 dB | 60.83 dB, worst of 16 samples (60.83 to 61.03) | model, tt, parameters from block runs, extracted comparator, 16 samples |
 | model_agreement | converter.model_diff_lsb | at most 1 LSB | 1 LSB at tt, ss_hot and ss_cold, 0 at ff_cold, 13 inputs | converter, model with its memory term and first-comparison offset against the transistor converter |
-| comparator_memory (own row) | memory.shift_mv | at most 1.17 mV | 0.242 (tt), 0.117 (ss_hot), 0.336 (ss_cold), 0.617 mV (ff_cold) | memory, every corner, extracted |
+| comparator_memory (own row) | memory.shift_mv | at most 1.17 mV | 0.250 (tt), 0.109 (ss_hot), 0.313 (ss_cold), 0.625 mV (ff_cold) | memory, every corner, extracted |
 | logic_bench | logic.failures | 0 | 0 of 26 cases | logic, RTL in Icarus around the model with ideal parameters |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 of 36 output bits | logic, RTL in Icarus |
 | flow_routing | flow.route_violations | 0 | 0 | flow, stock OpenROAD flow, sky130hd |
-| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.330 ns setup, 1.091 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
-| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.648 ns setup, 0.240 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
+| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.289 ns setup, 1.144 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
+| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.631 ns setup, 0.212 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
 | offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.74 mV | trim, tt, extracted, 16 samples |
-| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.900 mV (ss_cold), met | trim, every corner, extracted, 16 samples |
+| residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.901 mV (ss_cold), met | trim, every corner, extracted, 16 samples |
 
 The converter's thirteen DC inputs are +5 mV, -5 mV, 0, +0.3 V, -1.19 V,
 +1.19 V and +0.6 V, and plus and minus (0.6 V - 4 LSB), (0.3 V - 4 LSB) and
@@ -94,13 +94,13 @@ section 13). In the same run the DC gain lay between 24.0 and 29.7, the gain
 reached at the decision between 6.5 (ss_hot) and 12.3 (ss_cold), and the
 latch share between -2.23 and +1.24 mV, over the four corners and 16
 samples. The first comparison's threshold in the model's block runs lay
-within 12.5 uV of a later one's.
+between 9.4 uV below and 21.9 uV above a later one's.
 
 All five planted faults are caught in the same run: the preamp pair finger
 (LVS), the swapped trim unit (trim_dac.monotonic), bit 5 of both arrays
-built from 31 units (model_sndr, 55.18 to 55.44 dB), a decision registered
+built from 31 units (model_sndr, 55.21 to 55.43 dB), a decision registered
 into the next bit (logic_bench) and the equaliser's gates on an inner node
-of its NOR (comparator_memory, 24.3 to 33.3 mV). The one item that
+of its NOR (comparator_memory, 24.5 to 33.2 mV). The one item that
 signoff/pending still holds, which CI prints, is the project's own
 device-voltage test at ff_cold, whose five cases are listed misses on logic
 held past the rails after its input edges. The comparator's block figures
@@ -108,9 +108,9 @@ are in doc/comparator_runs.md, the crossing corners in doc/crossings.md, the
 CI time bench by bench in doc/ci_time.md, and the review findings with their
 fixes in doc/design_review.rst.
 
-The clean-clone CI run took 4,717 s on 8 cores, more than the 30 minutes
-aimed at and more than the 70 minutes aimed at for the priming evaluation's
-change (doc/ci_time.md, section 9).
+The clean-clone CI run took 1,851 s on 8 cores, 51 s more than the 30
+minutes aimed at, and its benches took 205 CPU minutes (doc/ci_time.md,
+section 3). The converter's four corners set its length.
 
 ## 2 Trim
 

@@ -25,3 +25,36 @@ Every command bench prints `run took X s of CPU`, its own time and that of its c
 ## 3 Clean-clone CI
 
 The figures of this section are filled from the clean-clone CI run of the commit named in it.
+
+A clean clone of commit 89cf8b8 with ../shared beside it and an empty HOME ran `.ci/run` on 8 cores in 1,851 s (30.9 minutes) and exited 0. Every configuration gave SIGNOFF PASS, pytest gave 573 passed and 5 listed misses, and all five planted faults were caught. That is 51 s over the 30 minutes aimed at, and 2,866 s less than the run of commit 21ccc6b (4,717 s). The table gives the macro's runs bench by bench, from `python3 tools/run_times.py build/signoff/pon_trim` and the same on each fault's run folder. Times are minutes from the start of the macro's configuration, 6 s into the run, and every run shared the cores with the others.
+
+| step | runs | from, min | to, min | one run, s | run minutes | CPU minutes |
+|---|---|---|---|---|---|---|
+| trim | 64 | 0.0 | 6.2 | 23 to 68 | 47.2 | 31.8 |
+| trim_sweep | 64 | 5.8 | 7.8 | 8 to 29 | 12.9 | 11.0 |
+| noise | 1 | 7.4 | 7.5 | 9 | 0.1 | 0.1 |
+| converter | 4 corners | 7.4 | 26.5 | 967 to 1,140 | 69.9 | 113.1 |
+| model | 16 | 7.5 | 11.6 | 48 to 61 | 14.4 | 12.7 |
+| memory | 4 corners | 11.1 | 14.0 | 83 to 113 | 6.2 | 8.8 |
+| logic | 1 | 11.1 | 11.1 | 1 | 0.0 | 0.0 |
+| flow | 1 | 11.1 | 14.4 | 200 | 3.3 | 1.9 |
+| fault, bit 5 of the arrays (model) | 16 | 26.6 | 30.6 | 26 to 35 | 7.8 | 11.3 |
+| fault, equaliser gate (memory) | 4 corners | 26.6 | 29.4 | 71 to 98 | 5.6 | 13.9 |
+| fault, decision into the next bit (logic) | 1 | 26.6 | 26.6 | 1 | 0.0 | 0.0 |
+
+The spec check took 1,596 s and the faults 247 s. pytest (212 s) and the drawn blocks' configurations (latch, preamp and trim_dac, about 5 minutes together, of which the latch's five bench runs took 167 to 183 s each) ended within the first 5 minutes, beside the trim runs. The macro's benches took 205 CPU minutes, the converter 113 of them. The decks of the drawn blocks print no CPU time, and their runs took about 19 run minutes.
+
+The converter sets the length of the run. Its corners start once the last trim_sweep run has started, 7.4 minutes in, and each ends with its run of seven inputs (974 to 1,140 s), which finished 27 to 46 s after the block runs and the two runs of three in the other place. Until minute 14 the model, memory and flow runs shared the cores with the eight converter runs, and memory use reached 21 of the machine's 24 GB. Three runs at once a corner would need about 25 GB for the converter alone, so the two places stay. The faults then take 4 minutes, set by the model's 16 samples two at a time.
+
+The run of commit 21ccc6b took 4,717 s, with the spec check at 3,114 s and the faults at 1,444 s. The table gives where the time came out, from the same two runs.
+
+| bench | before | after | change of method |
+|---|---|---|---|
+| trim | 13.8 minutes for 64 runs, 72 to 95 s of CPU a run | 6.2 minutes, about 30 s of CPU a run | KLU, halted transients, marks after the counting edge, stepped brackets, settled search trials at tt |
+| trim_sweep | 4.2 minutes, 13 to 58 s a run | 2.0 minutes, 8 to 29 s a run | the trim bench's session with KLU |
+| converter | 35.9 minutes, runs of 741 to 1,281 s, 18 us a corner | 19.1 minutes, 13.75 us a corner | first conversion after reset strobed, every conversion read, three runs |
+| model | 24.0 minutes, 283 to 404 s a sample | 4.1 minutes, 48 to 61 s a sample | fewer decisions from narrower brackets, a forked helper session and batch decks beside it, the model's array sum written out |
+| memory | 8.8 minutes | 2.9 minutes | KLU, stepped brackets, three codes at once |
+| faults | 1,444 s | 247 s | the shorter model and memory benches |
+
+A 2-core machine was not tried. The benches' 205 CPU minutes, with pytest and the drawn blocks' runs, come to about 110 minutes of work for two cores, close to the 120 minutes a CI run may take. The runs would be slowed less there than here, where eight converter runs share the memory bandwidth, but a converter corner still runs two ngspice processes at once.

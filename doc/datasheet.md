@@ -134,7 +134,7 @@ the earlier pull-ups.
 
 | run | command | commit | record |
 |---|---|---|---|
-| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | 21ccc6b | README results table |
+| CI | `.ci/run` in a clean clone with an empty HOME, `signoff run` on every configuration | 89cf8b8 | README results table |
 | sweep | `signoff sim signoff/pon_trim.toml trim_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0` | 33246a9 | doc/records/trim_sweep_corners.csv |
 | sweep16 | the same with `--samples 16` | 33246a9 | doc/records/trim_sweep_samples.csv |
 | trim16 | `signoff sim signoff/pon_trim.toml trim --corner C --samples 16`, once for each corner | 33246a9 | doc/records/trim_tt.csv, trim_ss_hot.csv, trim_ss_cold.csv, trim_ff_cold.csv |
@@ -177,9 +177,9 @@ their own configuration.
 | Power, as above | tt, ss_hot, ss_cold, ff_cold | 0.303, 0.272, 0.270, 0.335 mW | at most 0.6 mW at tt | conv, as above |
 | Comparator offset before trim, sigma | tt | 1.74 mV | at most 4 mV (stretch) | CI, trim, extracted |
 | Trim code found, searched on the first comparison | tt | 13 to 17 | | CI, trim, extracted |
-| Residual offset after trim, worse of the first and a later comparison | tt | 0.691 mV | at most 1.1 mV | CI, trim, extracted |
-| Residual offset with the code written at 1.8 V, 27 C, as above | tt, ss_hot, ss_cold, ff_cold | 0.691, 0.743, 0.900, 0.747 mV | at most 2.3 mV (1.1 mV stretch) | CI, trim, extracted |
-| First and later comparisons' thresholds at the written code, difference | tt, ss_hot, ss_cold, ff_cold | 0.02 mV at each, one bisection step | at most 0.25 mV (own row) | CI, trim, extracted |
+| Residual offset after trim, worse of the first and a later comparison | tt | 0.688 mV | at most 1.1 mV | CI, trim, extracted |
+| Residual offset with the code written at 1.8 V, 27 C, as above | tt, ss_hot, ss_cold, ff_cold | 0.688, 0.733, 0.901, 0.751 mV | at most 2.3 mV (1.1 mV stretch) | CI, trim, extracted |
+| First and later comparisons' thresholds at the written code, difference | tt, ss_hot, ss_cold, ff_cold | at most 0.02 mV at each, one bisection step | at most 0.25 mV (own row) | CI, trim, extracted |
 | Residual offset at 45% and 55% clock duty, code written at 50% | tt, ss_cold | 0.741 mV (45%), 0.724 mV (55%) at tt; 0.964 mV (45%), 0.809 mV (55%) at ss_cold | | duty, extracted |
 | Residual offset, another draw of samples | ff_cold | 0.719 mV | at most 2.3 mV | seed7, extracted |
 | Trim monotonic | every corner | 1 in every sample | 1 | CI, trim_sweep, extracted |
@@ -190,7 +190,7 @@ their own configuration.
 | Search cell shift, in steps | every corner | 0.448 to 0.496 | | sweep16, extracted |
 | Latch share of the threshold at the decision, input-referred | every corner | -2.23 to +1.24 mV | | CI, trim, extracted |
 | Comparator input-referred noise | ss_hot | 0.293 mV rms, estimate from .noise with both shares divided by the gain reached at the decision and the latch at the input common mode of the decision (1.35 V), an upper bound | at most 0.45 mV rms | CI, noise, extracted |
-| Threshold shift 31 ns after a 0.6 V residue, codes 0, 15 and 31 | tt, ss_hot, ss_cold, ff_cold | 0.242, 0.117, 0.336, 0.617 mV | at most 1.17 mV (own row) | CI, memory, extracted |
+| Threshold shift 31 ns after a 0.6 V residue, codes 0, 15 and 31 | tt, ss_hot, ss_cold, ff_cold | 0.250, 0.109, 0.313, 0.625 mV | at most 1.17 mV (own row) | CI, memory, extracted |
 | Threshold shift, as above | ff, 1.62 V, 85 C | 0.117 mV | | `signoff sim` memory, commit a755888, extracted |
 | Preamplifier gain reached at the decision | tt, ss_hot, ss_cold, ff_cold | 8.0 to 9.3, 6.5 to 7.5, 10.7 to 12.3, 10.0 to 11.8 over 16 samples | | CI, trim, extracted |
 | Equaliser release after the falling clock edge, pull-ups and short | tt, ss_hot, ss_cold, ff_cold | 3.56 and 10.13, 4.89 and 14.70, 5.75 and 13.63, 2.64 and 6.98 ns | | release, extracted, no mismatch |
@@ -198,8 +198,8 @@ their own configuration.
 | Latch decision 0.1 mV past threshold, with the equaliser | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1.24, 2.51, 3.46, 0.85, 1.30 ns | at most 5 ns | `signoff run signoff/latch.toml`, commit a755888, extracted |
 | Trim DAC monotonic, 32 codes, search cell low and high | tt, ss_hot, ss_cold, ff_cold, ff_hot | 1 at each | 1 | blocks, trim_dac, extracted |
 | Trim DAC unit current | tt, ss_hot, ss_cold, ff_cold, ff_hot | 178.4, 158.1, 199.9, 208.1, 162.1 nA | | blocks, trim_dac, extracted |
-| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 60.87 dB, worst of 16 samples (60.87 to 61.04) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
-| Model's first-comparison offset, FIRST_OFFSET | tt | -12.5 to +12.5 uV over 16 samples | | CI, model, as above |
+| Model SNDR, -0.5 dBFS sine near Nyquist (489.87 kHz) | tt | 60.83 dB, worst of 16 samples (60.83 to 61.03) | at least 57 dB | CI, model, parameters from extracted comparator and schematic arrays |
+| Model's first-comparison offset, FIRST_OFFSET | tt | -9.4 to +21.9 uV over 16 samples | | CI, model, as above |
 | Model SNDR, as above | ss_hot, ff_cold | 61.34 to 61.38 dB, 61.36 to 61.40 dB over 16 samples | | model16, as above |
 | Model SNDR, as above | six crossing corners | 61.37 to 61.41 dB | | model16, as above, no mismatch |
 | Model against transistors, thirteen DC inputs, trim code 15, memory term and first-comparison offset included | tt, ss_hot, ss_cold, ff_cold | 1, 1, 1, 0 LSB | at most 1 LSB | CI, converter, model against extracted comparator and trim DAC |
@@ -208,8 +208,8 @@ their own configuration.
 | Logic bench failures, 26 cases | | 0 | 0 | CI, logic, RTL and model with ideal parameters |
 | Logic output bits unknown after reset | | 0 of 36 | 0 | CI, logic, RTL |
 | Routing violations of the logic, DRC and antenna | | 0 | 0 | CI, flow, sky130hd |
-| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.330 ns, 2.648 ns | at least 0 ns | CI, flow, sky130hd |
-| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 1.091 ns, 0.240 ns | at least 0 ns | CI, flow, sky130hd |
+| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.289 ns, 2.631 ns | at least 0 ns | CI, flow, sky130hd |
+| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 1.144 ns, 0.212 ns | at least 0 ns | CI, flow, sky130hd |
 
 The comparator's noise is an estimate, because ngspice has no periodic noise
 analysis. At ss_cold the model's SNDR was measured in 4 of the 16 samples
@@ -223,7 +223,7 @@ preamplifier outputs and before the step was read at the decision, and their
 figures that remain here (the smallest trim step and the step without
 mismatch between DC nulls, the search cell shift, the seed7 residual, the
 model's long records at ss_hot and ff_cold) have not been repeated. The
-figures marked CI are from the run of commit 21ccc6b. The conv run's power,
+figures marked CI are from the run of commit 89cf8b8. The conv run's power,
 over the conversions of +1.19 V and +0.6 V as in CI, lies 0.1 to 0.2% below
 that of the same bench at commit 6ea53bd (0.30346, 0.27225, 0.27082 and
 0.33597 mW at tt, ss_hot, ss_cold and ff_cold), whose window covered the same
@@ -270,7 +270,7 @@ search threshold below zero and code k + 1 one at or above zero, so in
 operation code k lies within half a step of zero on either side. The shift of
 the search cell is measured at 0.448 to 0.496 of a step (sweep16), which
 widens the negative side to at most 0.55 of a step. An offset beyond the reach
-leaves the code at 0 or 31. The search at tt left at most 0.691 mV against a
+leaves the code at 0 or 31. The search at tt left at most 0.688 mV against a
 half step of about 0.75 mV at the decision (CI).
 
 On silicon a decision close to the threshold is noisy. The procedure can take

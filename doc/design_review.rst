@@ -107,7 +107,8 @@ it. Findings P1 to P3 came up while the plan was written.
    * - R12
      - The bootstrap capacitors start empty after power-up.
      - minor
-     - Reset holds top and boost low, so all three boosters charge, and the
+     - Reset holds top, sample and boost low with the drivers enabled, so
+       all three boosters charge while the bottom plates are driven, and the
        first conversion is strobed like every later one (least reset length
        100 ns, datasheet section 3.1).
      - converter bench with CONVERTER_FIRST=empty at four corners

@@ -116,12 +116,14 @@ module model_tb;
     end
 
     // Conversion k holds input k: the next input is applied once the gates
-    // of a conversion have opened, so it is sampled by the next one.
-    always @(posedge dut.enable) begin
-        applied = applied + 1;
-        if (applied < count)
-            apply(applied);
-    end
+    // of a conversion have opened, so it is sampled by the next one. Reset
+    // enables the drivers as well, and that edge is not counted.
+    always @(posedge dut.enable)
+        if (rst_n) begin
+            applied = applied + 1;
+            if (applied < count)
+                apply(applied);
+        end
 
     // -------------------------------------------------------------------------
     // Codes

@@ -70,13 +70,18 @@ module sar_logic (
         end
 
     // Both phase pairs overlap by half a cycle, so these gates cannot glitch.
-    // Top is held low until the synchronised release, because the top
-    // switch's booster takes boost with on and charges its capacitor only
-    // while top is low. It then rises on the edge that stands for 15.0, so
-    // the first conversion tracks for as long as every later one.
-    assign top     = track_rise & reset_n;
-    assign boost   = track_fall;
-    assign sample  = track_rise | track_fall;
+    // Reset holds top, sample and boost low and the drivers enabled, the
+    // state of every conversion, in which all three boosters charge. The
+    // bottom plates are then driven rather than tracking the input, so the
+    // open top plates do not follow an input that moves during reset past
+    // the range of a conversion. Tracking starts on the edge that stands for
+    // 15.0, so the first conversion tracks for as long as every later one.
+    logic tracking;
+
+    assign tracking = track_rise & reset_n;
+    assign top      = tracking;
+    assign boost    = track_fall;
+    assign sample   = tracking | track_fall;
     assign enable  = ~sample;
     assign compare = clk & evaluate;
 
@@ -109,8 +114,7 @@ module sar_logic (
     // Result and strobe
     // -------------------------------------------------------------------------
     // The first conversion after reset is strobed like every later one,
-    // because reset holds top and boost low, which charges every bootstrap
-    // capacitor.
+    // because reset charges every bootstrap capacitor.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             data  <= 10'd0;

@@ -21,7 +21,7 @@ def test_bench_passing():
     failures, lines = bench_result(case("logic_bench_pass.txt"))
     assert failures == 0
     assert len(lines) == 25
-    assert lines[0].startswith("case reset_tracking")
+    assert lines[0].startswith("case reset_state")
 
 
 def test_bench_with_decisions_in_the_next_bit():
@@ -46,7 +46,7 @@ def test_bench_empty_output_fails():
 def test_bench_repeated_case_fails():
     text = case("logic_bench_pass.txt")
     with pytest.raises(LogicError):
-        bench_result(text.replace("case tracking_15_to_4", "case reset_tracking  "))
+        bench_result(text.replace("case tracking_15_to_4", "case reset_state  "))
 
 
 # -----------------------------------------------------------------------------

@@ -43,14 +43,14 @@ module logic_bench;
     // Cases
     // -------------------------------------------------------------------------
     typedef enum int {
-        RESET_TRACKING, TRACKING, TOP_OPENS, GATES_OPEN, DRIVERS_ENABLED,
+        RESET_STATE, TRACKING, TOP_OPENS, GATES_OPEN, DRIVERS_ENABLED,
         MSB_TEST_STATE, QUIET_HALF_CYCLE, PRIMING_EDGE, COMPARE_EDGES, BIT_PER_CYCLE,
         FALLING_EDGE_DECISION, COMPLEMENT, RESULT, VALID_STROBE,
         FIRST_VALID_STROBED, BALANCED_MSB, SCHEDULE_CASES
     } schedule_case;
 
     string case_name [SCHEDULE_CASES] = '{
-        "reset_tracking", "tracking_15_to_4", "top_opens_4_0", "gates_open_4_5",
+        "reset_state", "tracking_15_to_4", "top_opens_4_0", "gates_open_4_5",
         "drivers_enabled_4_5", "msb_test_state", "no_compare_4_5_to_5_0",
         "priming_compare_4_0", "compare_5_0_to_14_0", "one_bit_per_cycle", "decision_on_falling_edge",
         "drive_n_complement", "result_at_15_0", "valid_one_cycle",
@@ -255,9 +255,9 @@ module logic_bench;
 
         // reset over two cycles, released between edges
         #(2 * PERIOD + PERIOD / 4);
-        if (dut.control.top !== 1'b0 || dut.control.sample !== 1'b1 || dut.control.boost !== 1'b0
-            || dut.control.enable !== 1'b0 || dut.control.compare !== 1'b0 || valid !== 1'b0)
-            miss(RESET_TRACKING, "top or boost high, or not tracking, in reset");
+        if (dut.control.top !== 1'b0 || dut.control.sample !== 1'b0 || dut.control.boost !== 1'b0
+            || dut.control.enable !== 1'b1 || dut.control.compare !== 1'b0 || valid !== 1'b0)
+            miss(RESET_STATE, "top, sample or boost high, or drivers off, in reset");
         rst_n = 1'b1;
 
         // Top rises on the second rising edge after the release, once the
@@ -269,10 +269,10 @@ module logic_bench;
             if (dut.control.top === 1'b1) begin
                 found = 1;
                 if (i != 1)
-                    miss(RESET_TRACKING, $sformatf("top rose at edge %0d after the release, not 2", i + 1));
-            end else if (dut.control.top !== 1'b0 || dut.control.sample !== 1'b1
-                         || dut.control.enable !== 1'b0 || valid !== 1'b0) begin
-                miss(RESET_TRACKING, $sformatf("left reset tracking at edge %0d after the release", i + 1));
+                    miss(RESET_STATE, $sformatf("top rose at edge %0d after the release, not 2", i + 1));
+            end else if (dut.control.top !== 1'b0 || dut.control.sample !== 1'b0
+                         || dut.control.enable !== 1'b1 || valid !== 1'b0) begin
+                miss(RESET_STATE, $sformatf("left the reset state at edge %0d after the release", i + 1));
             end
         end
 
@@ -287,18 +287,18 @@ module logic_bench;
                     anchored = 1'b1;
                     found    = 1;
                     if (i != 4)
-                        miss(RESET_TRACKING, $sformatf("top opened %0d cycles after it rose, not 5", i + 1));
+                        miss(RESET_STATE, $sformatf("top opened %0d cycles after it rose, not 5", i + 1));
                 end else if (dut.control.top !== 1'b1 || dut.control.enable !== 1'b0
                              || valid !== 1'b0) begin
-                    miss(RESET_TRACKING, $sformatf("left tracking at cycle %0d after top rose", i + 1));
+                    miss(RESET_STATE, $sformatf("left tracking at cycle %0d after top rose", i + 1));
                 end
             end
         end
 
         if (!found) begin
-            miss(RESET_TRACKING, "the top switch never opened");
+            miss(RESET_STATE, "the top switch never opened");
             for (int i = 0; i < SCHEDULE_CASES; i++)
-                if (i != RESET_TRACKING) miss(schedule_case'(i), "not reached");
+                if (i != RESET_STATE) miss(schedule_case'(i), "not reached");
         end else begin
             for (int n = 0; n < CONVERSIONS; n++) begin
                 for (int p = 0; p < POINTS; p++) begin

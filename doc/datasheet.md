@@ -77,10 +77,12 @@ thresholds lie at (D - 512) LSB.
 
 ### 3.1 Reset
 
-rst_n resets the logic asynchronously. While it is low, top and boost are
-held low and sample high with the drivers disabled, which is the state in
-which the charge pfet of every booster, the top switch's included, holds its
-capacitor at vdd. The release passes a two-flop synchroniser. Top rises on
+rst_n resets the logic asynchronously. While it is low, top, sample and
+boost are held low and the drivers are enabled in the MSB test state, as
+during every conversion. In that state the charge pfet of every booster, the
+top switch's included, holds its capacitor at vdd, and the bottom plates are
+driven, so the open top plates do not follow an input that moves during
+reset. The release passes a two-flop synchroniser. Top and sample rise on
 the second rising clock edge after it, which stands for 15.0 of the first
 conversion, so the first conversion tracks and samples with the same phases
 as every later one. It samples on the seventh rising edge after the release and

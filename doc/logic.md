@@ -28,7 +28,7 @@ The schedule cases are listed in the table below. Times are in clock cycles from
 
 | case | check, in every conversion |
 |---|---|
-| reset_tracking | sample high and top, boost, enable, compare and valid low in reset, top rising on the second rising edge after the release and opening five cycles later, with enable and valid low until then |
+| reset_state | top, sample, boost, compare and valid low and enable high in reset, top and sample rising on the second rising edge after the release and top opening five cycles later, with enable and valid low from the rise until then |
 | tracking_15_to_4 | top and sample high and enable low from 15.0 to 4.0 |
 | top_opens_4_0 | top low from 4.0 to 15.0 |
 | gates_open_4_5 | sample still high and enable still low at 4.0, sample low from 4.5 to 15.0 |

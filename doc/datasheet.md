@@ -102,9 +102,9 @@ code 1 LSB below is as near as the code itself.
 
 | corner | +0.590625 V (ideal 764) | -0.590625 V (ideal 260) | +1.19 V (ideal 1019) | -1.19 V (ideal 4) | charge to 99% of vdd |
 |---|---|---|---|---|---|
-| tt | 763 | 259 | 1019 | 4 | 4.8 ns |
-| ss_hot | 763 | 259 | 1019 | 4 | 7.3 ns |
-| ss_cold | 763 | 259 | 1019 | 4 | 7.7 ns |
+| tt | 763 | 259 | 1019 | 4 | 4.7 ns |
+| ss_hot | 763 | 259 | 1019 | 4 | 7.2 ns |
+| ss_cold | 763 | 259 | 1019 | 4 | 7.4 ns |
 | ff_cold | 763 | 259 | 1019 | 4 | 3.3 ns |
 
 Every first conversion gave the code of the same input in a later
@@ -147,7 +147,7 @@ the earlier pull-ups.
 | duty | `make trim_duty` (tt and ss_cold, 16 samples) | cf0f760 | doc/records/trim_duty.csv |
 | release | `make release` (four corners, no mismatch) | 42c8980 | doc/comparator_runs.md, section 11 |
 | first | `make first_comparison` | 04fd53e | doc/failures/first_comparison_threshold.md |
-| reset | `CONVERTER_FIRST=empty signoff sim signoff/pon_trim.toml converter --corner C`, once for each corner | 0790cde | section 3.1 |
+| reset | `CONVERTER_FIRST=empty signoff sim signoff/pon_trim.toml converter --corner C`, once for each corner | 287fcf5 | section 3.1 |
 | conv | `signoff sim signoff/pon_trim.toml converter --corner C`, once for each corner, every conversion read | 0790cde | section 4.2 |
 
 The corners are those of the specification.

@@ -106,14 +106,14 @@ The slow Liberty is the cold one, because the kit's cells are slower at -40 C th
 | rst_n | false path | released through the reset synchroniser |
 | trim to line | at most 62.5 ns, at least 0 | static pins, written once at test |
 
-The table gives the figures of `signoff sim signoff/pon_trim.toml flow` (pon_trim/flow_bench.py alone, one thread, the logic of commit d3456be, which strobes the first conversion and holds top low in reset). The run took 2.29 minutes of wall time and 2.10 minutes of CPU beside other work on the machine.
+The table gives the figures of `signoff sim signoff/pon_trim.toml flow` (pon_trim/flow_bench.py alone, one thread, the logic of commit 287fcf5, which strobes the first conversion and holds top and sample low in reset). The run took 1.90 minutes of CPU beside other work on the machine.
 
 | figure | value | limit |
 |---|---|---|
 | flow.route_violations | 0 (0 DRC, 0 antenna) | at most 0 |
-| flow.setup_slack_slow_ns | 0.289 ns | at least 0 |
-| flow.hold_slack_slow_ns | 1.144 ns | at least 0 |
-| flow.setup_slack_fast_ns | 2.631 ns | at least 0 |
-| flow.hold_slack_fast_ns | 0.212 ns | at least 0 |
+| flow.setup_slack_slow_ns | 0.262 ns | at least 0 |
+| flow.hold_slack_slow_ns | 0.951 ns | at least 0 |
+| flow.setup_slack_fast_ns | 2.622 ns | at least 0 |
+| flow.hold_slack_fast_ns | 0.223 ns | at least 0 |
 
-The worst setup path at the slow corner ends at sample, launched by the boost register, and the worst hold path at both corners ends at the track_rise register, launched by bit 3 of the cycle counter. The routed logic has 362 cells, tap cells included, in 3,035 um² at 59% of a 5,172 um² core. Before the change (commit 6ea53bd) the four slacks were 0.330, 1.091, 2.648 and 0.240 ns.
+In the run of commit d3456be the worst setup path at the slow corner ended at sample, launched by the boost register, and the worst hold path at both corners at the track_rise register, launched by bit 3 of the cycle counter. The routed logic of commit d3456be had 362 cells, tap cells included, in 3,035 um² at 59% of a 5,172 um² core; that run gave 0.289, 1.144, 2.631 and 0.212 ns. Before the first conversion was strobed (commit 6ea53bd) the four slacks were 0.330, 1.091, 2.648 and 0.240 ns.

@@ -57,8 +57,8 @@ corners and runs, the trim procedure and the main curves.
 | logic_bench | logic.failures | 0 | 0 of 26 cases | logic, RTL in Icarus around the model with ideal parameters |
 | logic_reset | logic.reset_unknown_outputs | 0 | 0 of 36 output bits | logic, RTL in Icarus |
 | flow_routing | flow.route_violations | 0 | 0 | flow, stock OpenROAD flow, sky130hd |
-| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.289 ns setup, 1.144 ns hold (ss_n40C_1v60, 5% derate) | flow, as above |
-| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.631 ns setup, 0.212 ns hold (ff_n40C_1v95, 5% derate) | flow, as above |
+| flow_setup_slow, flow_hold_slow | flow.*_slack_slow_ns | at least 0 ns | 0.262 ns setup, 0.951 ns hold (ss_n40C_1v60, 5% derate) | flow, as above, CI of commit 2259d41 |
+| flow_setup_fast, flow_hold_fast | flow.*_slack_fast_ns | at least 0 ns | 2.622 ns setup, 0.223 ns hold (ff_n40C_1v95, 5% derate) | flow, as above, CI of commit 2259d41 |
 | offset_sigma (stretch) | trim.offset_mv | sigma at most 4 mV | 1.74 mV | trim, tt, extracted, 16 samples |
 | residual_corners_stretch | trim.residual_corner_mv | at most 1.1 mV | 0.901 mV (ss_cold), met | trim, every corner, extracted, 16 samples |
 
@@ -108,9 +108,11 @@ are in doc/comparator_runs.md, the crossing corners in doc/crossings.md, the
 CI time bench by bench in doc/ci_time.md, and the review findings with their
 fixes in doc/design_review.rst.
 
-The clean-clone CI run took 1,851 s on 8 cores, 51 s more than the 30
-minutes aimed at, and its benches took 205 CPU minutes (doc/ci_time.md,
-section 3). The converter's four corners set its length.
+The clean-clone CI run of commit 89cf8b8 took 1,851 s on 8 cores, 51 s more
+than the 30 minutes aimed at, and its benches took 205 CPU minutes. The run
+of commit 2259d41, the same benches with sample held low in reset, took
+2,172 s with every figure but power and the flow's slacks the same
+(doc/ci_time.md, section 3). The converter's four corners set its length.
 
 ## 2 Trim
 

@@ -58,3 +58,23 @@ The run of commit 21ccc6b took 4,717 s, with the spec check at 3,114 s and the f
 | faults | 1,444 s | 247 s | the shorter model and memory benches |
 
 A 2-core machine was not tried. The benches' 205 CPU minutes, with pytest and the drawn blocks' runs, come to about 110 minutes of work for two cores, close to the 120 minutes a CI run may take. The runs would be slowed less there than here, where eight converter runs share the memory bandwidth, but a converter corner still runs two ngspice processes at once.
+
+### 3.1 Run of commit 2259d41
+
+Commit 2259d41 holds sample low in reset with the drivers enabled (doc/failures/top_booster_reset.md), which changes no simulated microsecond of any bench. A clean clone of it ran `.ci/run` on the same 8 cores in 2,172 s (36.2 minutes) and exited 0, every configuration SIGNOFF PASS, pytest 573 passed and 5 listed misses, every planted fault caught. Every figure equals that of the run above, the converter's 52 codes included, except power at tt (0.3033 against 0.3028 mW) and the flow's slacks (0.262, 0.951, 2.622 and 0.223 ns), which follow the changed logic. The table gives the same benches from that run.
+
+| step | runs | from, min | to, min | one run, s | run minutes | CPU minutes |
+|---|---|---|---|---|---|---|
+| trim | 64 | 0.0 | 6.4 | 25 to 68 | 49.3 | 34.0 |
+| trim_sweep | 64 | 6.1 | 8.8 | 8 to 43 | 17.8 | 15.2 |
+| noise | 1 | 8.2 | 8.4 | 12 | 0.2 | 0.2 |
+| converter | 4 corners | 8.2 | 31.7 | 1,193 to 1,397 | 85.3 | 132.5 |
+| model | 16 | 8.4 | 14.0 | 63 to 94 | 20.2 | 17.5 |
+| memory | 4 corners | 13.5 | 18.1 | 118 to 201 | 10.7 | 14.7 |
+| logic | 1 | 13.2 | 13.2 | 1 | 0.0 | 0.0 |
+| flow | 1 | 13.2 | 18.2 | 299 | 5.0 | 2.6 |
+| fault, bit 5 of the arrays (model) | 16 | 31.8 | 35.9 | 25 to 36 | 8.1 | 11.8 |
+| fault, equaliser gate (memory) | 4 corners | 31.8 | 34.7 | 77 to 96 | 5.8 | 14.2 |
+| fault, decision into the next bit (logic) | 1 | 31.8 | 31.8 | 1 | 0.0 | 0.0 |
+
+The work was the same as in the run above, but every bench took more CPU time for it, from 7% (trim) to 67% (memory), and the converter 132.5 CPU minutes against 113.1. Nothing else of this project ran on the machine during either run, so the difference is taken to be the machine's own load, which this workplace does not show. The two runs together put CI at 31 to 36 minutes on 8 cores with the benches as they are, over the 30 minutes aimed at.

@@ -210,8 +210,8 @@ their own configuration.
 | Logic bench failures, 26 cases | | 0 | 0 | CI, logic, RTL and model with ideal parameters |
 | Logic output bits unknown after reset | | 0 of 36 | 0 | CI, logic, RTL |
 | Routing violations of the logic, DRC and antenna | | 0 | 0 | CI, flow, sky130hd |
-| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.289 ns, 2.631 ns | at least 0 ns | CI, flow, sky130hd |
-| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 1.144 ns, 0.212 ns | at least 0 ns | CI, flow, sky130hd |
+| Setup slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.262 ns, 2.622 ns | at least 0 ns | CI of 2259d41, flow, sky130hd |
+| Hold slack of the logic, slow and fast, 5% derate | ss_n40C_1v60, ff_n40C_1v95 | 0.951 ns, 0.223 ns | at least 0 ns | CI of 2259d41, flow, sky130hd |
 
 The comparator's noise is an estimate, because ngspice has no periodic noise
 analysis. At ss_cold the model's SNDR was measured in 4 of the 16 samples

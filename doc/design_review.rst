@@ -431,3 +431,9 @@ caused and the run that covers it.
        the trim bench) are not a like-for-like comparison (Comparator runs,
        section 12).
      - make trim_data9 (not in CI)
+   * - W9
+     - A tester that reads the first valid after writing a trial code
+       decides on the previous code and can end several steps off.
+     - serious
+     - Datasheet section 5: read the second valid after each write.
+     - documents only, no run

@@ -44,7 +44,9 @@ def search(decide, set_code, set_search, votes=1, route=LATCH):
     """Binary search of the trim code, MSB first, on comparator decisions.
 
     decide() returns one decision (0 or 1) read through route at shorted
-    input; votes decisions are taken per bit and the majority wins.
+    input, taken wholly after the last set_code and set_search (on the
+    converter, data[9] at the second valid after the write, datasheet
+    section 5); votes decisions are taken per bit and the majority wins.
     """
     if votes < 1 or votes % 2 == 0:
         raise TrimError(f"votes must be odd and positive, not {votes}")

@@ -6,10 +6,12 @@
 The input is shorted except for a known differential offset, trim_search is
 high, and each bit of the code is decided on data[9] of one conversion, MSB
 first, with pon_trim.trim.search and the data[9] route.  Every decision is one
-ngspice run from reset that converts once and reads that conversion at its
-valid strobe, as a tester reads it.  The offsets are searched at once, one
-thread each.  TRIM_DATA9_OFFSETS (mV, comma-separated) replaces the default
-pair; 0 alone is the tester's own case on a mismatch sample.
+ngspice run from reset, with the code and trim_search set from its start, that
+converts once and reads that conversion at its valid strobe.  That conversion
+begins after the code is set, as the one that the tester reads at the second
+valid after a write does (datasheet, section 5).  The offsets are searched at
+once, one thread each.  TRIM_DATA9_OFFSETS (mV, comma-separated) replaces the
+default pair; 0 alone is the tester's own case on a mismatch sample.
 """
 import os
 import sys

@@ -248,12 +248,16 @@ running and its input shorted. The tester proceeds as follows.
 1. Short vinp to vinn at the 0.6 V common mode, hold rst_n low for at
    least 100 ns and release it. Every conversion is strobed, the first one
    after reset included.
-2. Assert trim_search and start from code 0.
+2. Assert trim_search and start from code 0. As for a code in step 3, no
+   decision is read before the second valid after trim_search is asserted.
 3. For each bit of the code, MSB first, set that bit on top of the bits kept
-   so far, run one conversion and read data[9] at valid. A 0 on data[9]
-   means that the threshold is still below zero, so the bit is kept. A 1
-   clears it again.
-4. After the five conversions, write the code that is left, release
+   so far, and read data[9] at the second valid after the code is written,
+   because the conversion under way when the code changes may have decided
+   its MSB on the previous code. The conversion strobed by the second valid
+   starts tracking at the first one, so it decides its MSB at least six
+   cycles (375 ns) after the write. A 0 on data[9] means that the threshold
+   is still below zero, so the bit is kept. A 1 clears it again.
+4. After the fifth decision, write the code that is left, release
    trim_search and hold both for the life of the part.
 
 A code k steers k units to sink from the preamplifier's outp and the other
@@ -293,8 +297,10 @@ The search was run on the transistor converter at tt with the input shorted,
 as the tester runs it, on mismatch samples 1 and 2 (`make trim_data9
 DATA9_SAMPLES=2 DATA9_OFFSETS=0`, extracted comparator and trim DAC, logic
 with the priming evaluation, commit bd715b8). Each decision was one
-conversion after the first one from reset, read at valid. The table gives the
-decisions (record doc/records/trim_data9.csv). The bench now reads the first
+conversion after the first one from reset, read at valid, with the code and
+trim_search set from the start of the run, so the conversion read began
+after they were set. The table gives the decisions (record
+doc/records/trim_data9.csv). The bench now reads the first
 conversion of each run instead, since it is strobed (commit 0790cde), and
 the search has not been rerun that way.
 
